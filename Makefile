@@ -1,0 +1,62 @@
+# opgate-wakeup-bench flow. make lib characterises the cells and merges the Liberty;
+# make test runs every own test; signoff judges the result.
+
+CORNER ?= tt
+CELLS ?= fa_1 mux2i_2
+JOBS ?= 2
+OPGATE := build/cmake/opgate
+CHAR := $(CELLS:%=build/char/$(CORNER)/%.json)
+LIB := build/lib/$(CORNER)/opgate_$(CORNER).lib
+MADE_BY := made by: make lib CORNER=$(CORNER) (opgate characterise, then opgate liberty); do not edit
+
+export TMPDIR := /tmp
+
+.PHONY: all binary lib sample report map test unit-tests map-tests check-leakage signoff clean FORCE
+all: lib
+
+binary: $(OPGATE)
+$(OPGATE): FORCE
+	@cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=RelWithDebInfo > build/cmake.log
+	@cmake --build build/cmake -j$(JOBS) >> build/cmake.log || (tail -40 build/cmake.log; exit 1)
+
+# characterisation, one worker per cell
+build/char/$(CORNER)/%.json: $(OPGATE) decks/leakage_sweep.sp decks/pin_capacitance.sp cells/catalog.toml
+	$(OPGATE) characterise $(CORNER) $*
+
+lib: $(LIB)
+$(LIB): $(CHAR)
+	$(OPGATE) liberty $(CORNER) $(CELLS) --made-by "$(MADE_BY)"
+	cat build/lib/$(CORNER)/header.lib build/lib/$(CORNER)/cells/*.lib build/lib/$(CORNER)/footer.lib > $@
+
+# committed sample, which signoff's [[rebuilt]] holds to the fresh build
+sample: $(LIB)
+	mkdir -p lib/$(CORNER)
+	cp $(LIB) lib/$(CORNER)/opgate_$(CORNER).lib
+
+report: $(LIB)
+	python3 scripts/leakage_report.py $(CORNER) "make lib CORNER=$(CORNER)"
+
+map: $(LIB)
+	mkdir -p build/adder4
+	LIBERTY=$(LIB) DESIGN=designs/adder4/adder4.v TOP=adder4 OUT_V=build/adder4/adder4.v \
+	  OUT_JSON=build/adder4/adder4.json yosys -q -c designs/map/map.tcl
+	LIBERTY=$(LIB) NETLIST=build/adder4/adder4.v TOP=adder4 sta -no_init -exit sta/link.tcl
+
+check-leakage: $(LIB)
+	$(OPGATE) check-leakage $(CORNER)
+
+unit-tests: $(OPGATE) $(LIB)
+	cd build/cmake && ctest --output-on-failure -j$(JOBS)
+
+map-tests: $(LIB)
+	LIBERTY=$(LIB) bash tests/map/run_map_tests.sh
+
+test: unit-tests map-tests map check-leakage
+
+signoff: $(LIB)
+	signoff run signoff/opgate.toml
+
+clean:
+	rm -rf build/char build/lib build/adder4 build/signoff
+
+FORCE:

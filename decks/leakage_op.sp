@@ -1,0 +1,12 @@
+* opgate leakage replay of {cell} at {corner}, options {options}
+{header}
+.include {netlist}
+
+vrail rail 0 {vdd}
+{instances}
+.save {saves}
+
+.control
+op
+.endc
+.end

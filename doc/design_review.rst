@@ -1,0 +1,69 @@
+Design review findings
+======================
+
+The design review of the architecture found ten faults (F1 to F10), and a second reading of the plan (issue 6) added more cases. Each is listed with its fix and with the test or run that covers it. Where the part is not built yet, the entry names the part that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 32 30
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The kit-median rule leaves out cells that the mapped cluster relies on
+     - high
+     - The kit comparison runs before mapping, the mapper has rules for every gate type onto each cell and uses only cells in the written library, and left-out cells stand in signoff/pending with their medians.
+     - ``opgate liberty`` applies the 40% rule (``build/lib/tt/left_out.json``). ``tests/map/run_map_tests.sh`` maps adder4 onto the written library and onto a copy without mux2i_2. The mult8 mapping comes with the cluster.
+   * - F2
+     - The first degree rule had no answer for states above about 25 pA
+     - high
+     - Chebyshev basis, degree up to 24, residual within 0.5% of the point or 0.1% of Imax; a state with no degree fails by name.
+     - ``tests/unit/test_fit.cpp`` (just inside and just past the tolerance, and a curve no degree fits); the degree of each state in ``reports/leakage_tt.md``.
+   * - F3
+     - Case analysis on primary inputs alone times both senses of non-unate stages
+     - high
+     - Case analysis on every still net, through-pins on the toggling nets, one timing group per side state.
+     - Not built yet: the NLDM tables and the timed paths.
+   * - F4
+     - Vdd - r1 is microvolts, so the r1 bound cannot see a factor-2 error
+     - high
+     - The drop is reported against the operating point, the baseline holds the drop, and a test compares it with Rlin I(Vdd).
+     - Not built yet: the cluster and the baseline.
+   * - F5
+     - A baseline drift after a model change has no cause to name
+     - high
+     - ``baseline/manifest.txt`` with option string, libngspice version and include hashes; the libngspice version is in the cache key.
+     - The cache key part is built: ``tests/unit/test_deck_cache.cpp`` changes an included file and the version string. The manifest comes with the regression.
+   * - F6
+     - Primary inputs driven from sources outside the switch hide part of CL
+     - medium
+     - Static inputs are tied to the virtual rail or ground in the cluster runs.
+     - Not built yet: the wakeup transients.
+   * - F7
+     - Degraded nets multiply leakage far past the cluster bound
+     - medium
+     - The method's domain is where every net is within n vT ln(1.05) of its level.
+     - Not built yet: the cluster leakage report.
+   * - F8
+     - gmin still adds junction shunt current comparable to small states
+     - medium
+     - Every sweep runs at gmin and gmin/100, and a state moving more than 1% fails its cell.
+     - ``leakage.gmin_error_pct`` in the leakage bench (0.144% worst in the run of 2026-12-20).
+   * - F9
+     - Reading igidl alone halves the GIDL of xnor2_1
+     - low
+     - GIDL is igidl plus igisl, junction current ibd plus ibs, and the parts must add to the measured current within 5%.
+     - Not built yet: the mechanism table of the kit report.
+   * - F10
+     - A changed-option run alone cannot catch a key without reltol
+     - low
+     - ``opgate check-options`` runs the baseline deck and then the changed one in the same run.
+     - Not built yet: check-options and the cache-key fault.
+   * - R2.1
+     - At gmin 1e-15 the 1% gmin rule drops low-leakage states such as xnor2_1 A=B=0, and the gmin row then passes on the states that are left
+     - high
+     - The baseline gmin is 1e-17 S. No state is ever dropped: a state that moves more than 1% fails, and its whole cell is left out and named. A batch probe gave 0.2492, 0.2414 and 0.2409 pA at gmin 1e-15, 1e-17 and 1e-19 for that state.
+     - ``leakage.gmin_error_pct`` counts every state of every written cell; xnor2_1 itself is characterised with the next four cells.

@@ -1,0 +1,128 @@
+#include "library.h"
+
+#include <fstream>
+#include <iostream>
+#include <stdexcept>
+
+#include "figures.h"
+#include "liberty/parser.h"
+#include "liberty/writer.h"
+#include "replay.h"
+
+namespace opgate {
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+
+namespace {
+
+json read_json(const fs::path& path) {
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("cannot read " + path.string() + "; run opgate characterise first");
+  try {
+    return json::parse(in);
+  } catch (const std::exception& error) {
+    throw std::runtime_error("unreadable results " + path.string() + ": " + error.what());
+  }
+}
+
+void write_text(const fs::path& path, const std::string& text) {
+  fs::create_directories(path.parent_path());
+  std::ofstream out(path);
+  out << text;
+  if (!out) throw std::runtime_error("cannot write " + path.string());
+}
+
+// The kit's leakage is the specification's reference at tt only
+bool compared_with_kit(const Corner& corner) { return corner.name == "tt"; }
+
+}  // namespace
+
+LibraryBuild write_library(const Context& context, const std::vector<std::string>& cells, const std::string& made_by) {
+  const auto kit_liberty_file = kit_liberty(context.kit, context.corner);
+  const auto header = read_liberty_header(kit_liberty_file);
+  const fs::path folder = context.root / "build" / "lib" / context.corner.name;
+  fs::remove_all(folder / "cells");
+
+  LibraryBuild build;
+  json left = json::array(), compared = json::array();
+  for (const auto& name : cells) {
+    const Cell& cell = context.catalog.cell(name);
+    const json results = read_json(context.characterised(name));
+    if (results.at("options") != context.options)
+      throw std::runtime_error(name + " was characterised with options '" + results.at("options").get<std::string>() + "'");
+
+    std::string reason;
+    for (const auto& failure : results.at("failures")) reason += (reason.empty() ? "" : "; ") + failure.get<std::string>();
+
+    if (compared_with_kit(context.corner)) {
+      auto comparison = compare_with_kit(cell, results, read_kit_leakage(kit_liberty_file, context.kit_cell(name)));
+      json rows = json::array();
+      for (const auto& row : comparison.states)
+        rows.push_back({{"when", row.when}, {"ours_w", row.ours}, {"kit_w", row.kit}, {"error_pct", row.error_pct}});
+      compared.push_back({{"cell", name}, {"median_abs_error_pct", comparison.median_abs_error_pct}, {"states", rows}});
+      if (!comparison.kept())
+        reason += (reason.empty() ? "" : "; ") + std::string("kit leakage median ") + format_number(comparison.median_abs_error_pct) +
+                  "% is above " + format_number(kit_median_limit_pct) + "%";
+      build.comparisons.push_back(comparison);
+    }
+
+    if (!reason.empty()) {
+      build.left_out.push_back({name, reason});
+      left.push_back({{"cell", name}, {"reason", reason}});
+      continue;
+    }
+    write_text(folder / "cells" / (name + ".lib"),
+               liberty::cell(cell, results, lef_area(context.kit.lef, context.kit_cell(name)), header));
+    build.written.push_back(name);
+  }
+  if (build.written.empty()) throw std::runtime_error("every cell was left out; no library is written");
+
+  write_text(folder / "header.lib", liberty::header("opgate_" + context.corner.name, header, context.corner, made_by));
+  write_text(folder / "footer.lib", liberty::footer());
+  write_text(folder / "left_out.json", left.dump(1) + "\n");
+  write_text(folder / "kit_leakage.json", compared.dump(1) + "\n");
+  return build;
+}
+
+std::map<std::string, double> leakage_figures(const Context& context, const fs::path& liberty_file, const fs::path& header_file) {
+  const auto library = liberty::parse_file(liberty_file);
+  std::vector<Named> fit_bound, fit_pct, gmin;
+  std::vector<double> kit_errors;
+  const auto kit_liberty_file = kit_liberty(context.kit, context.corner);
+
+  for (const auto* group : library.children("cell")) {
+    const std::string name = group->args.at(0).substr(context.kit.cell_prefix.size());
+    const Cell& cell = context.catalog.cell(name);
+    const json results = read_json(context.characterised(name));
+    if (!results.at("failures").empty()) throw std::runtime_error(name + " is in the library with failed states");
+    for (const auto& state : results.at("states")) {
+      const std::string label = name + " " + state.at("when").get<std::string>();
+      fit_bound.push_back({label, state.at("unseen_error_over_bound").get<double>()});
+      if (!state.at("unseen_error_pct_above_1pa").is_null()) fit_pct.push_back({label, state.at("unseen_error_pct_above_1pa").get<double>()});
+      gmin.push_back({label, state.at("gmin_change_pct").get<double>()});
+    }
+    if (compared_with_kit(context.corner))
+      for (const auto& row : compare_with_kit(cell, results, read_kit_leakage(kit_liberty_file, context.kit_cell(name))).states)
+        kit_errors.push_back(std::abs(row.error_pct));
+  }
+  if (fit_bound.empty()) throw std::runtime_error(liberty_file.string() + " holds no cell");
+
+  std::vector<Named> replay;
+  for (const auto& row : replay_leakage(context, liberty_file, header_file)) replay.push_back({row.cell + " " + row.when, row.error_pct});
+
+  std::map<std::string, double> figures;
+  auto note = [&](const std::string& figure, const Named& worst_item) {
+    figures[figure] = worst_item.value;
+    std::cerr << "opgate: " << figure << " worst at " << worst_item.name << "\n";
+  };
+  note("fit_error_over_bound", worst(fit_bound));
+  if (fit_pct.empty()) throw std::runtime_error("no unseen point draws more than 1 pA");
+  note("fit_error_pct_above_1pa", worst(fit_pct));
+  note("gmin_error_pct", worst(gmin));
+  note("replay_error_pct", worst(replay));
+  if (compared_with_kit(context.corner)) figures["kit_median_error_pct"] = median(kit_errors);
+  return figures;
+}
+
+}  // namespace opgate

@@ -1,0 +1,97 @@
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+
+#include <CLI/CLI.hpp>
+
+#include "characterise.h"
+#include "context.h"
+#include "library.h"
+#include "replay.h"
+
+namespace fs = std::filesystem;
+
+namespace {
+
+fs::path merged_library(const opgate::Context& context) {
+  return context.root / "build" / "lib" / context.corner.name / ("opgate_" + context.corner.name + ".lib");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  CLI::App app{"opgate: leakage characterisation and wakeup bench for power-gated sky130 logic"};
+  app.require_subcommand(1);
+  std::string kit = "sky130hd", root = ".", options = opgate::baseline_options;
+  app.add_option("--kit", kit, "process kit")->capture_default_str();
+  app.add_option("--root", root, "project root")->capture_default_str();
+  app.add_option("--options", options, "ngspice option string")->capture_default_str();
+
+  std::string corner = "tt", cell_name, header_file, made_by = "made by opgate liberty";
+  std::vector<std::string> cells;
+
+  auto* characterise = app.add_subcommand("characterise", "leakage sweeps, fits and pin capacitance of one cell");
+  characterise->add_option("corner", corner)->required();
+  characterise->add_option("cell", cell_name)->required();
+
+  auto* liberty = app.add_subcommand("liberty", "Liberty fragments of the characterised cells that pass");
+  liberty->add_option("corner", corner)->required();
+  liberty->add_option("cells", cells)->required();
+  liberty->add_option("--made-by", made_by, "first line of the merged file");
+
+  auto* bench = app.add_subcommand("bench", "figures for signoff's [[spec]] rows, as name = value");
+  std::string bench_name;
+  bench->add_option("name", bench_name)->required()->check(CLI::IsMember({"leakage"}));
+  bench->add_option("--corner", corner)->capture_default_str();
+  bench->add_option("--header", header_file, "model header to use in fresh runs (signoff's $SIGNOFF_HEADER)");
+
+  auto* check = app.add_subcommand("check-leakage", "every Liberty leakage_power value against a fresh operating point");
+  check->add_option("corner", corner)->required();
+  check->add_option("--header", header_file, "model header to use in fresh runs");
+
+  CLI11_PARSE(app, argc, argv);
+
+  try {
+    auto context = opgate::make_context(root, kit, corner, options);
+
+    if (*characterise) {
+      auto result = opgate::characterise(context, context.catalog.cell(cell_name));
+      auto path = context.characterised(cell_name);
+      fs::create_directories(path.parent_path());
+      std::ofstream(path) << result.dump(1) << "\n";
+      for (const auto& failure : result["failures"]) std::cerr << "opgate: " << failure.get<std::string>() << "\n";
+      return 0;
+    }
+
+    if (*liberty) {
+      auto build = opgate::write_library(context, cells, made_by);
+      for (const auto& name : build.written) std::cout << "written: " << name << "\n";
+      for (const auto& left : build.left_out) std::cout << "left out: " << left.cell << " (" << left.reason << ")\n";
+      return 0;
+    }
+
+    if (*bench) {
+      auto figures = opgate::leakage_figures(context, merged_library(context), header_file);
+      for (const auto& [name, value] : figures) std::printf("%s = %.6g\n", name.c_str(), value);
+      return 0;
+    }
+
+    if (*check) {
+      auto rows = opgate::replay_leakage(context, merged_library(context), header_file);
+      int bad = 0;
+      std::printf("%-10s %-16s %12s %12s %9s\n", "cell", "when", "liberty_pW", "fresh_pW", "error_%");
+      for (const auto& row : rows) {
+        bool miss = row.error_pct > opgate::replay_limit_pct;
+        bad += miss;
+        std::printf("%-10s %-16s %12.5g %12.5g %9.3f%s\n", row.cell.c_str(), row.when.c_str(), row.liberty * 1e12,
+                    row.fresh * 1e12, row.error_pct, miss ? "  MISS" : "");
+      }
+      std::printf("check-leakage: %d of %zu states beyond %g%%\n", bad, rows.size(), opgate::replay_limit_pct);
+      return bad ? 1 : 0;
+    }
+  } catch (const std::exception& error) {
+    std::cerr << "opgate: " << error.what() << "\n";
+    return 1;
+  }
+  return 0;
+}

@@ -1,0 +1,271 @@
+#include "ngspice/session.h"
+
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <cerrno>
+#include <chrono>
+#include <cstdio>
+#include <cstring>
+#include <iostream>
+#include <sstream>
+
+#include <ngspice/sharedspice.h>
+
+#include "ngspice/scan.h"
+
+namespace opgate::ngspice {
+
+using nlohmann::json;
+
+const Analysis& Outcome::analysis(const std::string& command_prefix, int occurrence) const {
+  for (const auto& found : analyses)
+    if (found.command.rfind(command_prefix, 0) == 0 && occurrence-- == 0) return found;
+  throw SimulationError("no analysis '" + command_prefix + "' in the session's results");
+}
+
+void to_json(json& out, const Analysis& analysis) {
+  out = json{{"command", analysis.command}, {"plot", analysis.plot}, {"vectors", analysis.vectors}};
+}
+
+void from_json(const json& in, Analysis& analysis) {
+  in.at("command").get_to(analysis.command);
+  in.at("plot").get_to(analysis.plot);
+  in.at("vectors").get_to(analysis.vectors);
+}
+
+void to_json(json& out, const Outcome& outcome) {
+  out = json{{"analyses", outcome.analyses}, {"load_seconds", outcome.load_seconds}, {"run_seconds", outcome.run_seconds},
+             {"gmin_stepped", outcome.gmin_stepped}};
+}
+
+void from_json(const json& in, Outcome& outcome) {
+  in.at("analyses").get_to(outcome.analyses);
+  in.at("load_seconds").get_to(outcome.load_seconds);
+  in.at("run_seconds").get_to(outcome.run_seconds);
+  in.at("gmin_stepped").get_to(outcome.gmin_stepped);
+}
+
+SplitDeck split_deck(const std::string& text) {
+  SplitDeck split;
+  std::istringstream lines(text);
+  std::string line;
+  bool control = false;
+  while (std::getline(lines, line)) {
+    std::string head = line.substr(0, line.find_first_of(" \t"));
+    for (auto& c : head) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    if (head == ".control") {
+      if (control) throw SimulationError("nested .control block");
+      control = true;
+      continue;
+    }
+    if (head == ".endc") {
+      if (!control) throw SimulationError(".endc without .control");
+      control = false;
+      continue;
+    }
+    if (!control) {
+      split.circuit.push_back(line);
+    } else if (line.find_first_not_of(" \t") != std::string::npos && line[line.find_first_not_of(" \t")] != '*') {
+      split.commands.push_back(line.substr(line.find_first_not_of(" \t")));
+    }
+  }
+  if (control) throw SimulationError(".control block without .endc");
+  while (!split.circuit.empty() && split.circuit.back().find_first_not_of(" \t\r") == std::string::npos) split.circuit.pop_back();
+  std::string last = split.circuit.empty() ? std::string() : split.circuit.back();
+  last.erase(last.find_last_not_of(" \t\r") + 1);
+  for (auto& c : last) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  if (last != ".end") throw SimulationError("deck does not end with .end");
+  return split;
+}
+
+namespace {
+
+// Child side
+
+struct Child {
+  std::vector<Analysis> analyses;
+  std::vector<std::string> names;
+  std::string command;
+  std::vector<std::string> failures;
+  std::vector<std::string> banner;
+  bool exited = false;
+  bool allow_gmin_stepping = false;
+  int gmin_stepped = 0;
+};
+
+Child* child = nullptr;
+
+int on_char(char* text, int, void*) {
+  std::string line(text ? text : "");
+  if (child->command.empty() && child->analyses.empty()) child->banner.push_back(line);
+  if (child->allow_gmin_stepping && completed_gmin_stepping(line) && line.find("completed") != std::string::npos)
+    ++child->gmin_stepped;
+  if (auto reason = failure_reason(line, child->allow_gmin_stepping); !reason.empty())
+    child->failures.push_back((child->command.empty() ? std::string("load") : child->command) + ": " + reason);
+  return 0;
+}
+
+int on_status(char*, int, void*) { return 0; }
+
+int on_exit(int status, NG_BOOL, NG_BOOL, int, void*) {
+  child->exited = true;
+  child->failures.push_back("ngspice asked to exit with status " + std::to_string(status));
+  return 0;
+}
+
+int on_init(pvecinfoall info, int, void*) {
+  Analysis analysis;
+  analysis.command = child->command;
+  analysis.plot = info->name ? info->name : "";
+  child->names.clear();
+  for (int k = 0; k < info->veccount; ++k) {
+    child->names.emplace_back(info->vecs[k]->vecname);
+    analysis.vectors[info->vecs[k]->vecname];
+  }
+  child->analyses.push_back(std::move(analysis));
+  return 0;
+}
+
+int on_data(pvecvaluesall values, int, int, void*) {
+  if (child->analyses.empty()) return 0;
+  auto& vectors = child->analyses.back().vectors;
+  for (int k = 0; k < values->veccount; ++k) vectors[values->vecsa[k]->name].push_back(values->vecsa[k]->creal);
+  return 0;
+}
+
+bool send(const std::string& line) {
+  std::vector<char> buffer(line.begin(), line.end());
+  buffer.push_back('\0');
+  return ngSpice_Command(buffer.data()) == 0;
+}
+
+[[noreturn]] void child_main(int fd, const std::string* deck_text, bool allow_gmin_stepping) {
+  Child state;
+  state.allow_gmin_stepping = allow_gmin_stepping;
+  child = &state;
+  json reply;
+  try {
+    ngSpice_Init(on_char, on_status, on_exit, on_data, on_init, nullptr, nullptr);
+    for (const char* setting : {"set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set norefvalue"}) send(setting);
+
+    if (!deck_text) {
+      reply["banner"] = state.banner;
+    } else {
+      auto split = split_deck(*deck_text);
+      std::vector<std::vector<char>> storage;
+      std::vector<char*> pointers;
+      for (const auto& line : split.circuit) {
+        storage.emplace_back(line.begin(), line.end());
+        storage.back().push_back('\0');
+      }
+      for (auto& line : storage) pointers.push_back(line.data());
+      pointers.push_back(nullptr);
+
+      auto start = std::chrono::steady_clock::now();
+      if (ngSpice_Circ(pointers.data()) != 0) state.failures.push_back("load: ngSpice_Circ refused the circuit");
+      auto loaded = std::chrono::steady_clock::now();
+
+      for (const auto& command : split.commands) {
+        if (!state.failures.empty() || state.exited) break;
+        state.command = command;
+        if (!send(command)) state.failures.push_back(command + ": ngSpice_Command returned an error");
+      }
+      auto done = std::chrono::steady_clock::now();
+
+      Outcome outcome;
+      outcome.analyses = std::move(state.analyses);
+      outcome.load_seconds = std::chrono::duration<double>(loaded - start).count();
+      outcome.run_seconds = std::chrono::duration<double>(done - loaded).count();
+      outcome.gmin_stepped = state.gmin_stepped;
+      reply["outcome"] = outcome;
+    }
+    reply["failures"] = state.failures;
+  } catch (const std::exception& error) {
+    reply["failures"] = std::vector<std::string>{std::string("session: ") + error.what()};
+  }
+
+  std::string text = reply.dump();
+  for (size_t sent = 0; sent < text.size();) {
+    ssize_t n = ::write(fd, text.data() + sent, text.size() - sent);
+    if (n <= 0) _exit(3);
+    sent += static_cast<size_t>(n);
+  }
+  ::close(fd);
+  _exit(state.exited ? 2 : 0);
+}
+
+json in_child(const std::string* deck_text, bool allow_gmin_stepping) {
+  int pipe_fds[2];
+  if (::pipe(pipe_fds) != 0) throw SimulationError(std::string("pipe: ") + std::strerror(errno));
+  // Flush first, or the child's ngspice writes the parent's buffered lines a second time.
+  std::fflush(nullptr);
+  std::cout.flush();
+  pid_t pid = ::fork();
+  if (pid < 0) throw SimulationError(std::string("fork: ") + std::strerror(errno));
+  if (pid == 0) {
+    ::close(pipe_fds[0]);
+    child_main(pipe_fds[1], deck_text, allow_gmin_stepping);
+  }
+  ::close(pipe_fds[1]);
+
+  std::string text;
+  char buffer[1 << 16];
+  for (ssize_t n; (n = ::read(pipe_fds[0], buffer, sizeof buffer)) != 0;) {
+    if (n < 0) {
+      if (errno == EINTR) continue;
+      break;
+    }
+    text.append(buffer, static_cast<size_t>(n));
+  }
+  ::close(pipe_fds[0]);
+
+  int status = 0;
+  while (::waitpid(pid, &status, 0) < 0 && errno == EINTR) {
+  }
+  if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
+    std::string how = WIFSIGNALED(status) ? "signal " + std::to_string(WTERMSIG(status)) : "status " + std::to_string(WEXITSTATUS(status));
+    std::string said;
+    try {
+      for (const auto& failure : json::parse(text).at("failures")) said += "; " + failure.get<std::string>();
+    } catch (const std::exception&) {
+    }
+    throw SimulationError("ngspice session ended with " + how + said);
+  }
+
+  json reply;
+  try {
+    reply = json::parse(text);
+  } catch (const std::exception& error) {
+    throw SimulationError(std::string("unreadable reply from the ngspice session: ") + error.what());
+  }
+  if (!reply.at("failures").empty()) {
+    std::string message = "ngspice run failed";
+    for (const auto& failure : reply.at("failures")) message += "\n  " + failure.get<std::string>();
+    throw SimulationError(message);
+  }
+  return reply;
+}
+
+}  // namespace
+
+Outcome run(const std::string& deck_text, bool allow_gmin_stepping) {
+  return in_child(&deck_text, allow_gmin_stepping).at("outcome").get<Outcome>();
+}
+
+const std::string& library_version() {
+  static const std::string version = [] {
+    std::string found;
+    const json reply = in_child(nullptr, false);
+    for (const auto& line : reply.at("banner")) {
+      auto text = line.get<std::string>();
+      if (auto at = text.find("ngspice-"); at != std::string::npos && found.empty()) found = text.substr(at);
+      if (auto at = text.find("Creation Date:"); at != std::string::npos) found += "; " + text.substr(at);
+    }
+    if (found.empty()) throw SimulationError("libngspice printed no version banner");
+    return found;
+  }();
+  return version;
+}
+
+}  // namespace opgate::ngspice

@@ -1,0 +1,53 @@
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+namespace opgate::ngspice {
+
+struct SimulationError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+struct Analysis {
+  std::string command;
+  std::string plot;
+  std::map<std::string, std::vector<double>> vectors;
+};
+
+struct Outcome {
+  std::vector<Analysis> analyses;
+  double load_seconds = 0;
+  double run_seconds = 0;
+  int gmin_stepped = 0;  // operating points reached by completed dynamic gmin stepping
+
+  const Analysis& analysis(const std::string& command_prefix, int occurrence = 0) const;
+};
+
+void to_json(nlohmann::json& out, const Analysis& analysis);
+void from_json(const nlohmann::json& in, Analysis& analysis);
+void to_json(nlohmann::json& out, const Outcome& outcome);
+void from_json(const nlohmann::json& in, Outcome& outcome);
+
+// Splits a deck into the circuit that ngSpice_Circ loads and the lines of its
+// .control block, which are sent one by one with ngSpice_Command.
+struct SplitDeck {
+  std::vector<std::string> circuit;
+  std::vector<std::string> commands;
+};
+SplitDeck split_deck(const std::string& text);
+
+// Runs one deck in a child process of its own: ngSpice_Init once, the kit's spinit
+// settings and one thread, the circuit, then each control line. Throws SimulationError
+// naming the command and the message when any line fails or the child ends badly.
+Outcome run(const std::string& deck_text, bool allow_gmin_stepping = false);
+
+// The libngspice banner ("ngspice-45 shared library ..."), read once per process from a
+// child so that this process never initialises the library itself.
+const std::string& library_version();
+
+}  // namespace opgate::ngspice

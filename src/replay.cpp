@@ -1,0 +1,86 @@
+#include "replay.h"
+
+#include <cmath>
+#include <map>
+#include <stdexcept>
+
+#include "deck.h"
+#include "figures.h"
+#include "leakage.h"
+#include "liberty/parser.h"
+#include "simulate.h"
+
+namespace opgate {
+
+namespace {
+
+double power_unit(const liberty::Group& library) {
+  auto unit = library.simple("leakage_power_unit");
+  if (!unit) throw std::runtime_error("Liberty has no leakage_power_unit");
+  static const std::map<std::string, double> units = {{"1W", 1}, {"1mW", 1e-3}, {"1uW", 1e-6}, {"1nW", 1e-9}, {"1pW", 1e-12}};
+  auto found = units.find(*unit);
+  if (found == units.end()) throw std::runtime_error("unknown leakage_power_unit " + *unit);
+  return found->second;
+}
+
+}  // namespace
+
+std::vector<ReplayRow> replay_leakage(const Context& context, const std::filesystem::path& liberty_file,
+                                      const std::filesystem::path& header_file) {
+  const auto library = liberty::parse_file(liberty_file);
+  const double unit = power_unit(library);
+  const double vdd = context.corner.vdd;
+
+  std::string header;
+  if (header_file.empty())
+    header = model_lines(context) + ".option " + context.options +
+             "\n.temp " + format_number(context.corner.temp);
+  else
+    header = ".include " + header_file.string();
+
+  std::vector<ReplayRow> rows;
+  const auto cells = library.children("cell");
+  if (cells.empty()) throw std::runtime_error(liberty_file.string() + " holds no cell");
+  for (const auto* group : cells) {
+    const std::string kit_name = group->args.at(0);
+    if (kit_name.rfind(context.kit.cell_prefix, 0) != 0) throw std::runtime_error("cell " + kit_name + " is not of the kit");
+    const Cell& cell = context.catalog.cell(kit_name.substr(context.kit.cell_prefix.size()));
+
+    // States in the order the file gives them
+    std::vector<State> states;
+    std::vector<ReplayRow> cell_rows;
+    for (const auto* leakage : group->children("leakage_power")) {
+      auto when = leakage->simple("when");
+      auto value = leakage->number("value");
+      if (!when || !value) throw std::runtime_error(kit_name + " has a leakage_power group without when or value");
+      states.push_back(cell.parse_when(*when));
+      cell_rows.push_back({cell.name, *when, *value * unit, 0, 0});
+    }
+    if (states.empty()) throw std::runtime_error(kit_name + " has no leakage_power group");
+
+    std::vector<std::string> saves;
+    std::string instances = state_instances(context, cell, states, saves);
+    std::string save_line;
+    for (const auto& save : saves) save_line += (save_line.empty() ? "" : " ") + save;
+    auto deck = render_file(context.deck("leakage_op.sp"), {{"cell", cell.name},
+                                                           {"corner", context.corner.name},
+                                                           {"options", context.options},
+                                                           {"header", header},
+                                                           {"netlist", context.kit.netlist.string()},
+                                                           {"vdd", format_number(vdd)},
+                                                           {"instances", instances},
+                                                           {"saves", save_line}});
+    auto simulated = simulate(deck, context.cache, context.root, true);
+    const auto& point = simulated.outcome.analysis("op");
+    for (size_t s = 0; s < states.size(); ++s) {
+      const std::string id = std::to_string(s);
+      auto& row = cell_rows[s];
+      row.fresh = vdd * (source_current(point, "vp" + id).at(0) + source_current(point, "vb" + id).at(0));
+      row.error_pct = relative_error_pct(row.liberty, row.fresh);
+      rows.push_back(row);
+    }
+  }
+  return rows;
+}
+
+}  // namespace opgate

@@ -1,0 +1,23 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+
+#include "cache.h"
+#include "ngspice/session.h"
+
+namespace opgate {
+
+struct Simulated {
+  ngspice::Outcome outcome;
+  std::string key;
+  bool from_cache = false;
+};
+
+// Runs a rendered deck through the cache: a hit returns the stored result, a miss runs a
+// session and stores its result. A failed run throws and leaves no entry.
+// allow_gmin_stepping is part of the key, so a strict run never takes a permissive entry.
+Simulated simulate(const std::string& deck_text, const Cache& cache, const std::filesystem::path& base,
+                   bool allow_gmin_stepping = false);
+
+}  // namespace opgate

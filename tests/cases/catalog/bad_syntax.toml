@@ -1,0 +1,4 @@
+[[cell]]
+name = "fa_1"
+pins = [
+  { name = "A", direction = "input" },

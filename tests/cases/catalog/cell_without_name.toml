@@ -1,0 +1,5 @@
+[[cell]]
+pins = [
+  { name = "A", direction = "input" },
+  { name = "Y", direction = "output", function = "A" },
+]

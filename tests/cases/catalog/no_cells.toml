@@ -1,0 +1,2 @@
+# no cell tables
+title = "empty"

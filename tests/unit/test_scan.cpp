@@ -1,0 +1,74 @@
+#include <gtest/gtest.h>
+
+#include <string>
+
+#include "ngspice/scan.h"
+
+using opgate::ngspice::completed_gmin_stepping;
+using opgate::ngspice::failure_reason;
+
+TEST(ScanFailure, OrdinaryLinesPass) {
+  EXPECT_EQ(failure_reason("stdout Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"), "");
+  EXPECT_EQ(failure_reason("stdout Doing analysis at TEMP = 25"), "");
+  EXPECT_EQ(failure_reason("stdout"), "");
+  EXPECT_EQ(failure_reason("stderr"), "");
+  EXPECT_EQ(failure_reason("stdout \tNo. of Data Rows : 37"), "");
+}
+
+TEST(ScanFailure, FailureLinesFail) {
+  for (const char* line : {"stderr Error: unknown subckt: x1 a b nosub", "stdout Warning: singular matrix:  check node out",
+                           "stdout doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1.25e-20",
+                           "stdout op: no convergence in transient", "stdout simulation(s) aborted",
+                           "stderr bogus: no such command available in ngspice", "stdout ERROR: upper case too"})
+    EXPECT_NE(failure_reason(line), "") << line;
+}
+
+TEST(ScanFailure, ReasonIsTheLineBody) {
+  EXPECT_EQ(failure_reason("stderr Error: unknown subckt"), "Error: unknown subckt");
+}
+
+TEST(ScanGmin, StartingGminStepping) {
+  const std::string start = "stdout Note: Starting dynamic gmin stepping";
+  const std::string done = "stdout Note: Dynamic gmin stepping completed";
+  EXPECT_NE(failure_reason(start), "");
+  EXPECT_NE(failure_reason(done), "");
+  EXPECT_EQ(failure_reason(start, true), "");
+  EXPECT_EQ(failure_reason(done, true), "");
+  EXPECT_TRUE(completed_gmin_stepping(start));
+  EXPECT_TRUE(completed_gmin_stepping(done));
+}
+
+TEST(ScanGmin, FailedSteppingFailsEvenWhenAllowed) {
+  for (const char* line : {"stdout Warning: Dynamic gmin stepping failed", "stdout Note: Starting source stepping",
+                           "stdout Note: Starting true gmin stepping", "stdout Warning: source stepping failed"}) {
+    EXPECT_NE(failure_reason(line, true), "") << line;
+    EXPECT_NE(failure_reason(line, false), "") << line;
+    EXPECT_FALSE(completed_gmin_stepping(line)) << line;
+  }
+}
+
+TEST(ScanGmin, OnlyTheExactLinesCount) {
+  EXPECT_FALSE(completed_gmin_stepping("Note: Starting dynamic gmin stepping"));
+  EXPECT_FALSE(completed_gmin_stepping("stdout Note: Starting dynamic gmin stepping now"));
+  EXPECT_TRUE(completed_gmin_stepping("stdout Note: Starting dynamic gmin stepping  \n"));
+}
+
+TEST(ScanGarbled, LineWithoutPrefixFails) {
+  EXPECT_NE(failure_reason("Doing analysis at TEMP = 25"), "");
+  EXPECT_NE(failure_reason("stdoutDoing analysis at TEMP = 25"), "");
+  EXPECT_NE(failure_reason("Note: Starting dynamic gmin stepping", true), "");
+  EXPECT_NE(failure_reason(""), "");
+}
+
+TEST(ScanGarbled, ControlCharacterFails) {
+  EXPECT_NE(failure_reason(std::string("stdout Doing analysis\x01 at TEMP = 25")), "");
+  EXPECT_NE(failure_reason(std::string("stdout Doing analysis\x1f at TEMP = 25")), "");
+  EXPECT_NE(failure_reason(std::string("stdout Doing analysis\r")), "");
+  EXPECT_NE(failure_reason(std::string("stdout Doing\0analysis", 21)), "");
+  EXPECT_EQ(failure_reason(std::string("stdout Doing analysis\t at TEMP = 25")), "");
+}
+
+// DEL (0x7f) is a control character as much as 0x1f is
+TEST(ScanGarbled, DeleteCharacterFails) {
+  EXPECT_NE(failure_reason(std::string("stdout Doing analysis\x7f at TEMP = 25")), "");
+}

@@ -1,0 +1,89 @@
+#include <gtest/gtest.h>
+
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <regex>
+#include <sstream>
+#include <stdexcept>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "fit.h"
+
+namespace {
+
+std::string read(const std::string& path) {
+  std::ifstream in(path);
+  std::stringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+nlohmann::json results(const std::string& cell) {
+  const std::string path = std::string(OPGATE_SOURCE_DIR) + "/build/char/tt/" + cell + ".json";
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error(path + " is missing; make lib runs before the tests");
+  return nlohmann::json::parse(in);
+}
+
+const nlohmann::json& state(const nlohmann::json& characterised, const std::string& when) {
+  for (const auto& entry : characterised.at("states"))
+    if (entry.at("when") == when) return entry;
+  throw std::runtime_error("no state " + when);
+}
+
+// Batch ngspice on a deck of tests/cases/second_simulation; the rail currents it prints.
+std::vector<double> batch_currents(const std::string& deck_name) {
+  const char* root = std::getenv("PDK_ROOT");
+  const std::string folder = std::string(OPGATE_TEST_CASES) + "/second_simulation";
+  std::string deck = std::regex_replace(read(folder + "/" + deck_name), std::regex("@PDK_ROOT@"), root ? root : "/opt/pdk");
+  const std::string rendered = ::testing::TempDir() + deck_name;
+  std::ofstream(rendered) << deck;
+
+  const std::string command = "cd " + folder + " && ngspice -b " + rendered + " 2>&1";
+  FILE* pipe = popen(command.c_str(), "r");
+  if (!pipe) throw std::runtime_error("cannot start ngspice");
+  std::string output;
+  char buffer[4096];
+  while (fgets(buffer, sizeof buffer, pipe)) output += buffer;
+  if (pclose(pipe) != 0 || output.find("rror") != std::string::npos) throw std::runtime_error("batch ngspice failed:\n" + output);
+
+  std::vector<double> currents;
+  const std::regex line(R"(-i\(vrail\) = ([-+0-9.eE]+))");
+  for (auto it = std::sregex_iterator(output.begin(), output.end(), line); it != std::sregex_iterator(); ++it)
+    currents.push_back(std::stod((*it)[1]));
+  return currents;
+}
+
+}  // namespace
+
+// The fitted current of fa_1 A&B&CIN at 1.2345 V (between training points 1.2 and 1.25)
+// against a batch ngspice run of one instance on one rail source. The neighbouring state
+// A&B&!CIN draws about half as much, so a swapped state or a factor of 2 shows.
+TEST(SecondSimulation, FittedCurrentOffGrid) {
+  const auto characterised = results("fa_1");
+  opgate::ChebyshevFit fit;
+  fit.vdd = characterised.at("vdd").get<double>();
+  fit.coefficients = state(characterised, "A&B&CIN").at("fit").at("chebyshev").get<std::vector<double>>();
+  const double fitted = fit(1.2345);
+
+  const auto batch = batch_currents("fa_1_abc.sp");
+  ASSERT_EQ(batch.size(), 1u);
+  ASSERT_GT(batch[0], 1e-13);
+  EXPECT_NEAR(fitted / batch[0], 1.0, 0.02) << "fitted " << fitted << " A, batch " << batch[0] << " A";
+}
+
+// The gmin figure of mux2i_2 !A0&!A1&!S (the largest of the run) against the same change
+// in a batch run of one instance, close enough to show a factor of 2.
+TEST(SecondSimulation, GminChange) {
+  const auto characterised = results("mux2i_2");
+  const double reported = state(characterised, "!A0&!A1&!S").at("gmin_change_pct").get<double>();
+
+  const auto batch = batch_currents("mux2i_2_gmin.sp");
+  ASSERT_EQ(batch.size(), 2u);
+  const double change = std::abs(batch[0] - batch[1]) / std::abs(batch[1]) * 100;
+  EXPECT_NEAR(reported / change, 1.0, 0.25) << "reported " << reported << "%, batch " << change << "%";
+  EXPECT_NEAR(characterised.at("vdd").get<double>() * batch[0] / state(characterised, "!A0&!A1&!S").at("power_w").get<double>(), 1.0, 0.01);
+}

@@ -1,0 +1,46 @@
+# opgate-wakeup-bench
+
+opgate-wakeup-bench characterises sky130_fd_sc_hd cells for power-gated logic. For every input state of a cell it sweeps the leakage drawn from the virtual supply with ngspice, fits it as a polynomial in the rail voltage, and writes Liberty that OpenSTA and Yosys read. Later steps use these fits to predict the wakeup time and energy of a header-gated cluster with the method of "A Polynomial Based Approach to Wakeup Time and Energy Estimation in Power-Gated Logic Clusters" (Tovinakere, Sentieys, Derrien), sections 2 and 3, and check the prediction against direct ngspice runs.
+
+The method, its decks and where it departs from the plan are in [doc/method.md](doc/method.md). The findings of the design review and what covers each are in [doc/design_review.rst](doc/design_review.rst).
+
+## Set-up
+
+The machine image provides ngspice 45 with libngspice in /usr/local, Yosys, OpenSTA (`sta`), the sky130A kit under `$PDK_ROOT` (default /opt/pdk) and `signoff`. The libraries are Debian packages:
+
+```
+apt-get install cmake pkg-config libeigen3-dev libgtest-dev nlohmann-json3-dev libtomlplusplus-dev libcli11-dev libssl-dev python3-matplotlib
+```
+
+Characterise fa_1 and mux2i_2 at tt and write `build/lib/tt/opgate_tt.lib`:
+
+```
+make lib
+```
+
+Run every test (unit tests, the mapping of a small design onto the written library, and the leakage replay):
+
+```
+make test
+```
+
+`.ci/run` installs the packages, runs `make test`, then `signoff run signoff/opgate.toml`.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command of the machine image. `signoff run signoff/opgate.toml` re-simulates the written library and judges the figures that `opgate bench leakage` prints against the locked limits in `signoff/opgate.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. Items not built yet or not met are listed in `signoff/pending`, which CI prints.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `opgate characterise CORNER CELL` | leakage sweeps at gmin and gmin/100, fits, unseen-point errors and pin capacitance, into `build/char/CORNER/CELL.json` |
+| `opgate liberty CORNER CELL...` | leaves out cells that fail, writes the header and cell fragments under `build/lib/CORNER/` |
+| `opgate bench leakage` | prints the figures of the leakage rows as `name = value` |
+| `opgate check-leakage CORNER` | every `leakage_power` of the written Liberty against a fresh operating point |
+
+Results of ngspice runs are kept in `build/cache`, keyed by the deck text with every include expanded and the libngspice version. The rendered deck of each run is kept in `build/cache/decks/KEY.sp` and runs in batch ngspice as it is.
+
+## Committed samples
+
+`lib/tt/opgate_tt.lib` is a copy of the built library made by `make sample`. Its first line names the command that made it, and signoff's `[[rebuilt]]` check holds it to the fresh build.
