@@ -16,7 +16,7 @@ all: lib
 
 binary: $(OPGATE)
 $(OPGATE): FORCE
-	@cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=RelWithDebInfo > build/cmake.log
+	@mkdir -p build && cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=RelWithDebInfo > build/cmake.log
 	@cmake --build build/cmake -j$(JOBS) >> build/cmake.log || (tail -40 build/cmake.log; exit 1)
 
 # characterisation, one worker per cell

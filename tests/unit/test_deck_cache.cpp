@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <unistd.h>
 
 #include <filesystem>
@@ -15,16 +17,9 @@
 namespace fs = std::filesystem;
 using namespace opgate;
 
-namespace {
+using opgate::test::error_of;
 
-std::string error_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const std::exception& error) {
-    return error.what();
-  }
-  return "no error";
-}
+namespace {
 
 void write(const fs::path& path, const std::string& text) {
   fs::create_directories(path.parent_path());

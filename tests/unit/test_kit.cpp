@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -13,18 +15,11 @@
 namespace fs = std::filesystem;
 using namespace opgate;
 
+using opgate::test::error_of;
+
 namespace {
 
 const fs::path kCases = fs::path(OPGATE_TEST_CASES) / "liberty";
-
-std::string error_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const std::exception& error) {
-    return error.what();
-  }
-  return "no error";
-}
 
 const Kit& sky130hd() {
   static const Kit kit = kit_by_name("sky130hd");

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <filesystem>
 #include <map>
 #include <stdexcept>
@@ -16,10 +18,7 @@ using nlohmann::json;
 
 namespace {
 
-const Cell& fa_1() {
-  static const Catalog catalog = read_catalog(std::filesystem::path(OPGATE_SOURCE_DIR) / "cells" / "catalog.toml");
-  return catalog.cell("fa_1");
-}
+const Cell& fa_1() { return opgate::test::catalog_cell("fa_1"); }
 
 // Our states in catalog order, the kit's in another literal order, both in W
 struct Row {

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <cstdio>
 #include <functional>
 #include <string>
@@ -10,16 +12,9 @@
 using namespace opgate;
 using ngspice::SimulationError;
 
-namespace {
+using opgate::test::error_of;
 
-std::string error_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const std::exception& error) {
-    return error.what();
-  }
-  return "no error";
-}
+namespace {
 
 std::string names(const ngspice::Analysis& analysis) {
   std::string out;

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <cmath>
 #include <filesystem>
 #include <map>
@@ -17,10 +19,7 @@ using nlohmann::json;
 
 namespace {
 
-const Cell& fa_1() {
-  static const Catalog catalog = read_catalog(std::filesystem::path(OPGATE_SOURCE_DIR) / "cells" / "catalog.toml");
-  return catalog.cell("fa_1");
-}
+const Cell& fa_1() { return opgate::test::catalog_cell("fa_1"); }
 
 const LibertyHeader& tt_header() {
   static const LibertyHeader header = read_liberty_header(kit_liberty(kit_by_name("sky130hd"), corner_by_name("tt")));
