@@ -1,0 +1,74 @@
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+
+#include <nlohmann/json.hpp>
+
+#include "library.h"
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+
+namespace {
+
+// A project root in a temporary folder with the catalog and the results of make lib
+fs::path copy_of_results(const std::string& name) {
+  const fs::path source = OPGATE_SOURCE_DIR;
+  const fs::path root = fs::path(::testing::TempDir()) / name;
+  fs::remove_all(root);
+  fs::create_directories(root / "cells");
+  fs::create_directories(root / "build" / "char" / "tt");
+  fs::copy_file(source / "cells" / "catalog.toml", root / "cells" / "catalog.toml");
+  for (const auto* cell : {"fa_1", "mux2i_2"}) {
+    const auto results = source / "build" / "char" / "tt" / (std::string(cell) + ".json");
+    if (!fs::exists(results)) throw std::runtime_error(results.string() + " is missing; make lib runs before the tests");
+    fs::copy_file(results, root / "build" / "char" / "tt" / (std::string(cell) + ".json"));
+  }
+  return root;
+}
+
+}  // namespace
+
+// A state that moves with gmin fails its whole cell; the other states are never written alone.
+TEST(Library, CellWithOneFailedStateIsLeftOut) {
+  const auto root = copy_of_results("library_gmin");
+  const auto path = root / "build" / "char" / "tt" / "fa_1.json";
+  json results = json::parse(std::ifstream(path));
+  results["failures"].push_back("fa_1 !A&!B&!CIN: moves 3.1% between gmin 1e-15 and 1e-17");
+  std::ofstream(path) << results.dump();
+
+  auto context = opgate::make_context(root, "sky130hd", "tt");
+  auto build = opgate::write_library(context, {"fa_1", "mux2i_2"}, "test");
+  ASSERT_EQ(build.written, std::vector<std::string>{"mux2i_2"});
+  ASSERT_EQ(build.left_out.size(), 1u);
+  EXPECT_EQ(build.left_out[0].cell, "fa_1");
+  EXPECT_NE(build.left_out[0].reason.find("moves 3.1%"), std::string::npos);
+  EXPECT_FALSE(fs::exists(root / "build" / "lib" / "tt" / "cells" / "fa_1.lib"));
+  EXPECT_TRUE(fs::exists(root / "build" / "lib" / "tt" / "cells" / "mux2i_2.lib"));
+}
+
+TEST(Library, EveryCellLeftOutWritesNothing) {
+  const auto root = copy_of_results("library_none");
+  for (const auto* cell : {"fa_1", "mux2i_2"}) {
+    const auto path = root / "build" / "char" / "tt" / (std::string(cell) + ".json");
+    json results = json::parse(std::ifstream(path));
+    results["failures"].push_back("made-up failure");
+    std::ofstream(path) << results.dump();
+  }
+  auto context = opgate::make_context(root, "sky130hd", "tt");
+  EXPECT_THROW(opgate::write_library(context, {"fa_1", "mux2i_2"}, "test"), std::runtime_error);
+}
+
+TEST(Library, ResultsOfOtherOptionsAreRefused) {
+  const auto root = copy_of_results("library_options");
+  auto context = opgate::make_context(root, "sky130hd", "tt", "reltol=1e-3 abstol=1e-15 gmin=1e-17 itl1=1000 itl2=1000 method=trap");
+  EXPECT_THROW(opgate::write_library(context, {"fa_1"}, "test"), std::runtime_error);
+}
+
+TEST(Library, MissingResultsFail) {
+  const auto root = copy_of_results("library_missing");
+  fs::remove(root / "build" / "char" / "tt" / "mux2i_2.json");
+  auto context = opgate::make_context(root, "sky130hd", "tt");
+  EXPECT_THROW(opgate::write_library(context, {"fa_1", "mux2i_2"}, "test"), std::runtime_error);
+}
