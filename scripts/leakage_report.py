@@ -24,7 +24,8 @@ def main():
         cell = json.loads(path.read_text())
         name = cell["cell"]
         runs = ", ".join(f"{r['kind']} {r['options'].split('gmin=')[1].split()[0]}: load {r['load_seconds']:.2f} s, "
-                         f"run {r['run_seconds']:.2f} s, gmin stepping {r['gmin_stepped']}" for r in cell["runs"])
+                         f"run {r['run_seconds']:.2f} s, gmin stepping " + ("; ".join(f"at `{at}`" for at in r["gmin_stepped"]) or "none")
+                         for r in cell["runs"])
         lines += [f"## {name}", "", f"Options `{cell['options']}`, {cell['vdd']} V, {cell['temp']} C. Sessions: {runs}.", "",
                   "| state | VPWR pW | VPB pW | total pW | kit pW | error % | degree | unseen / bound | unseen % above 1 pA | gmin change % |",
                   "|---|---|---|---|---|---|---|---|---|---|"]

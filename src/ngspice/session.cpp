@@ -91,7 +91,8 @@ struct Child {
   std::vector<std::string> banner;
   bool exited = false;
   bool allow_gmin_stepping = false;
-  int gmin_stepped = 0;
+  std::vector<std::string> gmin_stepped;
+  std::string last_alter;
 };
 
 Child* child = nullptr;
@@ -100,7 +101,7 @@ int on_char(char* text, int, void*) {
   std::string line(text ? text : "");
   if (child->command.empty() && child->analyses.empty()) child->banner.push_back(line);
   if (child->allow_gmin_stepping && completed_gmin_stepping(line) && line.find("completed") != std::string::npos)
-    ++child->gmin_stepped;
+    child->gmin_stepped.push_back(child->last_alter.empty() ? child->command : child->last_alter + "; " + child->command);
   if (auto reason = failure_reason(line, child->allow_gmin_stepping); !reason.empty())
     child->failures.push_back((child->command.empty() ? std::string("load") : child->command) + ": " + reason);
   return 0;
@@ -169,6 +170,7 @@ bool send(const std::string& line) {
       for (const auto& command : split.commands) {
         if (!state.failures.empty() || state.exited) break;
         state.command = command;
+        if (command.rfind("alter", 0) == 0) state.last_alter = command;
         if (!send(command)) state.failures.push_back(command + ": ngSpice_Command returned an error");
       }
       auto done = std::chrono::steady_clock::now();

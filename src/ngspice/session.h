@@ -23,7 +23,9 @@ struct Outcome {
   std::vector<Analysis> analyses;
   double load_seconds = 0;
   double run_seconds = 0;
-  int gmin_stepped = 0;  // operating points reached by completed dynamic gmin stepping
+  // Commands whose operating point needed completed dynamic gmin stepping, each after
+  // the last alter before it ("alter vrail dc=0.225; op")
+  std::vector<std::string> gmin_stepped;
 
   const Analysis& analysis(const std::string& command_prefix, int occurrence = 0) const;
 };

@@ -34,8 +34,8 @@ const nlohmann::json& state(const nlohmann::json& characterised, const std::stri
   throw std::runtime_error("no state " + when);
 }
 
-// Batch ngspice on a deck of tests/cases/second_simulation; the rail currents it prints.
-std::vector<double> batch_currents(const std::string& deck_name) {
+// Batch ngspice on a deck of tests/cases/second_simulation; what it prints.
+std::string batch_output(const std::string& deck_name) {
   const char* root = std::getenv("PDK_ROOT");
   const std::string folder = std::string(OPGATE_TEST_CASES) + "/second_simulation";
   std::string deck = std::regex_replace(read(folder + "/" + deck_name), std::regex("@PDK_ROOT@"), root ? root : "/opt/pdk");
@@ -49,7 +49,19 @@ std::vector<double> batch_currents(const std::string& deck_name) {
   char buffer[4096];
   while (fgets(buffer, sizeof buffer, pipe)) output += buffer;
   if (pclose(pipe) != 0 || output.find("rror") != std::string::npos) throw std::runtime_error("batch ngspice failed:\n" + output);
+  return output;
+}
 
+double printed(const std::string& output, const std::string& name) {
+  std::smatch match;
+  if (!std::regex_search(output, match, std::regex("\\b" + name + R"( *= *([-+0-9.eE]+))")))
+    throw std::runtime_error("batch ngspice printed no " + name + ":\n" + output);
+  return std::stod(match[1]);
+}
+
+// The rail currents a batch deck prints
+std::vector<double> batch_currents(const std::string& deck_name) {
+  const std::string output = batch_output(deck_name);
   std::vector<double> currents;
   const std::regex line(R"(-i\(vrail\) = ([-+0-9.eE]+))");
   for (auto it = std::sregex_iterator(output.begin(), output.end(), line); it != std::sregex_iterator(); ++it)
@@ -86,4 +98,22 @@ TEST(SecondSimulation, GminChange) {
   const double change = std::abs(batch[0] - batch[1]) / std::abs(batch[1]) * 100;
   EXPECT_NEAR(reported / change, 1.0, 0.25) << "reported " << reported << "%, batch " << change << "%";
   EXPECT_NEAR(characterised.at("vdd").get<double>() * batch[0] / state(characterised, "!A0&!A1&!S").at("power_w").get<double>(), 1.0, 0.01);
+}
+
+// Pin capacitance of fa_1 B with A and CIN high, against .meas integ of a batch run with a
+// 1 ps step. Rise and fall differ by about 4% here, so a swapped edge shows.
+TEST(SecondSimulation, PinCapacitance) {
+  const auto characterised = results("fa_1");
+  const nlohmann::json* side = nullptr;
+  for (const auto& pin : characterised.at("pins"))
+    if (pin.at("pin") == "B")
+      for (const auto& entry : pin.at("sides"))
+        if (entry.at("side") == "A&CIN") side = &entry;
+  ASSERT_NE(side, nullptr);
+
+  const std::string output = batch_output("fa_1_pin_b.sp");
+  const double rise = -printed(output, "q_rise") / 1.8;
+  const double fall = printed(output, "q_fall") / 1.8;
+  EXPECT_NEAR(side->at("rise").get<double>() / rise, 1.0, 0.015) << "batch rise " << rise << " F";
+  EXPECT_NEAR(side->at("fall").get<double>() / fall, 1.0, 0.015) << "batch fall " << fall << " F";
 }

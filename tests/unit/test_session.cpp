@@ -171,11 +171,11 @@ TEST(SessionOutcome, JsonRoundTrip) {
   ngspice::Outcome outcome;
   outcome.analyses.push_back({"op", "op1", {{"out", {2.0}}, {"i(v1)", {-1e-3}}}});
   outcome.load_seconds = 0.25;
-  outcome.gmin_stepped = 1;
+  outcome.gmin_stepped = {"alter vrail dc=0.225; op"};
   nlohmann::json text = outcome;
   auto back = text.get<ngspice::Outcome>();
   ASSERT_EQ(back.analyses.size(), 1u);
   EXPECT_EQ(back.analyses[0].vectors.at("i(v1)").at(0), -1e-3);
-  EXPECT_EQ(back.gmin_stepped, 1);
+  EXPECT_EQ(back.gmin_stepped, std::vector<std::string>{"alter vrail dc=0.225; op"});
   EXPECT_THROW(nlohmann::json::parse(R"({"analyses": []})").get<ngspice::Outcome>(), nlohmann::json::exception);
 }
