@@ -85,7 +85,6 @@ namespace {
 
 struct Child {
   std::vector<Analysis> analyses;
-  std::vector<std::string> names;
   std::string command;
   std::vector<std::string> failures;
   std::vector<std::string> banner;
@@ -119,11 +118,7 @@ int on_init(pvecinfoall info, int, void*) {
   Analysis analysis;
   analysis.command = child->command;
   analysis.plot = info->name ? info->name : "";
-  child->names.clear();
-  for (int k = 0; k < info->veccount; ++k) {
-    child->names.emplace_back(info->vecs[k]->vecname);
-    analysis.vectors[info->vecs[k]->vecname];
-  }
+  for (int k = 0; k < info->veccount; ++k) analysis.vectors[info->vecs[k]->vecname];
   child->analyses.push_back(std::move(analysis));
   return 0;
 }
