@@ -79,18 +79,9 @@ CapacitanceRun measure_capacitance(const Context& context, const Cell& cell, con
     }
   }
 
-  std::string deck = render_file(context.deck("pin_capacitance.sp"),
-                                 {{"cell", cell.name},
-                                  {"corner", context.corner.name},
-                                  {"options", context.options},
-                                  {"models", model_lines(context)},
-                                  {"netlist", context.kit.netlist.string()},
-                                  {"temp", format_number(context.corner.temp)},
-                                  {"vdd", format_number(vdd)},
-                                  {"instances", instances},
-                                  {"saves", saves},
-                                  {"step", format_number(timing.step)},
-                                  {"stop", format_number(timing.stop)}});
+  auto fields = deck_fields(context, cell.name, context.options);
+  fields.insert({{"instances", instances}, {"saves", saves}, {"step", format_number(timing.step)}, {"stop", format_number(timing.stop)}});
+  std::string deck = render_file(context.deck("pin_capacitance.sp"), fields);
   auto simulated = simulate(deck, context.cache, context.root);
   const auto& transient = simulated.outcome.analysis("tran");
   const auto& time = transient.vectors.at("time");
@@ -98,9 +89,7 @@ CapacitanceRun measure_capacitance(const Context& context, const Cell& cell, con
   CapacitanceRun run;
   run.key = simulated.key;
   run.from_cache = simulated.from_cache;
-  run.outcome.load_seconds = simulated.outcome.load_seconds;
-  run.outcome.run_seconds = simulated.outcome.run_seconds;
-  run.outcome.gmin_stepped = simulated.outcome.gmin_stepped;
+  run.outcome = simulated.outcome.without_vectors();
   for (const auto* input : inputs) {
     PinCapacitance pin{input->name, {}, 0, 0};
     for (const auto& probe : probes) {

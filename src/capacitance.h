@@ -26,7 +26,7 @@ struct PinCapacitance {
 struct CapacitanceRun {
   std::string key;
   bool from_cache = false;
-  ngspice::Outcome outcome;  // timing and counts only
+  ngspice::Outcome outcome;  // without vectors
   std::vector<PinCapacitance> pins;
 };
 

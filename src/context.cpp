@@ -95,6 +95,16 @@ std::string model_lines(const Context& context) {
   return out;
 }
 
+std::map<std::string, std::string> deck_fields(const Context& context, const std::string& cell, const std::string& options) {
+  return {{"cell", cell},
+          {"corner", context.corner.name},
+          {"options", options},
+          {"models", model_lines(context)},
+          {"netlist", context.kit.netlist.string()},
+          {"temp", format_number(context.corner.temp)},
+          {"vdd", format_number(context.corner.vdd)}};
+}
+
 std::string format_number(double value) {
   if (!std::isfinite(value)) throw std::runtime_error("a deck value is not a finite number");
   char text[40];

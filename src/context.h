@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <string>
 
 #include "cache.h"
@@ -35,6 +36,9 @@ std::string option_value(const std::string& options, const std::string& name);
 std::string with_option(const std::string& options, const std::string& name, const std::string& value);
 
 std::string format_number(double value);
+
+// Fields every cell deck template shares: cell, corner, options, models, netlist, temp, vdd.
+std::map<std::string, std::string> deck_fields(const Context& context, const std::string& cell, const std::string& options);
 
 // The lines of the combined models' section for the corner's process, with whole paths.
 // Including these loads in about 0.6 s where ".lib FILE tt" took 8 s, because ngspice

@@ -67,14 +67,6 @@ std::optional<double> to_number(const std::string& text) {
   return value;
 }
 
-double power_unit_watts(const std::string& unit) {
-  if (unit == "1W") return 1.0;
-  if (unit == "1mW") return 1e-3;
-  if (unit == "1uW") return 1e-6;
-  if (unit == "1nW") return 1e-9;
-  if (unit == "1pW") return 1e-12;
-  throw std::runtime_error("unsupported leakage_power_unit '" + unit + "'");
-}
 
 double time_unit_seconds(const std::string& unit) {
   if (unit == "1ns") return 1e-9;
@@ -109,6 +101,15 @@ void require_file(const std::string& kit, const fs::path& path, bool directory =
 }
 
 }  // namespace
+
+double power_unit_watts(const std::string& unit) {
+  if (unit == "1W") return 1.0;
+  if (unit == "1mW") return 1e-3;
+  if (unit == "1uW") return 1e-6;
+  if (unit == "1nW") return 1e-9;
+  if (unit == "1pW") return 1e-12;
+  throw std::runtime_error("unsupported leakage_power_unit '" + unit + "'");
+}
 
 Corner corner_by_name(const std::string& name) {
   if (name == "tt") return {"tt", "tt", 1.80, 25, "tt_025C_1v80"};

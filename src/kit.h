@@ -49,6 +49,9 @@ struct LibertyHeader {
   double time_unit_seconds() const;
 };
 
+// "1nW" -> 1e-9; throws for any other spelling than 1W, 1mW, 1uW, 1nW, 1pW.
+double power_unit_watts(const std::string& unit);
+
 // Reads the library group's attributes up to the first cell. Throws for a missing file or
 // a header without the units, thresholds or operating conditions that we copy.
 LibertyHeader read_liberty_header(const std::filesystem::path& path);

@@ -47,7 +47,7 @@ std::vector<double> Curve::total() const {
 }
 
 std::string state_instances(const Context& context, const Cell& cell, const std::vector<State>& states,
-                            std::vector<std::string>& saves) {
+                            std::string& saves) {
   std::string text;
   for (size_t s = 0; s < states.size(); ++s) {
     const std::string id = std::to_string(s);
@@ -69,35 +69,26 @@ std::string state_instances(const Context& context, const Cell& cell, const std:
         text += " o" + id + "_" + pin.name;
     }
     text += " " + context.kit_cell(cell.name) + "\n";
-    saves.push_back("i(vp" + id + ")");
-    saves.push_back("i(vb" + id + ")");
+    saves += (saves.empty() ? "" : " ") + ("i(vp" + id + ") i(vb" + id + ")");
   }
   return text;
 }
 
 std::string sweep_deck(const Context& context, const Cell& cell, const std::string& options) {
   const double vdd = context.corner.vdd;
-  std::vector<std::string> saves;
+  std::string saves;
   std::string instances = state_instances(context, cell, cell.states(), saves);
   // Unseen points are single operating points, off the training sweep's path.
   std::string unseen;
   for (double volts : unseen_points(vdd)) unseen += "alter vrail dc=" + format_number(volts) + "\nop\n";
   unseen.pop_back();
 
-  std::string save_line;
-  for (const auto& save : saves) save_line += (save_line.empty() ? "" : " ") + save;
-  return render_file(context.deck("leakage_sweep.sp"),
-                     {{"cell", cell.name},
-                      {"corner", context.corner.name},
-                      {"options", options},
-                      {"models", model_lines(context)},
-                      {"netlist", context.kit.netlist.string()},
-                      {"temp", format_number(context.corner.temp)},
-                      {"vdd", format_number(vdd)},
-                      {"instances", instances},
-                      {"saves", save_line},
-                      {"step", format_number(vdd / training_steps)},
-                      {"unseen_points", unseen}});
+  auto fields = deck_fields(context, cell.name, options);
+  fields.insert({{"instances", instances},
+                 {"saves", saves},
+                 {"step", format_number(vdd / training_steps)},
+                 {"unseen_points", unseen}});
+  return render_file(context.deck("leakage_sweep.sp"), fields);
 }
 
 const std::vector<double>& source_current(const ngspice::Analysis& analysis, const std::string& source) {
@@ -131,9 +122,7 @@ Sweep run_sweep(const Context& context, const Cell& cell, const std::string& opt
   sweep.options = options;
   sweep.key = simulated.key;
   sweep.from_cache = simulated.from_cache;
-  sweep.outcome.load_seconds = outcome.load_seconds;
-  sweep.outcome.run_seconds = outcome.run_seconds;
-  sweep.outcome.gmin_stepped = outcome.gmin_stepped;
+  sweep.outcome = outcome.without_vectors();
 
   const auto& training = outcome.analysis("dc", 0);
   check_points(training.vectors.at("v-sweep"), training_grid(vdd), "training sweep");

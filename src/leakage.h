@@ -36,14 +36,14 @@ struct Sweep {
   std::string options;
   std::string key;
   bool from_cache = false;
-  ngspice::Outcome outcome;  // timing and counts only; vectors are cleared
+  ngspice::Outcome outcome;  // without vectors
   std::vector<StateSweep> states;
 };
 
 // Instances of every state on one rail, each with its own VPWR and VPB ammeters.
 // Inputs at 1 are tied to the instance's own VPWR node and inputs at 0 to ground.
-std::string state_instances(const Context& context, const Cell& cell, const std::vector<State>& states,
-                            std::vector<std::string>& saves);
+// saves receives the .save list of their ammeters.
+std::string state_instances(const Context& context, const Cell& cell, const std::vector<State>& states, std::string& saves);
 
 std::string sweep_deck(const Context& context, const Cell& cell, const std::string& options);
 Sweep run_sweep(const Context& context, const Cell& cell, const std::string& options);

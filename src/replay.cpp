@@ -17,10 +17,7 @@ namespace {
 double power_unit(const liberty::Group& library) {
   auto unit = library.simple("leakage_power_unit");
   if (!unit) throw std::runtime_error("Liberty has no leakage_power_unit");
-  static const std::map<std::string, double> units = {{"1W", 1}, {"1mW", 1e-3}, {"1uW", 1e-6}, {"1nW", 1e-9}, {"1pW", 1e-12}};
-  auto found = units.find(*unit);
-  if (found == units.end()) throw std::runtime_error("unknown leakage_power_unit " + *unit);
-  return found->second;
+  return power_unit_watts(*unit);
 }
 
 }  // namespace
@@ -58,10 +55,8 @@ std::vector<ReplayRow> replay_leakage(const Context& context, const std::filesys
     }
     if (states.empty()) throw std::runtime_error(kit_name + " has no leakage_power group");
 
-    std::vector<std::string> saves;
+    std::string saves;
     std::string instances = state_instances(context, cell, states, saves);
-    std::string save_line;
-    for (const auto& save : saves) save_line += (save_line.empty() ? "" : " ") + save;
     auto deck = render_file(context.deck("leakage_op.sp"), {{"cell", cell.name},
                                                            {"corner", context.corner.name},
                                                            {"options", context.options},
@@ -69,7 +64,7 @@ std::vector<ReplayRow> replay_leakage(const Context& context, const std::filesys
                                                            {"netlist", context.kit.netlist.string()},
                                                            {"vdd", format_number(vdd)},
                                                            {"instances", instances},
-                                                           {"saves", save_line}});
+                                                           {"saves", saves}});
     auto simulated = simulate(deck, context.cache, context.root, true);
     const auto& point = simulated.outcome.analysis("op");
     for (size_t s = 0; s < states.size(); ++s) {

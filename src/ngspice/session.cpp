@@ -24,6 +24,14 @@ const Analysis& Outcome::analysis(const std::string& command_prefix, int occurre
   throw SimulationError("no analysis '" + command_prefix + "' in the session's results");
 }
 
+Outcome Outcome::without_vectors() const {
+  Outcome out;
+  out.load_seconds = load_seconds;
+  out.run_seconds = run_seconds;
+  out.gmin_stepped = gmin_stepped;
+  return out;
+}
+
 void to_json(json& out, const Analysis& analysis) {
   out = json{{"command", analysis.command}, {"plot", analysis.plot}, {"vectors", analysis.vectors}};
 }

@@ -28,6 +28,7 @@ struct Outcome {
   std::vector<std::string> gmin_stepped;
 
   const Analysis& analysis(const std::string& command_prefix, int occurrence = 0) const;
+  Outcome without_vectors() const;  // timing and gmin stepping only
 };
 
 void to_json(nlohmann::json& out, const Analysis& analysis);
