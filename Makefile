@@ -3,7 +3,9 @@
 
 CORNER ?= tt
 CELLS ?= fa_1 mux2i_2
+# parallel characterisation workers; make lib JOBS=8 to use more cores
 JOBS ?= 2
+MAKEFLAGS += -j$(JOBS)
 OPGATE := build/cmake/opgate
 CHAR := $(CELLS:%=build/char/$(CORNER)/%.json)
 LIB := build/lib/$(CORNER)/opgate_$(CORNER).lib
@@ -11,13 +13,15 @@ MADE_BY := made by: make lib CORNER=$(CORNER) (opgate characterise, then opgate 
 
 export TMPDIR := /tmp
 
-.PHONY: all binary lib sample report map test unit-tests map-tests check-leakage signoff clean FORCE
+.PHONY: all binary lib sample report map test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
 all: lib
 
 binary: $(OPGATE)
 $(OPGATE): FORCE
-	@mkdir -p build && cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=RelWithDebInfo > build/cmake.log
-	@cmake --build build/cmake -j$(JOBS) >> build/cmake.log || (tail -40 build/cmake.log; exit 1)
+	@start=$$(date +%s); echo "opgate: building the binary, log in build/cmake.log" >&2; \
+	mkdir -p build && cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=RelWithDebInfo > build/cmake.log && \
+	env -u MAKEFLAGS -u MFLAGS cmake --build build/cmake -j$(JOBS) >> build/cmake.log || { tail -40 build/cmake.log; exit 1; }; \
+	echo "opgate: binary built in $$(( $$(date +%s) - start )) s" >&2
 
 # characterisation, one worker per cell
 build/char/$(CORNER)/%.json: $(OPGATE) decks/leakage_sweep.sp decks/pin_capacitance.sp cells/catalog.toml
@@ -26,7 +30,8 @@ build/char/$(CORNER)/%.json: $(OPGATE) decks/leakage_sweep.sp decks/pin_capacita
 lib: $(LIB)
 $(LIB): $(CHAR)
 	$(OPGATE) liberty $(CORNER) $(CELLS) --made-by "$(MADE_BY)"
-	cat build/lib/$(CORNER)/header.lib build/lib/$(CORNER)/cells/*.lib build/lib/$(CORNER)/footer.lib > $@
+	cat build/lib/$(CORNER)/header.lib build/lib/$(CORNER)/cells/*.lib build/lib/$(CORNER)/footer.lib > $@.tmp
+	mv $@.tmp $@
 
 # committed sample, which signoff's [[rebuilt]] holds to the fresh build
 sample: $(LIB)
@@ -51,7 +56,12 @@ unit-tests: $(OPGATE) $(LIB)
 map-tests: $(LIB)
 	LIBERTY=$(LIB) bash tests/map/run_map_tests.sh
 
-test: unit-tests map-tests map check-leakage
+cli-tests: $(OPGATE) $(LIB)
+	bash tests/cli/run_cli_tests.sh
+
+# the parts of test run one after another, each with its own parallelism
+.NOTPARALLEL: test
+test: unit-tests map-tests cli-tests map check-leakage
 
 signoff: $(LIB)
 	signoff run signoff/opgate.toml

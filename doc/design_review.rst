@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture found ten faults (F1 to F10), and a second reading of the plan (issue 6) added more cases. Each is listed with its fix and with the test or run that covers it. Where the part is not built yet, the entry names the part that will cover it.
+The design review of the architecture found ten faults (F1 to F10), a second reading of the plan (issue 6) added more cases, and a trial of the first landing as a new user, with bad input and interruption (issue 8), added six more (R8.1 to R8.6). Each is listed with its fix and with the test or run that covers it. Where the part is not built yet, the entry names the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,33 @@ The design review of the architecture found ten faults (F1 to F10), and a second
      - high
      - The baseline gmin is 1e-17 S. No state is ever dropped: a state that moves more than 1% fails, and its whole cell is left out and named. A batch probe gave 0.2492, 0.2414 and 0.2409 pA at gmin 1e-15, 1e-17 and 1e-19 for that state.
      - ``leakage.gmin_error_pct`` counts every state of every written cell; xnor2_1 itself is characterised with the next four cells.
+   * - R8.1
+     - An edited digit in a stored result was used silently, and a larger edit left fa_1 out as "no degree fits"
+     - high
+     - Each cache entry holds the SHA-256 of its result. An entry that fails it is refused with a message naming the file and the remedy, and the command fails before it writes anything derived.
+     - ``tests/unit/test_deck_cache.cpp`` (EditedDigitIsRefused, EntryWithoutChecksumIsRefused).
+   * - R8.2
+     - A cut cache entry or a stored-text mismatch gave a 2 MB message that echoed the deck
+     - medium
+     - One line under 300 characters naming the entry, and for a mismatch the first differing line, cut short.
+     - ``tests/unit/test_deck_cache.cpp`` (TruncatedEntryGivesOneShortLine, OtherDeckTextNamesFirstDifferingLine, CacheDifference).
+   * - R8.3
+     - ``opgate liberty tt nokit_1`` removed the fragments before it failed
+     - medium
+     - Every argument and input is read before any output is touched. Fragments are staged in a folder of their own and renamed into place.
+     - ``tests/cli/run_cli_tests.sh`` (liberty_bad_cell, liberty_missing_results, liberty_full_name).
+   * - R8.4
+     - After SIGTERM to ``opgate characterise`` its ngspice worker ran on for 20 s or more, and the deck of the unfinished run stayed in the cache folder
+     - medium
+     - The worker sets PR_SET_PDEATHSIG. The parent passes SIGTERM and SIGINT on, waits for the worker and exits by the same signal. The deck is kept only after its run has finished.
+     - ``tests/cli/run_cli_tests.sh`` (sigterm, by the worker pid printed at its start).
+   * - R8.5
+     - A catalog without fa_1's pin B failed inside ngspice with "there aren't any circuits loaded"
+     - medium
+     - The catalog is checked against the kit's ``.subckt`` ports, names and order, and every function and three_state against the cell's inputs, before any deck is written.
+     - ``tests/unit/test_catalog_kit.cpp`` and ``tests/cli/run_cli_tests.sh`` (catalog_without_pin, catalog_function_pin).
+   * - R8.6
+     - Two ``make lib`` runs on one cache simulated each deck twice
+     - low
+     - A run holds an flock on its key. A second process waits and then reads the entry.
+     - ``tests/unit/test_deck_cache.cpp`` (TwoProcessesOneSimulation) and ``tests/cli/run_cli_tests.sh`` (parallel_runs).

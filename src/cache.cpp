@@ -1,20 +1,58 @@
 #include "cache.h"
 
+#include <fcntl.h>
+#include <sys/file.h>
 #include <unistd.h>
 
+#include <cerrno>
+#include <cstring>
 #include <fstream>
 #include <sstream>
+
+#include "deck.h"
+#include "ngspice/session.h"
 
 namespace opgate {
 
 namespace fs = std::filesystem;
 using nlohmann::json;
 
+namespace {
+
+constexpr const char* remedy = "; remove the file and run again";
+
+std::string result_checksum(const json& result) { return sha256_hex(result.dump()); }
+
+// Printable, short excerpt of one line for a message
+std::string excerpt(const std::string& line) {
+  constexpr size_t longest = 32;
+  std::string out;
+  for (char c : line.substr(0, longest)) out += (c >= 0x20 && c < 0x7f) ? c : '?';
+  if (line.size() > longest) out += "...";
+  return out;
+}
+
+}  // namespace
+
+std::string first_difference(const std::string& stored, const std::string& current) {
+  std::istringstream a(stored), b(current);
+  std::string line_a, line_b;
+  for (size_t number = 1;; ++number) {
+    bool more_a = static_cast<bool>(std::getline(a, line_a));
+    bool more_b = static_cast<bool>(std::getline(b, line_b));
+    if (!more_a && !more_b) return "a line ending";
+    if (!more_a) line_a = "<end>";
+    if (!more_b) line_b = "<end>";
+    if (!more_a || !more_b || line_a != line_b)
+      return "line " + std::to_string(number) + " (stored \"" + excerpt(line_a) + "\", now \"" + excerpt(line_b) + "\")";
+  }
+}
+
 Cache::Cache(fs::path folder) : folder_(std::move(folder)) {}
 
 fs::path Cache::entry(const std::string& key) const {
   if (key.size() != 64 || key.find_first_not_of("0123456789abcdef") != std::string::npos)
-    throw CacheError("malformed cache key '" + key + "'");
+    throw CacheError("malformed cache key '" + excerpt(key) + "'");
   return folder_ / key.substr(0, 2) / (key + ".json");
 }
 
@@ -23,16 +61,21 @@ std::optional<json> Cache::find(const std::string& key, const std::string& expan
   std::ifstream in(path);
   if (!in) return std::nullopt;
 
+  // A parse error's own text can quote the whole deck, so it is not passed on.
   json stored;
   try {
     in >> stored;
-  } catch (const std::exception& error) {
-    throw CacheError("unreadable cache entry " + path.string() + ": " + error.what());
+  } catch (const std::exception&) {
+    throw CacheError("unreadable cache entry " + path.string() + " (cut short or garbled)" + remedy);
   }
-  if (!stored.contains("deck") || !stored.contains("result"))
-    throw CacheError("cache entry " + path.string() + " lacks its deck or result");
-  if (stored["deck"].get<std::string>() != expanded_text)
-    throw CacheError("cache entry " + path.string() + " was made from other deck text under the same key");
+  if (!stored.is_object() || !stored.contains("deck") || !stored.contains("result") || !stored.contains("result_sha256") ||
+      !stored["deck"].is_string() || !stored["result_sha256"].is_string())
+    throw CacheError("cache entry " + path.string() + " lacks its deck, result or checksum" + remedy);
+  if (stored["result_sha256"].get<std::string>() != result_checksum(stored["result"]))
+    throw CacheError("corrupt cache entry " + path.string() + ": its result fails its checksum" + remedy);
+  const auto& text = stored["deck"].get_ref<const std::string&>();
+  if (text != expanded_text)
+    throw CacheError("cache entry " + path.string() + " holds other deck text at " + first_difference(text, expanded_text) + remedy);
   return stored["result"];
 }
 
@@ -40,15 +83,43 @@ void Cache::store(const std::string& key, const std::string& expanded_text, cons
   auto path = entry(key);
   fs::create_directories(path.parent_path());
 
-  // Write beside the entry and rename, so that a parallel worker never reads half an entry.
+  // Written beside the entry and renamed, so a parallel reader never sees half an entry.
   auto temporary = path;
   temporary += ".tmp." + std::to_string(::getpid());
   {
     std::ofstream out(temporary);
-    out << json{{"deck", expanded_text}, {"result", result}}.dump();
-    if (!out) throw CacheError("cannot write cache entry " + temporary.string());
+    out << json{{"deck", expanded_text}, {"result_sha256", result_checksum(result)}, {"result", result}}.dump();
+    if (!out) {
+      out.close();
+      fs::remove(temporary);
+      throw CacheError("cannot write cache entry " + temporary.string());
+    }
   }
   fs::rename(temporary, path);
+}
+
+Cache::Lock::Lock(const Cache& cache, const std::string& key) {
+  const auto path = cache.folder() / "locks" / (key + ".lock");
+  cache.entry(key);
+  fs::create_directories(path.parent_path());
+  fd_ = ::open(path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
+  if (fd_ < 0) throw CacheError("cannot open lock " + path.string() + ": " + std::strerror(errno));
+  while (::flock(fd_, LOCK_EX) != 0) {
+    if (errno != EINTR) {
+      ::close(fd_);
+      throw CacheError("cannot lock " + path.string() + ": " + std::strerror(errno));
+    }
+    try {
+      ngspice::check_interrupted();
+    } catch (...) {
+      ::close(fd_);
+      throw;
+    }
+  }
+}
+
+Cache::Lock::~Lock() {
+  if (fd_ >= 0) ::close(fd_);
 }
 
 }  // namespace opgate

@@ -1,6 +1,8 @@
 #include "catalog.h"
 
+#include <cctype>
 #include <set>
+#include <string_view>
 #include <sstream>
 #include <stdexcept>
 
@@ -76,9 +78,30 @@ State Cell::parse_when(const std::string& when) const {
 }
 
 const Cell& Catalog::cell(const std::string& name) const {
-  for (const auto& cell : cells)
+  std::string known;
+  for (const auto& cell : cells) {
     if (cell.name == name) return cell;
-  throw std::runtime_error("cell " + name + " is not in the catalog");
+    known += (known.empty() ? "" : ", ") + cell.name;
+  }
+  throw std::runtime_error("cell " + name + " is not in the catalog (cells: " + known + ")");
+}
+
+std::vector<std::string> function_variables(const std::string& function) {
+  std::vector<std::string> out;
+  for (size_t at = 0; at < function.size();) {
+    const unsigned char c = static_cast<unsigned char>(function[at]);
+    if (std::isalpha(c) || c == '_') {
+      size_t end = at;
+      while (end < function.size() && (std::isalnum(static_cast<unsigned char>(function[end])) || function[end] == '_')) ++end;
+      out.push_back(function.substr(at, end - at));
+      at = end;
+    } else if (std::isspace(c) || std::string_view("!&|^()'*+01").find(static_cast<char>(c)) != std::string_view::npos) {
+      ++at;
+    } else {
+      throw std::runtime_error("function \"" + function + "\" holds '" + std::string(1, static_cast<char>(c)) + "'");
+    }
+  }
+  return out;
 }
 
 Catalog read_catalog(const std::filesystem::path& path) {
@@ -116,6 +139,23 @@ Catalog read_catalog(const std::filesystem::path& path) {
       for (const auto& other : cell.pins)
         if (other.name == pin.name) throw std::runtime_error("cell " + cell.name + " names pin " + pin.name + " twice");
       cell.pins.push_back(pin);
+    }
+    for (const auto& pin : cell.pins) {
+      for (const auto* text : {&pin.function, &pin.three_state}) {
+        std::vector<std::string> variables;
+        try {
+          variables = function_variables(*text);
+        } catch (const std::runtime_error& error) {
+          throw std::runtime_error("catalog cell " + cell.name + " pin " + pin.name + ": " + error.what());
+        }
+        for (const auto& variable : variables) {
+          bool input = false;
+          for (const auto* candidate : cell.inputs()) input |= candidate->name == variable;
+          if (!input)
+            throw std::runtime_error("catalog cell " + cell.name + ": the " + (text == &pin.function ? "function" : "three_state") +
+                                     " of " + pin.name + " names " + variable + ", which is not an input pin of the cell");
+        }
+      }
     }
     for (const auto& other : catalog.cells)
       if (other.name == cell.name) throw std::runtime_error("catalog names cell " + cell.name + " twice");

@@ -37,6 +37,10 @@ struct Catalog {
   const Cell& cell(const std::string& name) const;
 };
 
+// Also checks that every function and three_state names only input pins of its cell.
 Catalog read_catalog(const std::filesystem::path& path);
+
+// The variables of a Liberty function string, in order of appearance ("A&!B" -> A, B).
+std::vector<std::string> function_variables(const std::string& function);
 
 }  // namespace opgate

@@ -1,5 +1,6 @@
 #include "context.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -13,6 +14,42 @@ std::filesystem::path Context::characterised(const std::string& cell) const {
   return root / "build" / "char" / corner.name / (cell + ".json");
 }
 
+const Cell& Context::cell(const std::string& name) const {
+  const bool full = name.size() > kit.cell_prefix.size() && name.compare(0, kit.cell_prefix.size(), kit.cell_prefix) == 0;
+  return catalog.cell(full ? name.substr(kit.cell_prefix.size()) : name);
+}
+
+void check_catalog_against_kit(const Catalog& catalog, const Kit& kit) {
+  const auto subckts = read_subckt_ports(kit.netlist);
+  for (const auto& cell : catalog.cells) {
+    const std::string full = kit.cell_prefix + cell.name;
+    auto found = subckts.find(full);
+    if (found == subckts.end())
+      throw std::runtime_error("catalog cell " + cell.name + ": the kit netlist " + kit.netlist.string() + " has no .subckt " + full);
+    const auto& ports = found->second;
+    std::string order;
+    for (const auto& port : ports) order += (order.empty() ? "" : " ") + port;
+
+    for (size_t k = 0; k < std::max(ports.size(), cell.pins.size()); ++k) {
+      if (k < ports.size() && k < cell.pins.size() && ports[k] == cell.pins[k].name) continue;
+      std::string problem;
+      bool in_catalog = false, in_kit = false;
+      if (k < ports.size())
+        for (const auto& pin : cell.pins) in_catalog |= pin.name == ports[k];
+      if (k < cell.pins.size())
+        for (const auto& port : ports) in_kit |= port == cell.pins[k].name;
+      if (k < ports.size() && !in_catalog)
+        problem = "lacks pin " + ports[k] + " of the kit's .subckt";
+      else if (k < cell.pins.size() && !in_kit)
+        problem = "names pin " + cell.pins[k].name + ", which the kit's .subckt does not have";
+      else
+        problem = "puts pin " + (k < cell.pins.size() ? cell.pins[k].name : ports[k]) + " at position " + std::to_string(k + 1) +
+                  ", out of the kit's order";
+      throw std::runtime_error("catalog cell " + cell.name + " " + problem + " (kit order: " + order + ")");
+    }
+  }
+}
+
 Context make_context(const std::filesystem::path& root, const std::string& kit, const std::string& corner,
                      const std::string& options) {
   Context context;
@@ -20,6 +57,7 @@ Context make_context(const std::filesystem::path& root, const std::string& kit, 
   context.kit = kit_by_name(kit);
   context.corner = corner_by_name(corner);
   context.catalog = read_catalog(root / "cells" / "catalog.toml");
+  check_catalog_against_kit(context.catalog, context.kit);
   context.options = options;
   context.cache = Cache(root / "build" / "cache");
   return context;

@@ -26,8 +26,16 @@ struct Context {
   std::filesystem::path deck(const std::string& name) const { return root / "decks" / name; }
   std::filesystem::path characterised(const std::string& cell) const;  // build/char/CORNER/CELL.json
   std::string kit_cell(const std::string& cell) const { return kit.cell_prefix + cell; }
+
+  // A catalog cell by its short name or the kit's full one (fa_1, sky130_fd_sc_hd__fa_1)
+  const Cell& cell(const std::string& name) const;
 };
 
+// Every catalog cell against the kit netlist's .subckt: the same pins in the same order.
+// Throws naming the cell and the first pin that differs.
+void check_catalog_against_kit(const Catalog& catalog, const Kit& kit);
+
+// Reads the kit and the catalog and checks them against each other before anything is run.
 Context make_context(const std::filesystem::path& root, const std::string& kit, const std::string& corner,
                      const std::string& options = baseline_options);
 

@@ -1,5 +1,6 @@
 #include "kit.h"
 
+#include <algorithm>
 #include <charconv>
 #include <cmath>
 #include <cstdlib>
@@ -297,6 +298,43 @@ std::map<std::string, double> read_kit_leakage(const fs::path& liberty_path, con
   }
   if (leakage.empty()) throw std::runtime_error(source + ": cell " + cell + " has no leakage_power group");
   return leakage;
+}
+
+std::map<std::string, std::vector<std::string>> read_subckt_ports(const fs::path& netlist) {
+  std::ifstream in(netlist);
+  if (!in) throw std::runtime_error("cannot open netlist " + netlist.string());
+
+  std::map<std::string, std::vector<std::string>> out;
+  std::vector<std::string>* open = nullptr;
+  std::string line;
+  while (std::getline(in, line)) {
+    std::istringstream words(line);
+    std::string head;
+    words >> head;
+    if (head == "+" && open) {
+      for (std::string word; words >> word;) open->push_back(word);
+      continue;
+    }
+    if (!head.empty() && head[0] == '+' && open) {
+      open->push_back(head.substr(1));
+      for (std::string word; words >> word;) open->push_back(word);
+      continue;
+    }
+    open = nullptr;
+    for (auto& c : head) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    if (head != ".subckt") continue;
+    std::string name;
+    if (!(words >> name)) throw std::runtime_error(netlist.string() + ": .subckt line without a name");
+    open = &out[name];
+    open->clear();
+    for (std::string word; words >> word;) open->push_back(word);
+  }
+  for (auto& [name, ports] : out) {
+    // Parameters after the ports are not ports
+    auto param = std::find_if(ports.begin(), ports.end(), [](const std::string& word) { return word.find('=') != std::string::npos; });
+    ports.erase(param, ports.end());
+  }
+  return out;
 }
 
 double lef_area(const fs::path& lef, const std::string& macro) {

@@ -60,6 +60,10 @@ LibertyHeader read_liberty_header(const std::filesystem::path& path);
 // file or the cell is missing or a group lacks its value.
 std::map<std::string, double> read_kit_leakage(const std::filesystem::path& liberty, const std::string& cell);
 
+// Port names of every .subckt of a SPICE netlist, continuation lines joined.
+// Throws for a missing file or a .subckt line without a name.
+std::map<std::string, std::vector<std::string>> read_subckt_ports(const std::filesystem::path& netlist);
+
 // SIZE of a MACRO in a LEF, as um^2. Throws when the macro or its SIZE is missing.
 double lef_area(const std::filesystem::path& lef, const std::string& macro);
 

@@ -115,7 +115,8 @@ Sweep run_sweep(const Context& context, const Cell& cell, const std::string& opt
   // Newton from a cold start fails at a few low rail voltages in fa_1 (stack nodes between
   // two off devices), and which points fail changes with any option, so leakage decks
   // accept dynamic gmin stepping that completes and record how often it ran.
-  auto simulated = simulate(sweep_deck(context, cell, options), context.cache, context.root, true);
+  auto simulated = simulate(sweep_deck(context, cell, options), context.cache, context.root, true,
+                            cell.name + " leakage sweep, gmin=" + option_value(options, "gmin"));
   const auto& outcome = simulated.outcome;
 
   Sweep sweep;

@@ -1,5 +1,7 @@
 #include "library.h"
 
+#include <unistd.h>
+
 #include <fstream>
 #include <iostream>
 #include <stdexcept>
@@ -7,6 +9,7 @@
 #include "figures.h"
 #include "liberty/parser.h"
 #include "liberty/writer.h"
+#include "ngspice/session.h"
 #include "replay.h"
 
 namespace opgate {
@@ -33,21 +36,35 @@ void write_text(const fs::path& path, const std::string& text) {
   if (!out) throw std::runtime_error("cannot write " + path.string());
 }
 
+// Staged files move into place by rename, so no fragment is ever seen half written.
+void publish(const fs::path& staging, const fs::path& folder) {
+  const std::string id = std::to_string(::getpid());
+  const auto retired = folder / (".retired." + id);
+  fs::remove_all(retired);
+  if (fs::exists(folder / "cells")) fs::rename(folder / "cells", retired);
+  fs::rename(staging / "cells", folder / "cells");
+  fs::remove_all(retired);
+  for (const auto& entry : fs::directory_iterator(staging)) fs::rename(entry.path(), folder / entry.path().filename());
+  fs::remove_all(staging);
+}
+
 // The kit's leakage is the specification's reference at tt only
 bool compared_with_kit(const Corner& corner) { return corner.name == "tt"; }
 
 }  // namespace
 
 LibraryBuild write_library(const Context& context, const std::vector<std::string>& cells, const std::string& made_by) {
+  // Every argument and input is read before any output is touched.
+  std::vector<const Cell*> chosen;
+  for (const auto& name : cells) chosen.push_back(&context.cell(name));
   const auto kit_liberty_file = kit_liberty(context.kit, context.corner);
   const auto header = read_liberty_header(kit_liberty_file);
-  const fs::path folder = context.root / "build" / "lib" / context.corner.name;
-  fs::remove_all(folder / "cells");
 
   LibraryBuild build;
+  std::map<std::string, std::string> fragments;
   json left = json::array(), compared = json::array();
-  for (const auto& name : cells) {
-    const Cell& cell = context.catalog.cell(name);
+  for (const Cell* cell : chosen) {
+    const std::string& name = cell->name;
     const json results = read_json(context.characterised(name));
     if (results.at("options") != context.options)
       throw std::runtime_error(name + " was characterised with options '" + results.at("options").get<std::string>() + "'");
@@ -56,7 +73,7 @@ LibraryBuild write_library(const Context& context, const std::vector<std::string
     for (const auto& failure : results.at("failures")) reason += (reason.empty() ? "" : "; ") + failure.get<std::string>();
 
     if (compared_with_kit(context.corner)) {
-      auto comparison = compare_with_kit(cell, results, read_kit_leakage(kit_liberty_file, context.kit_cell(name)));
+      auto comparison = compare_with_kit(*cell, results, read_kit_leakage(kit_liberty_file, context.kit_cell(name)));
       json rows = json::array();
       for (const auto& row : comparison.states)
         rows.push_back({{"when", row.when}, {"ours_w", row.ours}, {"kit_w", row.kit}, {"error_pct", row.error_pct}});
@@ -72,16 +89,28 @@ LibraryBuild write_library(const Context& context, const std::vector<std::string
       left.push_back({{"cell", name}, {"reason", reason}});
       continue;
     }
-    write_text(folder / "cells" / (name + ".lib"),
-               liberty::cell(cell, results, lef_area(context.kit.lef, context.kit_cell(name)), header));
+    fragments[name] = liberty::cell(*cell, results, lef_area(context.kit.lef, context.kit_cell(name)), header);
     build.written.push_back(name);
   }
   if (build.written.empty()) throw std::runtime_error("every cell was left out; no library is written");
 
-  write_text(folder / "header.lib", liberty::header("opgate_" + context.corner.name, header, context.corner, made_by));
-  write_text(folder / "footer.lib", liberty::footer());
-  write_text(folder / "left_out.json", left.dump(1) + "\n");
-  write_text(folder / "kit_leakage.json", compared.dump(1) + "\n");
+  // Staged, then moved into place
+  const fs::path folder = context.root / "build" / "lib" / context.corner.name;
+  const fs::path staging = folder / (".staging." + std::to_string(::getpid()));
+  fs::remove_all(staging);
+  try {
+    fs::create_directories(staging / "cells");
+    for (const auto& [name, text] : fragments) write_text(staging / "cells" / (name + ".lib"), text);
+    write_text(staging / "header.lib", liberty::header("opgate_" + context.corner.name, header, context.corner, made_by));
+    write_text(staging / "footer.lib", liberty::footer());
+    write_text(staging / "left_out.json", left.dump(1) + "\n");
+    write_text(staging / "kit_leakage.json", compared.dump(1) + "\n");
+    ngspice::check_interrupted();
+    publish(staging, folder);
+  } catch (...) {
+    fs::remove_all(staging);
+    throw;
+  }
   return build;
 }
 
@@ -93,7 +122,7 @@ std::map<std::string, double> leakage_figures(const Context& context, const fs::
 
   for (const auto* group : library.children("cell")) {
     const std::string name = group->args.at(0).substr(context.kit.cell_prefix.size());
-    const Cell& cell = context.catalog.cell(name);
+    const Cell& cell = context.cell(name);
     const json results = read_json(context.characterised(name));
     if (!results.at("failures").empty()) throw std::runtime_error(name + " is in the library with failed states");
     for (const auto& state : results.at("states")) {

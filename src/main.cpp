@@ -1,3 +1,7 @@
+#include <unistd.h>
+
+#include <chrono>
+#include <csignal>
 #include <cstdio>
 #include <fstream>
 #include <iostream>
@@ -7,6 +11,7 @@
 #include "characterise.h"
 #include "context.h"
 #include "library.h"
+#include "ngspice/session.h"
 #include "replay.h"
 
 namespace fs = std::filesystem;
@@ -15,6 +20,24 @@ namespace {
 
 fs::path merged_library(const opgate::Context& context) {
   return context.root / "build" / "lib" / context.corner.name / ("opgate_" + context.corner.name + ".lib");
+}
+
+// Written beside the target and renamed, so an interrupted or failed command leaves the old file
+void write_file(const fs::path& path, const std::string& text) {
+  fs::create_directories(path.parent_path());
+  auto temporary = path;
+  temporary += ".tmp." + std::to_string(::getpid());
+  {
+    std::ofstream out(temporary);
+    out << text;
+    if (!out) {
+      out.close();
+      fs::remove(temporary);
+      throw std::runtime_error("cannot write " + temporary.string());
+    }
+  }
+  opgate::ngspice::check_interrupted();
+  fs::rename(temporary, path);
 }
 
 }  // namespace
@@ -50,16 +73,22 @@ int main(int argc, char** argv) {
   check->add_option("--header", header_file, "model header to use in fresh runs");
 
   CLI11_PARSE(app, argc, argv);
+  opgate::ngspice::forward_signals();
 
   try {
     auto context = opgate::make_context(root, kit, corner, options);
 
     if (*characterise) {
-      auto result = opgate::characterise(context, context.catalog.cell(cell_name));
-      auto path = context.characterised(cell_name);
-      fs::create_directories(path.parent_path());
-      std::ofstream(path) << result.dump(1) << "\n";
-      for (const auto& failure : result["failures"]) std::cerr << "opgate: " << failure.get<std::string>() << "\n";
+      const auto& cell = context.cell(cell_name);
+      const auto start = std::chrono::steady_clock::now();
+      const std::string label = "characterise " + corner + " " + cell.name;
+      opgate::ngspice::progress(label + ": started");
+      auto result = opgate::characterise(context, cell);
+      write_file(context.characterised(cell.name), result.dump(1) + "\n");
+      for (const auto& failure : result["failures"]) opgate::ngspice::progress(failure.get<std::string>());
+      char said[80];
+      std::snprintf(said, sizeof said, ": done in %.1f s", std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
+      opgate::ngspice::progress(label + said);
       return 0;
     }
 
@@ -89,8 +118,13 @@ int main(int argc, char** argv) {
       std::printf("check-leakage: %d of %zu states beyond %g%%\n", bad, rows.size(), opgate::replay_limit_pct);
       return bad ? 1 : 0;
     }
+  } catch (const opgate::ngspice::Interrupted& stop) {
+    opgate::ngspice::progress(stop.what());
+    std::signal(stop.signal_number, SIG_DFL);
+    std::raise(stop.signal_number);
+    return 128 + stop.signal_number;
   } catch (const std::exception& error) {
-    std::cerr << "opgate: " << error.what() << "\n";
+    opgate::ngspice::progress(error.what());
     return 1;
   }
   return 0;

@@ -1,6 +1,8 @@
 #include "replay.h"
 
 #include <cmath>
+#include <cstdio>
+#include <fstream>
 #include <map>
 #include <stdexcept>
 
@@ -22,6 +24,23 @@ double power_unit(const liberty::Group& library) {
 
 }  // namespace
 
+void check_header_file(const std::filesystem::path& path) {
+  std::error_code error;
+  if (!std::filesystem::is_regular_file(path, error)) throw std::runtime_error("model header " + path.string() + " is not a file");
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw std::runtime_error("cannot read model header " + path.string());
+  size_t offset = 0;
+  for (char c; in.get(c); ++offset) {
+    const auto byte = static_cast<unsigned char>(c);
+    if ((byte < 0x20 && c != '\n' && c != '\r' && c != '\t') || byte == 0x7f) {
+      char said[120];
+      std::snprintf(said, sizeof said, "byte 0x%02x at offset %zu", byte, offset);
+      throw std::runtime_error("model header " + path.string() + " is not SPICE text: " + said);
+    }
+  }
+  if (offset == 0) throw std::runtime_error("model header " + path.string() + " is empty");
+}
+
 std::vector<ReplayRow> replay_leakage(const Context& context, const std::filesystem::path& liberty_file,
                                       const std::filesystem::path& header_file) {
   const auto library = liberty::parse_file(liberty_file);
@@ -32,8 +51,10 @@ std::vector<ReplayRow> replay_leakage(const Context& context, const std::filesys
   if (header_file.empty())
     header = model_lines(context) + ".option " + context.options +
              "\n.temp " + format_number(context.corner.temp);
-  else
+  else {
+    check_header_file(header_file);
     header = ".include " + header_file.string();
+  }
 
   std::vector<ReplayRow> rows;
   const auto cells = library.children("cell");
@@ -41,7 +62,7 @@ std::vector<ReplayRow> replay_leakage(const Context& context, const std::filesys
   for (const auto* group : cells) {
     const std::string kit_name = group->args.at(0);
     if (kit_name.rfind(context.kit.cell_prefix, 0) != 0) throw std::runtime_error("cell " + kit_name + " is not of the kit");
-    const Cell& cell = context.catalog.cell(kit_name.substr(context.kit.cell_prefix.size()));
+    const Cell& cell = context.cell(kit_name);
 
     // States in the order the file gives them
     std::vector<State> states;
@@ -65,7 +86,13 @@ std::vector<ReplayRow> replay_leakage(const Context& context, const std::filesys
                                                            {"vdd", format_number(vdd)},
                                                            {"instances", instances},
                                                            {"saves", saves}});
-    auto simulated = simulate(deck, context.cache, context.root, true);
+    Simulated simulated;
+    try {
+      simulated = simulate(deck, context.cache, context.root, true, cell.name + " leakage replay");
+    } catch (const ngspice::SimulationError& error) {
+      if (header_file.empty()) throw;
+      throw ngspice::SimulationError("replay of " + cell.name + " with model header " + header_file.string() + ": " + error.what());
+    }
     const auto& point = simulated.outcome.analysis("op");
     for (size_t s = 0; s < states.size(); ++s) {
       const std::string id = std::to_string(s);

@@ -15,9 +15,10 @@ struct Simulated {
 };
 
 // Runs a rendered deck through the cache: a hit returns the stored result, a miss runs a
-// session and stores its result. A failed run throws and leaves no entry.
+// session and stores its result. A failed or interrupted run throws and leaves no entry and
+// no deck. The key is locked for the run, so two processes never simulate one deck twice.
 // allow_gmin_stepping is part of the key, so a strict run never takes a permissive entry.
 Simulated simulate(const std::string& deck_text, const Cache& cache, const std::filesystem::path& base,
-                   bool allow_gmin_stepping = false);
+                   bool allow_gmin_stepping = false, const std::string& label = "");
 
 }  // namespace opgate

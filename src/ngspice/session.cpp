@@ -1,9 +1,11 @@
 #include "ngspice/session.h"
 
+#include <sys/prctl.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
 #include <cerrno>
+#include <csignal>
 #include <chrono>
 #include <cstdio>
 #include <cstring>
@@ -17,6 +19,45 @@
 namespace opgate::ngspice {
 
 using nlohmann::json;
+
+namespace {
+
+volatile std::sig_atomic_t received_signal = 0;
+volatile pid_t running_worker = 0;
+
+void on_signal(int signal_number) {
+  received_signal = signal_number;
+  pid_t worker = running_worker;
+  if (worker > 0) ::kill(worker, SIGKILL);
+}
+
+}  // namespace
+
+Interrupted::Interrupted(int number)
+    : std::runtime_error("stopped by signal " + std::to_string(number) + "; the running worker was ended and nothing of its run kept"),
+      signal_number(number) {}
+
+void forward_signals() {
+  struct sigaction action {};
+  action.sa_handler = on_signal;
+  sigemptyset(&action.sa_mask);
+  action.sa_flags = 0;  // no SA_RESTART, so a blocked read or flock returns EINTR
+  for (int number : {SIGTERM, SIGINT}) ::sigaction(number, &action, nullptr);
+}
+
+void check_interrupted() {
+  if (received_signal) throw Interrupted(received_signal);
+}
+
+void progress(const std::string& line) {
+  const std::string text = "opgate: " + line + "\n";
+  for (size_t sent = 0; sent < text.size();) {
+    ssize_t n = ::write(2, text.data() + sent, text.size() - sent);
+    if (n < 0 && errno == EINTR) continue;
+    if (n <= 0) return;
+    sent += static_cast<size_t>(n);
+  }
+}
 
 const Analysis& Outcome::analysis(const std::string& command_prefix, int occurrence) const {
   for (const auto& found : analyses)
@@ -200,19 +241,29 @@ bool send(const std::string& line) {
   _exit(state.exited ? 2 : 0);
 }
 
-json in_child(const std::string* deck_text, bool allow_gmin_stepping) {
+json in_child(const std::string* deck_text, bool allow_gmin_stepping, const std::string& label) {
+  check_interrupted();
   int pipe_fds[2];
   if (::pipe(pipe_fds) != 0) throw SimulationError(std::string("pipe: ") + std::strerror(errno));
   // Flush first, or the child's ngspice writes the parent's buffered lines a second time.
   std::fflush(nullptr);
   std::cout.flush();
+  const pid_t parent = ::getpid();
+  const auto start = std::chrono::steady_clock::now();
   pid_t pid = ::fork();
   if (pid < 0) throw SimulationError(std::string("fork: ") + std::strerror(errno));
   if (pid == 0) {
+    // The worker must not outlive this process, however it ends.
+    std::signal(SIGTERM, SIG_DFL);
+    std::signal(SIGINT, SIG_DFL);
+    if (::prctl(PR_SET_PDEATHSIG, SIGKILL) != 0 || ::getppid() != parent) _exit(4);
     ::close(pipe_fds[0]);
     child_main(pipe_fds[1], deck_text, allow_gmin_stepping);
   }
+  running_worker = pid;
+  if (received_signal) ::kill(pid, SIGKILL);
   ::close(pipe_fds[1]);
+  if (!label.empty()) progress(label + ": ngspice worker " + std::to_string(pid) + " started");
 
   std::string text;
   char buffer[1 << 16];
@@ -228,40 +279,55 @@ json in_child(const std::string* deck_text, bool allow_gmin_stepping) {
   int status = 0;
   while (::waitpid(pid, &status, 0) < 0 && errno == EINTR) {
   }
-  if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
-    std::string how = WIFSIGNALED(status) ? "signal " + std::to_string(WTERMSIG(status)) : "status " + std::to_string(WEXITSTATUS(status));
-    std::string said;
-    try {
-      for (const auto& failure : json::parse(text).at("failures")) said += "; " + failure.get<std::string>();
-    } catch (const std::exception&) {
-    }
-    throw SimulationError("ngspice session ended with " + how + said);
-  }
+  running_worker = 0;
+  const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  check_interrupted();
+  auto finished = [&](const char* how) {
+    if (label.empty()) return;
+    char said[160];
+    std::snprintf(said, sizeof said, ": worker %d %s in %.1f s", static_cast<int>(pid), how, seconds);
+    progress(label + said);
+  };
 
   json reply;
   try {
-    reply = json::parse(text);
-  } catch (const std::exception& error) {
-    throw SimulationError(std::string("unreadable reply from the ngspice session: ") + error.what());
+    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
+      std::string how = WIFSIGNALED(status) ? "signal " + std::to_string(WTERMSIG(status)) : "status " + std::to_string(WEXITSTATUS(status));
+      std::string said;
+      try {
+        for (const auto& failure : json::parse(text).at("failures")) said += "; " + failure.get<std::string>();
+      } catch (const std::exception&) {
+      }
+      throw SimulationError("ngspice session ended with " + how + said);
+    }
+    try {
+      reply = json::parse(text);
+    } catch (const std::exception&) {
+      throw SimulationError("unreadable reply from the ngspice session (" + std::to_string(text.size()) + " bytes)");
+    }
+    if (!reply.at("failures").empty()) {
+      std::string message = "ngspice run failed";
+      for (const auto& failure : reply.at("failures")) message += "\n  " + failure.get<std::string>();
+      throw SimulationError(message);
+    }
+  } catch (...) {
+    finished("failed");
+    throw;
   }
-  if (!reply.at("failures").empty()) {
-    std::string message = "ngspice run failed";
-    for (const auto& failure : reply.at("failures")) message += "\n  " + failure.get<std::string>();
-    throw SimulationError(message);
-  }
+  finished("done");
   return reply;
 }
 
 }  // namespace
 
-Outcome run(const std::string& deck_text, bool allow_gmin_stepping) {
-  return in_child(&deck_text, allow_gmin_stepping).at("outcome").get<Outcome>();
+Outcome run(const std::string& deck_text, bool allow_gmin_stepping, const std::string& label) {
+  return in_child(&deck_text, allow_gmin_stepping, label).at("outcome").get<Outcome>();
 }
 
 const std::string& library_version() {
   static const std::string version = [] {
     std::string found;
-    const json reply = in_child(nullptr, false);
+    const json reply = in_child(nullptr, false, "");
     for (const auto& line : reply.at("banner")) {
       auto text = line.get<std::string>();
       if (auto at = text.find("ngspice-"); at != std::string::npos && found.empty()) found = text.substr(at);

@@ -13,6 +13,17 @@ struct SimulationError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
+// SIGTERM or SIGINT reached this process; the worker was stopped and nothing of its run kept.
+struct Interrupted : std::runtime_error {
+  explicit Interrupted(int signal_number);
+  int signal_number;
+};
+
+// Catches SIGTERM and SIGINT in this process and passes them on to the running worker.
+// After this, a run ends with Interrupted once its worker is gone.
+void forward_signals();
+void check_interrupted();  // throws Interrupted once a forwarded signal has arrived
+
 struct Analysis {
   std::string command;
   std::string plot;
@@ -47,7 +58,12 @@ SplitDeck split_deck(const std::string& text);
 // Runs one deck in a child process of its own: ngSpice_Init once, the kit's spinit
 // settings and one thread, the circuit, then each control line. Throws SimulationError
 // naming the command and the message when any line fails or the child ends badly.
-Outcome run(const std::string& deck_text, bool allow_gmin_stepping = false);
+// The worker dies with this process. A label prints a line on stderr as the worker
+// starts, with its pid, and as it ends, with its wall time.
+Outcome run(const std::string& deck_text, bool allow_gmin_stepping = false, const std::string& label = "");
+
+// One line on stderr in a single write, so lines of parallel workers do not mix
+void progress(const std::string& line);
 
 // The libngspice banner ("ngspice-45 shared library ..."), read once per process from a
 // child so that this process never initialises the library itself.

@@ -2,7 +2,10 @@
 
 #include "support.h"
 
+#include <sys/wait.h>
 #include <unistd.h>
+
+#include <algorithm>
 
 #include <filesystem>
 #include <fstream>
@@ -218,6 +221,84 @@ TEST_F(DeckFiles, GarbledEntryThrows) {
   EXPECT_THROW(cache.find(key_a, "deck"), CacheError);
 }
 
+namespace {
+
+std::string read_all(const fs::path& path) {
+  std::ifstream in(path);
+  std::stringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+}  // namespace
+
+TEST_F(DeckFiles, EditedDigitIsRefused) {
+  Cache cache(folder);
+  cache.store(key_a, "deck", {{"current", 2.0003e-14}});
+  const auto path = folder / "aa" / (key_a + ".json");
+  std::string text = read_all(path);
+  const auto at = text.find("2.0003e-14");
+  ASSERT_NE(at, std::string::npos) << text;
+  text[at + 2] = '1';
+  write(path, text);
+
+  const std::string error = error_of([&] { cache.find(key_a, "deck"); });
+  EXPECT_THROW(cache.find(key_a, "deck"), CacheError);
+  EXPECT_NE(error.find(key_a), std::string::npos) << error;
+  EXPECT_NE(error.find("checksum"), std::string::npos) << error;
+  EXPECT_NE(error.find("remove"), std::string::npos) << error;
+  EXPECT_LT(error.size(), 300u) << error;
+}
+
+TEST_F(DeckFiles, EntryWithoutChecksumIsRefused) {
+  Cache cache(folder);
+  write(folder / "aa" / (key_a + ".json"), R"({"deck": "deck", "result": {"current": 1e-14}})");
+  const std::string error = error_of([&] { cache.find(key_a, "deck"); });
+  EXPECT_NE(error.find(key_a), std::string::npos) << error;
+  EXPECT_THROW(cache.find(key_a, "deck"), CacheError);
+}
+
+TEST_F(DeckFiles, TruncatedEntryGivesOneShortLine) {
+  Cache cache(folder);
+  const std::string deck = "* long deck\n" + std::string(200000, 'x') + "\n.end\n";
+  cache.store(key_a, deck, {{"current", 1e-14}});
+  const auto path = folder / "aa" / (key_a + ".json");
+  const std::string text = read_all(path);
+  write(path, text.substr(0, text.size() / 2));
+
+  const std::string error = error_of([&] { cache.find(key_a, deck); });
+  EXPECT_THROW(cache.find(key_a, deck), CacheError);
+  EXPECT_NE(error.find(key_a), std::string::npos) << error.substr(0, 400);
+  EXPECT_NE(error.find("remove"), std::string::npos) << error.substr(0, 400);
+  EXPECT_LT(error.size(), 300u) << error.substr(0, 400);
+  EXPECT_EQ(error.find('\n'), std::string::npos);
+}
+
+TEST_F(DeckFiles, OtherDeckTextNamesFirstDifferingLine) {
+  Cache cache(folder);
+  const std::string filler(100000, 'x');
+  const std::string stored = "* title\nr1 a 0 1k\n" + filler + "\nv1 a 0 1.8\n.end\n";
+  const std::string current = "* title\nr1 a 0 1k\n" + filler + "\nv1 a 0 1.6\n.end\n";
+  cache.store(key_a, stored, {{"current", 1e-14}});
+
+  const std::string error = error_of([&] { cache.find(key_a, current); });
+  EXPECT_NE(error.find(key_a), std::string::npos) << error.substr(0, 400);
+  EXPECT_NE(error.find("line 4"), std::string::npos) << error.substr(0, 400);
+  EXPECT_NE(error.find("v1 a 0 1.8"), std::string::npos) << error.substr(0, 400);
+  EXPECT_NE(error.find("v1 a 0 1.6"), std::string::npos) << error.substr(0, 400);
+  EXPECT_LT(error.size(), 300u) << error.substr(0, 400);
+}
+
+TEST(CacheDifference, FirstLineInBothOrders) {
+  EXPECT_EQ(first_difference("a\nb\nc\n", "a\nb\nd\n"), "line 3 (stored \"c\", now \"d\")");
+  EXPECT_EQ(first_difference("a\nb\nd\n", "a\nb\nc\n"), "line 3 (stored \"d\", now \"c\")");
+  EXPECT_EQ(first_difference("a\n", "a\nb\n"), "line 2 (stored \"<end>\", now \"b\")");
+  EXPECT_EQ(first_difference("a\nb\n", "a\n"), "line 2 (stored \"b\", now \"<end>\")");
+  EXPECT_EQ(first_difference("a\n", "a"), "a line ending");
+  const std::string cut = first_difference(std::string(100, 'y') + "\n", std::string(100, 'z') + "\n");
+  EXPECT_LT(cut.size(), 100u) << cut;
+}
+
 // Runs through the cache
 
 namespace {
@@ -257,5 +338,60 @@ TEST_F(DeckFiles, FailedRunLeavesNoEntry) {
   const std::string deck = "* bogus\nv1 in 0 dc 1\nr1 in 0 1k\n.control\nop\nbogus_command_xyz\n.endc\n.end\n";
   EXPECT_THROW(simulate(deck, cache, folder), ngspice::SimulationError);
   EXPECT_TRUE(files_named(".json").empty());
+  EXPECT_TRUE(files_named(".sp").empty());
   EXPECT_THROW(simulate(deck, cache, folder), ngspice::SimulationError);
+}
+
+TEST_F(DeckFiles, FinishedRunKeepsItsDeck) {
+  Cache cache(folder / "cache");
+  auto run = simulate(divider, cache, folder);
+  EXPECT_EQ(read_all(folder / "cache" / "decks" / (run.key + ".sp")), divider);
+}
+
+// Two processes ask for one key at once. The deck runs a transient long enough (about
+// a second) that both are inside simulate() together; one must wait and read the entry.
+TEST_F(DeckFiles, TwoProcessesOneSimulation) {
+  const std::string slow =
+      "* slow rc\n"
+      "v1 in 0 pulse(0 1 0 1n 1n 5n 10n)\n"
+      "r1 in out 1k\n"
+      "c1 out 0 1p\n"
+      ".save v(out)\n"
+      ".control\n"
+      "tran 10p 2u\n"
+      ".endc\n"
+      ".end\n";
+  Cache cache(folder / "cache");
+  ngspice::library_version();
+
+  int start[2], report[2];
+  ASSERT_EQ(::pipe(start), 0);
+  ASSERT_EQ(::pipe(report), 0);
+  std::vector<pid_t> children;
+  for (int k = 0; k < 2; ++k) {
+    pid_t pid = ::fork();
+    ASSERT_GE(pid, 0);
+    if (pid == 0) {
+      char go;
+      if (::read(start[0], &go, 1) != 1) _exit(2);
+      char said = 'e';
+      try {
+        said = simulate(slow, cache, folder).from_cache ? 'c' : 's';
+      } catch (...) {
+      }
+      if (::write(report[1], &said, 1) != 1) _exit(3);
+      _exit(0);
+    }
+    children.push_back(pid);
+  }
+  ASSERT_EQ(::write(start[1], "gg", 2), 2);
+  std::string said;
+  for (int k = 0; k < 2; ++k) {
+    char c = 0;
+    ASSERT_EQ(::read(report[0], &c, 1), 1);
+    said += c;
+  }
+  for (pid_t pid : children) ::waitpid(pid, nullptr, 0);
+  std::sort(said.begin(), said.end());
+  EXPECT_EQ(said, "cs") << "s: simulated, c: from cache, e: error";
 }

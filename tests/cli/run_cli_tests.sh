@@ -1,0 +1,177 @@
+#!/usr/bin/env bash
+# Command-line cases of opgate: bad arguments and catalogs, interruption, parallel runs.
+# Each case runs in a scratch root made of the project's decks, a copy of its catalog and
+# a copy of its characterised results, so the project's own build is never touched.
+set -u -o pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+opgate=${OPGATE:-$root/build/cmake/opgate}
+corner=tt
+
+failures=0
+pass() { echo "PASS $1"; }
+fail() { echo "FAIL $1: $2"; failures=$((failures + 1)); }
+
+# inputs
+for path in "$opgate" "$root/cells/catalog.toml" "$root/build/char/$corner/fa_1.json" \
+    "$root/build/char/$corner/mux2i_2.json" "$root/build/lib/$corner/opgate_$corner.lib"; do
+    if [[ ! -r $path || ! -f $path ]]; then
+        echo "run_cli_tests: cannot read $path (run make lib first)" >&2
+        exit 2
+    fi
+done
+
+work=$(mktemp -d /tmp/opgate_cli.XXXXXX)
+trap 'rm -rf "$work"' EXIT
+
+# A scratch root: decks linked, catalog copied, results copied when asked
+scratch() {
+    local name=$1 with_results=$2
+    local dir=$work/$name
+    mkdir -p "$dir/cells" "$dir/build"
+    ln -s "$root/decks" "$dir/decks"
+    cp "$root/cells/catalog.toml" "$dir/cells/"
+    if [[ $with_results == results ]]; then
+        mkdir -p "$dir/build/char/$corner" "$dir/build/lib/$corner"
+        cp "$root/build/char/$corner/"*.json "$dir/build/char/$corner/"
+        cp "$root/build/lib/$corner/opgate_$corner.lib" "$dir/build/lib/$corner/"
+    fi
+    echo "$dir"
+}
+
+digest() { (cd "$1" && find . -type f ! -name '*.err' -print0 | sort -z | xargs -0 sha256sum); }
+
+files_under() { find "$1" -type f 2>/dev/null | sed "s|^$1/||" | sort; }
+
+# liberty: a bad cell leaves the prepared outputs as they were
+dir=$(scratch liberty results)
+"$opgate" --root "$dir" liberty "$corner" fa_1 mux2i_2 > "$dir/good.out" 2>&1
+before=$(digest "$dir/build/lib")
+if "$opgate" --root "$dir" liberty "$corner" fa_1 nokit_1 > "$dir/bad.out" 2> "$dir/bad.err"; then
+    fail liberty_bad_cell "exit 0 for an unknown cell"
+elif [[ $(digest "$dir/build/lib") != "$before" ]]; then
+    fail liberty_bad_cell "outputs under build/lib changed"
+elif ! grep -q "nokit_1.*fa_1.*mux2i_2" "$dir/bad.err"; then
+    fail liberty_bad_cell "message does not name the cell and list the catalog: $(head -c 200 "$dir/bad.err")"
+else
+    pass liberty_bad_cell
+fi
+
+mv "$dir/build/char/$corner/mux2i_2.json" "$dir/mux2i_2.json.away"
+if "$opgate" --root "$dir" liberty "$corner" fa_1 mux2i_2 > /dev/null 2> "$dir/missing.err"; then
+    fail liberty_missing_results "exit 0 without mux2i_2's results"
+elif [[ $(digest "$dir/build/lib") != "$before" ]]; then
+    fail liberty_missing_results "outputs under build/lib changed"
+else
+    pass liberty_missing_results
+fi
+mv "$dir/mux2i_2.json.away" "$dir/build/char/$corner/mux2i_2.json"
+
+if ! "$opgate" --root "$dir" liberty "$corner" sky130_fd_sc_hd__fa_1 mux2i_2 > /dev/null 2> "$dir/full.err"; then
+    fail liberty_full_name "$(head -c 200 "$dir/full.err")"
+elif [[ $(digest "$dir/build/lib") != "$before" ]]; then
+    fail liberty_full_name "the full kit name wrote other outputs than the short one"
+elif [[ -n $(find "$dir/build/lib" -name '.staging.*' -o -name '.retired.*') ]]; then
+    fail liberty_full_name "staging folders left behind"
+else
+    pass liberty_full_name
+fi
+
+# catalog against the kit, before any deck is written
+dir=$(scratch catalog_pin none)
+sed -i '/name = "fa_1"/,/^]/{/{ name = "B", direction = "input" },/d}' "$dir/cells/catalog.toml"
+if grep -A4 'name = "fa_1"' "$dir/cells/catalog.toml" | grep -q '"B"'; then
+    echo "run_cli_tests: could not remove pin B from the catalog copy" >&2
+    exit 2
+fi
+if "$opgate" --root "$dir" characterise "$corner" fa_1 > /dev/null 2> "$dir/run.err"; then
+    fail catalog_without_pin "exit 0"
+elif ! grep -qE "fa_1.* B([ ,]|$)" "$dir/run.err"; then
+    fail catalog_without_pin "message does not name fa_1 and B: $(head -c 200 "$dir/run.err")"
+elif [[ -n $(files_under "$dir/build") ]]; then
+    fail catalog_without_pin "files written: $(files_under "$dir/build" | head -3 | tr '\n' ' ')"
+else
+    pass catalog_without_pin
+fi
+
+dir=$(scratch catalog_function none)
+sed -i 's/function = "(A&B) | (A&CIN) | (B&CIN)"/function = "A | X"/' "$dir/cells/catalog.toml"
+if "$opgate" --root "$dir" characterise "$corner" mux2i_2 > /dev/null 2> "$dir/run.err"; then
+    fail catalog_function_pin "exit 0"
+elif ! grep -q "fa_1.*COUT.*X" "$dir/run.err"; then
+    fail catalog_function_pin "message does not name fa_1, COUT and X: $(head -c 200 "$dir/run.err")"
+elif [[ -n $(files_under "$dir/build") ]]; then
+    fail catalog_function_pin "files written"
+else
+    pass catalog_function_pin
+fi
+
+# a model header that is not text
+dir=$(scratch header results)
+head -c 4096 /dev/zero | tr '\0' '\001' > "$dir/junk.spice"
+printf '\x00\xff' >> "$dir/junk.spice"
+if "$opgate" --root "$dir" check-leakage "$corner" --header "$dir/junk.spice" > /dev/null 2> "$dir/run.err"; then
+    fail header_not_text "exit 0"
+elif ! grep -qF "$dir/junk.spice" "$dir/run.err"; then
+    fail header_not_text "message does not name the file: $(head -c 200 "$dir/run.err")"
+else
+    pass header_not_text
+fi
+
+# SIGTERM: the worker ends with its parent, and no entry or deck of the run is left
+dir=$(scratch signal none)
+"$opgate" --root "$dir" characterise "$corner" mux2i_2 > /dev/null 2> "$dir/run.err" &
+parent=$!
+worker=""
+for _ in $(seq 400); do
+    worker=$(sed -n 's/.*ngspice worker \([0-9][0-9]*\) started.*/\1/p' "$dir/run.err" | head -n 1)
+    [[ -n $worker ]] && break
+    sleep 0.05
+done
+if [[ -z $worker ]]; then
+    kill -KILL "$parent" 2> /dev/null
+    wait "$parent" 2> /dev/null
+    fail sigterm "no worker pid printed: $(head -c 200 "$dir/run.err")"
+else
+    kill -TERM "$parent"
+    wait "$parent"
+    status=$?
+    for _ in $(seq 50); do
+        [[ -e /proc/$worker ]] || break
+        sleep 0.1
+    done
+    left=$(files_under "$dir/build" | grep -v '^cache/locks/' || true)
+    if [[ -e /proc/$worker ]]; then
+        fail sigterm "worker $worker still runs 5 s after its parent ended"
+        kill -KILL "$worker" 2> /dev/null
+    elif (( status != 143 )); then
+        fail sigterm "parent exit status $status, not 143"
+    elif [[ -n $left ]]; then
+        fail sigterm "left behind: $(head -n 3 <<< "$left" | tr '\n' ' ')"
+    else
+        pass sigterm
+    fi
+fi
+
+# two runs of one cell on one empty cache simulate each deck once
+dir=$(scratch parallel none)
+"$opgate" --root "$dir" characterise "$corner" mux2i_2 > /dev/null 2> "$dir/first.err" &
+first=$!
+"$opgate" --root "$dir" characterise "$corner" mux2i_2 > /dev/null 2> "$dir/second.err" &
+second=$!
+wait "$first"
+first_status=$?
+wait "$second"
+second_status=$?
+started=$(cat "$dir/first.err" "$dir/second.err" | grep -c 'ngspice worker .* started')
+cached=$(cat "$dir/first.err" "$dir/second.err" | grep -c ': from cache ')
+if (( first_status != 0 || second_status != 0 )); then
+    fail parallel_runs "exit status $first_status and $second_status"
+elif (( started != 3 || cached != 3 )); then
+    fail parallel_runs "$started simulations and $cached cache reads for 3 decks, not 3 and 3"
+else
+    pass parallel_runs
+fi
+
+echo "run_cli_tests: $failures failed"
+(( failures == 0 ))

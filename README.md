@@ -18,7 +18,9 @@ Characterise fa_1 and mux2i_2 at tt and write `build/lib/tt/opgate_tt.lib`:
 make lib
 ```
 
-Run every test (unit tests, the mapping of a small design onto the written library, and the leakage replay):
+Make runs `JOBS` workers at once (2 unless given), so `make lib JOBS=8` uses eight cores without `-j`. Each step prints a line on stderr as it starts and as it ends, with its wall time and the pid of its ngspice worker. On this machine a fresh clone took about 30 s of wall time with `JOBS=2` after the binary was built.
+
+Run every test (unit tests, the mapping of a small design onto the written library, the command-line cases in `tests/cli/` and the leakage replay):
 
 ```
 make test
@@ -39,7 +41,9 @@ The project needs `signoff`, the sign-off command of the machine image. `signoff
 | `opgate bench leakage` | prints the figures of the leakage rows as `name = value` |
 | `opgate check-leakage CORNER` | every `leakage_power` of the written Liberty against a fresh operating point |
 
-Results of ngspice runs are kept in `build/cache`, keyed by the deck text with every include expanded and the libngspice version. The rendered deck of each run is kept in `build/cache/decks/KEY.sp` and runs in batch ngspice as it is.
+A cell is named by its short name (`fa_1`) or the kit's full one (`sky130_fd_sc_hd__fa_1`). Before anything runs, the catalog is checked against the kit netlist's `.subckt` ports (names and order), and every function against the cell's input pins. A command that fails, or is stopped by SIGTERM or SIGINT, leaves the outputs of the previous run as they were, and its ngspice worker ends with it.
+
+Results of ngspice runs are kept in `build/cache`, keyed by the deck text with every include expanded and the libngspice version. Each entry holds the SHA-256 of its result, and an entry that fails it, or whose stored deck differs from the current one, is refused with a one-line message naming the file. Remove that file and run again. A run holds a lock on its key, so two processes that need the same deck simulate it once. The rendered deck of each finished run is kept in `build/cache/decks/KEY.sp` and runs in batch ngspice as it is.
 
 ## Committed samples
 

@@ -13,6 +13,18 @@ The fit follows "A Polynomial Based Approach to Wakeup Time and Energy Estimatio
 
 Every sweep is run twice, at the option string's gmin and at a hundredth of it. A state whose current at Vdd moves by more than 1% between the two fails, and its whole cell is left out of the written library. No single state is ever dropped, so `leakage.gmin_error_pct` counts every state of every written cell.
 
+## Model library
+
+Every deck loads the combined sky130 library, `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, which is the library signoff simulates with. We do not load it by `.lib`, because ngspice then reads every section of the file. `model_lines()` copies the lines of the corner's section (`.lib tt` up to `.endl tt`) into the deck, with each `.include` given its whole path. For a process P (tt, ss, ff, sf or fs) the section sets MC_MM_SWITCH, MC_PR_SWITCH, corner_factor, process_mc_factor and mismatch_factor, and includes these files from `libs.tech/combined/`:
+
+| group | files |
+|---|---|
+| parameters | `continuous/parameters_fet_P.spice`, `continuous/parameters_res_nom.spice`, `continuous/parameters_cap_nom.spice` |
+| models | `continuous/models_global.spice`, `models_fet.spice`, `models_bjt.spice`, `models_diodes.spice`, `models_resistors.spice`, `models_capacitors.spice` |
+| discrete and legacy | `corners/P.spice`, `corners/P/specialized_cells.spice`, `rescap/res_typical__cap_typical.spice`, `rescap/res_typical__cap_typical__lin.spice` |
+
+The older set in `libs.tech/ngspice` is another release of the models, and no check of ours may load it. The two decks in `doc/probes/` show why (batch ngspice 45, run on 2026-12-20 with the kit's spinit settings in `.spiceinit`). They differ only in the `.lib` line and measure mux2i_2 with A0, A1 and S high at 1.8 V and 25 C. With the combined section the state drew 7.566 pA from the rail (13.62 pW, the value in our library), and with `libs.tech/ngspice` 4.123 pA (7.42 pW), 46% less. The older set also took 25.9 s to load against 7.4 s.
+
 ## Decks
 
 Decks are templates in `decks/` with `{name}` fields. The rendered deck is a plain ngspice deck and runs in batch ngspice as it is (each is kept in `build/cache/decks/`).
