@@ -2,7 +2,7 @@
 # make test runs every own test; signoff judges the result.
 
 CORNER ?= tt
-CELLS ?= fa_1 mux2i_2
+CELLS ?= a2111oi_1 ebufn_4 fa_1 mux2i_2 nor3b_4 xnor2_1
 # parallel characterisation workers; make lib JOBS=8 to use more cores
 JOBS ?= 2
 MAKEFLAGS += -j$(JOBS)
@@ -13,18 +13,21 @@ MADE_BY := made by: make lib CORNER=$(CORNER) (opgate characterise, then opgate 
 
 export TMPDIR := /tmp
 
-.PHONY: all binary lib sample report map test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
+.PHONY: all binary lib sample report kit-report map test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
 all: lib
 
 binary: $(OPGATE)
+# A build folder copied from another checkout names that checkout, so it is made afresh.
 $(OPGATE): FORCE
 	@start=$$(date +%s); echo "opgate: building the binary, log in build/cmake.log" >&2; \
+	if [ -f build/cmake/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" build/cmake/CMakeCache.txt; then \
+	  echo "opgate: build/cmake was configured in another folder; configuring afresh" >&2; rm -rf build/cmake; fi; \
 	mkdir -p build && cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=RelWithDebInfo > build/cmake.log && \
-	env -u MAKEFLAGS -u MFLAGS cmake --build build/cmake -j$(JOBS) >> build/cmake.log || { tail -40 build/cmake.log; exit 1; }; \
+	env -u MAKEFLAGS -u MFLAGS cmake --build build/cmake --target opgate -j$(JOBS) >> build/cmake.log || { tail -40 build/cmake.log; exit 1; }; \
 	echo "opgate: binary built in $$(( $$(date +%s) - start )) s" >&2
 
 # characterisation, one worker per cell
-build/char/$(CORNER)/%.json: $(OPGATE) decks/leakage_sweep.sp decks/pin_capacitance.sp cells/catalog.toml
+build/char/$(CORNER)/%.json: $(OPGATE) decks/leakage_sweep.sp decks/leakage_mechanisms.sp decks/pin_capacitance.sp cells/catalog.toml
 	$(OPGATE) characterise $(CORNER) $*
 
 lib: $(LIB)
@@ -38,8 +41,16 @@ sample: $(LIB)
 	mkdir -p lib/$(CORNER)
 	cp $(LIB) lib/$(CORNER)/opgate_$(CORNER).lib
 
+# the run named in the reports: the command, the commit it ran at and the day
+RUN = make lib CORNER=$(CORNER) at $$(git rev-parse --short HEAD), $$(date -u +%F)
+
 report: $(LIB)
-	python3 scripts/leakage_report.py $(CORNER) "make lib CORNER=$(CORNER)"
+	python3 scripts/leakage_report.py $(CORNER) "$(RUN)"
+
+# matplotlib comes from Debian's python3-matplotlib, in the system's Python
+kit-report: $(LIB)
+	python3 scripts/kit_report.py $(CORNER) "$(RUN)"
+	/usr/bin/python3 scripts/plot_histograms.py $(CORNER)
 
 map: $(LIB)
 	mkdir -p build/adder4
@@ -51,6 +62,7 @@ check-leakage: $(LIB)
 	$(OPGATE) check-leakage $(CORNER)
 
 unit-tests: $(OPGATE) $(LIB)
+	@env -u MAKEFLAGS -u MFLAGS cmake --build build/cmake --target opgate_tests -j$(JOBS) >> build/cmake.log || { tail -40 build/cmake.log; exit 1; }
 	cd build/cmake && ctest --output-on-failure -j$(JOBS)
 
 map-tests: $(LIB)

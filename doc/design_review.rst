@@ -16,7 +16,7 @@ The design review of the architecture found ten faults (F1 to F10), a second rea
      - The kit-median rule leaves out cells that the mapped cluster relies on
      - high
      - The kit comparison runs before mapping, the mapper has rules for every gate type onto each cell and uses only cells in the written library, and left-out cells stand in signoff/pending with their medians.
-     - ``opgate liberty`` applies the 40% rule (``build/lib/tt/left_out.json``). ``tests/map/run_map_tests.sh`` maps adder4 onto the written library and onto a copy without mux2i_2. The mult8 mapping comes with the cluster.
+     - ``opgate liberty`` applies the 40% rule (``build/lib/tt/left_out.json``). At tt it leaves out a2111oi_1, ebufn_4, nor3b_4 and xnor2_1, with the medians in ``reports/kit_leakage_tt.md`` and ``signoff/pending``; ``tests/unit/test_kit_compare.cpp`` holds the rule just inside and past 40%. ``tests/map/run_map_tests.sh`` maps adder4 onto the written library and onto a copy without mux2i_2. The mult8 mapping comes with the cluster.
    * - F2
      - The first degree rule had no answer for states above about 25 pA
      - high
@@ -51,12 +51,12 @@ The design review of the architecture found ten faults (F1 to F10), a second rea
      - gmin still adds junction shunt current comparable to small states
      - medium
      - Every sweep runs at gmin and gmin/100, and a state moving more than 1% fails its cell.
-     - ``leakage.gmin_error_pct`` in the leakage bench (0.144% worst in the run of 2026-12-20).
+     - ``leakage.gmin_error_pct`` in the leakage bench over every state of the written library. ``tests/unit/test_second_simulation.cpp`` (GminChange) compares the figure of mux2i_2 !A0&!A1&!S with a batch run at both gmins, and ``tests/unit/test_library.cpp`` (CellWithOneFailedStateIsLeftOut) leaves a whole cell out for one state that moves.
    * - F9
      - Reading igidl alone halves the GIDL of xnor2_1
      - low
      - GIDL is igidl plus igisl, junction current ibd plus ibs, and the parts must add to the measured current within 5%.
-     - Not built yet: the mechanism table of the kit report.
+     - ``opgate characterise`` splits every state at Vdd from each device's own values and lists a state whose parts miss by more than 5%. ``tests/unit/test_mechanism.cpp`` checks that the four terminals of a device add to zero in both modes and the 5% rule just inside and past it, and ``tests/unit/test_second_simulation.cpp`` (MechanismSplit) compares xnor2_1 A&B with GIDL summed by hand from a batch run. The table is in ``reports/kit_leakage_tt.md``.
    * - F10
      - A changed-option run alone cannot catch a key without reltol
      - low

@@ -6,6 +6,7 @@
 
 #include "deck.h"
 #include "leakage.h"
+#include "logic.h"
 #include "simulate.h"
 
 namespace opgate {
@@ -45,39 +46,63 @@ CapacitanceRun measure_capacitance(const Context& context, const Cell& cell, con
   std::vector<Probe> probes;
   std::string instances, saves;
 
-  // One instance per pin and side state
+  const std::string ramp = " pwl(0 0 " + format_number(timing.rise_at) + " 0 " + format_number(timing.rise_at + timing.ramp) + " " +
+                           format_number(vdd) + " " + format_number(timing.fall_at) + " " + format_number(vdd) + " " +
+                           format_number(timing.fall_at + timing.ramp) + " 0)\n";
+  const Pin* three_state = nullptr;
+  for (const auto* output : cell.outputs())
+    if (!output->three_state.empty()) three_state = output;
+
+  // One instance per pin and side state. driven is the pin on the ramp; its level in state is ignored.
+  auto add = [&](const std::string& driven, const State& state, const std::string& side) {
+    const std::string id = std::to_string(probes.size());
+    Probe probe{driven, side, "vin" + id};
+    const auto values = levels(cell, state);
+    instances += "* " + driven + " with " + (side.empty() ? "no side inputs" : side) + "\n";
+    instances += probe.source + " in" + id + " 0" + ramp;
+    instances += "x" + id;
+    for (const auto& pin : cell.pins) {
+      if (pin.name == driven)
+        instances += " in" + id;
+      else if (pin.direction == "input")
+        instances += values.at(pin.name) ? " rail" : " 0";
+      else if (pin.direction == "power" || pin.direction == "nwell")
+        instances += " rail";
+      else if (pin.direction == "ground" || pin.direction == "pwell")
+        instances += " 0";
+      else
+        instances += " o" + id + "_" + pin.name;
+    }
+    instances += " " + context.kit_cell(cell.name) + "\n";
+
+    // The enable pin of a three-state output is ramped with the output held at the level it
+    // drives, so the output stage does not swing and its charge stays out of the pin's.
+    if (three_state && driven != three_state->name) {
+      const auto names = function_variables(three_state->three_state);
+      if (std::find(names.begin(), names.end(), driven) != names.end()) {
+        const bool level = evaluate(three_state->function, values);
+        const std::string node = "o" + id + "_" + three_state->name;
+        instances += level ? "vh" + id + " rail " + node + " 0\n" : "vh" + id + " " + node + " 0 0\n";
+      }
+    }
+    saves += (saves.empty() ? "" : " ") + std::string("i(") + probe.source + ")";
+    probes.push_back(probe);
+  };
+
   for (size_t driven = 0; driven < inputs.size(); ++driven) {
     for (const auto& state : cell.states()) {
       if (state.level[driven]) continue;
-      const std::string id = std::to_string(probes.size());
-      Probe probe{inputs[driven]->name, "", "vin" + id};
+      std::string side;
       for (size_t k = 0; k < inputs.size(); ++k)
-        if (k != driven) probe.side += (probe.side.empty() ? "" : "&") + std::string(state.level[k] ? "" : "!") + inputs[k]->name;
-
-      instances += "* " + probe.pin + " with " + (probe.side.empty() ? "no side inputs" : probe.side) + "\n";
-      instances += probe.source + " in" + id + " 0 pwl(0 0 " + format_number(timing.rise_at) + " 0 " +
-                   format_number(timing.rise_at + timing.ramp) + " " + format_number(vdd) + " " +
-                   format_number(timing.fall_at) + " " + format_number(vdd) + " " +
-                   format_number(timing.fall_at + timing.ramp) + " 0)\n";
-      instances += "x" + id;
-      size_t input = 0;
-      for (const auto& pin : cell.pins) {
-        if (pin.direction == "input") {
-          instances += input == driven ? " in" + id : state.level[input] ? " rail" : " 0";
-          ++input;
-        } else if (pin.direction == "power" || pin.direction == "nwell") {
-          instances += " rail";
-        } else if (pin.direction == "ground" || pin.direction == "pwell") {
-          instances += " 0";
-        } else {
-          instances += " o" + id + "_" + pin.name;
-        }
-      }
-      instances += " " + context.kit_cell(cell.name) + "\n";
-      saves += (saves.empty() ? "" : " ") + std::string("i(") + probe.source + ")";
-      probes.push_back(probe);
+        if (k != driven) side += (side.empty() ? "" : "&") + std::string(state.level[k] ? "" : "!") + inputs[k]->name;
+      add(inputs[driven]->name, state, side);
     }
   }
+
+  // A three-state output is ramped from outside in every state that turns its driver off.
+  if (three_state)
+    for (const auto& state : cell.states())
+      if (disabled(*three_state, cell, state)) add(three_state->name, state, cell.when(state));
 
   auto fields = deck_fields(context, cell.name, context.options);
   fields.insert({{"instances", instances}, {"saves", saves}, {"step", format_number(timing.step)}, {"stop", format_number(timing.stop)}});
@@ -90,10 +115,13 @@ CapacitanceRun measure_capacitance(const Context& context, const Cell& cell, con
   run.key = simulated.key;
   run.from_cache = simulated.from_cache;
   run.outcome = simulated.outcome.without_vectors();
-  for (const auto* input : inputs) {
-    PinCapacitance pin{input->name, {}, 0, 0};
+  std::vector<std::string> measured;
+  for (const auto* input : inputs) measured.push_back(input->name);
+  if (three_state) measured.push_back(three_state->name);
+  for (const auto& name : measured) {
+    PinCapacitance pin{name, {}, 0, 0};
     for (const auto& probe : probes) {
-      if (probe.pin != input->name) continue;
+      if (probe.pin != name) continue;
       // The source's branch current flows out of the pin, so the charge into the pin is its negative.
       const auto& current = source_current(transient, probe.source);
       double rise = -integrate(time, current, timing.rise_at - 0.5e-9, timing.window_split) / vdd;

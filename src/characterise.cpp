@@ -5,6 +5,7 @@
 #include "capacitance.h"
 #include "figures.h"
 #include "leakage.h"
+#include "mechanism.h"
 
 namespace opgate {
 
@@ -12,7 +13,11 @@ using nlohmann::json;
 
 namespace {
 
-json curve_json(const Curve& curve) { return json{{"volts", curve.volts}, {"vpwr", curve.vpwr}, {"vpb", curve.vpb}}; }
+json curve_json(const Curve& curve) {
+  json out{{"volts", curve.volts}, {"vpwr", curve.vpwr}, {"vpb", curve.vpb}};
+  if (!curve.z.empty()) out["z"] = curve.z;
+  return out;
+}
 
 json run_json(const std::string& kind, const std::string& options, const std::string& key, bool cached,
               const ngspice::Outcome& outcome) {
@@ -41,7 +46,7 @@ json characterise(const Context& context, const Cell& cell) {
 
   // Leakage
   Sweep sweep = run_sweep(context, cell, context.options);
-  Sweep low = run_sweep(context, cell, low_options);
+  Sweep low = run_sweep(context, cell, low_options, &sweep);
   out["runs"].push_back(run_json("leakage_sweep", sweep.options, sweep.key, sweep.from_cache, sweep.outcome));
   out["runs"].push_back(run_json("leakage_sweep", low.options, low.key, low.from_cache, low.outcome));
 
@@ -60,6 +65,12 @@ json characterise(const Context& context, const Cell& cell) {
                {"power_w", vdd * at_vdd},
                {"low_gmin_current_at_vdd", low_at_vdd},
                {"gmin_change_pct", relative_error_pct(at_vdd, low_at_vdd)}};
+    if (!state.hold.empty()) {
+      entry["hold"] = state.hold;
+      json holds = json::array();
+      for (const auto& held : state.holds) holds.push_back({{"hold", held.hold}, {"current_at_vdd", held.rail}, {"z_current_at_vdd", held.z}});
+      entry["holds"] = holds;
+    }
     if (entry["gmin_change_pct"].get<double>() > 1.0)
       out["failures"].push_back(cell.name + " " + state.when + ": moves " + format_number(entry["gmin_change_pct"].get<double>()) +
                                 "% between gmin " + format_number(gmin) + " and " + format_number(gmin / 100));
@@ -82,6 +93,12 @@ json characterise(const Context& context, const Cell& cell) {
     }
     out["states"].push_back(entry);
   }
+
+  // Leakage mechanisms at Vdd
+  auto mechanisms = measure_mechanisms(context, cell);
+  out["runs"].push_back(run_json("leakage_mechanisms", context.options, mechanisms.key, mechanisms.from_cache, mechanisms.outcome));
+  out["mechanisms"] = mechanisms.states;
+  out["mechanism_failures"] = mechanisms.failures;
 
   // Pin capacitance
   auto capacitance = measure_capacitance(context, cell);

@@ -77,7 +77,8 @@ std::vector<ReplayRow> replay_leakage(const Context& context, const std::filesys
     if (states.empty()) throw std::runtime_error(kit_name + " has no leakage_power group");
 
     std::string saves;
-    std::string instances = state_instances(context, cell, states, saves);
+    std::vector<StateProbes> probes;
+    std::string instances = state_instances(context, cell, states, probes, saves);
     auto deck = render_file(context.deck("leakage_op.sp"), {{"cell", cell.name},
                                                            {"corner", context.corner.name},
                                                            {"options", context.options},
@@ -95,9 +96,10 @@ std::vector<ReplayRow> replay_leakage(const Context& context, const std::filesys
     }
     const auto& point = simulated.outcome.analysis("op");
     for (size_t s = 0; s < states.size(); ++s) {
-      const std::string id = std::to_string(s);
       auto& row = cell_rows[s];
-      row.fresh = vdd * (source_current(point, "vp" + id).at(0) + source_current(point, "vb" + id).at(0));
+      std::vector<double> rail;
+      for (const auto& probe : probes[s].probes) rail.push_back(read_probe(point, probe).rail());
+      row.fresh = vdd * rail[larger_leakage(rail)];
       row.error_pct = relative_error_pct(row.liberty, row.fresh);
       rows.push_back(row);
     }

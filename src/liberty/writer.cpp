@@ -93,7 +93,11 @@ std::string cell(const Cell& cell, const nlohmann::json& characterised, double a
     if (pin.direction != "input" && pin.direction != "output") continue;
     out += "    pin (" + in_quotes(pin.name) + ") {\n";
     out += "      direction : " + pin.direction + ";\n";
-    if (pin.direction == "input") {
+    if (pin.direction == "output") {
+      out += "      function : " + in_quotes(pin.function) + ";\n";
+      if (!pin.three_state.empty()) out += "      three_state : " + in_quotes(pin.three_state) + ";\n";
+    }
+    if (pin.direction == "input" || !pin.three_state.empty()) {
       const nlohmann::json* found = nullptr;
       for (const auto& measured : characterised.at("pins"))
         if (measured.at("pin") == pin.name) found = &measured;
@@ -101,9 +105,6 @@ std::string cell(const Cell& cell, const nlohmann::json& characterised, double a
       out += "      capacitance : " + number(found->at("capacitance").get<double>() / farads) + ";\n";
       out += "      rise_capacitance : " + number(found->at("rise_capacitance").get<double>() / farads) + ";\n";
       out += "      fall_capacitance : " + number(found->at("fall_capacitance").get<double>() / farads) + ";\n";
-    } else {
-      out += "      function : " + in_quotes(pin.function) + ";\n";
-      if (!pin.three_state.empty()) out += "      three_state : " + in_quotes(pin.three_state) + ";\n";
     }
     out += "      related_power_pin : \"VPWR\";\n";
     out += "      related_ground_pin : \"VGND\";\n";

@@ -165,10 +165,11 @@ wait "$second"
 second_status=$?
 started=$(cat "$dir/first.err" "$dir/second.err" | grep -c 'ngspice worker .* started')
 cached=$(cat "$dir/first.err" "$dir/second.err" | grep -c ': from cache ')
+entries=$(find "$dir/build/cache" -name '*.json' ! -path '*/decks/*' | wc -l)
 if (( first_status != 0 || second_status != 0 )); then
     fail parallel_runs "exit status $first_status and $second_status"
-elif (( started != 3 || cached != 3 )); then
-    fail parallel_runs "$started simulations and $cached cache reads for 3 decks, not 3 and 3"
+elif (( entries == 0 || started != entries || cached != entries )); then
+    fail parallel_runs "$started simulations and $cached cache reads for $entries decks, not $entries of each"
 else
     pass parallel_runs
 fi

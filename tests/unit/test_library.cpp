@@ -5,6 +5,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include "kit.h"
 #include "library.h"
 
 namespace fs = std::filesystem;
@@ -71,4 +72,33 @@ TEST(Library, MissingResultsFail) {
   fs::remove(root / "build" / "char" / "tt" / "mux2i_2.json");
   auto context = opgate::make_context(root, "sky130hd", "tt");
   EXPECT_THROW(opgate::write_library(context, {"fa_1", "mux2i_2"}, "test"), std::runtime_error);
+}
+
+// The kit comparison is part of writing a library at tt, so a kit Liberty that is missing or
+// cut short fails the command, and no library is written without it.
+TEST(Library, MissingKitLibertyFails) {
+  const auto root = copy_of_results("library_no_kit");
+  auto context = opgate::make_context(root, "sky130hd", "tt");
+  context.kit.liberty_dir = root / "no_liberty_here";
+  EXPECT_THROW(opgate::write_library(context, {"fa_1", "mux2i_2"}, "test"), std::runtime_error);
+  EXPECT_FALSE(fs::exists(root / "build" / "lib"));
+}
+
+TEST(Library, GarbledKitLibertyFails) {
+  const auto root = copy_of_results("library_garbled_kit");
+  auto context = opgate::make_context(root, "sky130hd", "tt");
+  const auto kit_file = opgate::kit_liberty(context.kit, context.corner);
+  const auto folder = root / "garbled_liberty";
+  fs::create_directories(folder);
+
+  // The header and the first cells, cut inside the cell groups
+  std::ifstream in(kit_file);
+  std::string text(400000, '\0');
+  in.read(text.data(), static_cast<std::streamsize>(text.size()));
+  text.resize(static_cast<size_t>(in.gcount()));
+  std::ofstream(folder / kit_file.filename()) << text;
+
+  context.kit.liberty_dir = folder;
+  EXPECT_THROW(opgate::write_library(context, {"fa_1", "mux2i_2"}, "test"), std::runtime_error);
+  EXPECT_FALSE(fs::exists(root / "build" / "lib"));
 }

@@ -117,3 +117,58 @@ TEST(SecondSimulation, PinCapacitance) {
   EXPECT_NEAR(side->at("rise").get<double>() / rise, 1.0, 0.015) << "batch rise " << rise << " F";
   EXPECT_NEAR(side->at("fall").get<double>() / fall, 1.0, 0.015) << "batch fall " << fall << " F";
 }
+
+// ebufn_4 with A low and TE_B high, Z held at ground and at the rail, against a batch run of
+// the two instances. The two holds differ by a factor of 4.7, so a swapped hold shows, and the
+// held output's current is checked with its sign.
+TEST(SecondSimulation, HeldThreeStateOutput) {
+  const auto characterised = results("ebufn_4");
+  const auto& entry = state(characterised, "!A&TE_B");
+  ASSERT_EQ(entry.at("hold"), "VGND");
+  const nlohmann::json* low = nullptr;
+  const nlohmann::json* high = nullptr;
+  for (const auto& held : entry.at("holds")) (held.at("hold") == "VGND" ? low : high) = &held;
+  ASSERT_TRUE(low && high);
+
+  const std::string output = batch_output("ebufn_4_held.sp");
+  EXPECT_NEAR(low->at("current_at_vdd").get<double>() / printed(output, "rail_low"), 1.0, 0.01);
+  EXPECT_NEAR(low->at("z_current_at_vdd").get<double>() / printed(output, "z_into_low"), 1.0, 0.01);
+  EXPECT_NEAR(high->at("current_at_vdd").get<double>() / printed(output, "rail_high"), 1.0, 0.01);
+  EXPECT_NEAR(high->at("z_current_at_vdd").get<double>() / printed(output, "z_into_high"), 1.0, 0.01);
+  EXPECT_NEAR(entry.at("current_at_vdd").get<double>() / printed(output, "rail_low"), 1.0, 0.01);
+}
+
+// Capacitance of the disabled output Z with A high, against .meas integ of a batch run.
+// Rise and fall differ by 6% here.
+TEST(SecondSimulation, ThreeStateOutputCapacitance) {
+  const auto characterised = results("ebufn_4");
+  const nlohmann::json* side = nullptr;
+  for (const auto& pin : characterised.at("pins"))
+    if (pin.at("pin") == "Z")
+      for (const auto& entry : pin.at("sides"))
+        if (entry.at("side") == "A&TE_B") side = &entry;
+  ASSERT_NE(side, nullptr);
+
+  const std::string output = batch_output("ebufn_4_pin_z.sp");
+  const double rise = -printed(output, "q_rise") / 1.8;
+  const double fall = printed(output, "q_fall") / 1.8;
+  EXPECT_NEAR(side->at("rise").get<double>() / rise, 1.0, 0.015) << "batch rise " << rise << " F";
+  EXPECT_NEAR(side->at("fall").get<double>() / fall, 1.0, 0.015) << "batch fall " << fall << " F";
+}
+
+// Mechanism split of xnor2_1 A&B against a batch run of the same state. By hand, the GIDL drawn
+// from the rail is that of every pfet terminal not on the rail (the junctions between a low node
+// and VPB), and the VPWR current is all channel current. GIDL is 96% of this state, so a part put
+// in the wrong mechanism shows.
+TEST(SecondSimulation, MechanismSplit) {
+  const auto characterised = results("xnor2_1");
+  const nlohmann::json* split = nullptr;
+  for (const auto& entry : characterised.at("mechanisms"))
+    if (entry.at("when") == "A&B") split = &entry;
+  ASSERT_NE(split, nullptr);
+
+  const std::string output = batch_output("xnor2_1_gidl.sp");
+  EXPECT_NEAR(split->at("total").at("gidl").get<double>() / printed(output, "gidl_current"), 1.0, 0.01);
+  EXPECT_NEAR(split->at("total").at("channel").get<double>() / printed(output, "vpwr_current"), 1.0, 0.01);
+  EXPECT_NEAR(split->at("measured").get<double>() / printed(output, "rail_current"), 1.0, 0.01);
+}

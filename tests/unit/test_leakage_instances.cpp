@@ -1,0 +1,78 @@
+#include <gtest/gtest.h>
+
+#include "support.h"
+
+#include <string>
+#include <vector>
+
+#include "context.h"
+#include "leakage.h"
+
+using namespace opgate;
+
+TEST(LeakageHold, LargerInEitherOrder) {
+  EXPECT_EQ(larger_leakage({7.7e-12, 1.6e-12}), 0u);
+  EXPECT_EQ(larger_leakage({1.6e-12, 7.7e-12}), 1u);
+  EXPECT_EQ(larger_leakage({3.0e-12}), 0u);
+  EXPECT_EQ(larger_leakage({2e-12, 2e-12}), 0u);
+  EXPECT_THROW(larger_leakage({}), std::invalid_argument);
+}
+
+// Two instances for each state with TE_B high, the output held at ground and at the rail
+// by a source that sits ahead of the VPWR and VPB ammeters.
+TEST(LeakageHold, EbufnInstances) {
+  const auto context = make_context(OPGATE_SOURCE_DIR, "sky130hd", "tt");
+  const Cell& cell = context.cell("ebufn_4");
+  std::vector<StateProbes> probes;
+  std::string saves;
+  const std::string text = state_instances(context, cell, cell.states(), probes, saves);
+
+  ASSERT_EQ(probes.size(), 4u);
+  EXPECT_EQ(probes[0].when, "!A&!TE_B");
+  EXPECT_EQ(probes[0].probes.size(), 1u);
+  EXPECT_EQ(probes[0].probes[0].hold, "");
+  ASSERT_EQ(probes[1].probes.size(), 2u);
+  EXPECT_EQ(probes[1].when, "!A&TE_B");
+  EXPECT_EQ(probes[1].probes[0].hold, "VGND");
+  EXPECT_EQ(probes[1].probes[1].hold, "VPWR");
+  EXPECT_EQ(probes[2].probes.size(), 1u);
+  EXPECT_EQ(probes[3].probes.size(), 2u);
+
+  EXPECT_NE(text.find("vz1 o1_Z 0 0\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("vz1h rail o1h_Z 0\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("x1h 0 p1h 0 0 b1h p1h o1h_Z sky130_fd_sc_hd__ebufn_4\n"), std::string::npos) << text;
+  EXPECT_EQ(text.find("vz0"), std::string::npos) << text;
+  EXPECT_NE(saves.find("i(vz3h)"), std::string::npos) << saves;
+}
+
+TEST(LeakageHold, DrivenCellsHaveOneInstanceEach) {
+  const auto context = make_context(OPGATE_SOURCE_DIR, "sky130hd", "tt");
+  const Cell& cell = context.cell("fa_1");
+  std::vector<StateProbes> probes;
+  std::string saves;
+  const std::string text = state_instances(context, cell, cell.states(), probes, saves);
+  ASSERT_EQ(probes.size(), 8u);
+  for (const auto& state : probes) EXPECT_EQ(state.probes.size(), 1u);
+  EXPECT_EQ(text.find("vz"), std::string::npos);
+  EXPECT_NE(text.find("x7 p7 p7 p7 0 0 b7 p7 o7_COUT o7_SUM sky130_fd_sc_hd__fa_1\n"), std::string::npos) << text;
+}
+
+// Sign of the held output's current: into the pin from its source
+TEST(LeakageHold, ReadingSigns) {
+  ngspice::Analysis point;
+  point.command = "op";
+  point.vectors["i(vp1)"] = {2e-12};
+  point.vectors["i(vb1)"] = {5e-12};
+  point.vectors["i(vz1)"] = {6e-12};
+  point.vectors["vp1h#branch"] = {1e-12};
+  point.vectors["vb1h#branch"] = {0.5e-12};
+  point.vectors["i(vz1h)"] = {0.4e-12};
+  const auto low = read_probe(point, {"1", "VGND"});
+  EXPECT_DOUBLE_EQ(low.rail(), 7e-12);
+  EXPECT_DOUBLE_EQ(low.z, -6e-12);
+  const auto high = read_probe(point, {"1h", "VPWR"});
+  EXPECT_DOUBLE_EQ(high.rail(), 1.5e-12);
+  EXPECT_DOUBLE_EQ(high.z, 0.4e-12);
+  EXPECT_THROW(read_probe(point, {"1", "VGND"}, 1), ngspice::SimulationError);
+  EXPECT_THROW(read_probe(point, {"2", ""}), ngspice::SimulationError);
+}

@@ -12,7 +12,7 @@ The machine image provides ngspice 45 with libngspice in /usr/local, Yosys, Open
 apt-get install cmake pkg-config libeigen3-dev libgtest-dev nlohmann-json3-dev libtomlplusplus-dev libcli11-dev libssl-dev python3-matplotlib
 ```
 
-Characterise fa_1 and mux2i_2 at tt and write `build/lib/tt/opgate_tt.lib`:
+Characterise the six cells of the specification (a2111oi_1, ebufn_4, fa_1, mux2i_2, nor3b_4, xnor2_1) at tt and write `build/lib/tt/opgate_tt.lib` with the cells that pass. At tt the kit comparison leaves out all but fa_1 and mux2i_2 (see `reports/kit_leakage_tt.md`):
 
 ```
 make lib
@@ -36,10 +36,11 @@ The project needs `signoff`, the sign-off command of the machine image. `signoff
 
 | command | what it does |
 |---|---|
-| `opgate characterise CORNER CELL` | leakage sweeps at gmin and gmin/100, fits, unseen-point errors and pin capacitance, into `build/char/CORNER/CELL.json` |
+| `opgate characterise CORNER CELL` | leakage sweeps at gmin and gmin/100, fits, unseen-point errors, the mechanism split at Vdd and pin capacitance, into `build/char/CORNER/CELL.json` |
 | `opgate liberty CORNER CELL...` | leaves out cells that fail, writes the header and cell fragments under `build/lib/CORNER/` |
 | `opgate bench leakage` | prints the figures of the leakage rows as `name = value` |
 | `opgate check-leakage CORNER` | every `leakage_power` of the written Liberty against a fresh operating point |
+| `make report`, `make kit-report` | `reports/leakage_tt.md`, and `reports/kit_leakage_tt.md` with its histogram |
 
 A cell is named by its short name (`fa_1`) or the kit's full one (`sky130_fd_sc_hd__fa_1`). Before anything runs, the catalog is checked against the kit netlist's `.subckt` ports (names and order), and every function against the cell's input pins. A command that fails, or is stopped by SIGTERM or SIGINT, leaves the outputs of the previous run as they were, and its ngspice worker ends with it.
 

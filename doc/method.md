@@ -33,9 +33,36 @@ Decks are templates in `decks/` with `{name}` fields. The rendered deck is a pla
 |---|---|
 | `leakage_sweep.sp` | training sweep and unseen operating points of every state of a cell |
 | `pin_capacitance.sp` | one instance per input pin and side state, the pin ramped 0 to Vdd in 0.1 ns at 1 ns and back at 4 ns |
+| `leakage_mechanisms.sp` | one operating point at Vdd of every state, with the 12 BSIM4 values of every device saved |
 | `leakage_op.sp` | the replay: every `leakage_power` of the written Liberty against a fresh operating point |
 
 Pin capacitance is charge over swing. The input source's current is integrated from 0.5 to 3.9 ns for the rise and from 3.9 to 8 ns for the fall, with the outputs unloaded and a 2 ps step limit. rise_capacitance and fall_capacitance are the largest over the side states and capacitance is their mean.
+
+## Three-state outputs
+
+ebufn_4 drives nothing on Z while TE_B is high, so Z would float in a leakage run. Each such state gets two instances in the sweep, the replay and the mechanism run, with Z held by an ideal source at VGND and at VPWR. The Z source hangs on the rail ahead of the VPWR and VPB ammeters, so its current is not counted as the cell's leakage. The state keeps the instance with the larger rail current at Vdd, fits that curve, and reports the current into Z beside it (negative when Z sources current into the VGND hold).
+
+| state | held at VGND: rail / into Z | held at VPWR: rail / into Z | kept |
+|---|---|---|---|
+| !A&TE_B | 7.69 pA / -6.05 pA | 1.64 pA / 0.46 pA | VGND |
+| A&TE_B | 3.41 pA / -0.38 pA | 3.03 pA / 0.13 pA | VGND |
+
+For the pin capacitance, TE_B is ramped with Z held by a source at the level the driver sets (A's level), so the output stage does not swing and its charge stays out of TE_B's. Z itself is ramped from an outside source in every state with TE_B high, and the Liberty gives Z a capacitance. The figures above and the Z capacitance are each checked against a separate batch run in `tests/unit/test_second_simulation.cpp`.
+
+## Leakage mechanisms
+
+To show why a state differs from the kit, the rail current of every state at Vdd is split into channel (subthreshold), GIDL and junction current from each device's own operating-point values. The sky130 models run as BSIM4 (version 4.5), which reports `id` (channel only), `igidl` and `igisl`, `ibd` and `ibs`, `isub` and the gate currents. Each of them stays with a terminal, so the current into every device terminal on VPWR or VPB can be written exactly as a sum of these terms. With t = 1 for an nfet and -1 for a pfet:
+
+| terminal | channel | GIDL | junction | other |
+|---|---|---|---|---|
+| drain, forward | t id | t igidl | -t ibd | t (isub - igd - igcd) |
+| drain, reverse | -t id | t igidl | -t ibd | -t (igd + igcs) |
+| source, forward | -t id | t igisl | -t ibs | -t (igs + igcs) |
+| source, reverse | t id | t igisl | -t ibs | t (isub - igs - igcd) |
+| gate | | | | t (igs + igd + igcs + igcd + igb) |
+| bulk | | -t (igidl + igisl) | t (ibd + ibs) | -t (isub + igb) |
+
+Forward means the reported vds, which BSIM4 gives in nmos polarity, is not negative. The rows of one device add up to zero. Summed over every terminal on the rail, the parts must match the measured rail current within 5%, and a state that misses is listed as a failure in the result file and the kit report. Reading `igidl` alone would miss half of xnor2_1's GIDL, because half of its off pfets have their netlist source low. In the sky130 models every gate current is zero (igcmod and igbmod are 0) and the nfet bins used here have no GIDL. Note that the split labels the current where it enters from the rail, so current that passes an on pfet is called channel current even where it ends as junction current further down.
 
 The option string of every run is `reltol=1e-4 abstol=1e-15 gmin=1e-17 itl1=1000 itl2=1000 method=trap`, and signoff gets the same string through `[spice] options`. It is recorded in every result file.
 
