@@ -179,3 +179,29 @@ TEST(WriterInput, StateTwiceThrows) {
   twice["states"][0] = twice["states"][7];
   EXPECT_THROW(liberty::cell(fa_1(), twice, 20, tt_header()), std::runtime_error);
 }
+
+// A three-state output carries its three_state condition and the capacitance measured with
+// its driver off; a missing Z measurement fails.
+TEST(WriterThreeState, EbufnOutput) {
+  const Cell& ebufn = opgate::test::catalog_cell("ebufn_4");
+  json states = json::array();
+  for (const auto& state : ebufn.states()) states.push_back({{"when", ebufn.when(state)}, {"power_w", 5e-12 + 1e-12 * states.size()}});
+  json pins = json::array();
+  pins.push_back({{"pin", "A"}, {"capacitance", 2.1e-15}, {"rise_capacitance", 2.1e-15}, {"fall_capacitance", 2.1e-15}});
+  pins.push_back({{"pin", "TE_B"}, {"capacitance", 5.8e-15}, {"rise_capacitance", 5.8e-15}, {"fall_capacitance", 5.8e-15}});
+  pins.push_back({{"pin", "Z"}, {"capacitance", 6.3e-15}, {"rise_capacitance", 6.4e-15}, {"fall_capacitance", 6.1e-15}});
+  json characterised{{"kit_cell", "sky130_fd_sc_hd__ebufn_4"}, {"states", states}, {"pins", pins}};
+
+  const auto text = liberty::header("opgate_tt", tt_header(), corner_by_name("tt"), "test") +
+                    liberty::cell(ebufn, characterised, 11.2612, tt_header()) + liberty::footer();
+  const auto library = liberty::parse(text, "ebufn_4 fragment");
+  const auto* z = library.children("cell").at(0)->child("pin", "Z");
+  ASSERT_NE(z, nullptr);
+  EXPECT_EQ(z->simple("three_state").value_or(""), "TE_B");
+  EXPECT_EQ(z->simple("function").value_or(""), "A");
+  expect_close(z->number("capacitance"), 6.3e-3, "Z capacitance in pF");
+  expect_close(z->number("rise_capacitance"), 6.4e-3, "Z rise_capacitance in pF");
+
+  characterised["pins"].erase(2);
+  EXPECT_THROW(liberty::cell(ebufn, characterised, 11.2612, tt_header()), std::runtime_error);
+}
