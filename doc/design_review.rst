@@ -56,7 +56,7 @@ The design review of the architecture found ten faults (F1 to F10), a second rea
      - Reading igidl alone halves the GIDL of xnor2_1
      - low
      - GIDL is igidl plus igisl, junction current ibd plus ibs, and the parts must add to the measured current within 5%.
-     - ``opgate characterise`` splits every state at Vdd from each device's own values and lists a state whose parts miss by more than 5%. ``tests/unit/test_mechanism.cpp`` checks that the four terminals of a device add to zero in both modes and the 5% rule just inside and past it, and ``tests/unit/test_second_simulation.cpp`` (MechanismSplit) compares xnor2_1 A&B with GIDL summed by hand from a batch run. The table is in ``reports/kit_leakage_tt.md``.
+     - ``opgate characterise`` splits every state at Vdd from each device's own values and lists a state whose parts miss by more than 5%. ``tests/unit/test_mechanism.cpp`` checks that the four terminals of a device add to zero in both modes and the 5% rule just inside and past it, and ``tests/unit/test_second_simulation.cpp`` (MechanismSplit) compares xnor2_1 A&B with the GIDL that a batch deck sums over the pfet terminals off the rail. The table is in ``reports/kit_leakage_tt.md``.
    * - F10
      - A changed-option run alone cannot catch a key without reltol
      - low

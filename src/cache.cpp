@@ -10,6 +10,7 @@
 #include <sstream>
 
 #include "deck.h"
+#include "files.h"
 #include "ngspice/session.h"
 
 namespace opgate {
@@ -80,22 +81,11 @@ std::optional<json> Cache::find(const std::string& key, const std::string& expan
 }
 
 void Cache::store(const std::string& key, const std::string& expanded_text, const json& result) const {
-  auto path = entry(key);
-  fs::create_directories(path.parent_path());
-
-  // Written beside the entry and renamed, so a parallel reader never sees half an entry.
-  auto temporary = path;
-  temporary += ".tmp." + std::to_string(::getpid());
-  {
-    std::ofstream out(temporary);
-    out << json{{"deck", expanded_text}, {"result_sha256", result_checksum(result)}, {"result", result}}.dump();
-    if (!out) {
-      out.close();
-      fs::remove(temporary);
-      throw CacheError("cannot write cache entry " + temporary.string());
-    }
+  try {
+    replace_file(entry(key), json{{"deck", expanded_text}, {"result_sha256", result_checksum(result)}, {"result", result}}.dump());
+  } catch (const std::runtime_error& error) {
+    throw CacheError(error.what());
   }
-  fs::rename(temporary, path);
 }
 
 Cache::Lock::Lock(const Cache& cache, const std::string& key) {

@@ -83,7 +83,7 @@ std::string state_instances(const Context& context, const Cell& cell, const std:
       text += " " + context.kit_cell(cell.name) + "\n";
       saves += (saves.empty() ? "" : " ") + ("i(vp" + id + ") i(vb" + id + ")");
 
-      // The held output's source hangs on the rail ahead of the ammeters, so its current is not the cell's leakage.
+      // The source that holds the output hangs on the rail ahead of the ammeters, so its current is not the cell's leakage.
       if (held) {
         const std::string node = "o" + id + "_" + held->name;
         text += probe.hold == "VGND" ? "vz" + id + " " + node + " 0 0\n" : "vz" + id + " rail " + node + " 0\n";

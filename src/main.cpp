@@ -1,5 +1,3 @@
-#include <unistd.h>
-
 #include <chrono>
 #include <csignal>
 #include <cstdio>
@@ -10,6 +8,7 @@
 
 #include "characterise.h"
 #include "context.h"
+#include "files.h"
 #include "library.h"
 #include "ngspice/session.h"
 #include "replay.h"
@@ -20,24 +19,6 @@ namespace {
 
 fs::path merged_library(const opgate::Context& context) {
   return context.root / "build" / "lib" / context.corner.name / ("opgate_" + context.corner.name + ".lib");
-}
-
-// Written beside the target and renamed, so an interrupted or failed command leaves the old file
-void write_file(const fs::path& path, const std::string& text) {
-  fs::create_directories(path.parent_path());
-  auto temporary = path;
-  temporary += ".tmp." + std::to_string(::getpid());
-  {
-    std::ofstream out(temporary);
-    out << text;
-    if (!out) {
-      out.close();
-      fs::remove(temporary);
-      throw std::runtime_error("cannot write " + temporary.string());
-    }
-  }
-  opgate::ngspice::check_interrupted();
-  fs::rename(temporary, path);
 }
 
 }  // namespace
@@ -84,7 +65,8 @@ int main(int argc, char** argv) {
       const std::string label = "characterise " + corner + " " + cell.name;
       opgate::ngspice::progress(label + ": started");
       auto result = opgate::characterise(context, cell);
-      write_file(context.characterised(cell.name), result.dump(1) + "\n");
+      opgate::ngspice::check_interrupted();
+      opgate::replace_file(context.characterised(cell.name), result.dump(1) + "\n");
       for (const auto& failure : result["failures"]) opgate::ngspice::progress(failure.get<std::string>());
       char said[80];
       std::snprintf(said, sizeof said, ": done in %.1f s", std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());

@@ -6,6 +6,7 @@
 #include <string>
 
 #include "catalog.h"
+#include "kit.h"
 
 namespace opgate::test {
 
@@ -22,6 +23,11 @@ inline std::string error_of(const std::function<void()>& action) {
 inline const Cell& catalog_cell(const std::string& name) {
   static const Catalog catalog = read_catalog(std::filesystem::path(OPGATE_SOURCE_DIR) / "cells" / "catalog.toml");
   return catalog.cell(name);
+}
+
+inline const Kit& sky130hd() {
+  static const Kit kit = kit_by_name("sky130hd");
+  return kit;
 }
 
 }  // namespace opgate::test

@@ -19,15 +19,12 @@ namespace fs = std::filesystem;
 using namespace opgate;
 
 using opgate::test::error_of;
+using opgate::test::sky130hd;
 
 namespace {
 
 const fs::path kCatalogs = fs::path(OPGATE_TEST_CASES) / "catalog";
 
-const Kit& sky130hd() {
-  static const Kit kit = kit_by_name("sky130hd");
-  return kit;
-}
 
 bool names(const std::string& message, const std::vector<std::string>& words) {
   for (const auto& word : words)

@@ -16,15 +16,12 @@ namespace fs = std::filesystem;
 using namespace opgate;
 
 using opgate::test::error_of;
+using opgate::test::sky130hd;
 
 namespace {
 
 const fs::path kCases = fs::path(OPGATE_TEST_CASES) / "liberty";
 
-const Kit& sky130hd() {
-  static const Kit kit = kit_by_name("sky130hd");
-  return kit;
-}
 
 fs::path tt_liberty() { return kit_liberty(sky130hd(), corner_by_name("tt")); }
 

@@ -57,7 +57,7 @@ TEST(LeakageHold, DrivenCellsHaveOneInstanceEach) {
   EXPECT_NE(text.find("x7 p7 p7 p7 0 0 b7 p7 o7_COUT o7_SUM sky130_fd_sc_hd__fa_1\n"), std::string::npos) << text;
 }
 
-// Sign of the held output's current: into the pin from its source
+// Sign of the hold source's current: into the pin
 TEST(LeakageHold, ReadingSigns) {
   ngspice::Analysis point;
   point.command = "op";

@@ -120,7 +120,7 @@ TEST(SecondSimulation, PinCapacitance) {
 
 // ebufn_4 with A low and TE_B high, Z held at ground and at the rail, against a batch run of
 // the two instances. The two holds differ by a factor of 4.7, so a swapped hold shows, and the
-// held output's current is checked with its sign.
+// current of the hold source is checked with its sign.
 TEST(SecondSimulation, HeldThreeStateOutput) {
   const auto characterised = results("ebufn_4");
   const auto& entry = state(characterised, "!A&TE_B");
@@ -156,8 +156,8 @@ TEST(SecondSimulation, ThreeStateOutputCapacitance) {
   EXPECT_NEAR(side->at("fall").get<double>() / fall, 1.0, 0.015) << "batch fall " << fall << " F";
 }
 
-// Mechanism split of xnor2_1 A&B against a batch run of the same state. By hand, the GIDL drawn
-// from the rail is that of every pfet terminal not on the rail (the junctions between a low node
+// Mechanism split of xnor2_1 A&B against a batch run of the same state. Read off the netlist, the
+// GIDL drawn from the rail is that of every pfet terminal not on the rail (the junctions between a low node
 // and VPB), and the VPWR current is all channel current. GIDL is 96% of this state, so a part put
 // in the wrong mechanism shows.
 TEST(SecondSimulation, MechanismSplit) {
