@@ -18,7 +18,7 @@ Characterise the six cells of the specification (a2111oi_1, ebufn_4, fa_1, mux2i
 make lib
 ```
 
-Make runs `JOBS` workers at once (2 unless given), so `make lib JOBS=8` uses eight cores without `-j`. Each step prints a line on stderr as it starts and as it ends, with its wall time and the pid of its ngspice worker. On this machine a fresh clone took about 30 s of wall time with `JOBS=2` after the binary was built.
+Make runs `JOBS` workers at once (2 unless given), so `make lib JOBS=8` uses eight cores without `-j`. Each step prints a line on stderr as it starts and as it ends, with its wall time and the pid of its ngspice worker. `make lib` on a fresh clone at commit f74ca4c, pinned to two cores with the default `JOBS=2`, took 275 s of wall time on 2026-12-20: 107 s to build the binary and 168 s to characterise the six cells, of which a2111oi_1 alone took 168 s in one worker.
 
 Run every test (unit tests, the mapping of a small design onto the written library, the command-line cases in `tests/cli/` and the leakage replay):
 
