@@ -10,6 +10,24 @@
 
 using namespace opgate;
 
+namespace {
+
+// The instance text of every state of a catalog cell, with its probes and saves
+struct Instances {
+  std::vector<StateProbes> probes;
+  std::string saves, text;
+};
+
+Instances instances_of(const std::string& name) {
+  static const auto context = make_context(OPGATE_SOURCE_DIR, "sky130hd", "tt");
+  const Cell& cell = context.cell(name);
+  Instances out;
+  out.text = state_instances(context, cell, cell.states(), out.probes, out.saves);
+  return out;
+}
+
+}  // namespace
+
 TEST(LeakageHold, LargerInEitherOrder) {
   EXPECT_EQ(larger_leakage({7.7e-12, 1.6e-12}), 0u);
   EXPECT_EQ(larger_leakage({1.6e-12, 7.7e-12}), 1u);
@@ -21,11 +39,7 @@ TEST(LeakageHold, LargerInEitherOrder) {
 // Two instances for each state with TE_B high, the output held at ground and at the rail
 // by a source that sits ahead of the VPWR and VPB ammeters.
 TEST(LeakageHold, EbufnInstances) {
-  const auto context = make_context(OPGATE_SOURCE_DIR, "sky130hd", "tt");
-  const Cell& cell = context.cell("ebufn_4");
-  std::vector<StateProbes> probes;
-  std::string saves;
-  const std::string text = state_instances(context, cell, cell.states(), probes, saves);
+  const auto [probes, saves, text] = instances_of("ebufn_4");
 
   ASSERT_EQ(probes.size(), 4u);
   EXPECT_EQ(probes[0].when, "!A&!TE_B");
@@ -46,11 +60,7 @@ TEST(LeakageHold, EbufnInstances) {
 }
 
 TEST(LeakageHold, DrivenCellsHaveOneInstanceEach) {
-  const auto context = make_context(OPGATE_SOURCE_DIR, "sky130hd", "tt");
-  const Cell& cell = context.cell("fa_1");
-  std::vector<StateProbes> probes;
-  std::string saves;
-  const std::string text = state_instances(context, cell, cell.states(), probes, saves);
+  const auto [probes, saves, text] = instances_of("fa_1");
   ASSERT_EQ(probes.size(), 8u);
   for (const auto& state : probes) EXPECT_EQ(state.probes.size(), 1u);
   EXPECT_EQ(text.find("vz"), std::string::npos);
