@@ -8,8 +8,9 @@ JOBS ?= 2
 MAKEFLAGS += -j$(JOBS)
 OPGATE := build/cmake/opgate
 CHAR := $(CELLS:%=build/char/$(CORNER)/%.json)
+TIMED := $(CELLS:%=build/char/$(CORNER)/%.timing.json)
 LIB := build/lib/$(CORNER)/opgate_$(CORNER).lib
-MADE_BY := made by: make lib CORNER=$(CORNER) (opgate characterise, then opgate liberty); do not edit
+MADE_BY := made by: make lib CORNER=$(CORNER) (opgate characterise, opgate timing, then opgate liberty); do not edit
 
 export TMPDIR := /tmp
 
@@ -30,8 +31,12 @@ $(OPGATE): FORCE
 build/char/$(CORNER)/%.json: $(OPGATE) decks/leakage_sweep.sp decks/leakage_mechanisms.sp decks/pin_capacitance.sp cells/catalog.toml
 	$(OPGATE) characterise $(CORNER) $*
 
+# NLDM tables of each cell that the leakage rules keep; the others get a file saying why not
+build/char/$(CORNER)/%.timing.json: build/char/$(CORNER)/%.json decks/nldm.sp
+	$(OPGATE) timing $(CORNER) $* --jobs $(JOBS)
+
 lib: $(LIB)
-$(LIB): $(CHAR)
+$(LIB): $(CHAR) $(TIMED)
 	$(OPGATE) liberty $(CORNER) $(CELLS) --made-by "$(MADE_BY)"
 	cat build/lib/$(CORNER)/header.lib build/lib/$(CORNER)/cells/*.lib build/lib/$(CORNER)/footer.lib > $@.tmp
 	mv $@.tmp $@

@@ -14,6 +14,10 @@ std::filesystem::path Context::characterised(const std::string& cell) const {
   return root / "build" / "char" / corner.name / (cell + ".json");
 }
 
+std::filesystem::path Context::timed(const std::string& cell) const {
+  return root / "build" / "char" / corner.name / (cell + ".timing.json");
+}
+
 const Cell& Context::cell(const std::string& name) const {
   const bool full = name.size() > kit.cell_prefix.size() && name.compare(0, kit.cell_prefix.size(), kit.cell_prefix) == 0;
   return catalog.cell(full ? name.substr(kit.cell_prefix.size()) : name);

@@ -25,6 +25,7 @@ struct Context {
 
   std::filesystem::path deck(const std::string& name) const { return root / "decks" / name; }
   std::filesystem::path characterised(const std::string& cell) const;  // build/char/CORNER/CELL.json
+  std::filesystem::path timed(const std::string& cell) const;          // build/char/CORNER/CELL.timing.json
   std::string kit_cell(const std::string& cell) const { return kit.cell_prefix + cell; }
 
   // A catalog cell by its short name or the kit's full one (fa_1, sky130_fd_sc_hd__fa_1)

@@ -11,6 +11,8 @@
 namespace opgate {
 
 inline constexpr double kit_median_limit_pct = 40;
+// signoff's reference bound on the median delay and slew error of a plain-netlist library
+inline constexpr double kit_timing_median_limit_pct = 25;
 
 struct StateComparison {
   std::string when;

@@ -4,6 +4,8 @@
 
 #include <fstream>
 #include <iostream>
+#include <optional>
+#include <set>
 #include <stdexcept>
 
 #include "figures.h"
@@ -11,6 +13,7 @@
 #include "liberty/writer.h"
 #include "ngspice/session.h"
 #include "replay.h"
+#include "timing/kit_timing.h"
 
 namespace opgate {
 
@@ -19,9 +22,9 @@ using nlohmann::json;
 
 namespace {
 
-json read_json(const fs::path& path) {
+json read_json_file(const fs::path& path) {
   std::ifstream in(path);
-  if (!in) throw std::runtime_error("cannot read " + path.string() + "; run opgate characterise first");
+  if (!in) throw std::runtime_error("cannot read " + path.string() + "; make lib writes it");
   try {
     return json::parse(in);
   } catch (const std::exception& error) {
@@ -53,6 +56,22 @@ bool compared_with_kit(const Corner& corner) { return corner.name == "tt"; }
 
 }  // namespace
 
+json read_results(const fs::path& path) { return read_json_file(path); }
+
+std::string leakage_verdict(const Context& context, const Cell& cell, const json& results, const fs::path& kit_liberty_file,
+                            CellComparison* comparison) {
+  std::string reason;
+  for (const auto& failure : results.at("failures")) reason += (reason.empty() ? "" : "; ") + failure.get<std::string>();
+  if (compared_with_kit(context.corner)) {
+    auto compared = compare_with_kit(cell, results, read_kit_leakage(kit_liberty_file, context.kit_cell(cell.name)));
+    if (!compared.kept())
+      reason += (reason.empty() ? "" : "; ") + std::string("kit leakage median ") + format_number(compared.median_abs_error_pct) +
+                "% is above " + format_number(kit_median_limit_pct) + "%";
+    if (comparison) *comparison = compared;
+  }
+  return reason;
+}
+
 LibraryBuild write_library(const Context& context, const std::vector<std::string>& cells, const std::string& made_by) {
   // Every argument and input is read before any output is touched.
   std::vector<const Cell*> chosen;
@@ -62,25 +81,26 @@ LibraryBuild write_library(const Context& context, const std::vector<std::string
 
   LibraryBuild build;
   std::map<std::string, std::string> fragments;
-  json left = json::array(), compared = json::array();
+  std::set<std::pair<size_t, size_t>> table_sizes;
+  json left = json::array(), compared = json::array(), kit_timing = json::array();
+  std::optional<liberty::Group> parsed_kit;
+  auto kit_library = [&]() -> const liberty::Group& {
+    if (!parsed_kit) parsed_kit = liberty::parse_file(kit_liberty_file);
+    return *parsed_kit;
+  };
   for (const Cell* cell : chosen) {
     const std::string& name = cell->name;
-    const json results = read_json(context.characterised(name));
+    const json results = read_json_file(context.characterised(name));
     if (results.at("options") != context.options)
       throw std::runtime_error(name + " was characterised with options '" + results.at("options").get<std::string>() + "'");
 
-    std::string reason;
-    for (const auto& failure : results.at("failures")) reason += (reason.empty() ? "" : "; ") + failure.get<std::string>();
-
+    CellComparison comparison;
+    std::string reason = leakage_verdict(context, *cell, results, kit_liberty_file, &comparison);
     if (compared_with_kit(context.corner)) {
-      auto comparison = compare_with_kit(*cell, results, read_kit_leakage(kit_liberty_file, context.kit_cell(name)));
       json rows = json::array();
       for (const auto& row : comparison.states)
         rows.push_back({{"when", row.when}, {"ours_w", row.ours}, {"kit_w", row.kit}, {"error_pct", row.error_pct}});
       compared.push_back({{"cell", name}, {"median_abs_error_pct", comparison.median_abs_error_pct}, {"states", rows}});
-      if (!comparison.kept())
-        reason += (reason.empty() ? "" : "; ") + std::string("kit leakage median ") + format_number(comparison.median_abs_error_pct) +
-                  "% is above " + format_number(kit_median_limit_pct) + "%";
       build.comparisons.push_back(comparison);
     }
 
@@ -89,7 +109,36 @@ LibraryBuild write_library(const Context& context, const std::vector<std::string
       left.push_back({{"cell", name}, {"reason", reason}});
       continue;
     }
-    fragments[name] = liberty::cell(*cell, results, lef_area(context.kit.lef, context.kit_cell(name)), header);
+    const json timing = read_json_file(context.timed(name));
+    if (timing.at("options") != context.options)
+      throw std::runtime_error(name + " was timed with options '" + timing.at("options").get<std::string>() + "'");
+    if (timing.contains("skipped"))
+      throw std::runtime_error(name + " passes the leakage rules but its timing was not run: " + timing.at("skipped").get<std::string>());
+    if (compared_with_kit(context.corner)) {
+      const auto against = timing::compare_timing_with_kit(timing, timing::read_kit_timing(kit_library(), kit_liberty_file.string(), context.kit_cell(name)));
+      json tables = json::object();
+      for (const auto& point : against.points) {
+        const std::string key = point.related + " to " + point.output + (point.when.empty() ? "" : " when " + point.when) + " " + point.table;
+        tables[key].push_back(point.error_pct);
+      }
+      json medians = json::object();
+      for (const auto& [key, errors] : tables.items()) {
+        std::vector<double> magnitudes;
+        for (const auto& error : errors) magnitudes.push_back(std::abs(error.get<double>()));
+        medians[key] = median(magnitudes);
+      }
+      kit_timing.push_back({{"cell", name}, {"median_abs_error_pct", against.median_abs_error_pct}, {"points", against.points.size()},
+                            {"table_medians_abs_pct", medians}});
+      if (against.median_abs_error_pct > kit_timing_median_limit_pct) {
+        const std::string why = "kit delay and slew median " + format_number(against.median_abs_error_pct) + "% is above " +
+                                format_number(kit_timing_median_limit_pct) + "%";
+        build.left_out.push_back({name, why});
+        left.push_back({{"cell", name}, {"reason", why}});
+        continue;
+      }
+    }
+    for (const auto& arc : timing.at("arcs")) table_sizes.insert({arc.at("cell_rise").size(), arc.at("cell_rise").at(0).size()});
+    fragments[name] = liberty::cell(*cell, results, lef_area(context.kit.lef, context.kit_cell(name)), header, &timing);
     build.written.push_back(name);
   }
   if (build.written.empty()) throw std::runtime_error("every cell was left out; no library is written");
@@ -101,10 +150,11 @@ LibraryBuild write_library(const Context& context, const std::vector<std::string
   try {
     fs::create_directories(staging / "cells");
     for (const auto& [name, text] : fragments) write_text(staging / "cells" / (name + ".lib"), text);
-    write_text(staging / "header.lib", liberty::header("opgate_" + context.corner.name, header, context.corner, made_by));
+    write_text(staging / "header.lib", liberty::header("opgate_" + context.corner.name, header, context.corner, made_by, table_sizes));
     write_text(staging / "footer.lib", liberty::footer());
     write_text(staging / "left_out.json", left.dump(1) + "\n");
     write_text(staging / "kit_leakage.json", compared.dump(1) + "\n");
+    write_text(staging / "kit_timing.json", kit_timing.dump(1) + "\n");
     ngspice::check_interrupted();
     publish(staging, folder);
   } catch (...) {
@@ -123,7 +173,7 @@ std::map<std::string, double> leakage_figures(const Context& context, const fs::
   for (const auto* group : library.children("cell")) {
     const std::string name = group->args.at(0).substr(context.kit.cell_prefix.size());
     const Cell& cell = context.cell(name);
-    const json results = read_json(context.characterised(name));
+    const json results = read_json_file(context.characterised(name));
     if (!results.at("failures").empty()) throw std::runtime_error(name + " is in the library with failed states");
     for (const auto& state : results.at("states")) {
       const std::string label = name + " " + state.at("when").get<std::string>();

@@ -4,6 +4,8 @@
 #include <string>
 #include <vector>
 
+#include <nlohmann/json.hpp>
+
 #include "context.h"
 #include "kit_compare.h"
 
@@ -19,6 +21,14 @@ struct LibraryBuild {
   std::vector<LeftOut> left_out;
   std::vector<CellComparison> comparisons;
 };
+
+// A results file of opgate characterise or timing; throws naming the file.
+nlohmann::json read_results(const std::filesystem::path& path);
+
+// Why the leakage rules leave the cell out at this corner (failed states, or at tt the kit
+// median); empty when they keep it. The comparison is filled in at tt.
+std::string leakage_verdict(const Context& context, const Cell& cell, const nlohmann::json& results,
+                            const std::filesystem::path& kit_liberty_file, CellComparison* comparison = nullptr);
 
 // Reads each cell's results, leaves out every cell with a failed state or, at tt, a kit
 // median above the limit, and writes the fragments that make merges into

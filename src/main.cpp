@@ -12,6 +12,7 @@
 #include "library.h"
 #include "ngspice/session.h"
 #include "replay.h"
+#include "timing/nldm.h"
 
 namespace fs = std::filesystem;
 
@@ -37,6 +38,12 @@ int main(int argc, char** argv) {
   auto* characterise = app.add_subcommand("characterise", "leakage sweeps, fits and pin capacitance of one cell");
   characterise->add_option("corner", corner)->required();
   characterise->add_option("cell", cell_name)->required();
+
+  auto* timing = app.add_subcommand("timing", "NLDM delay and slew tables of one cell that the leakage rules keep");
+  timing->add_option("corner", corner)->required();
+  timing->add_option("cell", cell_name)->required();
+  int jobs = 1;
+  timing->add_option("--jobs", jobs, "ngspice workers at once")->capture_default_str()->check(CLI::Range(1, 64));
 
   auto* liberty = app.add_subcommand("liberty", "Liberty fragments of the characterised cells that pass");
   liberty->add_option("corner", corner)->required();
@@ -68,6 +75,28 @@ int main(int argc, char** argv) {
       opgate::ngspice::check_interrupted();
       opgate::replace_file(context.characterised(cell.name), result.dump(1) + "\n");
       for (const auto& failure : result["failures"]) opgate::ngspice::progress(failure.get<std::string>());
+      char said[80];
+      std::snprintf(said, sizeof said, ": done in %.1f s", std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
+      opgate::ngspice::progress(label + said);
+      return 0;
+    }
+
+    if (*timing) {
+      const auto& cell = context.cell(cell_name);
+      const auto start = std::chrono::steady_clock::now();
+      const std::string label = "timing " + corner + " " + cell.name;
+      nlohmann::json result;
+      const std::string verdict = opgate::leakage_verdict(context, cell, opgate::read_results(context.characterised(cell.name)),
+                                                          opgate::kit_liberty(context.kit, context.corner));
+      if (!verdict.empty()) {
+        result = {{"cell", cell.name}, {"corner", corner}, {"options", context.options}, {"skipped", "left out by the leakage rules: " + verdict}};
+        opgate::ngspice::progress(label + ": not run, " + result["skipped"].get<std::string>());
+      } else {
+        opgate::ngspice::progress(label + ": started");
+        result = opgate::timing::characterise_timing(context, cell, jobs);
+      }
+      opgate::ngspice::check_interrupted();
+      opgate::replace_file(context.timed(cell.name), result.dump(1) + "\n");
       char said[80];
       std::snprintf(said, sizeof said, ": done in %.1f s", std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
       opgate::ngspice::progress(label + said);

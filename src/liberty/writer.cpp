@@ -21,9 +21,38 @@ bool string_valued(const std::string& name) {
   return name.find("_unit") != std::string::npos || name == "delay_model" || name == "default_operating_conditions";
 }
 
+std::string index(const std::vector<double>& points, double unit) {
+  std::string text;
+  for (double point : points) text += (text.empty() ? "" : ", ") + number(point / unit);
+  return in_quotes(text);
+}
+
+std::string table(const std::string& name, const std::vector<double>& slews, const std::vector<double>& loads,
+                  const nlohmann::json& values, double seconds, double farads) {
+  if (values.size() != slews.size()) throw std::runtime_error(name + " table has " + std::to_string(values.size()) + " rows for " +
+                                                               std::to_string(slews.size()) + " slews");
+  std::string out = "        " + name + " (" + table_template(slews.size(), loads.size()) + ") {\n";
+  out += "          index_1 (" + index(slews, seconds) + ");\n";
+  out += "          index_2 (" + index(loads, farads) + ");\n";
+  out += "          values (";
+  for (size_t row = 0; row < values.size(); ++row) {
+    const auto& entries = values[row];
+    if (entries.size() != loads.size()) throw std::runtime_error(name + " table row has " + std::to_string(entries.size()) +
+                                                                 " entries for " + std::to_string(loads.size()) + " loads");
+    std::vector<double> converted;
+    for (const auto& entry : entries) converted.push_back(entry.get<double>());
+    out += (row ? ", \\\n                  " : "") + index(converted, seconds);
+  }
+  out += ");\n        }\n";
+  return out;
+}
+
 }  // namespace
 
-std::string header(const std::string& library, const LibertyHeader& kit, const Corner& corner, const std::string& made_by) {
+std::string table_template(size_t slews, size_t loads) { return "opgate_nldm_" + std::to_string(slews) + "x" + std::to_string(loads); }
+
+std::string header(const std::string& library, const LibertyHeader& kit, const Corner& corner, const std::string& made_by,
+                   const std::set<std::pair<size_t, size_t>>& table_sizes) {
   std::string out = "/* " + made_by + " */\n";
   out += "library (" + in_quotes(library) + ") {\n";
   out += "  /* header values from the kit's " + kit.library + " Liberty; every table below is our own */\n";
@@ -52,10 +81,51 @@ std::string header(const std::string& library, const LibertyHeader& kit, const C
   }
   out += "  }\n";
   out += "  default_operating_conditions : " + in_quotes(conditions) + ";\n";
+
+  // every table gives its own indices
+  for (const auto& [slews, loads] : table_sizes) {
+    out += "  lu_table_template (" + table_template(slews, loads) + ") {\n";
+    out += "    variable_1 : input_net_transition;\n";
+    out += "    variable_2 : total_output_net_capacitance;\n";
+    out += "  }\n";
+  }
   return out;
 }
 
-std::string cell(const Cell& cell, const nlohmann::json& characterised, double area_um2, const LibertyHeader& kit) {
+namespace {
+
+// max_capacitance and one timing group per arc of an output
+std::string output_timing(const std::string& pin, const nlohmann::json& timing, const LibertyHeader& kit) {
+  const double seconds = kit.time_unit_seconds(), farads = kit.capacitance_unit_farads();
+  const auto slews = timing.at("slews").get<std::vector<double>>();
+  const nlohmann::json* found = nullptr;
+  for (const auto& output : timing.at("outputs"))
+    if (output.at("pin") == pin) found = &output;
+  if (!found) throw std::runtime_error("timing results of " + timing.at("cell").get<std::string>() + " lack output " + pin);
+  const auto loads = found->at("loads").get<std::vector<double>>();
+
+  std::string out = "      max_capacitance : " + number(found->at("max_capacitance").get<double>() / farads) + ";\n";
+  size_t groups = 0;
+  for (const auto& arc : timing.at("arcs")) {
+    if (arc.at("output") != pin) continue;
+    out += "      timing () {\n";
+    out += "        related_pin : " + in_quotes(arc.at("related").get<std::string>()) + ";\n";
+    out += "        timing_sense : " + arc.at("sense").get<std::string>() + ";\n";
+    out += "        timing_type : combinational;\n";
+    if (!arc.at("when").get<std::string>().empty()) out += "        when : " + in_quotes(arc.at("when").get<std::string>()) + ";\n";
+    for (const char* name : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
+      out += table(name, slews, loads, arc.at(name), seconds, farads);
+    out += "      }\n";
+    ++groups;
+  }
+  if (!groups) throw std::runtime_error("timing results give no arc to output " + pin);
+  return out;
+}
+
+}  // namespace
+
+std::string cell(const Cell& cell, const nlohmann::json& characterised, double area_um2, const LibertyHeader& kit,
+                 const nlohmann::json* timing) {
   const double watts = kit.leakage_power_unit_watts();
   const double farads = kit.capacitance_unit_farads();
   const auto& states = characterised.at("states");
@@ -108,6 +178,7 @@ std::string cell(const Cell& cell, const nlohmann::json& characterised, double a
     }
     out += "      related_power_pin : \"VPWR\";\n";
     out += "      related_ground_pin : \"VGND\";\n";
+    if (timing && pin.direction == "output") out += output_timing(pin.name, *timing, kit);
     out += "    }\n";
   }
   out += "  }\n";

@@ -4,12 +4,14 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <atomic>
 #include <cerrno>
-#include <csignal>
 #include <chrono>
+#include <csignal>
 #include <cstdio>
 #include <cstring>
 #include <iostream>
+#include <mutex>
 #include <sstream>
 
 #include <ngspice/sharedspice.h>
@@ -23,13 +25,23 @@ using nlohmann::json;
 namespace {
 
 volatile std::sig_atomic_t received_signal = 0;
-volatile pid_t running_worker = 0;
+
+// Workers of every thread, for the signal handler; lock-free atomics are safe there
+constexpr size_t worker_slots = 64;
+std::atomic<pid_t> running_workers[worker_slots];
+static_assert(std::atomic<pid_t>::is_always_lock_free);
 
 void on_signal(int signal_number) {
   received_signal = signal_number;
-  pid_t worker = running_worker;
-  if (worker > 0) ::kill(worker, SIGKILL);
+  for (auto& slot : running_workers) {
+    pid_t worker = slot.load();
+    if (worker > 0) ::kill(worker, SIGKILL);
+  }
 }
+
+// A worker forked while another thread's pipe is open would hold its write end, and that
+// thread's read would not end before this worker does.
+std::mutex forking;
 
 }  // namespace
 
@@ -243,6 +255,7 @@ bool send(const std::string& line) {
 
 json in_child(const std::string* deck_text, bool allow_gmin_stepping, const std::string& label) {
   check_interrupted();
+  std::unique_lock<std::mutex> fork_lock(forking);
   int pipe_fds[2];
   if (::pipe(pipe_fds) != 0) throw SimulationError(std::string("pipe: ") + std::strerror(errno));
   // Flush first, or the child's ngspice writes the parent's buffered lines a second time.
@@ -260,9 +273,17 @@ json in_child(const std::string* deck_text, bool allow_gmin_stepping, const std:
     ::close(pipe_fds[0]);
     child_main(pipe_fds[1], deck_text, allow_gmin_stepping);
   }
-  running_worker = pid;
-  if (received_signal) ::kill(pid, SIGKILL);
+  std::atomic<pid_t>* slot = nullptr;
+  for (auto& candidate : running_workers) {
+    pid_t empty = 0;
+    if (candidate.compare_exchange_strong(empty, pid)) {
+      slot = &candidate;
+      break;
+    }
+  }
+  if (!slot || received_signal) ::kill(pid, SIGKILL);
   ::close(pipe_fds[1]);
+  fork_lock.unlock();
   if (!label.empty()) progress(label + ": ngspice worker " + std::to_string(pid) + " started");
 
   std::string text;
@@ -279,7 +300,8 @@ json in_child(const std::string* deck_text, bool allow_gmin_stepping, const std:
   int status = 0;
   while (::waitpid(pid, &status, 0) < 0 && errno == EINTR) {
   }
-  running_worker = 0;
+  if (slot) slot->store(0);
+  if (!slot && !received_signal) throw SimulationError("more than " + std::to_string(worker_slots) + " ngspice workers at once");
   const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   check_interrupted();
   auto finished = [&](const char* how) {

@@ -1,0 +1,43 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "context.h"
+#include "timing/arcs.h"
+#include "timing/waveform.h"
+
+namespace opgate::timing {
+
+// chgtol of every timing transient. At ngspice's 1e-14 C the truncation-error control
+// ignores the femtocoulomb charge of a lightly loaded output, and 20% to 80% times came out
+// 11% long at 10 ps steps.
+inline constexpr double transient_chgtol = 1e-17;
+
+inline constexpr int grid_points = 7;
+inline constexpr double first_slew = 0.01e-9;  // s
+inline constexpr double first_load = 0.5e-15;  // F
+// loads of the max_capacitance search, each run at the largest table slew
+inline const std::vector<double> search_loads = {16e-15, 64e-15};
+
+// Thresholds and largest table slew from the kit header of the corner. Throws when a
+// rise and a fall threshold differ or slew_derate_from_library is not 1.
+Thresholds header_thresholds(const LibertyHeader& header);
+
+// count points from first to last in equal ratios
+std::vector<double> geometric(double first, double last, int count);
+
+// The load at which a transition reaches target, on the line through two (load, transition)
+// points. Throws when the line does not rise.
+double load_for_transition(double load_a, double transition_a, double load_b, double transition_b, double target);
+
+// The input source's points for one ramp from start, 0 to 100% in ramp seconds
+std::string ramp_points(double vdd, double start, double ramp, bool rising);
+
+// Every arc of the cell on the grid, as build/char/CORNER/CELL.timing.json holds it (SI units).
+// The decks of the grid, one per slew, run on up to jobs ngspice workers at once.
+nlohmann::json characterise_timing(const Context& context, const Cell& cell, int jobs = 1);
+
+}  // namespace opgate::timing
