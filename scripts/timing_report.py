@@ -1,0 +1,197 @@
+#!/usr/bin/env python3
+"""Writes reports/kit_timing_CORNER.md from build/lib/CORNER/kit_timing.json and build/char/CORNER/*.timing.json."""
+
+import json
+import os
+import re
+import statistics
+import sys
+from pathlib import Path
+
+LIMIT_PCT = 25
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+KIT_LIBRARY = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
+
+
+def fail(message):
+    sys.exit(f"timing_report: {message}")
+
+
+def read(path):
+    if not path.is_file():
+        fail(f"{path} is missing; run make lib first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        fail(f"{path} is not JSON: {error}")
+
+
+def need(entry, keys, where):
+    if not isinstance(entry, dict):
+        fail(f"{where} is not an object")
+    missing = [key for key in keys if key not in entry]
+    if missing:
+        fail(f"{where} has no {', '.join(missing)}")
+    for key in keys:
+        if isinstance(entry[key], (list, dict)) and not entry[key]:
+            fail(f"{where} has an empty {key}")
+    return entry
+
+
+def need_list(value, where):
+    if not isinstance(value, list) or not value:
+        fail(f"{where} is empty or not a list")
+    return value
+
+
+# The kit's max_capacitance is taken by a plain text search of the cell's pin group, not a Liberty parse.
+def kit_max_capacitance(text, path, kit_cell, pins):
+    unit = re.search(r'capacitive_load_unit\s*\(\s*([\d.eE+-]+)\s*,\s*"(pf|ff)"', text, re.IGNORECASE)
+    if not unit:
+        fail(f"{path} has no capacitive_load_unit in pf or ff")
+    farads = float(unit.group(1)) * (1e-12 if unit.group(2).lower() == "pf" else 1e-15)
+    start = re.search(rf'\bcell \("{re.escape(kit_cell)}"\)', text)
+    if not start:
+        fail(f"{path} has no cell {kit_cell}")
+    end = re.compile(r'\bcell \("').search(text, start.end())
+    group = text[start.end():end.start() if end else len(text)]
+    found = {}
+    for pin in pins:
+        at = re.search(rf'\bpin \("{re.escape(pin)}"\)', group)
+        value = None
+        if at:
+            following = re.compile(r'\bpin \("').search(group, at.end())
+            value = re.search(r"max_capacitance\s*:\s*([\d.eE+-]+)", group[at.end():following.start() if following else len(group)])
+        if not value:
+            fail(f"{path} gives {kit_cell} pin {pin} no max_capacitance")
+        found[pin] = float(value.group(1)) * farads
+    return found
+
+
+def main():
+    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    run = sys.argv[2] if len(sys.argv) > 2 else "make lib"
+    if corner not in KIT_LIBRARY:
+        fail(f"the kit has no Liberty of its own at corner {corner}, so nothing was compared")
+    root = Path(__file__).resolve().parent.parent
+    lib = root / "build" / "lib" / corner
+    pdk = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+    kit_path = pdk / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"sky130_fd_sc_hd__{KIT_LIBRARY[corner]}.lib"
+
+    # inputs
+    compared = {}
+    for n, entry in enumerate(need_list(read(lib / "kit_timing.json"), "kit_timing.json")):
+        need(entry, ("cell", "median_abs_error_pct", "points", "table_medians_abs_pct"), f"kit_timing.json entry {n}")
+        compared[entry["cell"]] = entry
+    left_list = read(lib / "left_out.json")
+    if not isinstance(left_list, list):
+        fail("left_out.json is not a list")
+    left = {need(entry, ("cell", "reason"), f"left_out.json entry {n}")["cell"]: entry["reason"] for n, entry in enumerate(left_list)}
+
+    timed = {}
+    for name in compared:
+        path = root / "build" / "char" / corner / f"{name}.timing.json"
+        timing = read(path)
+        if isinstance(timing, dict) and "skipped" in timing:
+            fail(f"{path} was not timed ({timing['skipped']}) but kit_timing.json compares it")
+        need(timing, ("kit_cell", "slews", "outputs", "arcs", "runs"), path.name)
+        for output in timing["outputs"]:
+            need(output, ("pin", "loads", "max_capacitance", "transition_at_max_capacitance"), f"{path.name} output")
+        pins = {output["pin"]: output for output in timing["outputs"]}
+        for arc in timing["arcs"]:
+            need(arc, ("output", "related", "when", *KINDS), f"{path.name} arc")
+            if arc["output"] not in pins:
+                fail(f"{path.name} has an arc to {arc['output']}, which is not among its outputs")
+        for item in timing["runs"]:
+            need(item, ("kind", "from_cache", "transients", "load_seconds", "run_seconds"), f"{path.name} run")
+        timed[name] = timing
+
+    if not kit_path.is_file():
+        fail(f"{kit_path} is missing; set PDK_ROOT")
+    kit_text = kit_path.read_text()
+    kit_limits = {name: kit_max_capacitance(kit_text, kit_path, timing["kit_cell"], [output["pin"] for output in timing["outputs"]])
+                  for name, timing in timed.items()}
+
+    # table medians by kind
+    by_kind = {}
+    for name, entry in compared.items():
+        by_kind[name] = {kind: [] for kind in KINDS}
+        for key, value in entry["table_medians_abs_pct"].items():
+            arc, _, kind = key.rpartition(" ")
+            if kind not in by_kind[name]:
+                fail(f"kit_timing.json {name} has a table {key!r} of no known kind")
+            by_kind[name][kind].append((value, arc))
+        for kind, tables in by_kind[name].items():
+            if not tables:
+                fail(f"kit_timing.json {name} has no {kind} table")
+
+    cells = sorted(set(compared) | set(left))
+    written = [name for name in cells if name not in left]
+    lines = [f"<!-- Generated by scripts/timing_report.py from the results of `{run}`; do not edit. -->",
+             f"# Timing against the kit at {corner}", "",
+             "Our delay and slew tables come from ngspice transients of the kit's SPICE netlists, one deck per input slew "
+             "with every sensitised arc instanced once and one rising and one falling transient per load column. Every grid "
+             "point of every table is compared with the kit's own table of the same arc and `when`, interpolated at our slew "
+             "and load, and the error is (ours - kit) / kit. A cell whose median |error| over all its points is above "
+             f"{LIMIT_PCT}% is left out of the written library, and a cell that the leakage rules left out is not timed.", ""]
+
+    # Summary
+    lines += ["| cell | points | median abs error % | in the library |", "|---|---|---|---|"]
+    for name in cells:
+        entry = compared.get(name)
+        figures = f"{entry['points']} | {entry['median_abs_error_pct']:.1f}" if entry else "not timed | "
+        lines.append(f"| {name} | {figures} | " + ("yes" if name in written else f"no: {left[name]}") + " |")
+    lines.append("")
+
+    # Outputs
+    lines += ["## Outputs", "",
+              "Our max_capacitance is the load at which the slowest output edge at the largest input slew reaches the "
+              "kit's default_max_transition, found from two loads of a search run. The load axis of every table ends there. "
+              "The kit's value is read from the cell's pin group in its Liberty.", "",
+              "| cell | output | max_capacitance fF | kit max_capacitance fF | transition at max_capacitance ns |",
+              "|---|---|---|---|---|"]
+    for name, timing in timed.items():
+        for output in timing["outputs"]:
+            lines.append(f"| {name} | {output['pin']} | {output['max_capacitance'] * 1e15:.1f} | "
+                         f"{kit_limits[name][output['pin']] * 1e15:.1f} | {output['transition_at_max_capacitance'] * 1e9:.3f} |")
+    lines.append("")
+
+    # Tables by kind
+    lines += ["## Tables by kind", "",
+              "Each table's median |error| is taken over its grid points. The median and worst below are over the tables "
+              "of one kind, one per arc.", "",
+              "| cell | table | arcs | median % | worst % | worst arc |", "|---|---|---|---|---|---|"]
+    for name in compared:
+        for kind, tables in by_kind[name].items():
+            worst = max(tables)
+            lines.append(f"| {name} | {kind} | {len(tables)} | {statistics.median(value for value, _ in tables):.1f} | "
+                         f"{worst[0]:.1f} | {worst[1]} |")
+    lines += ["", f"![Median |error| per table](kit_timing_{corner}.png)", "",
+              "The histogram is drawn by scripts/plot_timing.py from the table medians of the written cells. The dotted "
+              f"line marks {LIMIT_PCT}%, the limit that the median rule applies to all points of a cell together.", ""]
+
+    # Cost
+    lines += ["## Cost", "",
+              "Every deck is one ngspice run: the load search at the largest slew, then one deck per slew of the grid. "
+              "Each load runs one rising and one falling transient. An instance edge is one arc at one slew, one load and "
+              "one input direction. A run taken from the cache counts the seconds of the run that filled it.", "",
+              "| cell | decks | from cache | transient analyses | instance edges | CPU s |", "|---|---|---|---|---|---|"]
+    totals = [0, 0, 0, 0, 0.0]
+    for name, timing in timed.items():
+        runs = timing["runs"]
+        loads = {output["pin"]: len(output["loads"]) for output in timing["outputs"]}
+        row = [len(runs), sum(1 for item in runs if item["from_cache"]), sum(2 * item["transients"] for item in runs),
+               sum(len(timing["slews"]) * loads[arc["output"]] * 2 for arc in timing["arcs"]),
+               sum(item["load_seconds"] + item["run_seconds"] for item in runs)]
+        totals = [total + value for total, value in zip(totals, row)]
+        lines.append(f"| {name} | {row[0]} | {row[1]} | {row[2]} | {row[3]} | {row[4]:.1f} |")
+    lines += [f"| all | {totals[0]} | {totals[1]} | {totals[2]} | {totals[3]} | {totals[4]:.1f} |", ""]
+
+    out = root / "reports" / f"kit_timing_{corner}.md"
+    out.parent.mkdir(exist_ok=True)
+    out.write_text("\n".join(lines))
+    print(f"timing_report: wrote {out.relative_to(root)}")
+
+
+if __name__ == "__main__":
+    main()

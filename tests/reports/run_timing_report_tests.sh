@@ -1,0 +1,74 @@
+#!/usr/bin/env bash
+# scripts/timing_report.py on the hand-made inputs of tests/cases/timing_report, each case in a scratch root
+set -u -o pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+cases=$root/tests/cases/timing_report
+report=reports/kit_timing_tt.md
+
+failures=0
+pass() { echo "PASS $1"; }
+fail() { echo "FAIL $1: $2"; failures=$((failures + 1)); }
+
+work=$(mktemp -d /tmp/opgate_timing_report.XXXXXX)
+trap 'rm -rf "$work"' EXIT
+
+# The script finds its inputs beside its own folder, so each case gets a copy of it.
+scratch() {
+    local dir=$work/$1
+    mkdir -p "$dir/scripts"
+    cp "$root/scripts/timing_report.py" "$dir/scripts/"
+    cp -r "$cases/build" "$dir/"
+    echo "$dir"
+}
+
+run() { PDK_ROOT=$cases/pdk python3 "$1/scripts/timing_report.py" tt "test run" > "$1/out" 2> "$1/err"; }
+
+# known figures
+dir=$(scratch good)
+if ! run "$dir"; then
+    fail good "exit non-zero: $(cat "$dir/err")"
+elif ! grep -q '^| nand2_1 | cell_rise | 2 | 12.0 | 14.0 | B to Y |$' "$dir/$report"; then
+    fail good "no cell_rise row with median 12.0 and worst 14.0 at B to Y"
+elif ! grep -q '^| nand2_1 | Y | 60.0 | 72.3 | 1.520 |$' "$dir/$report"; then
+    fail good "no Y row with 60.0 fF against the kit's 72.3 fF"
+elif ! grep -q '^| nand2_1 | 3 | 1 | 12 | 16 | 7.5 |$' "$dir/$report"; then
+    fail good "cost row is not 3 decks, 1 cached, 12 transients, 16 edges, 7.5 s"
+elif ! grep -q '^| xor2_1 | not timed |  | no: kit leakage median' "$dir/$report"; then
+    fail good "xor2_1 is not listed as left out"
+else
+    pass good
+fi
+
+# A broken input must fail before any report is written.
+broken() {
+    local name=$1 expect=$2
+    if run "$dir"; then
+        fail "$name" "exit 0"
+    elif [[ -e $dir/$report ]]; then
+        fail "$name" "a report was written"
+    elif ! grep -q "$expect" "$dir/err"; then
+        fail "$name" "message does not say '$expect': $(cat "$dir/err")"
+    else
+        pass "$name"
+    fi
+}
+
+dir=$(scratch missing_file)
+rm "$dir/build/lib/tt/left_out.json"
+broken missing_file "left_out.json is missing"
+
+dir=$(scratch missing_key)
+sed -i '/"points"/d' "$dir/build/lib/tt/kit_timing.json"
+broken missing_key "entry 0 has no points"
+
+dir=$(scratch empty_list)
+sed -i 's/"arcs": \[/"arcs": [], "unused": [/' "$dir/build/char/tt/nand2_1.timing.json"
+broken empty_list "has an empty arcs"
+
+dir=$(scratch no_kit_cell)
+sed -i 's/__nand2_1"/__nand2_2"/' "$dir/build/char/tt/nand2_1.timing.json"
+broken no_kit_cell "has no cell sky130_fd_sc_hd__nand2_2"
+
+echo "$failures failed"
+[[ $failures -eq 0 ]]
