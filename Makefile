@@ -14,7 +14,7 @@ MADE_BY := made by: make lib CORNER=$(CORNER) (opgate characterise, opgate timin
 
 export TMPDIR := /tmp
 
-.PHONY: all binary lib sample report kit-report map test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
+.PHONY: all binary lib sample report kit-report timing-report report-tests map test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
 all: lib
 
 binary: $(OPGATE)
@@ -57,6 +57,13 @@ kit-report: $(LIB)
 	python3 scripts/kit_report.py $(CORNER) "$(RUN)"
 	/usr/bin/python3 scripts/plot_histograms.py $(CORNER)
 
+timing-report: $(LIB)
+	python3 scripts/timing_report.py $(CORNER) "$(RUN)"
+	/usr/bin/python3 scripts/plot_timing.py $(CORNER)
+
+report-tests:
+	bash tests/reports/run_timing_report_tests.sh
+
 map: $(LIB)
 	mkdir -p build/adder4
 	LIBERTY=$(LIB) DESIGN=designs/adder4/adder4.v TOP=adder4 OUT_V=build/adder4/adder4.v \
@@ -78,7 +85,7 @@ cli-tests: $(OPGATE) $(LIB)
 
 # the parts of test run one after another, each with its own parallelism
 .NOTPARALLEL: test
-test: unit-tests map-tests cli-tests map check-leakage
+test: unit-tests map-tests cli-tests report-tests map check-leakage
 
 signoff: $(LIB)
 	signoff run signoff/opgate.toml
