@@ -13,7 +13,7 @@ using nlohmann::json;
 
 namespace {
 
-// A project root in a temporary folder with the catalog and the results of make lib
+// A project root in a temporary folder with the catalog and the results and timing of make lib
 fs::path copy_of_results(const std::string& name) {
   const fs::path source = OPGATE_SOURCE_DIR;
   const fs::path root = fs::path(::testing::TempDir()) / name;
@@ -21,11 +21,13 @@ fs::path copy_of_results(const std::string& name) {
   fs::create_directories(root / "cells");
   fs::create_directories(root / "build" / "char" / "tt");
   fs::copy_file(source / "cells" / "catalog.toml", root / "cells" / "catalog.toml");
-  for (const auto* cell : {"fa_1", "mux2i_2"}) {
-    const auto results = source / "build" / "char" / "tt" / (std::string(cell) + ".json");
-    if (!fs::exists(results)) throw std::runtime_error(results.string() + " is missing; make lib runs before the tests");
-    fs::copy_file(results, root / "build" / "char" / "tt" / (std::string(cell) + ".json"));
-  }
+  for (const auto* cell : {"fa_1", "mux2i_2"})
+    for (const auto* suffix : {".json", ".timing.json"}) {
+      const std::string file = std::string(cell) + suffix;
+      const auto results = source / "build" / "char" / "tt" / file;
+      if (!fs::exists(results)) throw std::runtime_error(results.string() + " is missing; make lib runs before the tests");
+      fs::copy_file(results, root / "build" / "char" / "tt" / file);
+    }
   return root;
 }
 
