@@ -231,6 +231,17 @@ std::string ramp_points(double vdd, double start, double ramp, bool rising) {
   return "0 " + from + " " + format_number(start) + " " + from + " " + format_number(start + ramp) + " " + to;
 }
 
+double slowest_transition(const std::vector<Edge>& edges) {
+  double slowest = 0;
+  for (const auto& edge : edges) slowest = std::max(slowest, edge.transition);
+  return slowest;
+}
+
+OutputEdges output_edges(bool positive, const Edge& input_rise, const Edge& input_fall) {
+  if (positive) return {input_rise, input_fall};
+  return {input_fall, input_rise};
+}
+
 json characterise_timing(const Context& context, const Cell& cell, int jobs) {
   const auto header = read_liberty_header(kit_liberty(context.kit, context.corner));
   const Thresholds thresholds = header_thresholds(header);
@@ -271,11 +282,13 @@ json characterise_timing(const Context& context, const Cell& cell, int jobs) {
   std::map<std::string, std::vector<double>> loads;
   std::map<std::string, double> max_capacitance;
   for (const auto& name : outputs) {
-    std::vector<double> slowest(search.size(), 0);
-    for (size_t t = 0; t < search.size(); ++t)
+    std::vector<double> slowest;
+    for (size_t t = 0; t < search.size(); ++t) {
+      std::vector<Edge> edges;
       for (size_t n = 0; n < arcs.size(); ++n)
-        if (arcs[n].output == name)
-          slowest[t] = std::max({slowest[t], searched.edges[t][n].input_rise.transition, searched.edges[t][n].input_fall.transition});
+        if (arcs[n].output == name) edges.insert(edges.end(), {searched.edges[t][n].input_rise, searched.edges[t][n].input_fall});
+      slowest.push_back(slowest_transition(edges));
+    }
     const double found = load_for_transition(search_loads[0], slowest[0], search_loads[1], slowest[1], max_transition);
     if (!(found > 10 * first_load)) throw std::runtime_error(label + ": output " + name + " reaches the largest slew below 5 fF");
     max_capacitance[name] = found;
@@ -317,9 +330,7 @@ json characterise_timing(const Context& context, const Cell& cell, int jobs) {
       auto& table = tables[n];
       for (const char* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) table[name].emplace_back();
       for (size_t k = 0; k < columns.size(); ++k) {
-        const auto& edges = run.edges[k][n];
-        const Edge& rise = arcs[n].positive ? edges.input_rise : edges.input_fall;
-        const Edge& fall = arcs[n].positive ? edges.input_fall : edges.input_rise;
+        const auto [rise, fall] = output_edges(arcs[n].positive, run.edges[k][n].input_rise, run.edges[k][n].input_fall);
         table["cell_rise"].back().push_back(rise.delay);
         table["rise_transition"].back().push_back(rise.transition);
         table["cell_fall"].back().push_back(fall.delay);

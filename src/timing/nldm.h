@@ -36,6 +36,15 @@ double load_for_transition(double load_a, double transition_a, double load_b, do
 // The input source's points for one ramp from start, 0 to 100% in ramp seconds
 std::string ramp_points(double vdd, double start, double ramp, bool rising);
 
+// The longest output transition among edges, 0 for none
+double slowest_transition(const std::vector<Edge>& edges);
+
+// An arc's output rise and fall from the edges measured at its input's rise and fall
+struct OutputEdges {
+  Edge rise, fall;
+};
+OutputEdges output_edges(bool positive, const Edge& input_rise, const Edge& input_fall);
+
 // Every arc of the cell on the grid, as build/char/CORNER/CELL.timing.json holds it (SI units).
 // The decks of the grid, one per slew, run on up to jobs ngspice workers at once.
 nlohmann::json characterise_timing(const Context& context, const Cell& cell, int jobs = 1);
