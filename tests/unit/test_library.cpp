@@ -104,3 +104,34 @@ TEST(Library, GarbledKitLibertyFails) {
   EXPECT_THROW(opgate::write_library(context, {"fa_1", "mux2i_2"}, "test"), std::runtime_error);
   EXPECT_FALSE(fs::exists(root / "build" / "lib"));
 }
+
+// fa_1 with every delay and slew doubled is far off the kit, so it is left out at tt with the
+// timing rule's reason while mux2i_2 stays in.
+TEST(Library, CellFarFromKitTimingIsLeftOut) {
+  const auto root = copy_of_results("library_kit_timing");
+  const auto path = root / "build" / "char" / "tt" / "fa_1.timing.json";
+  json timing = json::parse(std::ifstream(path));
+  for (auto& arc : timing["arcs"])
+    for (const auto* table : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+      for (auto& row : arc[table])
+        for (auto& value : row) value = 2 * value.get<double>();
+  std::ofstream(path) << timing.dump();
+
+  auto context = opgate::make_context(root, "sky130hd", "tt");
+  auto build = opgate::write_library(context, {"fa_1", "mux2i_2"}, "test");
+  EXPECT_EQ(build.written, std::vector<std::string>{"mux2i_2"});
+  ASSERT_EQ(build.left_out.size(), 1u);
+  EXPECT_EQ(build.left_out[0].cell, "fa_1");
+  EXPECT_NE(build.left_out[0].reason.find("kit delay and slew median"), std::string::npos) << build.left_out[0].reason;
+  EXPECT_FALSE(fs::exists(root / "build" / "lib" / "tt" / "cells" / "fa_1.lib"));
+
+  const json kit_timing = json::parse(std::ifstream(root / "build" / "lib" / "tt" / "kit_timing.json"));
+  ASSERT_EQ(kit_timing.size(), 2u);
+  for (const auto& entry : kit_timing) {
+    const double median = entry.at("median_abs_error_pct").get<double>();
+    if (entry.at("cell") == "fa_1")
+      EXPECT_GT(median, opgate::kit_timing_median_limit_pct);
+    else
+      EXPECT_LT(median, opgate::kit_timing_median_limit_pct);
+  }
+}
