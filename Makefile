@@ -32,7 +32,7 @@ build/char/$(CORNER)/%.json: $(OPGATE) decks/leakage_sweep.sp decks/leakage_mech
 	$(OPGATE) characterise $(CORNER) $*
 
 # NLDM tables of each cell that the leakage rules keep; the others get a file saying why not
-build/char/$(CORNER)/%.timing.json: build/char/$(CORNER)/%.json decks/nldm.sp
+build/char/$(CORNER)/%.timing.json: $(OPGATE) build/char/$(CORNER)/%.json decks/nldm.sp
 	$(OPGATE) timing $(CORNER) $* --jobs $(JOBS)
 
 lib: $(LIB)

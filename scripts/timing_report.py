@@ -146,7 +146,7 @@ def main():
     # Outputs
     lines += ["## Outputs", "",
               "Our max_capacitance is the load at which the slowest output edge at the largest input slew reaches the "
-              "kit's default_max_transition, found from two loads of a search run. The load axis of every table ends there. "
+              "kit's default_max_transition, found by a search run at two loads and secant steps until it is within 1%. The load axis of every table ends there. "
               "The kit's value is read from the cell's pin group in its Liberty.", "",
               "| cell | output | max_capacitance fF | kit max_capacitance fF | transition at max_capacitance ns |",
               "|---|---|---|---|---|"]

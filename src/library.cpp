@@ -112,6 +112,9 @@ LibraryBuild write_library(const Context& context, const std::vector<std::string
     const json timing = read_json_file(context.timed(name));
     if (timing.at("options") != context.options)
       throw std::runtime_error(name + " was timed with options '" + timing.at("options").get<std::string>() + "'");
+    if (timing.at("cell") != name || timing.at("corner") != context.corner.name)
+      throw std::runtime_error(context.timed(name).string() + " holds " + timing.at("cell").get<std::string>() + " at " +
+                               timing.at("corner").get<std::string>());
     if (timing.contains("skipped"))
       throw std::runtime_error(name + " passes the leakage rules but its timing was not run: " + timing.at("skipped").get<std::string>());
     if (compared_with_kit(context.corner)) {

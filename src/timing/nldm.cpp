@@ -231,6 +231,10 @@ std::string ramp_points(double vdd, double start, double ramp, bool rising) {
   return "0 " + from + " " + format_number(start) + " " + from + " " + format_number(start + ramp) + " " + to;
 }
 
+bool near_max_transition(double transition, double max_transition) {
+  return std::abs(transition - max_transition) <= search_tolerance * max_transition;
+}
+
 double slowest_transition(const std::vector<Edge>& edges) {
   double slowest = 0;
   for (const auto& edge : edges) slowest = std::max(slowest, edge.transition);
@@ -267,7 +271,14 @@ json characterise_timing(const Context& context, const Cell& cell, int jobs) {
            {"arcs", json::array()},
            {"runs", json::array()}};
 
-  // max_capacitance search at the largest slew: the slowest output edge of each output
+  // max_capacitance search at the largest slew: the slowest output edge of each output, at two
+  // loads, then secant steps until it lies within search_tolerance of the largest slew
+  auto slowest_of = [&](const BenchRun& run, size_t t, const std::string& name) {
+    std::vector<Edge> edges;
+    for (size_t n = 0; n < arcs.size(); ++n)
+      if (arcs[n].output == name) edges.insert(edges.end(), {run.edges[t][n].input_rise, run.edges[t][n].input_fall});
+    return slowest_transition(edges);
+  };
   std::vector<Transient> search;
   for (double load : search_loads) {
     Transient transient;
@@ -278,25 +289,40 @@ json characterise_timing(const Context& context, const Cell& cell, int jobs) {
   }
   const auto searched = run_bench(context, cell, arcs, max_transition, search, thresholds, label + " load search");
   out["runs"].push_back(run_json("load_search", max_transition, searched, search.size()));
+  std::map<std::string, std::vector<std::pair<double, double>>> points;  // (load, slowest transition)
+  for (const auto& name : outputs)
+    for (size_t t = 0; t < search.size(); ++t) points[name].push_back({search_loads[t], slowest_of(searched, t, name)});
+
+  for (int step = 1;; ++step) {
+    bool settled = true;
+    Transient next;
+    next.settle = 0.3e-9 + 6 * max_transition;
+    for (const auto& name : outputs) {
+      const auto& known = points[name];
+      settled &= known.size() > search_loads.size() && near_max_transition(known.back().second, max_transition);
+      const auto& [load_a, transition_a] = known[known.size() - 2];
+      const auto& [load_b, transition_b] = known.back();
+      next.loads[name] = load_for_transition(load_a, transition_a, load_b, transition_b, max_transition);
+      if (!(next.loads[name] > 10 * first_load)) throw std::runtime_error(label + ": output " + name + " reaches the largest slew below 5 fF");
+    }
+    if (settled) break;
+    if (step > search_steps)
+      throw std::runtime_error(label + ": the max_capacitance search did not come within " + format_number(100 * search_tolerance) +
+                               "% of the largest slew in " + std::to_string(search_steps) + " steps");
+    const auto refined = run_bench(context, cell, arcs, max_transition, {next}, thresholds, label + " load search step " + std::to_string(step));
+    out["runs"].push_back(run_json("load_search", max_transition, refined, 1));
+    for (const auto& name : outputs) points[name].push_back({next.loads.at(name), slowest_of(refined, 0, name)});
+  }
 
   std::map<std::string, std::vector<double>> loads;
   std::map<std::string, double> max_capacitance;
   for (const auto& name : outputs) {
-    std::vector<double> slowest;
-    for (size_t t = 0; t < search.size(); ++t) {
-      std::vector<Edge> edges;
-      for (size_t n = 0; n < arcs.size(); ++n)
-        if (arcs[n].output == name) edges.insert(edges.end(), {searched.edges[t][n].input_rise, searched.edges[t][n].input_fall});
-      slowest.push_back(slowest_transition(edges));
-    }
-    const double found = load_for_transition(search_loads[0], slowest[0], search_loads[1], slowest[1], max_transition);
-    if (!(found > 10 * first_load)) throw std::runtime_error(label + ": output " + name + " reaches the largest slew below 5 fF");
+    const double found = points[name].back().first;
     max_capacitance[name] = found;
     loads[name] = geometric(first_load, found, grid_points);
-    out["outputs"].push_back({{"pin", name},
-                              {"loads", loads[name]},
-                              {"max_capacitance", found},
-                              {"search", {{"loads", search_loads}, {"slowest_transition", slowest}}}});
+    json searched_points = json::array();
+    for (const auto& [load, transition] : points[name]) searched_points.push_back({{"load", load}, {"slowest_transition", transition}});
+    out["outputs"].push_back({{"pin", name}, {"loads", loads[name]}, {"max_capacitance", found}, {"search", searched_points}});
   }
 
   // grid: one deck per slew, one transient per load column

@@ -21,6 +21,9 @@ inline constexpr double first_slew = 0.01e-9;  // s
 inline constexpr double first_load = 0.5e-15;  // F
 // loads of the max_capacitance search, each run at the largest table slew
 inline const std::vector<double> search_loads = {16e-15, 64e-15};
+// secant steps after them, and how near the largest slew the last must come
+inline constexpr int search_steps = 4;
+inline constexpr double search_tolerance = 0.01;
 
 // Thresholds and largest table slew from the kit header of the corner. Throws when a
 // rise and a fall threshold differ or slew_derate_from_library is not 1.
@@ -38,6 +41,9 @@ std::string ramp_points(double vdd, double start, double ramp, bool rising);
 
 // The longest output transition among edges, 0 for none
 double slowest_transition(const std::vector<Edge>& edges);
+
+// The search's stopping rule: within search_tolerance of the largest slew, either side
+bool near_max_transition(double transition, double max_transition);
 
 // An arc's output rise and fall from the edges measured at its input's rise and fall
 struct OutputEdges {

@@ -1,6 +1,7 @@
 #include "timing/waveform.h"
 
 #include <algorithm>
+#include <functional>
 #include <stdexcept>
 #include <string>
 
@@ -25,6 +26,8 @@ std::vector<double> crossings(const std::vector<double>& time, const std::vector
 double value_at(const std::vector<double>& time, const std::vector<double>& values, double at) {
   if (time.size() != values.size() || time.empty() || at < time.front() || at > time.back())
     throw std::invalid_argument("time outside the waveform");
+  if (std::adjacent_find(time.begin(), time.end(), std::greater_equal<double>()) != time.end())
+    throw std::invalid_argument("waveform times are not increasing");
   auto upper = std::upper_bound(time.begin(), time.end(), at);
   if (upper == time.end()) return values.back();
   const size_t k = static_cast<size_t>(upper - time.begin());

@@ -67,6 +67,30 @@ else
 fi
 mv "$dir/mux2i_2.json.away" "$dir/build/char/$corner/mux2i_2.json"
 
+mv "$dir/build/char/$corner/fa_1.timing.json" "$dir/fa_1.timing.json.away"
+if "$opgate" --root "$dir" liberty "$corner" fa_1 mux2i_2 > /dev/null 2> "$dir/untimed.err"; then
+    fail liberty_missing_timing "exit 0 without fa_1's timing"
+elif [[ $(digest "$dir/build/lib") != "$before" ]]; then
+    fail liberty_missing_timing "outputs under build/lib changed"
+elif ! grep -q "fa_1.timing.json" "$dir/untimed.err"; then
+    fail liberty_missing_timing "message does not name the file: $(head -c 200 "$dir/untimed.err")"
+else
+    pass liberty_missing_timing
+fi
+mv "$dir/fa_1.timing.json.away" "$dir/build/char/$corner/fa_1.timing.json"
+
+# timing of a cell the leakage rules leave out runs nothing and says why
+"$opgate" --root "$dir" timing "$corner" xnor2_1 > /dev/null 2> "$dir/skip.err"
+if [[ $? -ne 0 ]]; then
+    fail timing_left_out "$(head -c 200 "$dir/skip.err")"
+elif ! grep -q '"skipped": "left out by the leakage rules: kit leakage median' "$dir/build/char/$corner/xnor2_1.timing.json"; then
+    fail timing_left_out "no reason in xnor2_1.timing.json"
+elif grep -q "worker" "$dir/skip.err"; then
+    fail timing_left_out "an ngspice worker ran"
+else
+    pass timing_left_out
+fi
+
 if ! "$opgate" --root "$dir" liberty "$corner" sky130_fd_sc_hd__fa_1 mux2i_2 > /dev/null 2> "$dir/full.err"; then
     fail liberty_full_name "$(head -c 200 "$dir/full.err")"
 elif [[ $(digest "$dir/build/lib") != "$before" ]]; then

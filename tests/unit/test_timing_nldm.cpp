@@ -192,3 +192,10 @@ TEST(SecondSimulation, FullAdderDelayAtOneGridPoint) {
   EXPECT_NEAR(arc->at("rise_transition")[2][3].get<double>() / printed(output, "transition_rise"), 1.0, 0.02);
   EXPECT_NEAR(arc->at("fall_transition")[2][3].get<double>() / printed(output, "transition_fall"), 1.0, 0.02);
 }
+
+TEST(NldmLoadSearch, StopsWithinOnePercentEitherSide) {
+  EXPECT_TRUE(near_max_transition(1.5e-9 * 1.0099, 1.5e-9));
+  EXPECT_TRUE(near_max_transition(1.5e-9 * 0.9901, 1.5e-9));
+  EXPECT_FALSE(near_max_transition(1.5e-9 * 1.0101, 1.5e-9));
+  EXPECT_FALSE(near_max_transition(1.5e-9 * 0.9899, 1.5e-9));
+}
