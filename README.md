@@ -2,7 +2,7 @@
 
 opgate-wakeup-bench characterises sky130_fd_sc_hd cells for power-gated logic. For every input state of a cell it sweeps the leakage drawn from the virtual supply with ngspice, fits it as a polynomial in the rail voltage, and writes Liberty that OpenSTA and Yosys read. Later steps use these fits to predict the wakeup time and energy of a header-gated cluster with the method of "A Polynomial Based Approach to Wakeup Time and Energy Estimation in Power-Gated Logic Clusters" (Tovinakere, Sentieys, Derrien), sections 2 and 3, and check the prediction against direct ngspice runs.
 
-The method, its decks and where it departs from the plan are in [doc/method.md](doc/method.md). The findings of the design review and what covers each are in [doc/design_review.rst](doc/design_review.rst).
+The leakage method, its decks and where it departs from the plan are in [doc/method.md](doc/method.md), and the NLDM timing method in [doc/timing.md](doc/timing.md). The findings of the design review and what covers each are in [doc/design_review.rst](doc/design_review.rst).
 
 ## Set-up
 
@@ -37,10 +37,11 @@ The project needs `signoff`, the sign-off command of the machine image. `signoff
 | command | what it does |
 |---|---|
 | `opgate characterise CORNER CELL` | leakage sweeps at gmin and gmin/100, fits, unseen-point errors, the mechanism split at Vdd and pin capacitance, into `build/char/CORNER/CELL.json` |
-| `opgate liberty CORNER CELL...` | leaves out cells that fail, writes the header and cell fragments under `build/lib/CORNER/` |
+| `opgate timing CORNER CELL [--jobs N]` | NLDM delay and transition tables of every sensitised arc and max_capacitance of each output, into `build/char/CORNER/CELL.timing.json`; a cell that the leakage rules leave out is not simulated and its file says why |
+| `opgate liberty CORNER CELL...` | leaves out cells that fail the leakage rules or, at tt, the 25% kit timing median, writes the header and cell fragments under `build/lib/CORNER/` |
 | `opgate bench leakage` | prints the figures of the leakage rows as `name = value` |
 | `opgate check-leakage CORNER` | every `leakage_power` of the written Liberty against a fresh operating point |
-| `make report`, `make kit-report` | `reports/leakage_tt.md`, and `reports/kit_leakage_tt.md` with its histogram |
+| `make report`, `make kit-report`, `make timing-report` | `reports/leakage_tt.md`, `reports/kit_leakage_tt.md` and `reports/kit_timing_tt.md`, each kit report with its histogram |
 
 A cell is named by its short name (`fa_1`) or the kit's full one (`sky130_fd_sc_hd__fa_1`). Before anything runs, the catalog is checked against the kit netlist's `.subckt` ports (names and order), and every function against the cell's input pins. A command that fails, or is stopped by SIGTERM or SIGINT, leaves the outputs of the previous run as they were, and its ngspice worker ends with it.
 

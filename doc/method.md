@@ -35,6 +35,7 @@ Decks are templates in `decks/` with `{name}` fields. The rendered deck is a pla
 | `pin_capacitance.sp` | one instance per input pin and side state, the pin ramped 0 to Vdd in 0.1 ns at 1 ns and back at 4 ns |
 | `leakage_mechanisms.sp` | one operating point at Vdd of every state, with the 12 BSIM4 values of every device saved |
 | `leakage_op.sp` | the replay: every `leakage_power` of the written Liberty against a fresh operating point |
+| `nldm.sp` | the NLDM tables, one deck per input slew (see [timing.md](timing.md)) |
 
 Pin capacitance is charge over swing. The input source's current is integrated from 0.5 to 3.9 ns for the rise and from 3.9 to 8 ns for the fall, with the outputs unloaded and a 2 ps step limit. rise_capacitance and fall_capacitance are the largest over the side states and capacitance is their mean.
 
