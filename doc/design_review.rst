@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture found ten faults (F1 to F10), a second reading of the plan (issue 6) added more cases, and a trial of the first landing as a new user, with bad input and interruption (issue 8), added six more (R8.1 to R8.6). Each is listed with its fix and with the test or run that covers it. Where the part is not built yet, the entry names the part that will cover it.
+The design review of the architecture found ten faults (F1 to F10), a second reading of the plan (issue 6) added more cases, and a trial of the first landing as a new user, with bad input and interruption (issue 8), added six more (R8.1 to R8.6). V1 is the first finding of the review of the netlist-views change that a built part covers. Each is listed with its fix and with the test or run that covers it. Where the part is not built yet, the entry names the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The design review of the architecture found ten faults (F1 to F10), a second rea
      - Case analysis on primary inputs alone times both senses of non-unate stages
      - high
      - Case analysis on every still net, through-pins on the toggling nets, one timing group per side state.
-     - Not built yet: the NLDM tables and the timed paths.
+     - The tables are built: ``opgate timing`` writes one timing group per sensitising side state with its ``when`` and the sense that state gives (18 for fa_1, 6 for mux2i_2). ``tests/unit/test_timing_arcs.cpp`` enumerates the arcs of fa_1, mux2i_2, xnor2_1 and nor3b_4 against their functions, and signoff's arcs check re-simulates every group at its own side state. The case analysis and the timed paths come with the cluster.
    * - F4
      - Vdd - r1 is microvolts, so the r1 bound cannot see a factor-2 error
      - high
@@ -97,3 +97,8 @@ The design review of the architecture found ten faults (F1 to F10), a second rea
      - low
      - A run holds an flock on its key. A second process waits and then reads the entry.
      - ``tests/unit/test_deck_cache.cpp`` (TwoProcessesOneSimulation) and ``tests/cli/run_cli_tests.sh`` (parallel_runs).
+   * - V1
+     - Both views at the probe's 3.6 CPU-minutes per arc deck would take about 80 minutes of CI on 2 cores
+     - high
+     - The NLDM step cuts the cost of a deck and measures it. The plain library stays the one CI signs off, and the extracted one enters CI only with a measured budget.
+     - ``decks/nldm.sp`` holds every arc of a cell and runs one deck per input slew, with one transient per load column and edge. At tt, fa_1 (18 arcs) took 401 CPU-s and mux2i_2 (6 arcs) 34 CPU-s for the whole grid and the max_capacitance search, 22 and 6 CPU-s per arc (``reports/kit_timing_tt.md``). The extracted view comes with its own step.
