@@ -174,8 +174,10 @@ def main():
     lines += ["## Cost", "",
               "Every deck is one ngspice run: the load search at the largest slew, then one deck per slew of the grid. "
               "Each load runs one rising and one falling transient. An instance edge is one arc at one slew, one load and "
-              "one input direction. A run taken from the cache counts the seconds of the run that filled it.", "",
-              "| cell | decks | from cache | transient analyses | instance edges | CPU s |", "|---|---|---|---|---|---|"]
+              "one input direction. Worker seconds are the load and run time that each single-threaded ngspice worker "
+              "measured, so on a machine with more workers than cores they exceed its CPU time. A run taken from the "
+              "cache counts the seconds of the run that filled it.", "",
+              "| cell | decks | from cache | transient analyses | instance edges | worker s |", "|---|---|---|---|---|---|"]
     totals = [0, 0, 0, 0, 0.0]
     for name, timing in timed.items():
         runs = timing["runs"]

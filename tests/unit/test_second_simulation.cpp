@@ -1,25 +1,18 @@
 #include <gtest/gtest.h>
 
-#include <cstdio>
-#include <cstdlib>
 #include <fstream>
-#include <regex>
-#include <sstream>
 #include <stdexcept>
 #include <vector>
 
 #include <nlohmann/json.hpp>
 
 #include "fit.h"
+#include "support.h"
+
+using opgate::test::batch_output;
+using opgate::test::printed;
 
 namespace {
-
-std::string read(const std::string& path) {
-  std::ifstream in(path);
-  std::stringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
 
 nlohmann::json results(const std::string& cell) {
   const std::string path = std::string(OPGATE_SOURCE_DIR) + "/build/char/tt/" + cell + ".json";
@@ -34,30 +27,6 @@ const nlohmann::json& state(const nlohmann::json& characterised, const std::stri
   throw std::runtime_error("no state " + when);
 }
 
-// Batch ngspice on a deck of tests/cases/second_simulation; what it prints.
-std::string batch_output(const std::string& deck_name) {
-  const char* root = std::getenv("PDK_ROOT");
-  const std::string folder = std::string(OPGATE_TEST_CASES) + "/second_simulation";
-  std::string deck = std::regex_replace(read(folder + "/" + deck_name), std::regex("@PDK_ROOT@"), root ? root : "/opt/pdk");
-  const std::string rendered = ::testing::TempDir() + deck_name;
-  std::ofstream(rendered) << deck;
-
-  const std::string command = "cd " + folder + " && ngspice -b " + rendered + " 2>&1";
-  FILE* pipe = popen(command.c_str(), "r");
-  if (!pipe) throw std::runtime_error("cannot start ngspice");
-  std::string output;
-  char buffer[4096];
-  while (fgets(buffer, sizeof buffer, pipe)) output += buffer;
-  if (pclose(pipe) != 0 || output.find("rror") != std::string::npos) throw std::runtime_error("batch ngspice failed:\n" + output);
-  return output;
-}
-
-double printed(const std::string& output, const std::string& name) {
-  std::smatch match;
-  if (!std::regex_search(output, match, std::regex("\\b" + name + R"( *= *([-+0-9.eE]+))")))
-    throw std::runtime_error("batch ngspice printed no " + name + ":\n" + output);
-  return std::stod(match[1]);
-}
 
 // The rail currents a batch deck prints
 std::vector<double> batch_currents(const std::string& deck_name) {

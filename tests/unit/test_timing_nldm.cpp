@@ -19,6 +19,8 @@
 
 using namespace opgate::timing;
 using opgate::LibertyHeader;
+using opgate::test::batch_output;
+using opgate::test::printed;
 
 namespace {
 
@@ -43,38 +45,6 @@ LibertyHeader header_with(const std::string& name, const std::string& value) {
 
 Edge edge(double delay, double transition) { return {delay, transition}; }
 
-std::string read(const std::string& path) {
-  std::ifstream in(path);
-  std::stringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
-// Batch ngspice on a deck of tests/cases/second_simulation with its placeholders filled
-std::string batch_output(const std::string& deck_name, const std::string& load) {
-  const char* root = std::getenv("PDK_ROOT");
-  const std::string folder = std::string(OPGATE_TEST_CASES) + "/second_simulation";
-  std::string deck = std::regex_replace(read(folder + "/" + deck_name), std::regex("@PDK_ROOT@"), root ? root : "/opt/pdk");
-  deck = std::regex_replace(deck, std::regex("@LOAD@"), load);
-  const std::string rendered = ::testing::TempDir() + deck_name;
-  std::ofstream(rendered) << deck;
-
-  const std::string command = "cd " + folder + " && ngspice -b " + rendered + " 2>&1";
-  FILE* pipe = popen(command.c_str(), "r");
-  if (!pipe) throw std::runtime_error("cannot start ngspice");
-  std::string output;
-  char buffer[4096];
-  while (fgets(buffer, sizeof buffer, pipe)) output += buffer;
-  if (pclose(pipe) != 0 || output.find("rror") != std::string::npos) throw std::runtime_error("batch ngspice failed:\n" + output);
-  return output;
-}
-
-double printed(const std::string& output, const std::string& name) {
-  std::smatch match;
-  if (!std::regex_search(output, match, std::regex("\\b" + name + R"( *= *([-+0-9.eE]+))")))
-    throw std::runtime_error("batch ngspice printed no " + name + ":\n" + output);
-  return std::stod(match[1]);
-}
 
 }  // namespace
 
@@ -186,7 +156,7 @@ TEST(SecondSimulation, FullAdderDelayAtOneGridPoint) {
 
   char load_text[40];
   std::snprintf(load_text, sizeof load_text, "%.9g", load->get<double>());
-  const std::string output = batch_output("fa_1_delay.sp", load_text);
+  const std::string output = batch_output("fa_1_delay.sp", {{"LOAD", load_text}});
   EXPECT_NEAR(cell_rise / printed(output, "delay_rise"), 1.0, 0.02) << "batch " << printed(output, "delay_rise") << " s";
   EXPECT_NEAR(cell_fall / printed(output, "delay_fall"), 1.0, 0.02) << "batch " << printed(output, "delay_fall") << " s";
   EXPECT_NEAR(arc->at("rise_transition")[2][3].get<double>() / printed(output, "transition_rise"), 1.0, 0.02);

@@ -49,3 +49,23 @@ The transients add `chgtol=1e-17` to the option string. ngspice's truncation-err
 Every grid point of every table is compared with the kit's table of the same output and related pin, interpolated bilinearly at our slew and load (extrapolated past the kit's last point). The kit has one group per related pin without `when`, or, for the non-unate arcs, one positive_unate and one negative_unate group, which our arc's sense selects. A cell whose median |error| over all its points is above 25% (signoff's reference bound for a plain netlist) is left out of the written library. The medians are in `build/lib/CORNER/kit_timing.json` and `reports/kit_timing_tt.md` (`make timing-report`).
 
 ## Results
+
+The figures below come from `.ci/run` on a clean clone at commit e7fa220 on 2026-12-20, pinned to two cores, which ran every deck on an empty cache (`reports/kit_timing_tt.md` has the tables by kind).
+
+| cell | arcs | max_capacitance (kit) | decks | transient analyses | instance edges | worker s | kit median |
+|---|---|---|---|---|---|---|---|
+| fa_1 | 18 | COUT 142.6 fF (156.6), SUM 142.6 fF (155.7) | 9 | 104 | 1764 | 327 | 21.1% |
+| mux2i_2 | 6 | Y 136.6 fF (108.0) | 10 | 106 | 588 | 63 | 22.3% |
+
+In the same run, `opgate timing` took 175 s of wall time for fa_1 and 41 s for mux2i_2. signoff judged the written library as follows.
+
+| check | result |
+|---|---|
+| arcs | 206 of 206 items passed in 11 s, of which 192 are delays and transitions at a grid point or between grid points |
+| worst arc | mux2i_2 A1 to Y when A0&S, delay between grid points (1075 ps slew, 0.89 fF): 9.32 ps against 10.88 to 12.08 ps, 1.56 ps off, 0.78 of the 2 ps bound |
+| worst at a grid point | fa_1 B to SUM when !A&CIN, cell_rise at 122 ps and 3.29 fF: 395.2 ps against 387.0 ps, 2.1% |
+| reference | 21.9% over 4536 entries (bound 25%), mux2i_2 furthest at 25% |
+
+The SUM arcs of fa_1 are the only ones where signoff's own run lies more than 1% from our tables at a grid point. A batch deck with a fixed 0.2 ps step, starting from the operating point, gave 395.20 ps for the worst of them against our 395.21 ps, so our number is what the netlist gives from the operating point. We have not found what signoff's run does differently. Note that the same arc family moved by 14 ps when an earlier edge was left in the transient (see Decks).
+
+Both cells sit within 4 points of the 25% rule. By table kind the medians run from 9.8% (fa_1 rise_transition) to 26.8% (fa_1 cell_fall), and the worst single table is fa_1 CIN to SUM when A&B, cell_fall, at 41.1%. The plain netlist has no diffusion areas or wiring, so its delays are expected to come out fast, most of all at light loads. signoff reads mux2i_2 at 25% where we read 22.3%, because it takes its median over other points than ours.
