@@ -69,6 +69,10 @@ map: $(LIB)
 	LIBERTY=$(LIB) DESIGN=designs/adder4/adder4.v TOP=adder4 OUT_V=build/adder4/adder4.v \
 	  OUT_JSON=build/adder4/adder4.json yosys -q -c designs/map/map.tcl
 	LIBERTY=$(LIB) NETLIST=build/adder4/adder4.v TOP=adder4 sta -no_init -exit sta/link.tcl
+	mkdir -p build/mult8
+	LIBERTY=$(LIB) DESIGN=designs/mult8/mult8.v TOP=mult8 OUT_V=build/mult8/mult8.v \
+	  OUT_JSON=build/mult8/mult8.json yosys -q -c designs/map/map.tcl
+	LIBERTY=$(LIB) NETLIST=build/mult8/mult8.v TOP=mult8 sta -no_init -exit sta/link.tcl
 
 check-leakage: $(LIB)
 	$(OPGATE) check-leakage $(CORNER)
@@ -91,6 +95,6 @@ signoff: $(LIB)
 	signoff run signoff/opgate.toml
 
 clean:
-	rm -rf build/char build/lib build/adder4 build/signoff
+	rm -rf build/char build/lib build/adder4 build/mult8 build/signoff
 
 FORCE:
