@@ -7,6 +7,7 @@
 #include <CLI/CLI.hpp>
 
 #include "characterise.h"
+#include "cluster/summary.h"
 #include "context.h"
 #include "files.h"
 #include "library.h"
@@ -59,6 +60,14 @@ int main(int argc, char** argv) {
   auto* check = app.add_subcommand("check-leakage", "every Liberty leakage_power value against a fresh operating point");
   check->add_option("corner", corner)->required();
   check->add_option("--header", header_file, "model header to use in fresh runs");
+
+  auto* cluster = app.add_subcommand("cluster", "state census, load capacitance and summed leakage of a mapped netlist");
+  cluster->add_option("corner", corner)->required();
+  std::string netlist_file, top;
+  std::vector<std::string> vectors;
+  cluster->add_option("--netlist", netlist_file, "Yosys JSON of make map, e.g. build/mult8/mult8.json")->required();
+  cluster->add_option("--top", top, "top module")->required();
+  cluster->add_option("--vector", vectors, "input values, e.g. a=0xA5,b=0x3C; may be repeated")->required();
 
   CLI11_PARSE(app, argc, argv);
   opgate::ngspice::forward_signals();
@@ -128,6 +137,11 @@ int main(int argc, char** argv) {
       }
       std::printf("check-leakage: %d of %zu states beyond %g%%\n", bad, rows.size(), opgate::replay_limit_pct);
       return bad ? 1 : 0;
+    }
+
+    if (*cluster) {
+      opgate::cluster::print_summary(context, netlist_file, top, vectors, std::cout);
+      return 0;
     }
   } catch (const opgate::ngspice::Interrupted& stop) {
     opgate::ngspice::progress(stop.what());

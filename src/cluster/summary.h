@@ -1,0 +1,17 @@
+#pragma once
+
+#include <filesystem>
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "context.h"
+
+namespace opgate::cluster {
+
+// What `opgate cluster` prints: the pin loads once, then for each vector the port values,
+// the census, the load capacitance and the summed leakage at vdd
+void print_summary(const Context& context, const std::filesystem::path& netlist_file, const std::string& top,
+                   const std::vector<std::string>& vectors, std::ostream& out);
+
+}  // namespace opgate::cluster
