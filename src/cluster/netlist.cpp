@@ -42,7 +42,7 @@ std::string net_text(const Netlist& netlist, const Net& net) {
   return name != netlist.names.end() ? name->second + " (bit " + std::to_string(net.bit) + ")" : "bit " + std::to_string(net.bit);
 }
 
-// Each port of the vector is known, given once in parse_vector, and fits its width.
+// Every input port has a value that fits its width, and no other port is named
 void check_vector(const std::map<std::string, std::uint64_t>& vector, const Netlist& netlist) {
   for (const auto& [port, value] : vector) {
     auto found = netlist.inputs.find(port);
@@ -50,8 +50,12 @@ void check_vector(const std::map<std::string, std::uint64_t>& vector, const Netl
     const std::size_t width = found->second.size();
     if (width > 64) throw std::runtime_error("input " + port + " of " + netlist.top + " is wider than 64 bits");
     if (width < 64 && (value >> width) != 0)
-      throw std::runtime_error("vector value " + std::to_string(value) + " of " + port + " does not fit its " +
+    {
+      std::ostringstream hex;
+      hex << std::hex << std::uppercase << value;
+      throw std::runtime_error("vector value " + std::to_string(value) + " (0x" + hex.str() + ") of " + port + " does not fit its " +
                                std::to_string(width) + " bits");
+    }
   }
   for (const auto& [port, bits] : netlist.inputs)
     if (!vector.count(port)) throw std::runtime_error("vector gives no value for input " + port + " of " + netlist.top);

@@ -33,6 +33,8 @@ std::string hex(std::uint64_t value, std::size_t width) {
 void print_summary(const Context& context, const std::filesystem::path& netlist_file, const std::string& top,
                    const std::vector<std::string>& vectors, std::ostream& out) {
   const Netlist netlist = read_mapped(netlist_file, top, context.catalog, context.kit.cell_prefix);
+  std::vector<std::map<std::string, std::uint64_t>> parsed;
+  for (const auto& text : vectors) parsed.push_back(parse_vector(text, netlist));
   const auto results = read_cell_results(context.root / "build" / "char" / context.corner.name, netlist);
   std::set<std::string> used;
   for (const auto& instance : netlist.instances) used.insert(instance.cell);
@@ -50,9 +52,9 @@ void print_summary(const Context& context, const std::filesystem::path& netlist_
     out << printed("%-10s %-6s %9d %9.4f %9.4f %9.3f\n", pin.cell.c_str(), pin.pin.c_str(), pin.instances, pin.ours * 1e15,
                    pin.kit * 1e15, pin.ours / pin.kit);
 
-  for (const auto& text : vectors) {
-    const auto vector = parse_vector(text, netlist);
-    const Evaluation evaluation = evaluate(netlist, context.catalog, vector);
+  for (std::size_t v = 0; v < vectors.size(); ++v) {
+    const std::string& text = vectors[v];
+    const Evaluation evaluation = evaluate(netlist, context.catalog, parsed[v]);
     const auto rows = census(netlist, evaluation, context.catalog);
 
     // ports

@@ -168,7 +168,7 @@ TEST(ClusterNetlist, VectorErrors) {
   EXPECT_NE(error("p=1,a=1,b=2").find("p, which is not an input"), std::string::npos) << error("p=1,a=1,b=2");
   EXPECT_NE(error("a=0xA5").find("no value for input b"), std::string::npos) << error("a=0xA5");
   EXPECT_NE(error("").find("no value for input a"), std::string::npos) << error("");
-  EXPECT_NE(error("a=0x100,b=1").find("256 of a does not fit its 8 bits"), std::string::npos) << error("a=0x100,b=1");
+  EXPECT_NE(error("a=0x100,b=1").find("256 (0x100) of a does not fit its 8 bits"), std::string::npos) << error("a=0x100,b=1");
   EXPECT_NE(error("a=256,b=1").find("does not fit its 8 bits"), std::string::npos) << error("a=256,b=1");
   EXPECT_NE(error("a=0x1ffffffffffffffff,b=1").find("does not fit 64 bits"), std::string::npos);
   EXPECT_NE(error("a=0xZ1,b=1").find("not a decimal or 0x hex number"), std::string::npos) << error("a=0xZ1,b=1");
