@@ -22,7 +22,7 @@ struct Net {
 struct Instance {
   std::string name;                  // Yosys cell name
   std::string cell;                  // catalog name, fa_1
-  std::map<std::string, Net> pins;   // every signal pin of the cell, by pin name
+  std::map<std::string, Net> pins;   // every input and each connected output, by pin name
 };
 
 // A mapped netlist of catalog cells, from the JSON that `make map` writes
@@ -37,7 +37,8 @@ struct Netlist {
 };
 
 // Throws naming the file for a missing or garbled file, a cell that is not in the catalog
-// (after the kit prefix), or a signal pin left unconnected.
+// (after the kit prefix), or an input pin left unconnected. An output may be left open,
+// as the fa_1 rules leave SUM or COUT, and is then absent from Instance::pins.
 Netlist read_mapped(const std::filesystem::path& json, const std::string& top, const Catalog& catalog, const std::string& cell_prefix);
 
 // "a=0xA5,b=0x3C": every input port once, values in hex (0x) or decimal. Throws for an
