@@ -10,11 +10,13 @@ OPGATE := build/cmake/opgate
 CHAR := $(CELLS:%=build/char/$(CORNER)/%.json)
 TIMED := $(CELLS:%=build/char/$(CORNER)/%.timing.json)
 LIB := build/lib/$(CORNER)/opgate_$(CORNER).lib
+MULT8 := build/mult8/mult8.json
+CLUSTER := build/cluster/$(CORNER)/mult8_leakage.json
 MADE_BY := made by: make lib CORNER=$(CORNER) (opgate characterise, opgate timing, then opgate liberty); do not edit
 
 export TMPDIR := /tmp
 
-.PHONY: all binary lib sample report kit-report timing-report report-tests map test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
+.PHONY: all binary lib sample report kit-report timing-report cluster-report report-tests map cluster test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
 all: lib
 
 binary: $(OPGATE)
@@ -64,15 +66,27 @@ timing-report: $(LIB)
 report-tests:
 	bash tests/reports/run_timing_report_tests.sh
 
-map: $(LIB)
+map: $(LIB) $(MULT8)
 	mkdir -p build/adder4
 	LIBERTY=$(LIB) DESIGN=designs/adder4/adder4.v TOP=adder4 OUT_V=build/adder4/adder4.v \
 	  OUT_JSON=build/adder4/adder4.json yosys -q -c designs/map/map.tcl
 	LIBERTY=$(LIB) NETLIST=build/adder4/adder4.v TOP=adder4 sta -no_init -exit sta/link.tcl
+	LIBERTY=$(LIB) NETLIST=build/mult8/mult8.v TOP=mult8 sta -no_init -exit sta/link.tcl
+
+# mult8 mapped onto the written cells, with its equivalence proof
+$(MULT8): $(LIB) designs/mult8/mult8.v designs/map/map.tcl $(wildcard designs/map/rules_*.v)
 	mkdir -p build/mult8
 	LIBERTY=$(LIB) DESIGN=designs/mult8/mult8.v TOP=mult8 OUT_V=build/mult8/mult8.v \
-	  OUT_JSON=build/mult8/mult8.json yosys -q -c designs/map/map.tcl
-	LIBERTY=$(LIB) NETLIST=build/mult8/mult8.v TOP=mult8 sta -no_init -exit sta/link.tcl
+	  OUT_JSON=$@ yosys -q -c designs/map/map.tcl
+
+# census, summed profile and direct DC run of each fixed vector of mult8
+cluster: $(CLUSTER)
+$(CLUSTER): $(OPGATE) $(MULT8) $(CHAR) decks/cluster_leakage.sp
+	$(OPGATE) bench wakeup --corner $(CORNER) --jobs $(JOBS)
+
+cluster-report: $(CLUSTER)
+	python3 scripts/cluster_report.py $(CORNER) "$(RUN)"
+	/usr/bin/python3 scripts/plot_cluster.py $(CORNER)
 
 check-leakage: $(LIB)
 	$(OPGATE) check-leakage $(CORNER)
@@ -89,12 +103,12 @@ cli-tests: $(OPGATE) $(LIB)
 
 # the parts of test run one after another, each with its own parallelism
 .NOTPARALLEL: test
-test: unit-tests map-tests cli-tests report-tests map check-leakage
+test: unit-tests map-tests cli-tests report-tests map check-leakage cluster
 
 signoff: $(LIB)
 	signoff run signoff/opgate.toml
 
 clean:
-	rm -rf build/char build/lib build/adder4 build/mult8 build/signoff
+	rm -rf build/char build/lib build/adder4 build/mult8 build/cluster build/signoff
 
 FORCE:

@@ -7,6 +7,7 @@
 #include <CLI/CLI.hpp>
 
 #include "characterise.h"
+#include "cluster/bench.h"
 #include "cluster/summary.h"
 #include "context.h"
 #include "files.h"
@@ -53,9 +54,11 @@ int main(int argc, char** argv) {
 
   auto* bench = app.add_subcommand("bench", "figures for signoff's [[spec]] rows, as name = value");
   std::string bench_name;
-  bench->add_option("name", bench_name)->required()->check(CLI::IsMember({"leakage"}));
+  bench->add_option("name", bench_name)->required()->check(CLI::IsMember({"leakage", "wakeup"}));
   bench->add_option("--corner", corner)->capture_default_str();
-  bench->add_option("--header", header_file, "model header to use in fresh runs (signoff's $SIGNOFF_HEADER)");
+  bench->add_option("--header", header_file, "leakage: model header to use in fresh runs (signoff's $SIGNOFF_HEADER)");
+  int bench_jobs = 1;
+  bench->add_option("--jobs", bench_jobs, "wakeup: ngspice workers at once")->capture_default_str()->check(CLI::Range(1, 64));
 
   auto* check = app.add_subcommand("check-leakage", "every Liberty leakage_power value against a fresh operating point");
   check->add_option("corner", corner)->required();
@@ -116,6 +119,21 @@ int main(int argc, char** argv) {
       auto build = opgate::write_library(context, cells, made_by);
       for (const auto& name : build.written) std::cout << "written: " << name << "\n";
       for (const auto& left : build.left_out) std::cout << "left out: " << left.cell << " (" << left.reason << ")\n";
+      return 0;
+    }
+
+    if (*bench && bench_name == "wakeup") {
+      if (!header_file.empty()) throw std::runtime_error("bench wakeup takes no --header; its direct runs load the product's model section");
+      const auto result = opgate::cluster::cluster_leakage(context, context.root / "build" / "mult8" / "mult8.json", "mult8",
+                                                           opgate::cluster::fixed_vectors, bench_jobs);
+      opgate::replace_file(context.root / "build" / "cluster" / context.corner.name / "mult8_leakage.json", result.dump(1) + "\n");
+      const auto& worst = result["worst"];
+      std::cerr << "opgate: cluster.leakage_error_pct worst at " << worst["vector"].get<std::string>() << ", "
+                << worst["volts"].get<double>() << " V\n";
+      for (const auto& point : result["outside_domain"])
+        std::cerr << "opgate: outside the method's domain: " << point["vector"].get<std::string>() << " at " << point["volts"].get<double>()
+                  << " V, error " << point["error_pct"].get<double>() << "%\n";
+      std::printf("leakage_error_pct = %.6g\n", worst["error_pct"].get<double>());
       return 0;
     }
 

@@ -12,6 +12,7 @@
 #include "deck.h"
 #include "kit.h"
 #include "logic.h"
+#include "parallel.h"
 #include "simulate.h"
 
 namespace opgate::timing {
@@ -162,29 +163,6 @@ BenchRun run_bench(const Context& context, const Cell& cell, const std::vector<T
     run.edges.push_back(row);
   }
   return run;
-}
-
-// body(0) to body(count - 1) on up to jobs threads; the first error is thrown once all have ended
-void in_parallel(size_t count, int jobs, const std::function<void(size_t)>& body) {
-  std::atomic<size_t> next{0};
-  std::exception_ptr first_error;
-  std::mutex error_lock;
-  auto work = [&] {
-    for (size_t i; (i = next++) < count;) {
-      try {
-        body(i);
-      } catch (...) {
-        std::lock_guard<std::mutex> hold(error_lock);
-        if (!first_error) first_error = std::current_exception();
-        next = count;
-      }
-    }
-  };
-  std::vector<std::thread> threads;
-  for (int k = 1; k < std::max(1, jobs) && static_cast<size_t>(k) < count; ++k) threads.emplace_back(work);
-  work();
-  for (auto& thread : threads) thread.join();
-  if (first_error) std::rethrow_exception(first_error);
 }
 
 json run_json(const std::string& kind, double slew, const BenchRun& run, size_t transients) {

@@ -1,0 +1,120 @@
+#include "cluster/bench.h"
+
+#include <cmath>
+#include <stdexcept>
+
+#include "cluster/census.h"
+#include "cluster/direct.h"
+#include "cluster/netlist.h"
+#include "kit.h"
+#include "leakage.h"
+#include "parallel.h"
+
+namespace opgate::cluster {
+
+using nlohmann::json;
+
+namespace {
+
+json compared_json(const Compared& point) {
+  return json{{"vector", point.vector}, {"volts", point.volts}, {"model", point.model}, {"direct", point.direct},
+              {"error_pct", 100 * point.error()}};
+}
+
+}  // namespace
+
+json cluster_leakage(const Context& context, const std::filesystem::path& netlist_file, const std::string& top,
+                     const std::vector<std::string>& vectors, int jobs) {
+  const double vdd = context.corner.vdd;
+  const Netlist netlist = read_mapped(netlist_file, top, context.catalog, context.kit.cell_prefix);
+  std::vector<std::map<std::string, std::uint64_t>> parsed;
+  for (const auto& text : vectors) parsed.push_back(parse_vector(text, netlist));
+  const auto results = read_cell_results(context.root / "build" / "char" / context.corner.name, netlist);
+  const double tolerance = level_tolerance(context.corner.temp);
+
+  // load capacitance, ours and the kit's
+  std::vector<std::string> used;
+  for (const auto& instance : netlist.instances)
+    if (std::find(used.begin(), used.end(), instance.cell) == used.end()) used.push_back(instance.cell);
+  const auto kit = read_kit_pin_capacitance(kit_liberty(context.kit, context.corner), used, context.catalog, context.kit.cell_prefix);
+  const auto load = load_capacitance(netlist, context.catalog, results, kit);
+  json pins = json::array();
+  for (const auto& pin : load.pins)
+    pins.push_back({{"cell", pin.cell}, {"pin", pin.pin}, {"instances", pin.instances}, {"ours", pin.ours}, {"kit", pin.kit}});
+
+  json out{{"top", top},
+           {"netlist", netlist_file.string()},
+           {"corner", context.corner.name},
+           {"vdd", vdd},
+           {"temp", context.corner.temp},
+           {"options", context.options},
+           {"instances", netlist.instances.size()},
+           {"level_tolerance", tolerance},
+           {"load_capacitance", {{"ours", load.ours}, {"kit", load.kit}, {"pins", pins}}},
+           {"vectors", json::array()}};
+
+  // one direct deck per vector
+  std::vector<Evaluation> evaluations(parsed.size());
+  std::vector<DirectRun> runs(parsed.size());
+  for (size_t v = 0; v < parsed.size(); ++v) {
+    evaluations[v] = evaluate(netlist, context.catalog, parsed[v]);
+  }
+  in_parallel(parsed.size(), jobs, [&](size_t v) { runs[v] = run_direct(context, netlist, evaluations[v], parsed[v]); });
+
+  std::vector<Compared> inside;
+  std::vector<Compared> outside;
+  for (size_t v = 0; v < parsed.size(); ++v) {
+    const auto rows = census(netlist, evaluations[v], context.catalog);
+    const auto& run = runs[v];
+    const auto floor = domain_floor(run.points, tolerance);
+
+    std::vector<Compared> compared;
+    json points = json::array();
+    for (const auto& point : run.points) {
+      Compared entry{run.vector, point.rail, summed_current(rows, results, point.rail, vdd), point.current};
+      compared.push_back(entry);
+      double offset = 0;
+      std::string farthest;
+      for (const auto& net : point.nets) {
+        const double away = std::abs(net.volts - (net.level ? point.rail : 0.0));
+        if (away > offset) {
+          offset = away;
+          farthest = net.node;
+        }
+      }
+      auto row = compared_json(entry);
+      row["in_domain"] = floor && point.rail >= *floor;
+      row["largest_net_offset"] = offset;
+      row["farthest_net"] = farthest;
+      points.push_back(row);
+    }
+    const auto worst = worst_point(compared, floor);
+    if (worst.worst) inside.push_back(*worst.worst);
+    outside.insert(outside.end(), worst.outside.begin(), worst.outside.end());
+
+    json census_rows = json::array();
+    for (const auto& row : rows) census_rows.push_back({{"cell", row.cell}, {"when", row.when}, {"count", row.count}});
+    json ports = json::object();
+    for (const auto& [port, bits] : netlist.outputs) ports[port] = port_value(netlist, evaluations[v], port);
+    out["vectors"].push_back({{"vector", run.vector},
+                              {"outputs", ports},
+                              {"census", census_rows},
+                              {"domain_floor", floor ? json(*floor) : json(nullptr)},
+                              {"worst", worst.worst ? compared_json(*worst.worst) : json(nullptr)},
+                              {"points", points},
+                              {"run", {{"key", run.key},
+                                       {"from_cache", run.from_cache},
+                                       {"load_seconds", run.outcome.load_seconds},
+                                       {"run_seconds", run.outcome.run_seconds}}}});
+  }
+
+  if (inside.empty()) throw std::runtime_error(top + ": no unseen point of any vector lies inside the method's domain");
+  const auto overall = worst_point(inside, 0.0);
+  out["worst"] = compared_json(*overall.worst);
+  json listed = json::array();
+  for (const auto& point : outside) listed.push_back(compared_json(point));
+  out["outside_domain"] = listed;
+  return out;
+}
+
+}  // namespace opgate::cluster
