@@ -65,6 +65,7 @@ timing-report: $(LIB)
 
 report-tests:
 	bash tests/reports/run_timing_report_tests.sh
+	bash tests/reports/run_cluster_report_tests.sh
 
 map: $(LIB) $(MULT8)
 	mkdir -p build/adder4

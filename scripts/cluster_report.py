@@ -1,0 +1,203 @@
+#!/usr/bin/env python3
+"""Writes reports/cluster_CORNER.md from build/cluster/CORNER/mult8_leakage.json."""
+
+import json
+import sys
+from pathlib import Path
+
+BOUND_PCT = 5
+FIGURE = "cluster.leakage_error_pct"
+COMPARED = ("vector", "volts", "model", "direct", "error_pct")
+
+
+def fail(message):
+    sys.exit(f"cluster_report: {message}")
+
+
+def read(path):
+    if not path.is_file():
+        fail(f"{path} is missing; run make cluster first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        fail(f"{path} is not JSON: {error}")
+
+
+def need(entry, keys, where):
+    if not isinstance(entry, dict):
+        fail(f"{where} is not an object")
+    missing = [key for key in keys if key not in entry]
+    if missing:
+        fail(f"{where} has no {', '.join(missing)}")
+    for key in keys:
+        if isinstance(entry[key], (list, dict)) and not entry[key]:
+            fail(f"{where} has an empty {key}")
+    return entry
+
+
+def need_list(value, where):
+    if not isinstance(value, list) or not value:
+        fail(f"{where} is empty or not a list")
+    return value
+
+
+def need_numbers(entry, keys, where):
+    for key in keys:
+        if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
+            fail(f"{where} has a {key} that is not a number")
+    return entry
+
+
+def compared(entry, where):
+    need(entry, COMPARED, where)
+    return need_numbers(entry, COMPARED[1:], where)
+
+
+def main():
+    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    run = sys.argv[2] if len(sys.argv) > 2 else "make cluster"
+    root = Path(__file__).resolve().parent.parent
+    path = root / "build" / "cluster" / corner / "mult8_leakage.json"
+    name = path.name
+
+    # inputs
+    data = read(path)
+    need(data, ("top", "corner", "vdd", "temp", "instances", "level_tolerance", "load_capacitance", "vectors", "worst"), name)
+    need_numbers(data, ("vdd", "temp", "instances", "level_tolerance"), name)
+    if data["corner"] != corner:
+        fail(f"{path} was made at corner {data['corner']}, not {corner}")
+    worst = compared(data["worst"], f"{name} worst")
+    outside = data.get("outside_domain")
+    if "outside_domain" not in data:
+        fail(f"{name} has no outside_domain")
+    if not isinstance(outside, list):
+        fail(f"{name} outside_domain is not a list")
+    for n, entry in enumerate(outside):
+        compared(entry, f"{name} outside_domain entry {n}")
+
+    load = need(data["load_capacitance"], ("ours", "kit", "pins"), f"{name} load_capacitance")
+    need_numbers(load, ("ours", "kit"), f"{name} load_capacitance")
+    for n, pin in enumerate(need_list(load["pins"], f"{name} load_capacitance pins")):
+        need(pin, ("cell", "pin", "instances", "ours", "kit"), f"{name} load_capacitance pin {n}")
+        need_numbers(pin, ("instances", "ours", "kit"), f"{name} load_capacitance pin {n}")
+        if pin["kit"] <= 0:
+            fail(f"{name} gives {pin['cell']} pin {pin['pin']} no kit capacitance")
+    if load["kit"] <= 0:
+        fail(f"{name} load_capacitance has no kit total")
+
+    vectors = need_list(data["vectors"], f"{name} vectors")
+    for n, vector in enumerate(vectors):
+        where = f"{name} vector {n}"
+        need(vector, ("vector", "outputs", "census", "domain_floor", "worst", "points", "run"), where)
+        where = f"{name} vector {vector['vector']}"
+        if not isinstance(vector["outputs"], dict):
+            fail(f"{where} outputs is not an object")
+        for row in need_list(vector["census"], f"{where} census"):
+            need(row, ("cell", "when", "count"), f"{where} census row")
+        if vector["domain_floor"] is not None:
+            need_numbers(vector, ("domain_floor",), where)
+        if vector["worst"] is not None:
+            compared(vector["worst"], f"{where} worst")
+        for k, point in enumerate(need_list(vector["points"], f"{where} points")):
+            compared(point, f"{where} point {k}")
+            need(point, ("in_domain", "largest_net_offset", "farthest_net"), f"{where} point {k}")
+            need_numbers(point, ("largest_net_offset",), f"{where} point {k}")
+        need(vector["run"], ("key", "from_cache", "load_seconds", "run_seconds"), f"{where} run")
+        need_numbers(vector["run"], ("load_seconds", "run_seconds"), f"{where} run")
+
+    # The bench builds outside_domain and the per-point flags separately, so a file where they disagree is refused.
+    marked = sum(1 for vector in vectors for point in vector["points"] if not point["in_domain"])
+    if marked != len(outside):
+        fail(f"{name} outside_domain does not match the points: {len(outside)} listed, {marked} marked outside the domain")
+
+    points = [point for vector in vectors for point in vector["points"]]
+    rails = sorted({point["volts"] for point in points})
+    tolerance_mv = data["level_tolerance"] * 1e3
+    lines = [f"<!-- Generated by scripts/cluster_report.py from the results of `{run}`; do not edit. -->",
+             f"# Leakage of the {data['top']} cluster at {corner}", "",
+             f"We check the summed leakage model on the mapped {data['top']} cluster ({data['instances']} instances) at "
+             f"{data['vdd']:g} V and {data['temp']:g} C. For each input vector the census counts the instances of every cell "
+             "in every input state, and the model is the census-weighted sum of those states' fitted polynomials at the "
+             "rail voltage. It is compared with a DC operating point of the whole transistor-level cluster at each of the "
+             f"{len(rails)} unseen rail voltages of the cells' characterisation, and the error is (model - direct) / direct. "
+             f"Inside the method's domain the error must stay within {BOUND_PCT}%.", "",
+             "The cells were characterised with every input at a full level, 0 or the virtual rail, so the polynomials "
+             "hold only while every net of the cluster is near its level. A net that is off by n vT ln(1.05) moves the "
+             "subthreshold current of the devices it drives by about 5%, so the domain of a vector begins at its domain "
+             "floor. That is the lowest rail voltage from which every net of the direct run lies within "
+             f"this tolerance ({tolerance_mv:.2f} mV at {data['temp']:g} C) of its level. Points below the floor are "
+             "listed with their error but do not count in the figure.", ""]
+
+    # Figure
+    verdict = "within" if abs(worst["error_pct"]) <= BOUND_PCT else "beyond"
+    lines += ["## Figure", "",
+              "| figure | value % | vector | rail V | bound % | verdict |", "|---|---|---|---|---|---|",
+              f"| {FIGURE} | {worst['error_pct']:+.2f} | {worst['vector']} | {worst['volts']:.4f} | {BOUND_PCT} | {verdict} |", ""]
+    if outside:
+        far = max(outside, key=lambda entry: abs(entry["error_pct"]))
+        lies = "point lies below the domain floor of its" if len(outside) == 1 else "points lie below the domain floor of their"
+        lines += [f"{len(outside)} of the {len(points)} {lies} vector. The largest error "
+                  f"among them is {far['error_pct']:+.2f}% ({far['vector']} at {far['volts']:.4f} V).", ""]
+    else:
+        lines += [f"All {len(points)} points lie inside the domain.", ""]
+
+    # Vectors
+    lines += ["## Vectors", "",
+              "Each vector is one direct deck, run once. Load and run seconds are what its ngspice worker measured, and a "
+              "run taken from the cache counts the seconds of the run that filled it.", "",
+              "| vector | product | domain floor V | points inside | worst in-domain % | at V | load s | run s | from cache |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for vector in vectors:
+        product = ", ".join(f"{port} = {value}" + (f" (0x{value:X})" if isinstance(value, int) else "")
+                            for port, value in vector["outputs"].items())
+        floor = f"{vector['domain_floor']:.4f}" if vector["domain_floor"] is not None else "none"
+        inside = sum(1 for point in vector["points"] if point["in_domain"])
+        high = vector["worst"]
+        figures = f"{high['error_pct']:+.2f} | {high['volts']:.4f}" if high else "none inside | "
+        run_entry = vector["run"]
+        lines.append(f"| {vector['vector']} | {product} | {floor} | {inside} of {len(vector['points'])} | {figures} | "
+                     f"{run_entry['load_seconds']:.1f} | {run_entry['run_seconds']:.1f} | "
+                     + ("yes" if run_entry["from_cache"] else "no") + " |")
+    lines.append("")
+    for vector in vectors:
+        lines += [f"### {vector['vector']}", "", "| cell | when | count |", "|---|---|---|"]
+        lines += [f"| {row['cell']} | {row['when']} | {row['count']} |" for row in vector["census"]]
+        lines += [f"| all | | {sum(row['count'] for row in vector['census'])} |", ""]
+
+    # Load capacitance
+    lines += ["## Load capacitance", "",
+              "CL is the switched load of the cluster, which counts every input pin of every instance once, tied pins "
+              f"included. Ours is {load['ours'] * 1e12:.3f} pF and the kit's {load['kit'] * 1e12:.3f} pF, a ratio of "
+              f"{load['ours'] / load['kit']:.3f}.", "",
+              "| cell | pin | instances | ours fF | kit fF | ours/kit |", "|---|---|---|---|---|---|"]
+    for pin in load["pins"]:
+        lines.append(f"| {pin['cell']} | {pin['pin']} | {pin['instances']} | {pin['ours'] * 1e15:.2f} | "
+                     f"{pin['kit'] * 1e15:.2f} | {pin['ours'] / pin['kit']:.3f} |")
+    first = load["pins"][0]
+    lines += ["", "The kit's pin capacitances were characterised from the cells' layout, while ours come from the kit's "
+              "plain SPICE netlist, which has no diffusion areas and no wiring "
+              f"({first['cell']} pin {first['pin']}: {first['ours'] * 1e15:.2f} fF ours against "
+              f"{first['kit'] * 1e15:.2f} fF in the kit Liberty).", ""]
+
+    # Points
+    lines += ["## Unseen points", "",
+              "The largest net offset is the distance of the farthest net from its logic level in the direct run.", "",
+              "| vector | rail V | summed model nA | direct nA | error % | in domain | largest net offset mV | net |",
+              "|---|---|---|---|---|---|---|---|"]
+    for vector in vectors:
+        for point in sorted(vector["points"], key=lambda entry: entry["volts"]):
+            lines.append(f"| {vector['vector']} | {point['volts']:.4f} | {point['model'] * 1e9:.4f} | "
+                         f"{point['direct'] * 1e9:.4f} | {point['error_pct']:+.2f} | " + ("yes" if point["in_domain"] else "no")
+                         + f" | {point['largest_net_offset'] * 1e3:.3f} | {point['farthest_net'] or 'none'} |")
+    lines += ["", f"![Summed model and direct current against the rail voltage](cluster_{corner}.png)", "",
+              "The plot is drawn by scripts/plot_cluster.py, one panel per vector. The shaded band lies below the "
+              "domain floor.", ""]
+
+    out = root / "reports" / f"cluster_{corner}.md"
+    out.parent.mkdir(exist_ok=True)
+    out.write_text("\n".join(lines))
+    print(f"cluster_report: wrote {out.relative_to(root)}")
+
+
+if __name__ == "__main__":
+    main()
