@@ -1,0 +1,270 @@
+#include "cluster/direct.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <limits>
+#include <set>
+#include <stdexcept>
+
+#include "deck.h"
+#include "leakage.h"
+#include "logic.h"
+#include "simulate.h"
+
+namespace opgate::cluster {
+
+namespace {
+
+std::string lower(std::string text) {
+  for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return text;
+}
+
+std::string net_node(int bit) { return "n" + std::to_string(bit); }
+
+// Levels of the primary input bits as the vector sets them
+std::map<int, bool> input_levels(const Netlist& netlist, const std::map<std::string, std::uint64_t>& vector) {
+  std::map<int, bool> out;
+  for (const auto& [port, bits] : netlist.inputs) {
+    auto value = vector.find(port);
+    if (value == vector.end()) throw std::invalid_argument("the vector gives no value for input " + port);
+    for (size_t k = 0; k < bits.size(); ++k)
+      if (!bits[k].constant()) out[bits[k].bit] = (value->second >> k) & 1;
+  }
+  return out;
+}
+
+bool level_of(const Net& net, const std::map<int, bool>& inputs, const Evaluation& evaluation) {
+  if (net.constant()) return net.value;
+  if (auto found = inputs.find(net.bit); found != inputs.end()) return found->second;
+  auto found = evaluation.nets.find(net.bit);
+  if (found == evaluation.nets.end()) throw std::invalid_argument("the evaluation has no value for net " + std::to_string(net.bit));
+  return found->second;
+}
+
+// Every pin of an instance as a deck node, in the catalog's order, which is the kit's
+struct Wiring {
+  std::vector<std::string> nodes;
+  std::vector<Node> open;  // outputs left unconnected
+};
+
+Wiring wire(const Context& context, const Instance& instance, size_t index, const std::map<int, bool>& inputs,
+            const Evaluation& evaluation) {
+  const Cell& cell = context.cell(instance.cell);
+  std::map<std::string, bool> input_values;
+  Wiring wiring;
+  for (const auto& pin : cell.pins) {
+    auto connected = instance.pins.find(pin.name);
+    if (pin.direction == "power" || pin.direction == "nwell") {
+      wiring.nodes.push_back("rail");
+    } else if (pin.direction == "ground" || pin.direction == "pwell") {
+      wiring.nodes.push_back("0");
+    } else if (pin.direction == "input") {
+      if (connected == instance.pins.end()) throw std::invalid_argument("instance " + instance.name + " leaves input " + pin.name + " open");
+      const Net& net = connected->second;
+      const bool level = level_of(net, inputs, evaluation);
+      input_values[pin.name] = level;
+      // Constants and primary inputs are tied to the rail or ground, so their gate and
+      // junction currents are drawn from the rail source as in the cell decks.
+      if (net.constant() || inputs.count(net.bit))
+        wiring.nodes.push_back(level ? "rail" : "0");
+      else
+        wiring.nodes.push_back(net_node(net.bit));
+    } else {
+      if (!pin.three_state.empty()) throw std::invalid_argument("cell " + cell.name + " has a three-state output, which a cluster deck cannot set");
+      if (connected != instance.pins.end()) {
+        if (connected->second.constant()) throw std::invalid_argument("instance " + instance.name + " drives a constant from " + pin.name);
+        wiring.nodes.push_back(net_node(connected->second.bit));
+      } else {
+        const std::string node = "x" + std::to_string(index) + "_" + lower(pin.name);
+        wiring.nodes.push_back(node);
+        wiring.open.push_back({node, false});
+      }
+    }
+  }
+  // An open output still has a level, which its node set needs
+  size_t open = 0;
+  for (const auto& pin : cell.pins)
+    if (pin.direction == "output" && !instance.pins.count(pin.name)) wiring.open[open++].level = opgate::evaluate(pin.function, input_values);
+  return wiring;
+}
+
+DirectPoint read_point(const ngspice::Analysis& analysis, size_t at, double rail, const std::vector<Node>& nodes) {
+  auto value = [&](const std::vector<double>& values, const std::string& what) {
+    if (at >= values.size()) throw ngspice::SimulationError("analysis '" + analysis.command + "' has no point " + std::to_string(at) + " of " + what);
+    return values[at];
+  };
+  DirectPoint point;
+  point.rail = rail;
+  point.current = -value(source_current(analysis, "vrail"), "i(vrail)");
+  for (const auto& node : nodes) {
+    const std::vector<double>* values = nullptr;
+    for (const auto& name : {node.name, "v(" + node.name + ")"})
+      if (auto found = analysis.vectors.find(name); found != analysis.vectors.end()) values = &found->second;
+    if (!values) throw ngspice::SimulationError("analysis '" + analysis.command + "' has no voltage of " + node.name);
+    point.nets.push_back({node.name, node.level, value(*values, node.name)});
+  }
+  return point;
+}
+
+}  // namespace
+
+std::string vector_text(const std::map<std::string, std::uint64_t>& vector) {
+  std::string out;
+  for (const auto& [port, value] : vector) {
+    char hex[24];
+    std::snprintf(hex, sizeof hex, "%llX", static_cast<unsigned long long>(value));
+    out += (out.empty() ? "" : ",") + port + "=0x" + hex;
+  }
+  return out;
+}
+
+std::vector<Node> cluster_nodes(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
+                                const std::map<std::string, std::uint64_t>& vector) {
+  const auto inputs = input_levels(netlist, vector);
+  std::set<int> driven;
+  std::vector<Node> open;
+  for (size_t k = 0; k < netlist.instances.size(); ++k) {
+    const auto& instance = netlist.instances[k];
+    const Cell& cell = context.cell(instance.cell);
+    for (const auto& pin : cell.pins)
+      if (pin.direction == "output") {
+        auto connected = instance.pins.find(pin.name);
+        if (connected != instance.pins.end() && !connected->second.constant()) driven.insert(connected->second.bit);
+      }
+    for (const auto& node : wire(context, instance, k, inputs, evaluation).open) open.push_back(node);
+  }
+
+  std::vector<Node> out;
+  for (int bit : driven) {
+    if (inputs.count(bit)) throw std::invalid_argument("net " + std::to_string(bit) + " is a primary input and is driven by a cell");
+    out.push_back({net_node(bit), level_of(Net{bit, false}, inputs, evaluation)});
+  }
+  out.insert(out.end(), open.begin(), open.end());
+  return out;
+}
+
+std::string direct_deck(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
+                        const std::map<std::string, std::uint64_t>& vector) {
+  const double vdd = context.corner.vdd;
+  const auto inputs = input_levels(netlist, vector);
+
+  std::string instances;
+  for (size_t k = 0; k < netlist.instances.size(); ++k) {
+    const auto& instance = netlist.instances[k];
+    instances += "x" + std::to_string(k);
+    for (const auto& node : wire(context, instance, k, inputs, evaluation).nodes) instances += " " + node;
+    instances += " " + context.kit_cell(context.cell(instance.cell).name) + "\n";
+  }
+
+  std::string nodesets, saves = ".save i(vrail)";
+  const auto nodes = cluster_nodes(context, netlist, evaluation, vector);
+  for (size_t k = 0; k < nodes.size(); ++k) {
+    nodesets += ".nodeset v(" + nodes[k].name + ")=" + format_number(nodes[k].level ? vdd : 0.0) + "\n";
+    saves += (k % 10 == 0 ? "\n.save" : "") + (" v(" + nodes[k].name + ")");
+  }
+
+  // The midpoints come from one sweep down from the top, each point starting from the
+  // one above it. Operating points at the low midpoints from the node sets alone needed
+  // gmin stepping. Each seeded point converges alone from the node sets.
+  const auto mids = midpoints(vdd);
+  std::string points = "dc vrail " + format_number(mids.back()) + " " + format_number(mids.front()) + " " +
+                       format_number(-vdd / training_steps);
+  for (double volts : seeded_points(vdd)) points += "\nalter vrail dc=" + format_number(volts) + "\nop";
+
+  auto fields = deck_fields(context, netlist.top, context.options);
+  fields.erase("cell");
+  fields.insert({{"top", netlist.top},
+                 {"vector", vector_text(vector)},
+                 {"instances", instances},
+                 {"nodesets", nodesets},
+                 {"saves", saves},
+                 {"points", points}});
+  return render_file(context.deck("cluster_leakage.sp"), fields);
+}
+
+DirectRun run_direct(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
+                     const std::map<std::string, std::uint64_t>& vector) {
+  DirectRun run;
+  run.vector = vector_text(vector);
+  auto simulated = simulate(direct_deck(context, netlist, evaluation, vector), context.cache, context.root, false,
+                            netlist.top + " direct leakage " + run.vector);
+  run.key = simulated.key;
+  run.from_cache = simulated.from_cache;
+  run.outcome = simulated.outcome.without_vectors();
+
+  const auto nodes = cluster_nodes(context, netlist, evaluation, vector);
+  const double vdd = context.corner.vdd;
+  const auto mids = midpoints(vdd);
+  const auto seeded = seeded_points(vdd);
+
+  // Sweep points run from the top down
+  const auto& sweep = simulated.outcome.analysis("dc", 0);
+  const auto& swept = sweep.vectors.at("v-sweep");
+  if (swept.size() != mids.size()) throw ngspice::SimulationError("the sweep gave " + std::to_string(swept.size()) + " points, not " + std::to_string(mids.size()));
+  for (size_t k = 0; k < mids.size(); ++k) {
+    const size_t at = mids.size() - 1 - k;
+    if (std::abs(swept[at] - mids[k]) > 1e-9) throw ngspice::SimulationError("sweep point " + std::to_string(at) + " is off its voltage");
+    run.points.push_back(read_point(sweep, at, mids[k], nodes));
+  }
+  for (size_t k = 0; k < seeded.size(); ++k) {
+    const auto& point = simulated.outcome.analysis("op", static_cast<int>(k));
+    if (source_current(point, "vrail").size() != 1) throw ngspice::SimulationError("operating point without one value");
+    run.points.push_back(read_point(point, 0, seeded[k], nodes));
+  }
+  return run;
+}
+
+double level_tolerance(double temp_celsius, double ideality) {
+  constexpr double boltzmann = 1.380649e-23, charge = 1.602176634e-19;
+  return ideality * boltzmann * (temp_celsius + 273.15) / charge * std::log(1.05);
+}
+
+bool settled(const DirectPoint& point, double tolerance) {
+  for (const auto& net : point.nets)
+    if (std::abs(net.volts - (net.level ? point.rail : 0.0)) > tolerance) return false;
+  return true;
+}
+
+std::optional<double> domain_floor(const std::vector<DirectPoint>& points, double tolerance) {
+  std::vector<const DirectPoint*> order;
+  for (const auto& point : points) order.push_back(&point);
+  std::stable_sort(order.begin(), order.end(), [](const DirectPoint* a, const DirectPoint* b) { return a->rail > b->rail; });
+
+  std::optional<double> floor;
+  for (size_t k = 0; k < order.size();) {
+    // every point at one rail voltage, then the next voltage down
+    size_t end = k;
+    bool passed = true;
+    for (; end < order.size() && order[end]->rail == order[k]->rail; ++end) passed = passed && settled(*order[end], tolerance);
+    if (!passed) break;
+    floor = order[k]->rail;
+    k = end;
+  }
+  return floor;
+}
+
+double Compared::error() const {
+  if (direct == 0) return model == 0 ? 0 : std::numeric_limits<double>::infinity();
+  return std::abs(model - direct) / std::abs(direct);
+}
+
+WorstPoint worst_point(const std::vector<Compared>& points, std::optional<double> floor) {
+  WorstPoint out;
+  for (const auto& point : points) {
+    if (!floor || point.volts < *floor) {
+      out.outside.push_back(point);
+    } else if (!out.worst || point.error() > out.error) {
+      out.worst = point;
+      out.error = point.error();
+    }
+  }
+  std::stable_sort(out.outside.begin(), out.outside.end(), [](const Compared& a, const Compared& b) {
+    return a.vector != b.vector ? a.vector < b.vector : a.volts < b.volts;
+  });
+  return out;
+}
+
+}  // namespace opgate::cluster

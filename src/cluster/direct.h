@@ -1,0 +1,89 @@
+#pragma once
+
+#include <cstdint>
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "cluster/netlist.h"
+#include "context.h"
+#include "ngspice/session.h"
+
+namespace opgate::cluster {
+
+// A node of the cluster deck other than the rail and ground, with its logic level
+struct Node {
+  std::string name;  // n<bit> for a net, x<instance>_<pin> for an output left open
+  bool level = false;
+};
+
+struct NetReading {
+  std::string node;
+  bool level = false;
+  double volts = 0;
+};
+
+// One operating point of the direct run
+struct DirectPoint {
+  double rail = 0;     // V
+  double current = 0;  // A drawn from the rail
+  std::vector<NetReading> nets;
+};
+
+struct DirectRun {
+  std::string vector;  // a=0xA5,b=0x3C
+  std::string key;
+  bool from_cache = false;
+  ngspice::Outcome outcome;  // without vectors
+  std::vector<DirectPoint> points;  // midpoints, then seeded points, as unseen_points gives them
+};
+
+// "a=0xA5,b=0x3C", ports in name order
+std::string vector_text(const std::map<std::string, std::uint64_t>& vector);
+
+// Nodes that the deck sets and saves, in deck order: driven nets by bit, then open outputs.
+// Throws for a driven net without a value in the evaluation.
+std::vector<Node> cluster_nodes(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
+                                const std::map<std::string, std::uint64_t>& vector);
+
+// The whole cluster on one ideal rail source, with every net's node set at its logic level
+// times Vdd, and the control block of the unseen points.
+std::string direct_deck(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
+                        const std::map<std::string, std::uint64_t>& vector);
+
+// Runs the deck through the cache. Newton must converge at every point without gmin or
+// source stepping, or this throws.
+DirectRun run_direct(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
+                     const std::map<std::string, std::uint64_t>& vector);
+
+// n vT ln(1.05), the offset of a net from its level that changes a subthreshold current by 5%
+double level_tolerance(double temp_celsius, double ideality = 1.5);
+
+// True when every net sits within tolerance of its level (the rail for 1, 0 V for 0)
+bool settled(const DirectPoint& point, double tolerance);
+
+// Lowest rail voltage of the domain: every point at or above it is settled, and the point
+// just below it is not. Points of several vectors may be mixed; all points at one rail
+// voltage must be settled. Empty when the highest point is not settled or there are none.
+std::optional<double> domain_floor(const std::vector<DirectPoint>& points, double tolerance);
+
+// A model current against the direct run at one point
+struct Compared {
+  std::string vector;
+  double volts = 0;
+  double model = 0;   // A
+  double direct = 0;  // A
+  double error() const;  // |model - direct| / |direct|, infinite when direct is 0
+};
+
+struct WorstPoint {
+  std::optional<Compared> worst;  // largest error at or above the floor
+  double error = 0;
+  std::vector<Compared> outside;  // every point below the floor, by vector then volts
+};
+
+// Ties go to the first point in input order. Without a floor every point is outside.
+WorstPoint worst_point(const std::vector<Compared>& points, std::optional<double> floor);
+
+}  // namespace opgate::cluster
