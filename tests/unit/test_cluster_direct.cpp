@@ -1,0 +1,170 @@
+#include <gtest/gtest.h>
+
+#include "support.h"
+
+#include <cmath>
+#include <string>
+#include <vector>
+
+#include "cluster/direct.h"
+#include "context.h"
+
+using namespace opgate;
+using namespace opgate::cluster;
+
+namespace {
+
+const Context& tt() {
+  static const auto context = make_context(OPGATE_SOURCE_DIR, "sky130hd", "tt");
+  return context;
+}
+
+// Two chained fa_1: x0 adds a[0], b[0] and 0, x1 adds a[1], 1 and x0's carry, with its SUM left open
+Netlist pair() {
+  Netlist netlist;
+  netlist.top = "pair";
+  netlist.inputs = {{"a", {Net{2}, Net{3}}}, {"b", {Net{4}}}};
+  netlist.outputs = {{"p", {Net{11}, Net{12}}}};
+  netlist.instances = {{"first", "fa_1", {{"A", Net{2}}, {"B", Net{4}}, {"CIN", Net{-1, false}}, {"COUT", Net{10}}, {"SUM", Net{11}}}},
+                       {"second", "fa_1", {{"A", Net{3}}, {"B", Net{-1, true}}, {"CIN", Net{10}}, {"COUT", Net{12}}}}};
+  return netlist;
+}
+
+// a=1, b=1: x0 sees 1 1 0, so carry 1 and sum 0; x1 sees 0 1 1, so carry 1 and sum 0
+const std::map<std::string, std::uint64_t> pair_vector = {{"a", 1}, {"b", 1}};
+
+Evaluation pair_evaluation() {
+  Evaluation evaluation;
+  evaluation.nets = {{2, true}, {3, false}, {4, true}, {10, true}, {11, false}, {12, true}};
+  return evaluation;
+}
+
+DirectPoint point(double rail, std::vector<std::pair<bool, double>> nets) {
+  DirectPoint out;
+  out.rail = rail;
+  for (size_t k = 0; k < nets.size(); ++k) out.nets.push_back({"n" + std::to_string(k), nets[k].first, nets[k].second});
+  return out;
+}
+
+}  // namespace
+
+// Level tolerance
+
+TEST(ClusterDomain, ToleranceAt25C) {
+  EXPECT_NEAR(level_tolerance(25), 1.880e-3, 0.002e-3);
+  EXPECT_NEAR(level_tolerance(125) / level_tolerance(25), 398.15 / 298.15, 1e-9);
+}
+
+// A net 1.85 mV off its level passes and one 1.91 mV off fails, at either level.
+TEST(ClusterDomain, ThresholdAtEitherLevel) {
+  const double tolerance = level_tolerance(25);
+  EXPECT_TRUE(settled(point(0.5, {{true, 0.5 - 1.85e-3}, {false, 1.85e-3}}), tolerance));
+  EXPECT_FALSE(settled(point(0.5, {{true, 0.5 - 1.91e-3}, {false, 0}}), tolerance));
+  EXPECT_FALSE(settled(point(0.5, {{true, 0.5}, {false, 1.91e-3}}), tolerance));
+}
+
+// The floor is the lowest point of the settled run from the top. The point at 0.1 V
+// passes but lies below a failing point, so it stays outside.
+TEST(ClusterDomain, FloorStopsAtTheFirstFailureFromTheTop) {
+  const double tolerance = level_tolerance(25);
+  const std::vector<DirectPoint> points = {
+      point(0.1, {{true, 0.1}, {false, 0}}),
+      point(0.9, {{true, 0.9}, {false, 1e-4}}),
+      point(0.3, {{true, 0.3 - 1.85e-3}, {false, 0}}),
+      point(0.2, {{true, 0.2 - 1.91e-3}, {false, 0}}),
+      point(0.5, {{true, 0.5}, {false, 0}}),
+  };
+  auto floor = domain_floor(points, tolerance);
+  ASSERT_TRUE(floor.has_value());
+  EXPECT_DOUBLE_EQ(*floor, 0.3);
+
+  EXPECT_FALSE(domain_floor({point(0.9, {{false, 0.01}}), point(0.5, {{false, 0}})}, tolerance).has_value());
+  EXPECT_FALSE(domain_floor({}, tolerance).has_value());
+}
+
+// Two vectors at one rail voltage: one failing takes that voltage out of the domain.
+TEST(ClusterDomain, EveryVectorAtAVoltageMustPass) {
+  const double tolerance = level_tolerance(25);
+  const std::vector<DirectPoint> points = {
+      point(0.9, {{true, 0.9}}),
+      point(0.5, {{true, 0.5}}),
+      point(0.5, {{true, 0.49}}),
+      point(0.9, {{true, 0.9}}),
+  };
+  auto floor = domain_floor(points, tolerance);
+  ASSERT_TRUE(floor.has_value());
+  EXPECT_DOUBLE_EQ(*floor, 0.9);
+}
+
+// Worst point
+
+TEST(ClusterWorstPoint, LargestErrorInEitherOrder) {
+  const Compared small{"a=0x1", 1.0, 1.02e-11, 1.0e-11};
+  const Compared large{"a=0x2", 0.8, 0.9e-11, 1.0e-11};
+  for (const auto& points : {std::vector<Compared>{small, large}, std::vector<Compared>{large, small}}) {
+    const auto worst = worst_point(points, 0.5);
+    ASSERT_TRUE(worst.worst.has_value());
+    EXPECT_EQ(worst.worst->vector, "a=0x2");
+    EXPECT_DOUBLE_EQ(worst.worst->volts, 0.8);
+    EXPECT_NEAR(worst.error, 0.1, 1e-12);
+    EXPECT_TRUE(worst.outside.empty());
+  }
+}
+
+// A larger error below the floor is listed outside with its error, not taken as the worst.
+TEST(ClusterWorstPoint, PointsBelowTheFloorAreListed) {
+  const std::vector<Compared> points = {{"a=0x1", 1.0, 1.05e-11, 1.0e-11},
+                                        {"a=0x1", 0.2, 2.0e-12, 1.0e-12},
+                                        {"a=0x0", 0.1, 1.0e-12, 0.0}};
+  const auto worst = worst_point(points, 0.5);
+  ASSERT_TRUE(worst.worst.has_value());
+  EXPECT_DOUBLE_EQ(worst.worst->volts, 1.0);
+  EXPECT_NEAR(worst.error, 0.05, 1e-12);
+  ASSERT_EQ(worst.outside.size(), 2u);
+  EXPECT_EQ(worst.outside[0].vector, "a=0x0");
+  EXPECT_TRUE(std::isinf(worst.outside[0].error()));
+  EXPECT_NEAR(worst.outside[1].error(), 1.0, 1e-12);
+
+  const auto empty = worst_point(points, std::nullopt);
+  EXPECT_FALSE(empty.worst.has_value());
+  EXPECT_EQ(empty.outside.size(), 3u);
+}
+
+// Deck
+
+// Inputs and constants sit on the rail or ground, VPB on the rail, VNB on ground, and each
+// driven net and open output is set at its level times Vdd.
+TEST(ClusterDeck, TwoInstances) {
+  const auto deck = direct_deck(tt(), pair(), pair_evaluation(), pair_vector);
+  EXPECT_EQ(deck.rfind("* opgate direct leakage of pair at tt, vector a=0x1,b=0x1, options ", 0), 0u) << deck;
+  EXPECT_NE(deck.find("\nvrail rail 0 1.8\n"), std::string::npos) << deck;
+  EXPECT_NE(deck.find("\nx0 rail rail 0 0 0 rail rail n10 n11 sky130_fd_sc_hd__fa_1\n"), std::string::npos) << deck;
+  EXPECT_NE(deck.find("\nx1 0 rail n10 0 0 rail rail n12 x1_sum sky130_fd_sc_hd__fa_1\n"), std::string::npos) << deck;
+  EXPECT_NE(deck.find("\n.nodeset v(n10)=1.8\n.nodeset v(n11)=0\n.nodeset v(n12)=1.8\n.nodeset v(x1_sum)=0\n"), std::string::npos) << deck;
+  EXPECT_NE(deck.find("\n.save i(vrail)\n.save v(n10) v(n11) v(n12) v(x1_sum)\n"), std::string::npos) << deck;
+  EXPECT_NE(deck.find("\n.option " + std::string(baseline_options) + "\n"), std::string::npos) << deck;
+  EXPECT_NE(deck.find("\n.temp 25\n"), std::string::npos) << deck;
+  EXPECT_NE(deck.find("\n.option klu\n"), std::string::npos) << deck;
+
+  // one sweep down through the midpoints, then one operating point per seeded point
+  const std::string control = deck.substr(deck.find("\n.control\n"));
+  EXPECT_EQ(control.rfind("\n.control\ndc vrail 1.775 0.025 -0.05\nalter vrail dc=0.136859199\nop\n", 0), 0u) << control;
+  size_t operating_points = 0;
+  for (size_t at = control.find("\nop\n"); at != std::string::npos; at = control.find("\nop\n", at + 1)) ++operating_points;
+  EXPECT_EQ(operating_points, 8u);
+
+  // The other vector turns x0's carry off and x1's on through B alone
+  auto evaluation = pair_evaluation();
+  evaluation.nets = {{2, false}, {3, true}, {4, false}, {10, false}, {11, false}, {12, true}};
+  const auto other = direct_deck(tt(), pair(), evaluation, {{"a", 2}, {"b", 0}});
+  EXPECT_NE(other.find("\nx0 0 0 0 0 0 rail rail n10 n11 sky130_fd_sc_hd__fa_1\n"), std::string::npos) << other;
+  EXPECT_NE(other.find("\nx1 rail rail n10 0 0 rail rail n12 x1_sum sky130_fd_sc_hd__fa_1\n"), std::string::npos) << other;
+  EXPECT_NE(other.find("\n.nodeset v(n10)=0\n.nodeset v(n11)=0\n.nodeset v(n12)=1.8\n.nodeset v(x1_sum)=0\n"), std::string::npos) << other;
+}
+
+TEST(ClusterDeck, VectorMustCoverEveryInput) {
+  EXPECT_NE(test::error_of([] { direct_deck(tt(), pair(), pair_evaluation(), {{"a", 1}}); }).find("input b"), std::string::npos);
+  auto evaluation = pair_evaluation();
+  evaluation.nets.erase(12);
+  EXPECT_NE(test::error_of([&] { direct_deck(tt(), pair(), evaluation, pair_vector); }).find("net 12"), std::string::npos);
+}
