@@ -3,6 +3,7 @@
 #include "support.h"
 
 #include <cmath>
+#include <filesystem>
 #include <string>
 #include <vector>
 
@@ -167,4 +168,27 @@ TEST(ClusterDeck, VectorMustCoverEveryInput) {
   auto evaluation = pair_evaluation();
   evaluation.nets.erase(12);
   EXPECT_NE(test::error_of([&] { direct_deck(tt(), pair(), evaluation, pair_vector); }).find("net 12"), std::string::npos);
+}
+
+// Run
+
+// The two-instance cluster at 1.275 V, reached by the sweep down from 1.775 V, against a batch
+// operating point of the same circuit written by hand. x0 alone draws 47% of the pair, so a
+// lost instance or a point read from the wrong end of the sweep shows.
+TEST(ClusterRun, PairAgainstBatch) {
+  Context context = tt();
+  context.cache = Cache(std::filesystem::path(::testing::TempDir()) / "cluster_direct_cache");
+  const auto run = run_direct(context, pair(), pair_evaluation(), pair_vector);
+  ASSERT_EQ(run.points.size(), 44u);
+  const auto& point = run.points[25];
+  ASSERT_DOUBLE_EQ(point.rail, 1.275);
+
+  const double batch = test::printed(test::batch_output("fa_1_pair.sp"), "rail_current");
+  EXPECT_NEAR(point.current / batch, 1.0, 0.01) << "direct " << point.current << " A, batch " << batch << " A";
+
+  ASSERT_EQ(point.nets.size(), 4u);
+  EXPECT_TRUE(settled(point, level_tolerance(25)));
+  EXPECT_NEAR(point.nets[0].volts, 1.275, 1e-3);
+  EXPECT_NEAR(point.nets[1].volts, 0, 1e-3);
+  for (const auto& at : run.points) EXPECT_GT(at.current, 0);
 }
