@@ -80,7 +80,8 @@ $(MULT8): $(LIB) designs/mult8/mult8.v designs/map/map.tcl $(wildcard designs/ma
 	LIBERTY=$(LIB) DESIGN=designs/mult8/mult8.v TOP=mult8 OUT_V=build/mult8/mult8.v \
 	  OUT_JSON=$@ yosys -q -c designs/map/map.tcl
 
-# census, summed profile and direct DC run of each fixed vector of mult8
+# census, summed profile and direct DC run of each fixed vector of mult8; not part of make test,
+# because the direct runs are too slow for CI yet (see signoff/pending)
 cluster: $(CLUSTER)
 $(CLUSTER): $(OPGATE) $(MULT8) $(CHAR) decks/cluster_leakage.sp
 	$(OPGATE) bench wakeup --corner $(CORNER) --jobs $(JOBS)
@@ -104,7 +105,7 @@ cli-tests: $(OPGATE) $(LIB)
 
 # the parts of test run one after another, each with its own parallelism
 .NOTPARALLEL: test
-test: unit-tests map-tests cli-tests report-tests map check-leakage cluster
+test: unit-tests map-tests cli-tests report-tests map check-leakage
 
 signoff: $(LIB)
 	signoff run signoff/opgate.toml

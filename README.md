@@ -40,6 +40,8 @@ The project needs `signoff`, the sign-off command of the machine image. `signoff
 | `opgate timing CORNER CELL [--jobs N]` | NLDM delay and transition tables of every sensitised arc and max_capacitance of each output, into `build/char/CORNER/CELL.timing.json`; a cell that the leakage rules leave out is not simulated and its file says why |
 | `opgate liberty CORNER CELL...` | leaves out cells that fail the leakage rules or, at tt, the 25% kit timing median, writes the header and cell fragments under `build/lib/CORNER/` |
 | `opgate bench leakage` | prints the figures of the leakage rows as `name = value` |
+| `opgate cluster CORNER --netlist F --top T --vector a=0xA5,b=0x3C` | logic evaluation, state census, load capacitance and summed leakage of a mapped netlist (see [doc/cluster.md](doc/cluster.md)) |
+| `opgate bench wakeup [--jobs N]`, `make cluster` | census, summed profile and direct DC run of mult8 for the three fixed vectors, printing `leakage_error_pct`; too slow for CI yet |
 | `opgate check-leakage CORNER` | every `leakage_power` of the written Liberty against a fresh operating point |
 | `make report`, `make kit-report`, `make timing-report` | `reports/leakage_tt.md`, `reports/kit_leakage_tt.md` and `reports/kit_timing_tt.md`, each kit report with its histogram |
 
