@@ -28,8 +28,8 @@ The deck, the domain finder and the worst-point picker are built and tested (`te
 |---|---|---|---|
 | op at 1.8 V, node sets on the 240 nets | 46 | 13.3 s | 0.4787 nA |
 | op at 1.8 V, no node sets | 119 | 2.5 s | 0.4787 nA |
-| op at 1.8 V, node sets on the nets and the 1440 internal nodes (at 1.775 V) | 7 | 9.2 s | 0.3927 nA |
+| op at 1.775 V, node sets on the nets and on the 1440 internal nodes | 7 | 9.2 s | 0.3927 nA |
 | cold op at each of the first five midpoints (0.025 to 0.225 V), no node sets | 328 to 1922 each, gmin stepping at two | about 150 s for the five | |
 | DC sweep from 1.775 V down through all 44 points, no node sets | dynamic gmin stepping at several points, from about 1.1 V down | 713 s | |
 
-Each node set costs about 6 ms per Newton iteration in ngspice 45, so the node sets that the architecture asks for make every iteration of this cluster about 14 times slower. The summed profile at 1.8 V for the same vector is 0.4696 nA, 1.9% below the operating point, but that is one point at Vdd, not one of the unseen points.
+Each node set costs about 1 ms per Newton iteration in ngspice 45, so the 240 node sets that the architecture asks for make every iteration of this cluster about 14 times slower. The summed profile at 1.8 V for the same vector is 0.4696 nA, 1.9% below the operating point, but that is one point at Vdd, not one of the unseen points.
