@@ -1,38 +1,18 @@
 #!/usr/bin/env python3
 """Writes reports/cluster_CORNER.md from build/cluster/CORNER/mult8_leakage.json."""
 
-import json
 import sys
 from pathlib import Path
+
+import report_input
+from report_input import fail, need, read
+
+report_input.program = "cluster_report"
+report_input.remedy = "run make cluster first"
 
 BOUND_PCT = 5
 FIGURE = "cluster.leakage_error_pct"
 COMPARED = ("vector", "volts", "model", "direct", "error_pct")
-
-
-def fail(message):
-    sys.exit(f"cluster_report: {message}")
-
-
-def read(path):
-    if not path.is_file():
-        fail(f"{path} is missing; run make cluster first")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        fail(f"{path} is not JSON: {error}")
-
-
-def need(entry, keys, where):
-    if not isinstance(entry, dict):
-        fail(f"{where} is not an object")
-    missing = [key for key in keys if key not in entry]
-    if missing:
-        fail(f"{where} has no {', '.join(missing)}")
-    for key in keys:
-        if isinstance(entry[key], (list, dict)) and not entry[key]:
-            fail(f"{where} has an empty {key}")
-    return entry
 
 
 def need_list(value, where):

@@ -1,41 +1,21 @@
 #!/usr/bin/env python3
 """Writes reports/kit_timing_CORNER.md from build/lib/CORNER/kit_timing.json and build/char/CORNER/*.timing.json."""
 
-import json
 import os
 import re
 import statistics
 import sys
 from pathlib import Path
 
+import report_input
+from report_input import fail, need, read
+
+report_input.program = "timing_report"
+report_input.remedy = "run make lib first"
+
 LIMIT_PCT = 25
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 KIT_LIBRARY = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
-
-
-def fail(message):
-    sys.exit(f"timing_report: {message}")
-
-
-def read(path):
-    if not path.is_file():
-        fail(f"{path} is missing; run make lib first")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        fail(f"{path} is not JSON: {error}")
-
-
-def need(entry, keys, where):
-    if not isinstance(entry, dict):
-        fail(f"{where} is not an object")
-    missing = [key for key in keys if key not in entry]
-    if missing:
-        fail(f"{where} has no {', '.join(missing)}")
-    for key in keys:
-        if isinstance(entry[key], (list, dict)) and not entry[key]:
-            fail(f"{where} has an empty {key}")
-    return entry
 
 
 def need_list(value, where):

@@ -18,7 +18,7 @@ trap 'rm -rf "$work"' EXIT
 scratch() {
     local dir=$work/$1
     mkdir -p "$dir/scripts"
-    cp "$root/scripts/cluster_report.py" "$root/scripts/plot_cluster.py" "$dir/scripts/"
+    cp "$root/scripts/report_input.py" "$root/scripts/cluster_report.py" "$root/scripts/plot_cluster.py" "$dir/scripts/"
     cp -r "$cases/build" "$dir/"
     echo "$dir"
 }

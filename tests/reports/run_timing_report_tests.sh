@@ -17,7 +17,7 @@ trap 'rm -rf "$work"' EXIT
 scratch() {
     local dir=$work/$1
     mkdir -p "$dir/scripts"
-    cp "$root/scripts/timing_report.py" "$dir/scripts/"
+    cp "$root/scripts/report_input.py" "$root/scripts/timing_report.py" "$dir/scripts/"
     cp -r "$cases/build" "$dir/"
     echo "$dir"
 }

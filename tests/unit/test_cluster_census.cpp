@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include "cluster_support.h"
 #include "support.h"
 
 #include <cmath>
@@ -20,19 +21,11 @@ using nlohmann::json;
 
 namespace {
 
-const fs::path cases = fs::path(OPGATE_TEST_CASES) / "cluster";
-const std::string prefix = "sky130_fd_sc_hd__";
+const fs::path& cases = test::cluster_cases;
+const std::string& prefix = test::kit_prefix;
+using test::catalog;
+using test::mult8;
 constexpr double vdd = 1.8;
-
-const Catalog& catalog() {
-  static const Catalog catalog = read_catalog(fs::path(OPGATE_SOURCE_DIR) / "cells" / "catalog.toml");
-  return catalog;
-}
-
-const Netlist& mult8() {
-  static const Netlist netlist = read_mapped(cases / "mult8.json", "mult8", catalog(), prefix);
-  return netlist;
-}
 
 const std::map<std::string, json>& results() {
   static const std::map<std::string, json> results = {

@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include "cluster_support.h"
 #include "support.h"
 
 #include <cstdio>
@@ -19,18 +20,10 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const fs::path cases = fs::path(OPGATE_TEST_CASES) / "cluster";
-const std::string prefix = "sky130_fd_sc_hd__";
-
-const Catalog& catalog() {
-  static const Catalog catalog = read_catalog(fs::path(OPGATE_SOURCE_DIR) / "cells" / "catalog.toml");
-  return catalog;
-}
-
-const Netlist& mult8() {
-  static const Netlist netlist = read_mapped(cases / "mult8.json", "mult8", catalog(), prefix);
-  return netlist;
-}
+const fs::path& cases = test::cluster_cases;
+const std::string& prefix = test::kit_prefix;
+using test::catalog;
+using test::mult8;
 
 fs::path scratch(const std::string& name, const std::string& text) {
   const fs::path path = fs::path(::testing::TempDir()) / name;
