@@ -91,10 +91,10 @@ Wiring wire(const Context& context, const Instance& instance, size_t index, cons
   return wiring;
 }
 
-DirectPoint read_point(const ngspice::Analysis& analysis, size_t at, double rail, const std::vector<Node>& nodes) {
+DirectPoint read_point(const ngspice::Analysis& analysis, double rail, const std::vector<Node>& nodes) {
   auto value = [&](const std::vector<double>& values, const std::string& what) {
-    if (at >= values.size()) throw ngspice::SimulationError("analysis '" + analysis.command + "' has no point " + std::to_string(at) + " of " + what);
-    return values[at];
+    if (values.size() != 1) throw ngspice::SimulationError("analysis '" + analysis.command + "' has no single value of " + what);
+    return values[0];
   };
   DirectPoint point;
   point.rail = rail;
@@ -166,13 +166,10 @@ std::string direct_deck(const Context& context, const Netlist& netlist, const Ev
     saves += (k % 10 == 0 ? "\n.save" : "") + (" v(" + nodes[k].name + ")");
   }
 
-  // The midpoints come from one sweep down from the top, each point starting from the
-  // one above it. Operating points at the low midpoints from the node sets alone needed
-  // gmin stepping. Each seeded point converges alone from the node sets.
-  const auto mids = midpoints(vdd);
-  std::string points = "dc vrail " + format_number(mids.back()) + " " + format_number(mids.front()) + " " +
-                       format_number(-vdd / training_steps);
-  for (double volts : seeded_points(vdd)) points += "\nalter vrail dc=" + format_number(volts) + "\nop";
+  // One operating point per voltage, so a point that needed gmin stepping is named by its alter
+  std::string points;
+  for (double volts : unseen_points(vdd)) points += "alter vrail dc=" + format_number(volts) + "\nop\n";
+  points.pop_back();
 
   auto fields = deck_fields(context, netlist.top, context.options);
   fields.erase("cell");
@@ -189,30 +186,18 @@ DirectRun run_direct(const Context& context, const Netlist& netlist, const Evalu
                      const std::map<std::string, std::uint64_t>& vector) {
   DirectRun run;
   run.vector = vector_text(vector);
-  auto simulated = simulate(direct_deck(context, netlist, evaluation, vector), context.cache, context.root, false,
+  // Newton alone failed at one low rail voltage or another, depending even on the order of
+  // the instances, so completed gmin stepping is accepted here as in the cell decks and listed.
+  auto simulated = simulate(direct_deck(context, netlist, evaluation, vector), context.cache, context.root, true,
                             netlist.top + " direct leakage " + run.vector);
   run.key = simulated.key;
   run.from_cache = simulated.from_cache;
   run.outcome = simulated.outcome.without_vectors();
 
   const auto nodes = cluster_nodes(context, netlist, evaluation, vector);
-  const double vdd = context.corner.vdd;
-  const auto mids = midpoints(vdd);
-  const auto seeded = seeded_points(vdd);
-
-  // Sweep points run from the top down
-  const auto& sweep = simulated.outcome.analysis("dc", 0);
-  const auto& swept = sweep.vectors.at("v-sweep");
-  if (swept.size() != mids.size()) throw ngspice::SimulationError("the sweep gave " + std::to_string(swept.size()) + " points, not " + std::to_string(mids.size()));
-  for (size_t k = 0; k < mids.size(); ++k) {
-    const size_t at = mids.size() - 1 - k;
-    if (std::abs(swept[at] - mids[k]) > 1e-9) throw ngspice::SimulationError("sweep point " + std::to_string(at) + " is off its voltage");
-    run.points.push_back(read_point(sweep, at, mids[k], nodes));
-  }
-  for (size_t k = 0; k < seeded.size(); ++k) {
-    const auto& point = simulated.outcome.analysis("op", static_cast<int>(k));
-    if (source_current(point, "vrail").size() != 1) throw ngspice::SimulationError("operating point without one value");
-    run.points.push_back(read_point(point, 0, seeded[k], nodes));
+  const auto volts = unseen_points(context.corner.vdd);
+  for (size_t k = 0; k < volts.size(); ++k) {
+    run.points.push_back(read_point(simulated.outcome.analysis("op", static_cast<int>(k)), volts[k], nodes));
   }
   return run;
 }

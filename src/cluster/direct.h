@@ -35,7 +35,7 @@ struct DirectRun {
   std::string vector;  // a=0xA5,b=0x3C
   std::string key;
   bool from_cache = false;
-  ngspice::Outcome outcome;  // without vectors
+  ngspice::Outcome outcome;  // without vectors, with the commands that needed gmin stepping
   std::vector<DirectPoint> points;  // midpoints, then seeded points, as unseen_points gives them
 };
 
@@ -52,8 +52,8 @@ std::vector<Node> cluster_nodes(const Context& context, const Netlist& netlist, 
 std::string direct_deck(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
                         const std::map<std::string, std::uint64_t>& vector);
 
-// Runs the deck through the cache. Newton must converge at every point without gmin or
-// source stepping, or this throws.
+// Runs the deck through the cache. Completed dynamic gmin stepping is accepted and named in
+// outcome.gmin_stepped by the alter before it. Any other failure throws.
 DirectRun run_direct(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
                      const std::map<std::string, std::uint64_t>& vector);
 

@@ -147,12 +147,13 @@ TEST(ClusterDeck, TwoInstances) {
   EXPECT_NE(deck.find("\n.temp 25\n"), std::string::npos) << deck;
   EXPECT_NE(deck.find("\n.option klu\n"), std::string::npos) << deck;
 
-  // one sweep down through the midpoints, then one operating point per seeded point
+  // an operating point per unseen point, midpoints first
   const std::string control = deck.substr(deck.find("\n.control\n"));
-  EXPECT_EQ(control.rfind("\n.control\ndc vrail 1.775 0.025 -0.05\nalter vrail dc=0.136859199\nop\n", 0), 0u) << control;
+  EXPECT_EQ(control.rfind("\n.control\nalter vrail dc=0.025\nop\nalter vrail dc=0.075\nop\n", 0), 0u) << control;
+  EXPECT_NE(control.find("\nalter vrail dc=1.775\nop\nalter vrail dc=0.136859199\nop\n"), std::string::npos) << control;
   size_t operating_points = 0;
   for (size_t at = control.find("\nop\n"); at != std::string::npos; at = control.find("\nop\n", at + 1)) ++operating_points;
-  EXPECT_EQ(operating_points, 8u);
+  EXPECT_EQ(operating_points, 44u);
 
   // The other vector turns x0's carry off and x1's on through B alone
   auto evaluation = pair_evaluation();
@@ -172,9 +173,9 @@ TEST(ClusterDeck, VectorMustCoverEveryInput) {
 
 // Run
 
-// The two-instance cluster at 1.275 V, reached by the sweep down from 1.775 V, against a batch
-// operating point of the same circuit written by hand. x0 alone draws 47% of the pair, so a
-// lost instance or a point read from the wrong end of the sweep shows.
+// The two-instance cluster at 1.275 V against a batch operating point of the same circuit
+// written by hand. x0 alone draws 47% of the pair, so a lost instance shows, and the
+// neighbouring midpoints differ by 10% or more, so does a point read from the wrong analysis.
 TEST(ClusterRun, PairAgainstBatch) {
   Context context = tt();
   context.cache = Cache(std::filesystem::path(::testing::TempDir()) / "cluster_direct_cache");
