@@ -16,20 +16,12 @@ CL is the sum of the input capacitance of every cell pin in the cluster, tied pi
 
 ## Direct run
 
-`decks/cluster_leakage.sp` holds one instance of the kit's subcircuit per mapped instance. VPWR and VPB sit on an ideal rail source, VGND and VNB on ground. Constants and every primary input bit are tied to the rail (1) or ground (0) as the vector sets them, so their pin charge and gate current flow from the rail. Every other net has a `.nodeset` at its logic value times the rail. The rail is set to each of the 44 unseen points of the cell fits (the 36 midpoints and the 8 seeded points) and the rail current is read.
+`decks/cluster_leakage.sp` holds one instance of the kit's subcircuit per mapped instance. VPWR and VPB sit on an ideal rail source, VGND and VNB on ground. Constants and every primary input bit are tied to the rail (1) or ground (0) as the vector sets them, so their pin charge and gate current flow from the rail. Every other net has a `.nodeset` at its logic value times Vdd. The rail is set to each of the 44 unseen points of the cell fits (the 36 midpoints and the 8 seeded points) by `alter`, an `op` runs at each, and the rail current and every net voltage are read.
 
 The method's domain is the set of rail voltages at which every net of the cluster sits within n vT ln(1.05) of its logic level (n = 1.5, 1.88 mV at 25 C). Points at or above the lowest such voltage are held to 5% (`cluster.leakage_error_pct`, the worst over the vectors and points), and points below it are printed with their error and listed as outside the domain. `opgate bench wakeup` runs the three fixed vectors and writes `build/cluster/CORNER/mult8_leakage.json`; `make cluster-report` turns it into `reports/cluster_tt.md` with its plot.
 
 ## Status of the direct run
 
-The deck, the domain finder and the worst-point picker are built and tested (`tests/unit/test_cluster_direct.cpp`, with a two-instance deck against a separate batch operating point at 1.275 V). The whole cluster has not been run at all 44 points yet, so `cluster.leakage_error_pct` is unmeasured and `make cluster` is not part of `make test`. Batch probes on a=0xA5 b=0x3C (ngspice 45, KLU, tt, 25 C) showed why:
+The deck, the domain finder and the worst-point picker are built and tested (`tests/unit/test_cluster_direct.cpp`, with a two-instance deck against a separate batch operating point at 1.275 V). The deck runs one `op` per unseen point with KLU, and its convergence, precision and cost are in [cluster_direct.md](cluster_direct.md). The whole cluster was run once, for a = 0xA5 and b = 0x3C: 1544 s and 2.26 GB on one core, with gmin stepping at 0.375 V and a domain floor of 0.275 V. Its rail current carries up to about 15 pA of solver-dependent error, as large as the signal at mid rails, so `cluster.leakage_error_pct` is not yet a measurement of the model. `make cluster` is therefore not part of `make test`, and signoff/wakeup.toml is not run in CI.
 
-| run | Newton iterations | analysis time | rail current |
-|---|---|---|---|
-| op at 1.8 V, node sets on the 240 nets | 46 | 13.3 s | 0.4787 nA |
-| op at 1.8 V, no node sets | 119 | 2.5 s | 0.4787 nA |
-| op at 1.775 V, node sets on the nets and on the 1440 internal nodes | 7 | 9.2 s | 0.3927 nA |
-| cold op at each of the first five midpoints (0.025 to 0.225 V), no node sets | 328 to 1922 each, gmin stepping at two | about 150 s for the five | |
-| DC sweep from 1.775 V down through all 44 points, no node sets | dynamic gmin stepping at several points, from about 1.1 V down | 713 s | |
-
-Each node set costs about 1 ms per Newton iteration in ngspice 45, so the 240 node sets that the architecture asks for make every iteration of this cluster about 14 times slower. The summed profile at 1.8 V for the same vector is 0.4696 nA, 1.9% below the operating point, but that is one point at Vdd, not one of the unseen points.
+Node sets are costly here. An op at 1.8 V with node sets on the 240 nets took 46 Newton iterations and 13.3 s (KLU), and without them 119 iterations and 2.5 s, with the same rail current (0.4787 nA, against 0.4696 nA from the summed profile at Vdd).
