@@ -1,5 +1,6 @@
 #include "cluster/bench.h"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 

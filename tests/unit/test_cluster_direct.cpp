@@ -174,7 +174,7 @@ TEST(ClusterDeck, VectorMustCoverEveryInput) {
 // Run
 
 // The two-instance cluster at 1.275 V against a batch operating point of the same circuit
-// written by hand. x0 alone draws 47% of the pair, so a lost instance shows, and the
+// in tests/cases/second_simulation/fa_1_pair.sp. x0 alone draws 47% of the pair, so a lost instance shows, and the
 // neighbouring midpoints differ by 10% or more, so does a point read from the wrong analysis.
 TEST(ClusterRun, PairAgainstBatch) {
   Context context = tt();
