@@ -7,9 +7,7 @@ cases=$root/tests/cases/cluster_report
 input=build/cluster/tt/mult8_leakage.json
 report=reports/cluster_tt.md
 
-failures=0
-pass() { echo "PASS $1"; }
-fail() { echo "FAIL $1: $2"; failures=$((failures + 1)); }
+source "$(dirname "${BASH_SOURCE[0]}")/harness.sh"
 
 work=$(mktemp -d /tmp/opgate_cluster_report.XXXXXX)
 trap 'rm -rf "$work"' EXIT
@@ -73,19 +71,6 @@ else
     pass all_inside
 fi
 
-# A broken input must fail before any report is written.
-broken() {
-    local name=$1 expect=$2
-    if run "$dir"; then
-        fail "$name" "exit 0"
-    elif [[ -e $dir/$report ]]; then
-        fail "$name" "a report was written"
-    elif ! grep -q "$expect" "$dir/err"; then
-        fail "$name" "message does not say '$expect': $(cat "$dir/err")"
-    else
-        pass "$name"
-    fi
-}
 
 dir=$(scratch missing_file)
 rm "$dir/$input"

@@ -1,0 +1,20 @@
+# Shared by the report tests: pass and fail lines, and the case of a broken input, which
+# needs run, $dir and $report from the sourcing script.
+
+failures=0
+pass() { echo "PASS $1"; }
+fail() { echo "FAIL $1: $2"; failures=$((failures + 1)); }
+
+# A broken input must fail before any report is written.
+broken() {
+    local name=$1 expect=$2
+    if run "$dir"; then
+        fail "$name" "exit 0"
+    elif [[ -e $dir/$report ]]; then
+        fail "$name" "a report was written"
+    elif ! grep -q "$expect" "$dir/err"; then
+        fail "$name" "message does not say '$expect': $(cat "$dir/err")"
+    else
+        pass "$name"
+    fi
+}
