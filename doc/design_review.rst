@@ -16,7 +16,7 @@ The design review of the architecture found ten faults (F1 to F10), a second rea
      - The kit-median rule leaves out cells that the mapped cluster relies on
      - high
      - The kit comparison runs before mapping, the mapper has rules for every gate type onto each cell and uses only cells in the written library, and left-out cells stand in signoff/pending with their medians.
-     - ``opgate liberty`` applies the 40% rule (``build/lib/tt/left_out.json``). At tt it leaves out a2111oi_1, ebufn_4, nor3b_4 and xnor2_1, with the medians in ``reports/kit_leakage_tt.md`` and ``signoff/pending``; ``tests/unit/test_kit_compare.cpp`` holds the rule just inside and past 40%. ``tests/map/run_map_tests.sh`` maps adder4 onto the written library and onto a copy without mux2i_2. ``make map`` maps mult8 onto the written library (120 fa_1, equivalence proved) and links it in OpenSTA.
+     - ``opgate liberty`` applies the 40% rule (``build/lib/tt/left_out.json``). At tt it leaves out a2111oi_1, ebufn_4, nor3b_4 and xnor2_1, with the medians in ``reports/kit_leakage_tt.md`` and ``signoff/pending``; ``tests/unit/test_kit_compare.cpp`` holds the rule just inside and past 40%. ``tests/map/run_map_tests.sh`` maps adder4 onto the written library and onto a copy without mux2i_2. ``make map`` maps mult8 onto the written library (120 fa_1, equivalence proved) and links it in OpenSTA, and the ``make cluster`` run of 2026-12-21 simulated that mapping whole for the three fixed vectors.
    * - F2
      - The first degree rule had no answer for states above about 25 pA
      - high
@@ -41,12 +41,12 @@ The design review of the architecture found ten faults (F1 to F10), a second rea
      - Primary inputs driven from sources outside the switch hide part of CL
      - medium
      - Static inputs are tied to the virtual rail or ground in the cluster runs.
-     - The direct leakage deck ties every constant and primary input bit to the rail or ground (``tests/unit/test_cluster_direct.cpp`` checks the ties in a two-instance deck); CL counts tied pins. The wakeup transients are not built.
+     - The direct leakage deck ties every constant and primary input bit to the rail or ground (``tests/unit/test_cluster_direct.cpp`` checks the ties in a two-instance deck), and CL counts tied pins. Built and run: ``make cluster`` on 2026-12-21 ran mult8 with the ties for the three fixed vectors (doc/cluster.md, ``reports/cluster_tt.md``). The wakeup transients are not built.
    * - F7
      - Degraded nets multiply leakage far past the cluster bound
      - medium
      - The method's domain is where every net is within n vT ln(1.05) of its level.
-     - ``domain_floor`` and ``worst_point`` are built and tested with a net just inside and just past the tolerance and unequal errors in both orders (``tests/unit/test_cluster_direct.cpp``). The whole-cluster run that would give the domain voltage per vector has not been run (``signoff/pending``).
+     - ``domain_floor`` and ``worst_point`` are built and tested with a net just inside and just past the tolerance and unequal errors in both orders (``tests/unit/test_cluster_direct.cpp``). Built and run: ``make cluster`` on 2026-12-21 gave domain floors of 0.225 V (a = b = 0x00) and 0.275 V (a = b = 0xFF and a = 0xA5, b = 0x3C), and ``cluster.leakage_error_pct`` 1.39% inside them, while 20 points below the floors reach 36.3%. CI runs it through ``signoff run signoff/wakeup.toml``.
    * - F8
      - gmin still adds junction shunt current comparable to small states
      - medium

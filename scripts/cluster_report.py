@@ -82,8 +82,9 @@ def main():
             compared(point, f"{where} point {k}")
             need(point, ("in_domain", "largest_net_offset", "farthest_net"), f"{where} point {k}")
             need_numbers(point, ("largest_net_offset",), f"{where} point {k}")
-        need(vector["run"], ("key", "from_cache", "load_seconds", "run_seconds"), f"{where} run")
-        need_numbers(vector["run"], ("load_seconds", "run_seconds"), f"{where} run")
+        need(vector["run"], ("key", "from_cache", "load_seconds", "run_seconds", "replay_load_seconds", "replay_run_seconds"),
+             f"{where} run")
+        need_numbers(vector["run"], ("load_seconds", "run_seconds", "replay_load_seconds", "replay_run_seconds"), f"{where} run")
 
     # The bench builds outside_domain and the per-point flags separately, so a file where they disagree is refused.
     marked = sum(1 for vector in vectors for point in vector["points"] if not point["in_domain"])
@@ -123,10 +124,13 @@ def main():
 
     # Vectors
     lines += ["## Vectors", "",
-              "Each vector is one direct deck, run once. Load and run seconds are what its ngspice worker measured, and a "
-              "run taken from the cache counts the seconds of the run that filled it.", "",
-              "| vector | product | domain floor V | points inside | worst in-domain % | at V | load s | run s | from cache |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "Each vector is one direct deck of the whole cluster, which gives the net voltages, and one replay deck, "
+              "which gives the leakage from each instance alone at those voltages (doc/cluster_direct.md). Load and run "
+              "seconds are what each ngspice worker measured, and a run taken from the cache counts the seconds of the run "
+              "that filled it.", "",
+              "| vector | product | domain floor V | points inside | worst in-domain % | at V | load s | run s | replay load s | "
+              "replay run s | from cache |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for vector in vectors:
         product = ", ".join(f"{port} = {value}" + (f" (0x{value:X})" if isinstance(value, int) else "")
                             for port, value in vector["outputs"].items())
@@ -137,6 +141,7 @@ def main():
         run_entry = vector["run"]
         lines.append(f"| {vector['vector']} | {product} | {floor} | {inside} of {len(vector['points'])} | {figures} | "
                      f"{run_entry['load_seconds']:.1f} | {run_entry['run_seconds']:.1f} | "
+                     f"{run_entry['replay_load_seconds']:.1f} | {run_entry['replay_run_seconds']:.1f} | "
                      + ("yes" if run_entry["from_cache"] else "no") + " |")
     lines.append("")
     for vector in vectors:

@@ -87,6 +87,8 @@ json cluster_leakage(const Context& context, const std::filesystem::path& netlis
       row["in_domain"] = floor && point.rail >= *floor;
       row["largest_net_offset"] = offset;
       row["farthest_net"] = farthest;
+      row["ground_current"] = point.ground_current;
+      row["rail_current"] = point.rail_current;
       points.push_back(row);
     }
     const auto worst = worst_point(compared, floor);
@@ -105,6 +107,11 @@ json cluster_leakage(const Context& context, const std::filesystem::path& netlis
                               {"points", points},
                               {"run", {{"key", run.key},
                                        {"from_cache", run.from_cache},
+                                       {"gmin_stepped", run.outcome.gmin_stepped},
+                                       {"replay_key", run.replay_key},
+                                       {"replay_gmin_stepped", run.replay.gmin_stepped},
+                                       {"replay_load_seconds", run.replay.load_seconds},
+                                       {"replay_run_seconds", run.replay.run_seconds},
                                        {"load_seconds", run.outcome.load_seconds},
                                        {"run_seconds", run.outcome.run_seconds}}}});
   }

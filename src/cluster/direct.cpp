@@ -60,7 +60,7 @@ Wiring wire(const Context& context, const Instance& instance, size_t index, cons
     if (pin.direction == "power" || pin.direction == "nwell") {
       wiring.nodes.push_back("rail");
     } else if (pin.direction == "ground" || pin.direction == "pwell") {
-      wiring.nodes.push_back("0");
+      wiring.nodes.push_back("vss");
     } else if (pin.direction == "input") {
       if (connected == instance.pins.end()) throw std::invalid_argument("instance " + instance.name + " leaves input " + pin.name + " open");
       const Net& net = connected->second;
@@ -69,7 +69,7 @@ Wiring wire(const Context& context, const Instance& instance, size_t index, cons
       // Constants and primary inputs are tied to the rail or ground, so their gate and
       // junction currents are drawn from the rail source as in the cell decks.
       if (net.constant() || inputs.count(net.bit))
-        wiring.nodes.push_back(level ? "rail" : "0");
+        wiring.nodes.push_back(level ? "rail" : "vss");
       else
         wiring.nodes.push_back(net_node(net.bit));
     } else {
@@ -84,7 +84,7 @@ Wiring wire(const Context& context, const Instance& instance, size_t index, cons
       }
     }
   }
-  // An open output still has a level, which its node set needs
+  // An open output still has a level, which the domain check needs
   size_t open = 0;
   for (const auto& pin : cell.pins)
     if (pin.direction == "output" && !instance.pins.count(pin.name)) wiring.open[open++].level = opgate::evaluate(pin.function, input_values);
@@ -98,7 +98,8 @@ DirectPoint read_point(const ngspice::Analysis& analysis, double rail, const std
   };
   DirectPoint point;
   point.rail = rail;
-  point.current = -value(source_current(analysis, "vrail"), "i(vrail)");
+  point.ground_current = value(source_current(analysis, "vgnd"), "i(vgnd)");
+  point.rail_current = -value(source_current(analysis, "vrail"), "i(vrail)");
   for (const auto& node : nodes) {
     const std::vector<double>* values = nullptr;
     for (const auto& name : {node.name, "v(" + node.name + ")"})
@@ -106,7 +107,44 @@ DirectPoint read_point(const ngspice::Analysis& analysis, double rail, const std
     if (!values) throw ngspice::SimulationError("analysis '" + analysis.command + "' has no voltage of " + node.name);
     point.nets.push_back({node.name, node.level, value(*values, node.name)});
   }
+
   return point;
+}
+
+// A pin of the replay held by its own source, and the cluster node whose voltage it takes
+struct ReplayPin {
+  std::string source;
+  std::string node;
+};
+
+std::vector<ReplayPin> replay_pins(const Context& context, const Netlist& netlist, const std::map<int, bool>& inputs,
+                                   const Evaluation& evaluation, std::string* instances) {
+  std::vector<ReplayPin> out;
+  for (size_t k = 0; k < netlist.instances.size(); ++k) {
+    const auto& instance = netlist.instances[k];
+    const Cell& cell = context.cell(instance.cell);
+    const auto wiring = wire(context, instance, k, inputs, evaluation);
+    std::string line = "x" + std::to_string(k);
+    for (size_t p = 0; p < cell.pins.size(); ++p) {
+      if (wiring.nodes[p] == "vss") {
+        line += " 0";
+        continue;
+      }
+      const std::string node = "r" + std::to_string(k) + "_" + lower(cell.pins[p].name);
+      out.push_back({"v" + node, wiring.nodes[p]});
+      line += " " + node;
+      if (instances) *instances += out.back().source + " " + node + " 0 0\n";
+    }
+    if (instances) *instances += line + " " + context.kit_cell(cell.name) + "\n";
+  }
+  return out;
+}
+
+double node_volts(const DirectPoint& point, const std::string& node) {
+  if (node == "rail") return point.rail;
+  for (const auto& net : point.nets)
+    if (net.node == node) return net.volts;
+  throw std::invalid_argument("the direct run has no voltage of node " + node);
 }
 
 }  // namespace
@@ -159,12 +197,9 @@ std::string direct_deck(const Context& context, const Netlist& netlist, const Ev
     instances += " " + context.kit_cell(context.cell(instance.cell).name) + "\n";
   }
 
-  std::string nodesets, saves = ".save i(vrail)";
+  std::string saves = ".save i(vrail) i(vgnd)";
   const auto nodes = cluster_nodes(context, netlist, evaluation, vector);
-  for (size_t k = 0; k < nodes.size(); ++k) {
-    nodesets += ".nodeset v(" + nodes[k].name + ")=" + format_number(nodes[k].level ? vdd : 0.0) + "\n";
-    saves += (k % 10 == 0 ? "\n.save" : "") + (" v(" + nodes[k].name + ")");
-  }
+  for (size_t k = 0; k < nodes.size(); ++k) saves += (k % 10 == 0 ? "\n.save" : "") + (" v(" + nodes[k].name + ")");
 
   // One operating point per voltage, so a point that needed gmin stepping is named by its alter
   std::string points;
@@ -176,10 +211,41 @@ std::string direct_deck(const Context& context, const Netlist& netlist, const Ev
   fields.insert({{"top", netlist.top},
                  {"vector", vector_text(vector)},
                  {"instances", instances},
-                 {"nodesets", nodesets},
                  {"saves", saves},
                  {"points", points}});
   return render_file(context.deck("cluster_leakage.sp"), fields);
+}
+
+std::string replay_deck(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
+                        const std::map<std::string, std::uint64_t>& vector, const std::vector<DirectPoint>& points) {
+  std::string instances;
+  const auto pins = replay_pins(context, netlist, input_levels(netlist, vector), evaluation, &instances);
+  std::string saves;
+  for (size_t k = 0; k < pins.size(); ++k) saves += (k % 10 == 0 ? (k ? "\n.save" : ".save") : "") + (" i(" + pins[k].source + ")");
+
+  std::string control;
+  // rail pins last, so that a point that needs gmin stepping is named by its rail voltage
+  for (const auto& point : points) {
+    for (bool rail : {false, true})
+      for (const auto& pin : pins)
+        if ((pin.node == "rail") == rail) control += "alter " + pin.source + " dc=" + format_number(node_volts(point, pin.node)) + "\n";
+    control += "op\n";
+  }
+  if (!control.empty()) control.pop_back();
+
+  auto fields = deck_fields(context, netlist.top, context.options);
+  fields.erase("cell");
+  fields.erase("vdd");
+  fields.insert({{"top", netlist.top}, {"vector", vector_text(vector)}, {"instances", instances}, {"saves", saves}, {"points", control}});
+  return render_file(context.deck("cluster_replay.sp"), fields);
+}
+
+double high_side_current(const std::vector<PinCurrent>& pins, double rail) {
+  if (!(rail > 0)) throw std::invalid_argument("high-side current at a rail of " + std::to_string(rail) + " V");
+  double sum = 0;
+  for (const auto& pin : pins)
+    if (pin.volts > rail / 2) sum += pin.into;
+  return sum;
 }
 
 DirectRun run_direct(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
@@ -196,8 +262,24 @@ DirectRun run_direct(const Context& context, const Netlist& netlist, const Evalu
 
   const auto nodes = cluster_nodes(context, netlist, evaluation, vector);
   const auto volts = unseen_points(context.corner.vdd);
-  for (size_t k = 0; k < volts.size(); ++k) {
+  for (size_t k = 0; k < volts.size(); ++k)
     run.points.push_back(read_point(simulated.outcome.analysis("op", static_cast<int>(k)), volts[k], nodes));
+
+  // the leakage, instance by instance at the voltages the cluster solved
+  auto replayed = simulate(replay_deck(context, netlist, evaluation, vector, run.points), context.cache, context.root, true,
+                           netlist.top + " replay " + run.vector);
+  run.replay_key = replayed.key;
+  run.replay = replayed.outcome.without_vectors();
+  const auto pins = replay_pins(context, netlist, input_levels(netlist, vector), evaluation, nullptr);
+  for (size_t k = 0; k < run.points.size(); ++k) {
+    const auto& analysis = replayed.outcome.analysis("op", static_cast<int>(k));
+    std::vector<PinCurrent> currents;
+    for (const auto& pin : pins) {
+      const auto& values = source_current(analysis, pin.source);
+      if (values.size() != 1) throw ngspice::SimulationError("replay op " + std::to_string(k) + " has no single current of " + pin.source);
+      currents.push_back({node_volts(run.points[k], pin.node), -values[0]});
+    }
+    run.points[k].current = high_side_current(currents, run.points[k].rail);
   }
   return run;
 }

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <array>
 #include <cstdint>
 #include <map>
 #include <optional>
@@ -26,16 +27,32 @@ struct NetReading {
 
 // One operating point of the direct run
 struct DirectPoint {
-  double rail = 0;     // V
-  double current = 0;  // A drawn from the rail
+  double rail = 0;            // V
+  double current = 0;         // A across the half-rail cut, from the replay: the cluster's leakage
+  double ground_current = 0;  // A through vgnd, for the record
+  double rail_current = 0;    // A from vrail, for the record (both in doc/cluster_direct.md)
   std::vector<NetReading> nets;
 };
+
+// A pin of a replayed instance: its voltage and the current its source drives into it
+struct PinCurrent {
+  double volts = 0;  // V
+  double into = 0;   // A
+};
+
+// The current into every pin above half the rail. Summed over every instance, this is the
+// current that crosses from the high nodes of the cluster to the low ones. Current between
+// two high pins of one instance, such as an on pfet's share of the solver's error in the pin
+// voltages, cancels. Throws for a rail that is not positive.
+double high_side_current(const std::vector<PinCurrent>& pins, double rail);
 
 struct DirectRun {
   std::string vector;  // a=0xA5,b=0x3C
   std::string key;
   bool from_cache = false;
   ngspice::Outcome outcome;  // without vectors, with the commands that needed gmin stepping
+  std::string replay_key;
+  ngspice::Outcome replay;   // without vectors
   std::vector<DirectPoint> points;  // midpoints, then seeded points, as unseen_points gives them
 };
 
@@ -47,13 +64,19 @@ std::string vector_text(const std::map<std::string, std::uint64_t>& vector);
 std::vector<Node> cluster_nodes(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
                                 const std::map<std::string, std::uint64_t>& vector);
 
-// The whole cluster on one ideal rail source, with every net's node set at its logic level
-// times Vdd, and the control block of the unseen points.
+// The whole cluster on one ideal rail source, its ground returning through vgnd, with every
+// net saved and the control block of the unseen points.
 std::string direct_deck(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
                         const std::map<std::string, std::uint64_t>& vector);
 
-// Runs the deck through the cache. Completed dynamic gmin stepping is accepted and named in
-// outcome.gmin_stepped by the alter before it. Any other failure throws.
+// Every instance alone, each pin that is not at ground held by its own source at the voltage
+// of its node at each point of the direct run (rail pins at the rail).
+std::string replay_deck(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
+                        const std::map<std::string, std::uint64_t>& vector, const std::vector<DirectPoint>& points);
+
+// Runs the direct deck through the cache, then the replay of its points. Completed dynamic gmin
+// stepping is accepted in both and named in outcome.gmin_stepped and replay.gmin_stepped by the
+// alter before it. Any other failure throws.
 DirectRun run_direct(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
                      const std::map<std::string, std::uint64_t>& vector);
 

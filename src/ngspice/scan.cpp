@@ -9,10 +9,12 @@ namespace opgate::ngspice {
 namespace {
 
 // Gmin and source stepping announce themselves with these words too, so a deck that
-// needs either fails here and must be given a better start.
-constexpr std::array<std::string_view, 10> failure_words = {
+// needs either fails here and must be given a better start. So does a transient op,
+// ngspice's last resort: with both steppings turned off, the mult8 cluster at 0.375 V
+// ended one "successfully" at -40 nA, where Newton alone gives +15 pA.
+constexpr std::array<std::string_view, 11> failure_words = {
     "error", "singular matrix", "timestep too small", "failed", "no convergence", "aborted",
-    "gmin stepping", "source stepping", "no such command", "not found"};
+    "gmin stepping", "source stepping", "transient op", "no such command", "not found"};
 
 std::string lower(std::string_view text) {
   std::string out(text);

@@ -31,7 +31,7 @@ elif ! grep -q '^| cluster.leakage_error_pct | -3.75 | a=0xFF,b=0xFF | 0.9000 | 
     fail good "no figure row with -3.75% at a=0xFF,b=0xFF, 0.9 V"
 elif ! grep -q '^| a=0xFF,b=0xFF | 0.0250 | 0.3000 | 0.4200 | -28.57 | no | 15.300 | n45 |$' "$dir/$report"; then
     fail good "the point below the domain floor is not listed with its error"
-elif ! grep -q '^| a=0xFF,b=0xFF | p = 65025 (0xFE01) | 0.9000 | 2 of 3 | -3.75 | 0.9000 | 7.2 | 14.1 | yes |$' "$dir/$report"; then
+elif ! grep -q '^| a=0xFF,b=0xFF | p = 65025 (0xFE01) | 0.9000 | 2 of 3 | -3.75 | 0.9000 | 7.2 | 14.1 | 4.1 | 6.2 | yes |$' "$dir/$report"; then
     fail good "vector row of a=0xFF,b=0xFF is not floor 0.9 V with 2 of 3 points inside"
 elif ! grep -q 'Ours is 1.253 pF and the kit.s 2.074 pF, a ratio of 0.604' "$dir/$report"; then
     fail good "CL is not 1.253 pF against the kit's 2.074 pF"
@@ -79,6 +79,15 @@ broken missing_file "mult8_leakage.json is missing"
 dir=$(scratch missing_key)
 sed -i '/"domain_floor"/d' "$dir/$input"
 broken missing_key "vector 0 has no domain_floor"
+
+dir=$(scratch missing_replay)
+python3 - "$dir/$input" <<'PY'
+import json, sys
+data = json.load(open(sys.argv[1]))
+del data["vectors"][0]["run"]["replay_run_seconds"]
+json.dump(data, open(sys.argv[1], "w"), indent=1)
+PY
+broken missing_replay "vector a=0x00,b=0x00 run has no replay_run_seconds"
 
 dir=$(scratch empty_list)
 python3 - "$dir/$input" <<'PY'

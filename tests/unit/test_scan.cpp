@@ -40,7 +40,8 @@ TEST(ScanGmin, StartingGminStepping) {
 
 TEST(ScanGmin, FailedSteppingFailsEvenWhenAllowed) {
   for (const char* line : {"stdout Warning: Dynamic gmin stepping failed", "stdout Note: Starting source stepping",
-                           "stdout Note: Starting true gmin stepping", "stdout Warning: source stepping failed"}) {
+                           "stdout Note: Starting true gmin stepping", "stdout Warning: source stepping failed",
+                           "stdout Note: Transient op started", "stdout Note: Transient op finished successfully"}) {
     EXPECT_NE(failure_reason(line, true), "") << line;
     EXPECT_NE(failure_reason(line, false), "") << line;
     EXPECT_FALSE(completed_gmin_stepping(line)) << line;

@@ -7,13 +7,14 @@
 
 * x0 adds a[0]=1, b[0]=1 and 0; x1 adds a[1]=0, 1 and the carry n10, its SUM left open
 vrail vv 0 1.275
-x0 vv vv 0 0 0 vv vv n10 n11 sky130_fd_sc_hd__fa_1
-x1 0 vv n10 0 0 vv vv n12 open sky130_fd_sc_hd__fa_1
-.nodeset v(n10)=1.275 v(n11)=0 v(n12)=1.275 v(open)=0
+vgnd vss 0 0
+x0 vv vv vss vss vss vv vv n10 n11 sky130_fd_sc_hd__fa_1
+x1 vss vv n10 vss vss vv vv n12 open sky130_fd_sc_hd__fa_1
 
 .control
 op
 let rail_current = -i(vrail)
-print rail_current
+let ground_current = i(vgnd)
+print rail_current ground_current
 .endc
 .end

@@ -26,11 +26,11 @@ Run every test (unit tests, the mapping of a small design onto the written libra
 make test
 ```
 
-`.ci/run` installs the packages, runs `make test`, then `signoff run signoff/opgate.toml`.
+`.ci/run` installs the packages, runs `make test`, then `signoff run signoff/opgate.toml` and `signoff run signoff/wakeup.toml`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of the machine image. `signoff run signoff/opgate.toml` re-simulates the written library and judges the figures that `opgate bench leakage` prints against the locked limits in `signoff/opgate.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. Items not built yet or not met are listed in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off command of the machine image. `signoff run signoff/opgate.toml` re-simulates the written library and judges the figures that `opgate bench leakage` prints against the locked limits in `signoff/opgate.limits.toml`. `signoff run signoff/wakeup.toml` judges what `opgate bench wakeup` prints against `signoff/wakeup.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. Items not built yet or not met are listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
@@ -41,7 +41,7 @@ The project needs `signoff`, the sign-off command of the machine image. `signoff
 | `opgate liberty CORNER CELL...` | leaves out cells that fail the leakage rules or, at tt, the 25% kit timing median, writes the header and cell fragments under `build/lib/CORNER/` |
 | `opgate bench leakage` | prints the figures of the leakage rows as `name = value` |
 | `opgate cluster CORNER --netlist F --top T --vector a=0xA5,b=0x3C` | logic evaluation, state census, load capacitance and summed leakage of a mapped netlist (see [doc/cluster.md](doc/cluster.md)) |
-| `opgate bench wakeup [--jobs N]`, `make cluster` | census, summed profile and direct DC run of mult8 for the three fixed vectors, printing `leakage_error_pct`; too slow for CI yet |
+| `opgate bench wakeup [--jobs N]`, `make cluster` | census, summed profile, direct DC run and replay of mult8 for the three fixed vectors, printing `leakage_error_pct` (see [doc/cluster_direct.md](doc/cluster_direct.md)) |
 | `opgate check-leakage CORNER` | every `leakage_power` of the written Liberty against a fresh operating point |
 | `make report`, `make kit-report`, `make timing-report` | `reports/leakage_tt.md`, `reports/kit_leakage_tt.md` and `reports/kit_timing_tt.md`, each kit report with its histogram |
 

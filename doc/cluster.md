@@ -16,12 +16,14 @@ CL is the sum of the input capacitance of every cell pin in the cluster, tied pi
 
 ## Direct run
 
-`decks/cluster_leakage.sp` holds one instance of the kit's subcircuit per mapped instance. VPWR and VPB sit on an ideal rail source, VGND and VNB on ground. Constants and every primary input bit are tied to the rail (1) or ground (0) as the vector sets them, so their pin charge and gate current flow from the rail. Every other net has a `.nodeset` at its logic value times Vdd. The rail is set to each of the 44 unseen points of the cell fits (the 36 midpoints and the 8 seeded points) by `alter`, an `op` runs at each, and the rail current and every net voltage are read.
+`decks/cluster_leakage.sp` holds one instance of the kit's subcircuit per mapped instance. VPWR and VPB sit on an ideal rail source, and VGND and VNB return to ground through a 0 V source. Constants and every primary input bit are tied to the rail (1) or ground (0) as the vector sets them, so their pin charge and gate current flow as in the cell decks. The rail is set to each of the 44 unseen points of the cell fits (the 36 midpoints and the 8 seeded points) by `alter`, an `op` runs at each from a cold start, and every net voltage is read. `decks/cluster_replay.sp` then holds each instance alone with its pins at those voltages, and the leakage is the current into every pin above half the rail. Why the cluster deck's own source currents are not used, and what the runs cost, is in [cluster_direct.md](cluster_direct.md).
 
-The method's domain is the set of rail voltages at which every net of the cluster sits within n vT ln(1.05) of its logic level (n = 1.5, 1.88 mV at 25 C). Points at or above the lowest such voltage are held to 5% (`cluster.leakage_error_pct`, the worst over the vectors and points), and points below it are printed with their error and listed as outside the domain. `opgate bench wakeup` runs the three fixed vectors and writes `build/cluster/CORNER/mult8_leakage.json`; `make cluster-report` turns it into `reports/cluster_tt.md` with its plot.
+The method's domain is the set of rail voltages at which every net of the cluster sits within n vT ln(1.05) of its logic level (n = 1.5, 1.88 mV at 25 C). Points at or above the lowest such voltage are held to 5% (`cluster.leakage_error_pct`, the worst over the vectors and points), and points below it are printed with their error and listed as outside the domain. `opgate bench wakeup` runs the three fixed vectors and writes `build/cluster/CORNER/mult8_leakage.json`; `make cluster-report` turns it into `reports/cluster_tt.md` with its plot. CI runs the bench through `signoff run signoff/wakeup.toml`.
 
-## Status of the direct run
+| vector | distinct fa_1 states | domain floor | worst error inside the domain | at |
+|---|---|---|---|---|
+| a = b = 0x00 | 1 | 0.225 V | +1.39% | 0.225 V |
+| a = b = 0xFF | 3 | 0.275 V | +1.18% | 0.275 V |
+| a = 0xA5, b = 0x3C | 7 | 0.275 V | +0.61% | 1.775 V |
 
-The deck, the domain finder and the worst-point picker are built and tested (`tests/unit/test_cluster_direct.cpp`, with a two-instance deck against a separate batch operating point at 1.275 V). The deck runs one `op` per unseen point with KLU, and its convergence, precision and cost are in [cluster_direct.md](cluster_direct.md). The whole cluster was run once, for a = 0xA5 and b = 0x3C: 1544 s and 2.26 GB on one core, with gmin stepping at 0.375 V and a domain floor of 0.275 V. Its rail current carries up to about 15 pA of solver-dependent error, as large as the signal at mid rails, so `cluster.leakage_error_pct` is not yet a measurement of the model. `make cluster` is therefore not part of `make test`, and signoff/wakeup.toml is not run in CI.
-
-Node sets are costly here. An op at 1.8 V with node sets on the 240 nets took 46 Newton iterations and 13.3 s (KLU), and without them 119 iterations and 2.5 s, with the same rail current (0.4787 nA, against 0.4696 nA from the summed profile at Vdd).
+`cluster.leakage_error_pct` is 1.39% against the limit of 5%, from the `make cluster` run of 2026-12-21 described in [cluster_direct.md](cluster_direct.md). Below the floors the error reaches 36.3% (a = 0xA5, b = 0x3C at 0.025 V), and every point is in `reports/cluster_tt.md`.

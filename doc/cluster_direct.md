@@ -4,20 +4,39 @@ The census sums cell leakage over the instance states of a mapped cluster. We ho
 
 ## Deck
 
-Every mapped instance becomes one instance of the kit subcircuit, with its pins in the catalog's order. The whole cluster hangs on one ideal source, `vrail`, and the current that source delivers is the cluster's leakage.
+Every mapped instance becomes one instance of the kit subcircuit, with its pins in the catalog's order. The whole cluster hangs on one ideal source, `vrail`, and returns to ground through a second one, `vgnd` at 0 V.
 
 | pin or net | connected to |
 |---|---|
 | VPWR, VPB | the virtual rail |
-| VGND, VNB | ground |
+| VGND, VNB | `vss`, which `vgnd` holds at 0 V |
 | constant 1, primary input bit at 1 | the virtual rail |
-| constant 0, primary input bit at 0 | ground |
-| driven net | node `n<bit>`, with `.nodeset` at its logic level times Vdd |
-| output left open | node `x<instance>_<pin>`, with `.nodeset` at its level times Vdd |
+| constant 0, primary input bit at 0 | `vss` |
+| driven net | node `n<bit>` |
+| output left open | node `x<instance>_<pin>` |
 
-Inputs and constants sit on the rail rather than on sources of their own, so their gate and junction currents are drawn from `vrail`, as in the cell decks. The options are the run's option string (the baseline is `reltol=1e-4 abstol=1e-15 gmin=1e-17 itl1=1000 itl2=1000 method=trap`) plus `.option klu`. The control block runs `alter vrail dc=V` and `op` for each of the 44 unseen points (the 36 midpoints, then the 8 seeded points), and every net voltage is saved with the rail current.
+Inputs and constants sit on the rail or on `vss` rather than on sources of their own, so their gate and junction currents flow as in the cell decks. The options are the run's option string (the baseline is `reltol=1e-4 abstol=1e-15 gmin=1e-17 itl1=1000 itl2=1000 method=trap`) plus `.option klu`. The control block runs `alter vrail dc=V` and `op` for each of the 44 unseen points (the 36 midpoints, then the 8 seeded points), and each op saves every net and both source currents.
 
-Completed dynamic gmin stepping is accepted, as in the cell decks, and `outcome.gmin_stepped` names each point that needed it by its `alter`. Any other failure of the run is an error.
+Completed dynamic gmin stepping is accepted, as in the cell decks, and `outcome.gmin_stepped` names each point that needed it by its `alter`. A transient op, ngspice's last resort after both steppings, counts as a failure, as does any other failure of the run.
+
+## Readout
+
+The cluster's leakage is the current that crosses from the nodes above half the rail to the nodes below it. We read it from a second deck, `decks/cluster_replay.sp`, which holds every instance alone with each pin that is not at ground on its own source. At each point the sources take the voltages that the cluster run solved (the rail for VPWR, VPB and high ties). The leakage is the current that the sources drive into all pins above half the rail (`high_side_current()`). Current that enters one high pin and leaves by another, such as an on pfet's share of the microvolts of error in the solved net voltages, cancels. Because no node joins two instances, KLU factors each instance as its own block, and the pin currents are as precise as in a cell deck. The replay of one vector takes one load and 44 ops of a few seconds.
+
+We read it this way because both source currents of the cluster deck carry solver error. Each sky130 transistor has `rbodymod=1`, with three body nodes and 50 ohm body resistors, so the rail node alone ties to about 1700 body resistors of 20 mS, and so does `vss`. KLU and Sparse 1.3 reuse the pivot order of the first iteration, and the rounding that this leaves on the body nodes is picoamperes at the sources. For a = 0xA5 and b = 0x3C:
+
+| rail | readout | KLU | sparse | sum of single-cell currents |
+|---|---|---|---|---|
+| 1.775 V | `-i(vrail)` | 392.6 pA | 400.8 pA | 400.93 pA |
+| 1.775 V | `i(vgnd)` | 400.808 pA | 400.808 pA | |
+| 0.6306 V | `-i(vrail)` | 17.00 pA | 22.50 pA | 17.157 pA |
+| 0.6306 V | `i(vgnd)` | 17.143 pA | 17.143 pA | |
+| 1.325 V | `-i(vrail)` | 37.09 pA | | 31.037 pA |
+| 1.325 V | `i(vgnd)` | 29.386 pA (cold start), 31.006 pA (node sets) | 31.006 pA (cold start, after true gmin stepping) | |
+| 1.325 V | device values across the cut | 31.0056 pA (either start) | 31.0056 pA | |
+| 1.325 V | replay of the cold start | 31.025 pA | | |
+
+These are batch probes with the kit's spinit settings. The single-cell sum is each instance state's own rail current at that voltage from the cell characterisation. "Device values across the cut" sums the current into every transistor terminal above half the rail from each transistor's own BSIM4 values (the twelve that the mechanism split reads). It agrees with the replay within 0.06%, but saving 40,000 device values made each op 30 to 80 s slower in ngspice 45, so the product uses the replay. A probe copy of the model file with `rbodymod=0`, which the product never loads, brought the two rail readouts within 0.3% of each other (17.13 and 17.18 pA at 0.6306 V, 400.86 and 400.81 pA at 1.775 V). Both source currents are kept in the result for the record. The cell decks read the rail side too, but a cell has 14 body networks instead of 1680. For single fa_1 states the two sides differ by 0.02 to 0.07% (three states at 0.137, 0.631 and 1.775 V), and for the two-instance pair of the unit test the rail side reads 1.0% above the ground side (`weak:cluster:rail_readout` in `signoff/pending`).
 
 ## Domain
 
@@ -27,42 +46,16 @@ The domain is every rail voltage from the top down to the lowest voltage at whic
 
 `worst_point()` takes the model and direct currents per vector and voltage and returns the largest |model - direct| / |direct| at or above the floor. Every point below it is returned in a separate list with its error.
 
-## Convergence
+## Convergence and cost
 
-We probed the full mult8 (120 fa_1) with a=0xA5, b=0x3C in batch ngspice 45 with the kit's spinit settings, at tt and 25 C with the baseline options. Logic values for the node sets came from the Yosys JSON. A cold start without node sets was not probed again.
+Each op starts cold, without node sets. Issue 9 asked for a `.nodeset` on every net at its level, and we ran that first. It gave the same currents (within 1e-5 at 0.325 and 0.375 V, and the same cut at 1.325 V), but ngspice zeroes the row of each node set by searching every node of the matrix, about 13,500 with the body nodes, on every iteration until the clamped circuit converges. Matrix load then took 0.3 to 0.9 s per iteration against 20 to 30 ms without node sets. One point shows it best: 0.375 V for a = 0xA5 and b = 0x3C took 1680 iterations either way, 630 s with node sets scaled to the point and 33 s cold with gmin stepping. The price of the cold start is that more points need gmin stepping, 52 of the 132 direct ops in the run below.
 
-| scheme | solver | result |
-|---|---|---|
-| `op` per point, node sets at level times 1.8 V | sparse (default) | 1.775 V and all 8 seeded points by Newton alone, 46 to 487 iterations each, 1578 s for the 9; at 0.175 V still iterating after 10 min, stopped |
-| same | KLU | 43 of 44 points by Newton alone; 0.375 V passed itl1 and needed gmin stepping; 1153 s for all 44 |
-| node sets at level times the point's voltage (one deck per point) | KLU | 0.375 V still needed gmin stepping, same current to 9 digits |
-| DC sweep down from 1.775 V in 0.05 V steps | KLU | all 36 midpoints by Newton alone in 1044 s (5156 iterations); currents within 1.5% of `op` per point (2.7% at 0.025 V) |
-| same sweep, instances in another order | KLU | gmin stepping at 0.375 V |
-| same sweep | sparse | about 70 s per point, stopped after 26 points |
+DC sweeps do not help. A sweep of a single fa_1 over the 36 midpoints took 1686 iterations, about 47 a point against 34 for one cold op, and sweeps of the cluster fell back to gmin stepping at many points.
 
-No scheme converged by Newton alone at every point in a way we could rely on, because whether 0.375 V passed depended on the scheme and even on the order of the instances. The sweep saved neither time nor iterations, since each swept point still took about 140 iterations. We kept one `op` per point, which names the stepped point, and KLU, which is three to four times faster per iteration (0.12 to 0.25 s against about 1.1 s). Node sets scaled per point need `alterparam` and `reset`, which reload the whole circuit, and they did not help at 0.375 V.
+| vector | direct load | direct, 44 ops | direct ops with gmin stepping | replay load | replay, 44 ops | replay ops with gmin stepping |
+|---|---|---|---|---|---|---|
+| a = b = 0x00 | 16.0 s | 713.3 s | 11 | 15.5 s | 272.5 s | 0 |
+| a = b = 0xFF | 20.1 s | 851.8 s | 25 | 14.5 s | 465.6 s | 3 |
+| a = 0xA5, b = 0x3C | 18.5 s | 791.4 s | 16 | 14.2 s | 425.3 s | 2 |
 
-## Precision of the rail current
-
-The rail current of the whole cluster carries an error of up to about 15 pA that no convergence setting removes.
-
-| rail | sparse | KLU | sum of single-cell currents |
-|---|---|---|---|
-| 1.775 V | 400.8 pA | 392.6 pA | 400.9 pA |
-| 0.6306 V | 22.49 pA | 17.00 pA | 17.16 pA |
-| 0.1369 V | 11.08 pA | 11.74 pA | 11.45 pA |
-
-The node voltages of the two solvers agree within 0.7 uV, and some nodes next to the rail sit up to 0.4 uV above it. The on devices of a leaking cluster have almost no drain-source voltage, so an error of a few tenths of a microvolt across each of them adds up to pA at the rail. The sparse solution at 0.6306 V did not move when reltol was tightened to 1e-6 and vntol to 1e-12, and at reltol 1e-8 neither solver converged in 5 minutes where reltol 1e-4 took 17 s. The two-instance pair of the unit test, by contrast, comes within 0.8% of the sum of its single-cell currents at 1.275 V.
-
-The session run of this vector gives the scale. Against the sum of the single-cell currents at the same points, the direct current is within 9% from 1.475 V up, but it swings from -41% (1.225 V) to +54% (0.925 V) below that, by up to 15 pA, along a curve that is not monotonic (12.3 pA at 0.825 V, 23.2 pA at 0.875 V). A model error smaller than these swings cannot be seen below about 1.5 V with this readout.
-
-| result for a=0xA5, b=0x3C | value |
-|---|---|
-| domain floor | 0.275 V |
-| largest net offset at 0.225 V | 2.04 mV (n180) |
-| largest net offset in the domain | 0.43 mV (0.275 V) |
-| points that needed gmin stepping | 0.375 V |
-
-## Cost
-
-The full mult8 deck takes 2.26 GB of memory in one ngspice process. Through the session it loaded in 9.6 s and ran the 44 points in 1544 s on one core (13 s to load in batch). The low rail voltages take most of the time. In the batch probe the eight points up to 0.375 V took 517 s of 1153 s, and 0.375 V alone took 1633 Newton iterations.
+The figures are from `make cluster JOBS=3` on 2026-12-21, which ran the three vectors at once on the 8-core machine while other probes ran, so an idle core is faster. The direct decks were run first, and the replays in a second `make cluster` after the replay was allowed completed gmin stepping. Each direct worker held about 2.4 GB. The names of the stepped points are in `build/cluster/tt/mult8_leakage.json`.
