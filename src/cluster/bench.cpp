@@ -54,13 +54,25 @@ json cluster_leakage(const Context& context, const std::filesystem::path& netlis
            {"load_capacitance", {{"ours", load.ours}, {"kit", load.kit}, {"pins", pins}}},
            {"vectors", json::array()}};
 
-  // one direct deck per vector
+  // direct and replay decks
   std::vector<Evaluation> evaluations(parsed.size());
   std::vector<DirectRun> runs(parsed.size());
   for (size_t v = 0; v < parsed.size(); ++v) {
     evaluations[v] = evaluate(netlist, context.catalog, parsed[v]);
   }
-  in_parallel(parsed.size(), jobs, [&](size_t v) { runs[v] = run_direct(context, netlist, evaluations[v], parsed[v]); });
+  // Each vector's points run as two decks of alternate points, so that three vectors spread
+  // evenly over two workers.
+  constexpr size_t parts = 2;
+  const auto volts = unseen_points(vdd);
+  std::vector<std::vector<double>> part_volts(parts);
+  for (size_t k = 0; k < volts.size(); ++k) part_volts[k % parts].push_back(volts[k]);
+  std::vector<DirectRun> part_runs(parsed.size() * parts);
+  in_parallel(part_runs.size(), jobs, [&](size_t task) {
+    const size_t v = task / parts;
+    part_runs[task] = run_direct(context, netlist, evaluations[v], parsed[v], part_volts[task % parts]);
+  });
+  for (size_t v = 0; v < parsed.size(); ++v)
+    runs[v] = join_runs({part_runs.begin() + v * parts, part_runs.begin() + (v + 1) * parts}, volts);
 
   std::vector<Compared> inside;
   std::vector<Compared> outside;

@@ -185,7 +185,7 @@ std::vector<Node> cluster_nodes(const Context& context, const Netlist& netlist, 
 }
 
 std::string direct_deck(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
-                        const std::map<std::string, std::uint64_t>& vector) {
+                        const std::map<std::string, std::uint64_t>& vector, const std::vector<double>& volts) {
   const double vdd = context.corner.vdd;
   const auto inputs = input_levels(netlist, vector);
 
@@ -203,7 +203,7 @@ std::string direct_deck(const Context& context, const Netlist& netlist, const Ev
 
   // One operating point per voltage, so a point that needed gmin stepping is named by its alter
   std::string points;
-  for (double volts : unseen_points(vdd)) points += "alter vrail dc=" + format_number(volts) + "\nop\n";
+  for (double rail : volts) points += "alter vrail dc=" + format_number(rail) + "\nop\n";
   points.pop_back();
 
   auto fields = deck_fields(context, netlist.top, context.options);
@@ -249,19 +249,19 @@ double high_side_current(const std::vector<PinCurrent>& pins, double rail) {
 }
 
 DirectRun run_direct(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
-                     const std::map<std::string, std::uint64_t>& vector) {
+                     const std::map<std::string, std::uint64_t>& vector, const std::vector<double>& volts) {
   DirectRun run;
   run.vector = vector_text(vector);
   // Newton alone failed at one low rail voltage or another, depending even on the order of
   // the instances, so completed gmin stepping is accepted here as in the cell decks and listed.
-  auto simulated = simulate(direct_deck(context, netlist, evaluation, vector), context.cache, context.root, true,
+  if (volts.empty()) throw std::invalid_argument("a direct run needs at least one rail voltage");
+  auto simulated = simulate(direct_deck(context, netlist, evaluation, vector, volts), context.cache, context.root, true,
                             netlist.top + " direct leakage " + run.vector);
   run.key = simulated.key;
   run.from_cache = simulated.from_cache;
   run.outcome = simulated.outcome.without_vectors();
 
   const auto nodes = cluster_nodes(context, netlist, evaluation, vector);
-  const auto volts = unseen_points(context.corner.vdd);
   for (size_t k = 0; k < volts.size(); ++k)
     run.points.push_back(read_point(simulated.outcome.analysis("op", static_cast<int>(k)), volts[k], nodes));
 
@@ -282,6 +282,35 @@ DirectRun run_direct(const Context& context, const Netlist& netlist, const Evalu
     run.points[k].current = high_side_current(currents, run.points[k].rail);
   }
   return run;
+}
+
+DirectRun join_runs(const std::vector<DirectRun>& parts, const std::vector<double>& volts) {
+  if (parts.empty()) throw std::invalid_argument("no direct run to join");
+  DirectRun out;
+  out.vector = parts.front().vector;
+  out.from_cache = true;
+  std::map<double, const DirectPoint*> by_rail;
+  for (const auto& part : parts) {
+    if (part.vector != out.vector) throw std::invalid_argument("direct runs of " + out.vector + " and " + part.vector + " cannot be joined");
+    out.key += (out.key.empty() ? "" : " ") + part.key;
+    out.replay_key += (out.replay_key.empty() ? "" : " ") + part.replay_key;
+    out.from_cache = out.from_cache && part.from_cache;
+    using Sum = std::pair<ngspice::Outcome*, const ngspice::Outcome*>;
+    for (const auto& [into, from] : {Sum{&out.outcome, &part.outcome}, Sum{&out.replay, &part.replay}}) {
+      into->load_seconds += from->load_seconds;
+      into->run_seconds += from->run_seconds;
+      into->gmin_stepped.insert(into->gmin_stepped.end(), from->gmin_stepped.begin(), from->gmin_stepped.end());
+    }
+    for (const auto& point : part.points)
+      if (!by_rail.emplace(point.rail, &point).second) throw std::invalid_argument(out.vector + " has two points at " + format_number(point.rail) + " V");
+  }
+  for (double rail : volts) {
+    auto found = by_rail.find(rail);
+    if (found == by_rail.end()) throw std::invalid_argument(out.vector + " has no point at " + format_number(rail) + " V");
+    out.points.push_back(*found->second);
+  }
+  if (out.points.size() != by_rail.size()) throw std::invalid_argument(out.vector + " has points at voltages that were not asked for");
+  return out;
 }
 
 double level_tolerance(double temp_celsius, double ideality) {

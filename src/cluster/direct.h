@@ -65,9 +65,9 @@ std::vector<Node> cluster_nodes(const Context& context, const Netlist& netlist, 
                                 const std::map<std::string, std::uint64_t>& vector);
 
 // The whole cluster on one ideal rail source, its ground returning through vgnd, with every
-// net saved and the control block of the unseen points.
+// net saved and an operating point at each of volts.
 std::string direct_deck(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
-                        const std::map<std::string, std::uint64_t>& vector);
+                        const std::map<std::string, std::uint64_t>& vector, const std::vector<double>& volts);
 
 // Every instance alone, each pin that is not at ground held by its own source at the voltage
 // of its node at each point of the direct run (rail pins at the rail).
@@ -78,7 +78,12 @@ std::string replay_deck(const Context& context, const Netlist& netlist, const Ev
 // stepping is accepted in both and named in outcome.gmin_stepped and replay.gmin_stepped by the
 // alter before it. Any other failure throws.
 DirectRun run_direct(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
-                     const std::map<std::string, std::uint64_t>& vector);
+                     const std::map<std::string, std::uint64_t>& vector, const std::vector<double>& volts);
+
+// One run of a vector from runs of parts of its points: the points in the order of volts, keys
+// listed, seconds added and stepped points listed part by part. Throws for runs of other vectors,
+// a voltage run twice, one missing or one not asked for.
+DirectRun join_runs(const std::vector<DirectRun>& parts, const std::vector<double>& volts);
 
 // n vT ln(1.05), the offset of a net from its level that changes a subthreshold current by 5%
 double level_tolerance(double temp_celsius, double ideality = 1.5);

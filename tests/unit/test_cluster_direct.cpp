@@ -11,6 +11,7 @@
 #include "cluster/census.h"
 #include "cluster/direct.h"
 #include "cluster_support.h"
+#include "leakage.h"
 #include "context.h"
 
 using namespace opgate;
@@ -159,7 +160,7 @@ TEST(ClusterHighSide, RailMustBePositive) {
 // Inputs and constants sit on the rail or ground, VPB on the rail, VNB and every low tie on
 // vss, which returns through vgnd. Each driven net and open output is saved; none has a node set.
 TEST(ClusterDeck, TwoInstances) {
-  const auto deck = direct_deck(tt(), pair(), pair_evaluation(), pair_vector);
+  const auto deck = direct_deck(tt(), pair(), pair_evaluation(), pair_vector, unseen_points(1.8));
   EXPECT_EQ(deck.rfind("* opgate direct leakage of pair at tt, vector a=0x1,b=0x1, options ", 0), 0u) << deck;
   EXPECT_NE(deck.find("\nvrail rail 0 1.8\n"), std::string::npos) << deck;
   EXPECT_NE(deck.find("\nvgnd vss 0 0\n"), std::string::npos) << deck;
@@ -182,16 +183,16 @@ TEST(ClusterDeck, TwoInstances) {
   // The other vector turns x0's carry off and x1's on through B alone
   auto evaluation = pair_evaluation();
   evaluation.nets = {{2, false}, {3, true}, {4, false}, {10, false}, {11, false}, {12, true}};
-  const auto other = direct_deck(tt(), pair(), evaluation, {{"a", 2}, {"b", 0}});
+  const auto other = direct_deck(tt(), pair(), evaluation, {{"a", 2}, {"b", 0}}, unseen_points(1.8));
   EXPECT_NE(other.find("\nx0 vss vss vss vss vss rail rail n10 n11 sky130_fd_sc_hd__fa_1\n"), std::string::npos) << other;
   EXPECT_NE(other.find("\nx1 rail rail n10 vss vss rail rail n12 x1_sum sky130_fd_sc_hd__fa_1\n"), std::string::npos) << other;
 }
 
 TEST(ClusterDeck, VectorMustCoverEveryInput) {
-  EXPECT_NE(test::error_of([] { direct_deck(tt(), pair(), pair_evaluation(), {{"a", 1}}); }).find("input b"), std::string::npos);
+  EXPECT_NE(test::error_of([] { direct_deck(tt(), pair(), pair_evaluation(), {{"a", 1}}, unseen_points(1.8)); }).find("input b"), std::string::npos);
   auto evaluation = pair_evaluation();
   evaluation.nets.erase(12);
-  EXPECT_NE(test::error_of([&] { direct_deck(tt(), pair(), evaluation, pair_vector); }).find("net 12"), std::string::npos);
+  EXPECT_NE(test::error_of([&] { direct_deck(tt(), pair(), evaluation, pair_vector, unseen_points(1.8)); }).find("net 12"), std::string::npos);
 }
 
 // Each instance alone: ground pins and low ties on node 0, every other pin on its own source,
@@ -227,6 +228,50 @@ TEST(ClusterDeck, Replay) {
   EXPECT_NE(test::error_of([&] { replay_deck(tt(), pair(), pair_evaluation(), pair_vector, {short_point}); }).find("x1_sum"), std::string::npos);
 }
 
+// Two decks of alternate points join into one run in the asked order
+TEST(ClusterJoin, AlternatePointsInOrder) {
+  DirectRun even, odd;
+  even.vector = odd.vector = "a=0x1,b=0x1";
+  even.key = "k0";
+  odd.key = "k1";
+  even.from_cache = true;
+  even.outcome.run_seconds = 10;
+  odd.outcome.run_seconds = 32;
+  even.replay.load_seconds = 2;
+  odd.replay.load_seconds = 3;
+  even.outcome.gmin_stepped = {"alter vrail dc=0.025; op"};
+  odd.outcome.gmin_stepped = {"alter vrail dc=0.075; op"};
+  even.points = {point(0.025, {}), point(0.125, {})};
+  odd.points = {point(0.075, {})};
+  even.points[1].current = 3e-12;
+
+  const auto joined = join_runs({even, odd}, {0.025, 0.075, 0.125});
+  ASSERT_EQ(joined.points.size(), 3u);
+  EXPECT_EQ(joined.points[1].rail, 0.075);
+  EXPECT_EQ(joined.points[2].current, 3e-12);
+  EXPECT_EQ(joined.key, "k0 k1");
+  EXPECT_FALSE(joined.from_cache);
+  EXPECT_DOUBLE_EQ(joined.outcome.run_seconds, 42);
+  EXPECT_DOUBLE_EQ(joined.replay.load_seconds, 5);
+  EXPECT_EQ(joined.outcome.gmin_stepped, (std::vector<std::string>{"alter vrail dc=0.025; op", "alter vrail dc=0.075; op"}));
+
+  // the other order of parts gives the same points
+  EXPECT_EQ(join_runs({odd, even}, {0.025, 0.075, 0.125}).points[0].rail, 0.025);
+}
+
+TEST(ClusterJoin, MissingExtraOrTwiceRunPointFails) {
+  DirectRun even, odd;
+  even.vector = odd.vector = "a=0x1,b=0x1";
+  even.points = {point(0.025, {})};
+  odd.points = {point(0.075, {})};
+  EXPECT_NE(test::error_of([&] { join_runs({even, odd}, {0.025, 0.075, 0.125}); }).find("no point at 0.125"), std::string::npos);
+  EXPECT_NE(test::error_of([&] { join_runs({even, odd}, {0.025}); }).find("not asked for"), std::string::npos);
+  EXPECT_NE(test::error_of([&] { join_runs({even, even}, {0.025}); }).find("two points at 0.025"), std::string::npos);
+  odd.vector = "a=0x2,b=0x1";
+  EXPECT_NE(test::error_of([&] { join_runs({even, odd}, {0.025, 0.075}); }).find("cannot be joined"), std::string::npos);
+  EXPECT_THROW(join_runs({}, {0.025}), std::invalid_argument);
+}
+
 // Run
 
 // The two-instance cluster at 1.275 V against a batch operating point of the same circuit
@@ -236,7 +281,7 @@ TEST(ClusterDeck, Replay) {
 TEST(ClusterRun, PairAgainstBatch) {
   Context context = tt();
   context.cache = Cache(std::filesystem::path(::testing::TempDir()) / "cluster_direct_cache");
-  const auto run = run_direct(context, pair(), pair_evaluation(), pair_vector);
+  const auto run = run_direct(context, pair(), pair_evaluation(), pair_vector, unseen_points(1.8));
   ASSERT_EQ(run.points.size(), 44u);
   const auto& point = run.points[25];
   ASSERT_DOUBLE_EQ(point.rail, 1.275);
