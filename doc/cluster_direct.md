@@ -15,15 +15,15 @@ Every mapped instance becomes one instance of the kit subcircuit, with its pins 
 | driven net | node `n<bit>` |
 | output left open | node `x<instance>_<pin>` |
 
-Inputs and constants sit on the rail or on `vss` rather than on sources of their own, so their gate and junction currents flow as in the cell decks. The options are the run's option string (the baseline is `reltol=1e-4 abstol=1e-15 gmin=1e-17 itl1=1000 itl2=1000 method=trap`) plus `.option klu`. The control block runs `alter vrail dc=V` and `op` for each of the 44 unseen points (the 36 midpoints, then the 8 seeded points), and each op saves every net and both source currents.
+Inputs and constants sit on the rail or on `vss` rather than on sources of their own, so their gate and junction currents flow as in the cell decks. The options are the run's option string (the baseline is `reltol=1e-4 abstol=1e-15 gmin=1e-17 itl1=1000 itl2=1000 method=trap`) plus `.option klu`. The control block runs `alter vrail dc=V` and `op` at each rail voltage that it is given, and each op saves every net and both source currents. `opgate bench wakeup` gives each vector's 44 unseen points (the 36 midpoints and the 8 seeded points) to two decks, alternate points to each, so that three vectors spread evenly over two workers.
 
 Completed dynamic gmin stepping is accepted, as in the cell decks, and `outcome.gmin_stepped` names each point that needed it by its `alter`. A transient op, ngspice's last resort after both steppings, counts as a failure, as does any other failure of the run.
 
 ## Readout
 
-The cluster's leakage is the current that crosses from the nodes above half the rail to the nodes below it. We read it from a second deck, `decks/cluster_replay.sp`, which holds every instance alone with each pin that is not at ground on its own source. At each point the sources take the voltages that the cluster run solved (the rail for VPWR, VPB and high ties). The leakage is the current that the sources drive into all pins above half the rail (`high_side_current()`). Current that enters one high pin and leaves by another, such as an on pfet's share of the microvolts of error in the solved net voltages, cancels. Because no node joins two instances, KLU factors each instance as its own block, and the pin currents are as precise as in a cell deck. The replay of one vector takes one load and 44 ops of a few seconds.
+The cluster's leakage is the current that crosses from the nodes above half the rail to the nodes below it. We read it from a second deck, `decks/cluster_replay.sp`, which holds every instance alone with each pin that is not at ground on its own source. At each point the sources take the voltages that the cluster run solved (the rail for VPWR, VPB and high ties). The leakage is the current that the sources drive into all pins above half the rail (`high_side_current()`). Current that enters one high pin and leaves by another, such as an on pfet's share of the microvolts of error in the solved net voltages, cancels. Because no node joins two instances, KLU factors each instance as its own block, and the pin currents are as precise as in a cell deck. The replay costs about half as much as the direct run (see the table below).
 
-We read it this way because both source currents of the cluster deck carry solver error. Each sky130 transistor has `rbodymod=1`, with three body nodes and 50 ohm body resistors, so the rail node alone ties to about 1700 body resistors of 20 mS, and so does `vss`. KLU and Sparse 1.3 reuse the pivot order of the first iteration, and the rounding that this leaves on the body nodes is picoamperes at the sources. For a = 0xA5 and b = 0x3C:
+We read it this way because both source currents of the cluster deck carry solver error. Each sky130 transistor has `rbodymod=1`, with three body nodes and 50 ohm body resistors, so the rail node ties to the body networks of 1680 pfets and `vss` to those of 1680 nfets. We did not pin the mechanism down. The source currents move with the solver and with the start while the node voltages agree within a microvolt, and a probe without the body resistors (below) removed most of it, so we take it to be rounding across those 20 mS conductances. For a = 0xA5 and b = 0x3C:
 
 | rail | readout | KLU | sparse | sum of single-cell currents |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ We read it this way because both source currents of the cluster deck carry solve
 | 1.325 V | device values across the cut | 31.0056 pA (either start) | 31.0056 pA | |
 | 1.325 V | replay of the cold start | 31.025 pA | | |
 
-These are batch probes with the kit's spinit settings. The single-cell sum is each instance state's own rail current at that voltage from the cell characterisation. "Device values across the cut" sums the current into every transistor terminal above half the rail from each transistor's own BSIM4 values (the twelve that the mechanism split reads). It agrees with the replay within 0.06%, but saving 40,000 device values made each op 30 to 80 s slower in ngspice 45, so the product uses the replay. A probe copy of the model file with `rbodymod=0`, which the product never loads, brought the two rail readouts within 0.3% of each other (17.13 and 17.18 pA at 0.6306 V, 400.86 and 400.81 pA at 1.775 V). Both source currents are kept in the result for the record. The cell decks read the rail side too, but a cell has 14 body networks instead of 1680. For single fa_1 states the two sides differ by 0.02 to 0.07% (three states at 0.137, 0.631 and 1.775 V), and for the two-instance pair of the unit test the rail side reads 1.0% above the ground side (`weak:cluster:rail_readout` in `signoff/pending`).
+These are batch probes with the kit's spinit settings, and `doc/probes/cluster/` holds the scripts that write and read them. The single-cell sum is each instance state's own rail current at that voltage from the cell characterisation. "Device values across the cut" sums the current into every transistor terminal above half the rail from each transistor's own BSIM4 values (the twelve that the mechanism split reads). Against the replay of the `make cluster` run it differs by -0.08%, +0.04%, +0.06% and +0.02% at 0.475, 0.925, 1.325 and 1.775 V, but saving 40,000 device values made each op 27 to 72 s slower in ngspice 45 (the first two ops of a probe), so the product uses the replay. A probe copy of the model file with `rbodymod=0`, which the product never loads, brought the two rail readouts within 0.3% of each other (17.13 and 17.18 pA at 0.6306 V, 400.86 and 400.81 pA at 1.775 V). Both source currents are kept in the result for the record. The cell decks read the rail side too, but a cell has 14 body networks instead of 1680. For single fa_1 states the two sides differ by 0.02 to 0.07% (three states at 0.137, 0.631 and 1.775 V), and for the two-instance pair of the unit test the rail side reads 1.0% above the ground side (`weak:cluster:rail_readout` in `signoff/pending`).
 
 ## Domain
 
