@@ -11,12 +11,13 @@ CHAR := $(CELLS:%=build/char/$(CORNER)/%.json)
 TIMED := $(CELLS:%=build/char/$(CORNER)/%.timing.json)
 LIB := build/lib/$(CORNER)/opgate_$(CORNER).lib
 MULT8 := build/mult8/mult8.json
+EXTRACTED := $(CELLS:%=build/extract/%.spice)
 CLUSTER := build/cluster/$(CORNER)/mult8_leakage.json
 MADE_BY := made by: make lib CORNER=$(CORNER) (opgate characterise, opgate timing, then opgate liberty); do not edit
 
 export TMPDIR := /tmp
 
-.PHONY: all binary lib sample report kit-report timing-report cluster-report report-tests map cluster test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
+.PHONY: all binary extract lib sample report kit-report timing-report cluster-report report-tests map cluster test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
 all: lib
 
 binary: $(OPGATE)
@@ -36,6 +37,11 @@ build/char/$(CORNER)/%.json: $(OPGATE) decks/leakage_sweep.sp decks/leakage_mech
 # NLDM tables of each cell that the leakage rules keep; the others get a file saying why not
 build/char/$(CORNER)/%.timing.json: $(OPGATE) build/char/$(CORNER)/%.json decks/nldm.sp
 	$(OPGATE) timing $(CORNER) $* --jobs $(JOBS)
+
+# extracted view of each cell from the kit's layout, checked device for device against the kit netlist
+extract: $(EXTRACTED)
+build/extract/%.spice: $(OPGATE) extract/extract.tcl
+	$(OPGATE) extract $*
 
 lib: $(LIB)
 $(LIB): $(CHAR) $(TIMED)
@@ -111,6 +117,6 @@ signoff: $(LIB)
 	signoff run signoff/opgate.toml
 
 clean:
-	rm -rf build/char build/lib build/adder4 build/mult8 build/cluster build/signoff
+	rm -rf build/extract build/char build/lib build/adder4 build/mult8 build/cluster build/signoff
 
 FORCE:

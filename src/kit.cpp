@@ -134,6 +134,8 @@ Kit kit_by_name(const std::string& name) {
   kit.netlist = library / "spice" / "sky130_fd_sc_hd.spice";
   kit.lef = library / "lef" / "sky130_fd_sc_hd.lef";
   kit.liberty_dir = library / "lib";
+  kit.mag_dir = library / "mag";
+  kit.magicrc = base / "libs.tech" / "magic" / "sky130A.magicrc";
   kit.cell_prefix = "sky130_fd_sc_hd__";
 
   require_file(name, kit.models);

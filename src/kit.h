@@ -25,6 +25,8 @@ struct Kit {
   std::filesystem::path netlist;  // libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
   std::filesystem::path lef;      // libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
   std::filesystem::path liberty_dir;
+  std::filesystem::path mag_dir;  // libs.ref/sky130_fd_sc_hd/mag
+  std::filesystem::path magicrc;  // libs.tech/magic/sky130A.magicrc
   std::string cell_prefix;        // sky130_fd_sc_hd__
 };
 

@@ -10,6 +10,7 @@
 #include "cluster/bench.h"
 #include "cluster/summary.h"
 #include "context.h"
+#include "extract/extract.h"
 #include "files.h"
 #include "library.h"
 #include "ngspice/session.h"
@@ -72,10 +73,38 @@ int main(int argc, char** argv) {
   cluster->add_option("--top", top, "top module")->required();
   cluster->add_option("--vector", vectors, "input values, e.g. a=0xA5,b=0x3C; may be repeated")->required();
 
+  auto* extract = app.add_subcommand("extract", "extracted netlist of kit cells from their layout, checked against the kit netlist");
+  std::vector<std::string> extract_cells;
+  std::string magic = "magic";
+  extract->add_option("cells", extract_cells)->required();
+  extract->add_option("--magic", magic, "magic program")->capture_default_str();
+
   CLI11_PARSE(app, argc, argv);
   opgate::ngspice::forward_signals();
 
   try {
+    // needs only the kit, so it runs before the catalog and corner are read
+    if (*extract) {
+      const auto kit_files = opgate::kit_by_name(kit);
+      int failed = 0;
+      for (const auto& name : extract_cells) {
+        try {
+          auto inputs = opgate::extract::kit_inputs(kit_files, name, root);
+          inputs.magic = magic;
+          const auto folder = fs::path(root) / "build" / "extract";
+          const auto result = opgate::extract::extract_cell(inputs, folder / inputs.cell, folder / (inputs.cell + ".spice"));
+          char said[160];
+          std::snprintf(said, sizeof said, "extract %s: %zu devices, %zu capacitors, done in %.2f s", inputs.cell.c_str(),
+                        result.body.fets.size(), result.body.capacitors.size(), result.seconds);
+          opgate::ngspice::progress(said);
+        } catch (const std::exception& error) {
+          opgate::ngspice::progress(std::string("extract failed: ") + error.what());
+          ++failed;
+        }
+      }
+      return failed ? 1 : 0;
+    }
+
     auto context = opgate::make_context(root, kit, corner, options);
 
     if (*characterise) {

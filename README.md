@@ -36,6 +36,7 @@ The project needs `signoff`, the sign-off command of the machine image. `signoff
 
 | command | what it does |
 |---|---|
+| `opgate extract CELL...`, `make extract` | extracts each cell from the kit's layout with magic, checks its devices against the kit netlist and writes `build/extract/CELL.spice` (see [doc/extract.md](doc/extract.md)) |
 | `opgate characterise CORNER CELL` | leakage sweeps at gmin and gmin/100, fits, unseen-point errors, the mechanism split at Vdd and pin capacitance, into `build/char/CORNER/CELL.json` |
 | `opgate timing CORNER CELL [--jobs N]` | NLDM delay and transition tables of every sensitised arc and max_capacitance of each output, into `build/char/CORNER/CELL.timing.json`; a cell that the leakage rules leave out is not simulated and its file says why |
 | `opgate liberty CORNER CELL...` | leaves out cells that fail the leakage rules or, at tt, the 25% kit timing median, writes the header and cell fragments under `build/lib/CORNER/` |
