@@ -58,4 +58,4 @@ DC sweeps do not help. A sweep of a single fa_1 over the 36 midpoints took 1686 
 | a = b = 0xFF | 20.1 s | 851.8 s | 25 | 14.5 s | 465.6 s | 3 |
 | a = 0xA5, b = 0x3C | 18.5 s | 791.4 s | 16 | 14.2 s | 425.3 s | 2 |
 
-The figures are from `make cluster JOBS=3` on 2026-12-21 at commit a9d6bd9, which ran each vector's 44 points as one deck and the three vectors at once on the 8-core machine while other probes ran, so an idle core is faster. The direct decks were run first, and the replays in a second `make cluster` after the replay was allowed completed gmin stepping. `opgate bench wakeup` now runs each vector as two decks of alternate points, so that the three vectors spread evenly over the two workers of CI. Each direct worker held about 2.4 GB. The names of the stepped points are in `build/cluster/tt/mult8_leakage.json`.
+The figures are from `make cluster JOBS=3` on 2026-12-21 at commit a9d6bd9, which ran each vector's 44 points as one deck and the three vectors at once on the 8-core machine while other probes ran, so an idle core is faster. The direct decks were run first, and the replays in a second `make cluster` after the replay was allowed completed gmin stepping. `opgate bench wakeup` now runs each vector as two decks of alternate points, so that three vectors spread evenly over two workers. Each direct worker held about 2.4 GB. The names of the stepped points are in `build/cluster/tt/mult8_leakage.json`.
