@@ -17,7 +17,7 @@ MADE_BY := made by: make lib CORNER=$(CORNER) (opgate characterise, opgate timin
 
 export TMPDIR := /tmp
 
-.PHONY: all binary extract release-check lib sample report kit-report timing-report cluster-report report-tests map cluster test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
+.PHONY: all binary extract lib sample report kit-report timing-report cluster-report report-tests map cluster test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
 all: lib
 
 binary: $(OPGATE)
@@ -115,10 +115,6 @@ test: unit-tests map-tests cli-tests report-tests map check-leakage
 
 signoff: $(LIB)
 	signoff run signoff/opgate.toml
-
-# sign-off of the gated cluster, too slow for CI (signoff/pending, slow:ci:wakeup)
-release-check: $(LIB) $(MULT8)
-	signoff run signoff/wakeup.toml
 
 clean:
 	rm -rf build/extract build/char build/lib build/adder4 build/mult8 build/cluster build/signoff

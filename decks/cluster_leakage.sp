@@ -1,8 +1,11 @@
 * opgate direct leakage of {top} at {corner}, vector {vector}, options {options}
 {models}.include {netlist}
 .option {options}
-* KLU runs the 120-cell cluster three to four times faster than the default sparse solver.
+* KLU: with node sets, a Newton iteration of the cluster took 0.12 to 0.29 s, against about 1.1 s with Sparse 1.3.
 .option klu
+* Straight to gmin stepping: a cold Newton that fails spends its whole itl1 first, and over
+* one vector's 44 points this took less than half the time for the same currents.
+.option noopiter
 .temp {temp}
 
 * No node sets: ngspice zeroes the row of each node set by searching every node of

@@ -46,7 +46,7 @@ The design review of the architecture found ten faults (F1 to F10), a second rea
      - Degraded nets multiply leakage far past the cluster bound
      - medium
      - The method's domain is where every net is within n vT ln(1.05) of its level.
-     - ``domain_floor`` and ``worst_point`` are built and tested with a net just inside and just past the tolerance and unequal errors in both orders (``tests/unit/test_cluster_direct.cpp``). Built and run: ``make cluster`` on 2026-12-21 gave domain floors of 0.225 V (a = b = 0x00) and 0.275 V (a = b = 0xFF and a = 0xA5, b = 0x3C), and ``cluster.leakage_error_pct`` 1.39% inside them, while 20 points below the floors reach 36.3%. ``make release-check`` runs it through ``signoff run signoff/wakeup.toml``; it is too slow for CI (``signoff/pending``).
+     - ``domain_floor`` and ``worst_point`` are built and tested with a net just inside and just past the tolerance and unequal errors in both orders (``tests/unit/test_cluster_direct.cpp``). Built and run: ``make cluster`` on 2026-12-21 gave domain floors of 0.225 V (a = b = 0x00) and 0.275 V (a = b = 0xFF and a = 0xA5, b = 0x3C), and ``cluster.leakage_error_pct`` 1.39% inside them, while 20 points below the floors reach 36.3%. CI runs it through ``signoff run signoff/wakeup.toml``.
    * - F8
      - gmin still adds junction shunt current comparable to small states
      - medium

@@ -26,7 +26,7 @@ Run every test (unit tests, the mapping of a small design onto the written libra
 make test
 ```
 
-`.ci/run` installs the packages, runs `make test`, then `signoff run signoff/opgate.toml`. `make release-check` runs `signoff run signoff/wakeup.toml`, whose cluster bench takes more than 30 minutes on two cores and does not fit in CI.
+`.ci/run` installs the packages, runs `make test`, then `signoff run signoff/opgate.toml` and `signoff run signoff/wakeup.toml`.
 
 ## Sign-off
 

@@ -48,14 +48,16 @@ The domain is every rail voltage from the top down to the lowest voltage at whic
 
 ## Convergence and cost
 
-Each op starts cold, without node sets. Issue 9 asked for a `.nodeset` on every net at its level, and we ran that first. It gave the same currents (within 1e-5 at 0.325 and 0.375 V, and the same cut at 1.325 V), but ngspice zeroes the row of each node set by searching every node of the matrix, about 13,500 with the body nodes, on every iteration until the clamped circuit converges. Matrix load then took 0.3 to 0.9 s per iteration against 20 to 30 ms without node sets. One point shows it best: 0.375 V for a = 0xA5 and b = 0x3C took 1680 iterations either way, 630 s with node sets scaled to the point and 33 s cold with gmin stepping. The price of the cold start is that more points need gmin stepping, 52 of the 132 direct ops in the run below.
+Each op starts cold, without node sets, and goes straight to dynamic gmin stepping (`.option noopiter`). Issue 9 asked for a `.nodeset` on every net at its level, and we ran that first. It gave the same currents (within 1e-5 at 0.325 and 0.375 V, and the same cut at 1.325 V), but ngspice zeroes the row of each node set by searching every node of the matrix, about 13,500 with the body nodes, on every iteration until the clamped circuit converges. Matrix load then took 0.3 to 0.9 s per iteration against 20 to 30 ms without node sets. One point shows it best: 0.375 V for a = 0xA5 and b = 0x3C took 1680 iterations either way, 630 s with node sets scaled to the point and 33 s cold with gmin stepping.
+
+Without node sets, Newton alone failed at 52 of the 132 points, and each failure spent the whole `itl1` of 1000 iterations before gmin stepping began. With `noopiter` every op is reached by gmin stepping. That took less than half the time for the same results: the 132 replayed currents of the two runs below agree within 4e-5, and the domain floors and the worst point are the same. The replay keeps ordinary Newton, because `noopiter` made it slower (131 s against 103 s for 22 points).
 
 DC sweeps do not help. A sweep of a single fa_1 over the 36 midpoints took 1686 iterations, about 47 a point against 34 for one cold op, and sweeps of the cluster fell back to gmin stepping at many points.
 
-| vector | direct load | direct, 44 ops | direct ops with gmin stepping | replay load | replay, 44 ops | replay ops with gmin stepping |
-|---|---|---|---|---|---|---|
-| a = b = 0x00 | 16.0 s | 713.3 s | 11 | 15.5 s | 272.5 s | 0 |
-| a = b = 0xFF | 20.1 s | 851.8 s | 25 | 14.5 s | 465.6 s | 3 |
-| a = 0xA5, b = 0x3C | 18.5 s | 791.4 s | 16 | 14.2 s | 425.3 s | 2 |
+| vector | direct load | direct, 44 ops | replay load | replay, 44 ops | replay ops with gmin stepping |
+|---|---|---|---|---|---|
+| a = b = 0x00 | 34.1 s | 338.0 s | 36.8 s | 282.6 s | 0 |
+| a = b = 0xFF | 43.9 s | 315.4 s | 39.9 s | 429.6 s | 2 |
+| a = 0xA5, b = 0x3C | 31.2 s | 348.7 s | 31.5 s | 338.0 s | 1 |
 
-The figures are from `make cluster JOBS=3` on 2026-12-21 at commit a9d6bd9, which ran each vector's 44 points as one deck and the three vectors at once on the 8-core machine while other probes ran, so an idle core is faster. The direct decks were run first, and the replays in a second `make cluster` after the replay was allowed completed gmin stepping. `opgate bench wakeup` now runs each vector as two decks of alternate points, so that three vectors spread evenly over two workers. Each direct worker held about 2.4 GB. The names of the stepped points are in `build/cluster/tt/mult8_leakage.json`.
+The figures are from `make cluster JOBS=4` on 2026-12-21, pinned to six cores while a CI run used the other two. Each vector runs as two decks of alternate points, so the loads and seconds are the sums of two workers. The run before it, without `noopiter` and with one deck per vector, took 713 to 852 s for the direct ops of one vector. Each direct worker holds about 2.4 GB. The names of the stepped replay points are in `build/cluster/tt/mult8_leakage.json`.
