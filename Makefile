@@ -5,6 +5,8 @@ CORNER ?= tt
 CELLS ?= a2111oi_1 ebufn_4 fa_1 mux2i_2 nor3b_4 xnor2_1
 # parallel characterisation workers; make lib JOBS=8 to use more cores
 JOBS ?= 2
+# ci or release, the scope of signoff's [vars]
+SCOPE ?= ci
 MAKEFLAGS += -j$(JOBS)
 OPGATE := build/cmake/opgate
 CHAR := $(CELLS:%=build/char/$(CORNER)/%.json)
@@ -17,18 +19,24 @@ MADE_BY := made by: make lib CORNER=$(CORNER) (opgate characterise, opgate timin
 
 export TMPDIR := /tmp
 
-.PHONY: all binary extract lib sample report kit-report timing-report cluster-report report-tests map cluster test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
+.PHONY: all binary extract lib sample report kit-report timing-report cluster-report report-tests fault-copy-test map cluster test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
 all: lib
 
 binary: $(OPGATE)
-# A build folder copied from another checkout names that checkout, so it is made afresh.
+# A build folder configured in another checkout (a fault's copy) or by another generator is
+# configured afresh. ccache then gives back every object whose source is unchanged.
+CMAKE_HOME := CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)
+COMPILED = $$(CCACHE_STATSLOG=build/cmake/ccache_stats.log ccache --print-log-stats | \
+  awk '/^(direct|preprocessed)_cache_hit/ {hit += $$2} /^cache_miss/ {miss += $$2} END {printf "%d unit%s compiled, %d from ccache", miss, miss == 1 ? "" : "s", hit}')
 $(OPGATE): FORCE
 	@start=$$(date +%s); echo "opgate: building the binary, log in build/cmake.log" >&2; \
-	if [ -f build/cmake/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" build/cmake/CMakeCache.txt; then \
-	  echo "opgate: build/cmake was configured in another folder; configuring afresh" >&2; rm -rf build/cmake; fi; \
-	mkdir -p build && cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=RelWithDebInfo > build/cmake.log && \
+	if [ -f build/cmake/CMakeCache.txt ] && ! { grep -qx "$(CMAKE_HOME)" build/cmake/CMakeCache.txt && \
+	    grep -qx "CMAKE_GENERATOR:INTERNAL=Ninja" build/cmake/CMakeCache.txt; }; then \
+	  echo "opgate: build/cmake was configured in another folder or by another generator; configuring afresh" >&2; rm -rf build/cmake; fi; \
+	mkdir -p build && cmake -G Ninja -S . -B build/cmake -DCMAKE_BUILD_TYPE=RelWithDebInfo > build/cmake.log && \
+	rm -f build/cmake/ccache_stats.log && \
 	env -u MAKEFLAGS -u MFLAGS cmake --build build/cmake --target opgate -j$(JOBS) >> build/cmake.log || { tail -40 build/cmake.log; exit 1; }; \
-	echo "opgate: binary built in $$(( $$(date +%s) - start )) s" >&2
+	echo "opgate: binary built in $$(( $$(date +%s) - start )) s, $(COMPILED)" >&2
 
 # characterisation, one worker per cell
 build/char/$(CORNER)/%.json: $(OPGATE) decks/leakage_sweep.sp decks/leakage_mechanisms.sp decks/pin_capacitance.sp cells/catalog.toml
@@ -72,6 +80,11 @@ timing-report: $(LIB)
 report-tests:
 	bash tests/reports/run_timing_report_tests.sh
 	bash tests/reports/run_cluster_report_tests.sh
+	bash tests/pending/run_pending_tests.sh
+
+# a copy of the built tree in another folder, as signoff makes for a fault, compiles one unit
+fault-copy-test: $(LIB)
+	bash tests/build/run_fault_copy_test.sh
 
 map: $(LIB) $(MULT8)
 	mkdir -p build/adder4
@@ -86,11 +99,11 @@ $(MULT8): $(LIB) designs/mult8/mult8.v designs/map/map.tcl $(wildcard designs/ma
 	LIBERTY=$(LIB) DESIGN=designs/mult8/mult8.v TOP=mult8 OUT_V=build/mult8/mult8.v \
 	  OUT_JSON=$@ yosys -q -c designs/map/map.tcl
 
-# census, summed profile and direct DC run of each fixed vector of mult8; not part of make test,
-# because the direct runs are too slow for CI yet (see signoff/pending)
+# census, summed profile, direct DC run and replay of each fixed vector of mult8; CI runs the
+# same bench through signoff run signoff/cluster.toml
 cluster: $(CLUSTER)
-$(CLUSTER): $(OPGATE) $(MULT8) $(CHAR) decks/cluster_leakage.sp
-	$(OPGATE) bench wakeup --corner $(CORNER) --jobs $(JOBS)
+$(CLUSTER): $(OPGATE) $(MULT8) $(CHAR) decks/cluster_leakage.sp decks/cluster_replay.sp
+	$(OPGATE) bench cluster --corner $(CORNER) --scope $(SCOPE) --jobs $(JOBS)
 
 cluster-report: $(CLUSTER)
 	python3 scripts/cluster_report.py $(CORNER) "$(RUN)"
@@ -100,7 +113,9 @@ check-leakage: $(LIB)
 	$(OPGATE) check-leakage $(CORNER)
 
 unit-tests: $(OPGATE) $(LIB)
-	@env -u MAKEFLAGS -u MFLAGS cmake --build build/cmake --target opgate_tests -j$(JOBS) >> build/cmake.log || { tail -40 build/cmake.log; exit 1; }
+	@start=$$(date +%s); rm -f build/cmake/ccache_stats.log; \
+	env -u MAKEFLAGS -u MFLAGS cmake --build build/cmake --target opgate_tests -j$(JOBS) >> build/cmake.log || { tail -40 build/cmake.log; exit 1; }; \
+	echo "opgate: unit tests built in $$(( $$(date +%s) - start )) s, $(COMPILED)" >&2
 	cd build/cmake && ctest --output-on-failure -j$(JOBS)
 
 map-tests: $(LIB)
@@ -111,7 +126,7 @@ cli-tests: $(OPGATE) $(LIB)
 
 # the parts of test run one after another, each with its own parallelism
 .NOTPARALLEL: test
-test: unit-tests map-tests cli-tests report-tests map check-leakage
+test: unit-tests map-tests cli-tests report-tests fault-copy-test map check-leakage
 
 signoff: $(LIB)
 	signoff run signoff/opgate.toml

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture found ten faults (F1 to F10), a second reading of the plan (issue 6) added more cases, and a trial of the first landing as a new user, with bad input and interruption (issue 8), added six more (R8.1 to R8.6). V1 is the first finding of the review of the netlist-views change that a built part covers. Each is listed with its fix and with the test or run that covers it. Where the part is not built yet, the entry names the part that will cover it.
+The design review of the architecture found ten faults (F1 to F10), a second reading of the plan (issue 6) added more cases, and a trial of the first landing as a new user, with bad input and interruption (issue 8), added six more (R8.1 to R8.6). V1 is the first finding of the review of the netlist-views change that a built part covers. W1 to W5 come from the review of the CI-scope and Release 2 change. Each is listed with its fix and with the test or run that covers it. Where the part is not built yet, the entry names the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The design review of the architecture found ten faults (F1 to F10), a second rea
      - Degraded nets multiply leakage far past the cluster bound
      - medium
      - The method's domain is where every net is within n vT ln(1.05) of its level.
-     - ``domain_floor`` and ``worst_point`` are built and tested with a net just inside and just past the tolerance and unequal errors in both orders (``tests/unit/test_cluster_direct.cpp``). Built and run: ``make cluster`` on 2026-12-21 gave domain floors of 0.225 V (a = b = 0x00) and 0.275 V (a = b = 0xFF and a = 0xA5, b = 0x3C), and ``cluster.leakage_error_pct`` 1.39% inside them, while 20 points below the floors reach 36.3%. CI runs it through ``signoff run signoff/wakeup.toml``.
+     - ``domain_floor`` and ``worst_point`` are built and tested with a net just inside and just past the tolerance and unequal errors in both orders (``tests/unit/test_cluster_direct.cpp``). Built and run: ``make cluster`` on 2026-12-21 gave domain floors of 0.225 V (a = b = 0x00) and 0.275 V (a = b = 0xFF and a = 0xA5, b = 0x3C), and ``cluster.leakage_error_pct`` 1.39% inside them, while 20 points below the floors reach 36.3%. CI runs it through ``signoff run signoff/cluster.toml``.
    * - F8
      - gmin still adds junction shunt current comparable to small states
      - medium
@@ -102,3 +102,28 @@ The design review of the architecture found ten faults (F1 to F10), a second rea
      - high
      - The NLDM step cuts the cost of a deck and measures it. The plain library stays the one CI signs off, and the extracted one enters CI only with a measured budget.
      - ``decks/nldm.sp`` holds every arc of a cell and runs one deck per input slew, with one transient per load column and edge. At tt, fa_1 (18 arcs) took 401 CPU-s and mux2i_2 (6 arcs) 34 CPU-s for the whole grid and the max_capacitance search, 22 and 6 CPU-s per arc (``reports/kit_timing_tt.md``). The extracted view comes with its own step.
+   * - W1
+     - The guard on the pending list would fail the landing that adds it, because the list held the accuracy rows r1, timed_paths and baseline_drift of parts not built
+     - high
+     - The lock holds one limits file per part. ``signoff/wakeup.toml`` became ``signoff/cluster.toml``, which includes ``cluster.limits.toml``, and the parts not built stand under ``unbuilt:switches``, ``unbuilt:wakeup``, ``unbuilt:paths`` and ``unbuilt:regress``. ``scripts/check_pending.py`` fails on a row that names an accuracy check under any configuration.
+     - ``tests/pending/run_pending_tests.sh`` (an accuracy row under five names fails, stretch rows and the project's own names pass, a row without a reason, a garbled line and a missing file fail). ``.ci/run`` runs the script before sign-off.
+   * - W2
+     - Nothing switched between the CI scope and the release scope
+     - high
+     - Each configuration sets ``scope = "ci"`` in its ``[vars]`` and carries it in its name (``cluster-ci``, ``opgate-ci``). ``opgate bench cluster --scope`` records it in ``mult8_leakage.json``.
+     - Partly built: ``make release-check`` and the release configurations under ``signoff/release/`` are not built yet (``unbuilt:scope:release_check`` in ``signoff/pending``). The cluster's two scopes run the same vectors at tt.
+   * - W3
+     - Every gmin stepping message failed a point, while the cluster decks go to gmin stepping at once
+     - high
+     - One rule for every deck kind. Completed dynamic gmin stepping is accepted and named per point (``gmin_stepped`` in every result), while failed gmin stepping, source stepping and a transient op fail the point.
+     - ``tests/unit/test_session.cpp`` (SessionStepping: a two-diode deck under ``noopiter`` is accepted and names both points, a deck whose dynamic gmin stepping, true gmin stepping and source stepping all fail gives no figure) and ``tests/unit/test_deck_cache.cpp`` (a stepped run is cached with its points, a failed one never).
+   * - W4
+     - A fault's copy recompiled the binary from scratch, and each cache entry held the 2 MB model file
+     - high
+     - ccache from Debian, with its folder in ``build/ccache``, the base directory at the tree and ``hash_dir`` off, so a copy compiles only what its patch touched. Entries keep the deck's own text with each include replaced by its path and SHA-256.
+     - ``tests/build/run_fault_copy_test.sh`` (a copy with one edited unit compiles that unit alone) and ``tests/unit/test_deck_cache.cpp`` (EntryHoldsNoIncludedText, EditedIncludeChangesKeyOfRun, NestedEditChangesKeyAndStoredText). ``make lib`` at tt left 43 entries in 29 MB.
+   * - W5
+     - A cell that fails at another corner would remap mult8 for that corner
+     - medium
+     - mult8 is mapped once on the tt library, and every corner, view and variant runs that netlist.
+     - Not built yet: other corners and the manifest come with the regression (``unbuilt:regress``, ``unbuilt:corners:*``).

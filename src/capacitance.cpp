@@ -107,7 +107,7 @@ CapacitanceRun measure_capacitance(const Context& context, const Cell& cell, con
   auto fields = deck_fields(context, cell.name, context.options);
   fields.insert({{"instances", instances}, {"saves", saves}, {"step", format_number(timing.step)}, {"stop", format_number(timing.stop)}});
   std::string deck = render_file(context.deck("pin_capacitance.sp"), fields);
-  auto simulated = simulate(deck, context.cache, context.root, false, cell.name + " pin capacitance");
+  auto simulated = simulate(deck, context.cache, context.root, cell.name + " pin capacitance");
   const auto& transient = simulated.outcome.analysis("tran");
   const auto& time = transient.vectors.at("time");
 

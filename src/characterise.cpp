@@ -2,6 +2,8 @@
 
 #include <cmath>
 
+#include <nlohmann/json.hpp>
+
 #include "capacitance.h"
 #include "figures.h"
 #include "leakage.h"

@@ -8,6 +8,8 @@
 #include <stdexcept>
 #include <vector>
 
+#include <nlohmann/json.hpp>
+
 namespace opgate {
 
 std::filesystem::path Context::characterised(const std::string& cell) const {

@@ -88,7 +88,7 @@ std::string lower(std::string text) {
   return text;
 }
 
-std::string expand(const std::string& text, const fs::path& base, int depth);
+std::string expand(const std::string& text, const fs::path& base, int depth, std::string* stored = nullptr);
 
 // Lower-case first word; only include and section lines are split further, because
 // model files carry quoted expressions across continuation lines.
@@ -121,27 +121,39 @@ std::string section(const fs::path& file, const std::string& name, int depth) {
   return expand(body, file.parent_path(), depth + 1);
 }
 
-std::string expand(const std::string& text, const fs::path& base, int depth) {
+// stored, where given, takes the same lines with each include named instead of expanded
+std::string expand(const std::string& text, const fs::path& base, int depth, std::string* stored) {
   if (depth > 20) throw DeckError("includes nested deeper than 20");
   std::istringstream lines(text);
   std::string line, out;
   while (std::getline(lines, line)) {
     auto head = first_word(line);
     auto parts = head == ".include" || head == ".inc" || head == ".lib" ? words(line) : std::vector<std::string>{};
-    if ((head == ".include" || head == ".inc") && parts.size() == 2) {
-      fs::path file = fs::path(parts[1]).is_absolute() ? fs::path(parts[1]) : base / parts[1];
-      out += "* begin " + line + "\n" + expand(read_text(file), file.parent_path(), depth + 1) + "* end " + line + "\n";
-    } else if (head == ".lib" && parts.size() == 3) {
-      fs::path file = fs::path(parts[1]).is_absolute() ? fs::path(parts[1]) : base / parts[1];
-      out += "* begin " + line + "\n" + section(file, parts[2], depth) + "* end " + line + "\n";
-    } else {
+    const bool include = (head == ".include" || head == ".inc") && parts.size() == 2;
+    const bool library = head == ".lib" && parts.size() == 3;
+    if (!include && !library) {
       out += line + "\n";
+      if (stored) *stored += line + "\n";
+      continue;
     }
+
+    fs::path file = fs::path(parts[1]).is_absolute() ? fs::path(parts[1]) : base / parts[1];
+    const std::string body = include ? expand(read_text(file), file.parent_path(), depth + 1) : section(file, parts[2], depth);
+    out += "* begin " + line + "\n" + body + "* end " + line + "\n";
+    if (stored)
+      *stored += "* include " + fs::absolute(file).lexically_normal().string() + (library ? " section " + parts[2] : "") +
+                 " sha256 " + sha256_hex(body) + "\n";
   }
   return out;
 }
 
 }  // namespace
+
+ExpandedDeck expand_deck(const std::string& text, const fs::path& base) {
+  ExpandedDeck deck;
+  deck.text = expand(text, base, 0, &deck.stored);
+  return deck;
+}
 
 std::string expand_includes(const std::string& text, const fs::path& base) { return expand(text, base, 0); }
 

@@ -21,6 +21,15 @@ std::string render_file(const std::filesystem::path& template_path, const std::m
 // taken from the including file's folder (base for the deck itself).
 std::string expand_includes(const std::string& text, const std::filesystem::path& base);
 
+// Both texts of a deck from one walk. The stored text, which a cache entry keeps, is the deck's
+// own lines with each include line replaced by its absolute path, .lib section and the SHA-256
+// of its expansion ("* include /pdk/models.lib section tt sha256 3fa9...").
+struct ExpandedDeck {
+  std::string text;
+  std::string stored;
+};
+ExpandedDeck expand_deck(const std::string& text, const std::filesystem::path& base);
+
 // SHA-256 in hex of the expanded text and the simulator's version string.
 std::string cache_key(const std::string& expanded_text, const std::string& simulator_version);
 

@@ -158,9 +158,9 @@ void check_points(const std::vector<double>& got, const std::vector<double>& wan
 Sweep run_sweep(const Context& context, const Cell& cell, const std::string& options, const Sweep* kept_holds) {
   const double vdd = context.corner.vdd;
   // Newton from a cold start fails at a few low rail voltages in fa_1 (stack nodes between
-  // two off devices), and which points fail changes with any option, so leakage decks
-  // accept dynamic gmin stepping that completes and record how often it ran.
-  auto simulated = simulate(sweep_deck(context, cell, options), context.cache, context.root, true,
+  // two off devices), and which points fail changes with any option. Those points are
+  // reached by completed gmin stepping, which the outcome lists.
+  auto simulated = simulate(sweep_deck(context, cell, options), context.cache, context.root,
                             cell.name + " leakage sweep, gmin=" + option_value(options, "gmin"));
   const auto& outcome = simulated.outcome;
 

@@ -8,6 +8,8 @@
 #include <set>
 #include <stdexcept>
 
+#include <nlohmann/json.hpp>
+
 #include "figures.h"
 #include "liberty/parser.h"
 #include "liberty/writer.h"

@@ -5,6 +5,7 @@
 #include <iostream>
 
 #include <CLI/CLI.hpp>
+#include <nlohmann/json.hpp>
 
 #include "characterise.h"
 #include "cluster/bench.h"
@@ -55,11 +56,15 @@ int main(int argc, char** argv) {
 
   auto* bench = app.add_subcommand("bench", "figures for signoff's [[spec]] rows, as name = value");
   std::string bench_name;
-  bench->add_option("name", bench_name)->required()->check(CLI::IsMember({"leakage", "wakeup"}));
+  bench->add_option("name", bench_name)->required()->check(CLI::IsMember({"leakage", "cluster"}));
   bench->add_option("--corner", corner)->capture_default_str();
   bench->add_option("--header", header_file, "leakage: model header to use in fresh runs (signoff's $SIGNOFF_HEADER)");
+  std::string scope = "ci";
+  bench->add_option("--scope", scope, "cluster: ci or release, recorded in the result (signoff's $scope)")
+      ->capture_default_str()
+      ->check(CLI::IsMember({"ci", "release"}));
   int bench_jobs = 1;
-  bench->add_option("--jobs", bench_jobs, "wakeup: ngspice workers at once")->capture_default_str()->check(CLI::Range(1, 64));
+  bench->add_option("--jobs", bench_jobs, "cluster: ngspice workers at once")->capture_default_str()->check(CLI::Range(1, 64));
 
   auto* check = app.add_subcommand("check-leakage", "every Liberty leakage_power value against a fresh operating point");
   check->add_option("corner", corner)->required();
@@ -151,10 +156,11 @@ int main(int argc, char** argv) {
       return 0;
     }
 
-    if (*bench && bench_name == "wakeup") {
-      if (!header_file.empty()) throw std::runtime_error("bench wakeup takes no --header; its direct runs load the product's model section");
-      const auto result = opgate::cluster::cluster_leakage(context, context.root / "build" / "mult8" / "mult8.json", "mult8",
+    if (*bench && bench_name == "cluster") {
+      if (!header_file.empty()) throw std::runtime_error("bench cluster takes no --header; its direct runs load the product's model section");
+      auto result = opgate::cluster::cluster_leakage(context, context.root / "build" / "mult8" / "mult8.json", "mult8",
                                                            opgate::cluster::fixed_vectors, bench_jobs);
+      result["scope"] = scope;
       opgate::replace_file(context.root / "build" / "cluster" / context.corner.name / "mult8_leakage.json", result.dump(1) + "\n");
       const auto& worst = result["worst"];
       std::cerr << "opgate: cluster.leakage_error_pct worst at " << worst["vector"].get<std::string>() << ", "

@@ -6,6 +6,8 @@
 #include <sstream>
 #include <stdexcept>
 
+#include <nlohmann/json.hpp>
+
 #include "deck.h"
 #include "leakage.h"
 #include "simulate.h"
@@ -160,7 +162,7 @@ MechanismRun measure_mechanisms(const Context& context, const Cell& cell) {
 
   auto fields = deck_fields(context, cell.name, context.options);
   fields.insert({{"instances", instances}, {"saves", save_lines}});
-  auto simulated = simulate(render_file(context.deck("leakage_mechanisms.sp"), fields), context.cache, context.root, true,
+  auto simulated = simulate(render_file(context.deck("leakage_mechanisms.sp"), fields), context.cache, context.root,
                             cell.name + " leakage mechanisms");
   const auto& point = simulated.outcome.analysis("op");
 

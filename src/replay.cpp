@@ -89,11 +89,13 @@ std::vector<ReplayRow> replay_leakage(const Context& context, const std::filesys
                                                            {"saves", saves}});
     Simulated simulated;
     try {
-      simulated = simulate(deck, context.cache, context.root, true, cell.name + " leakage replay");
+      simulated = simulate(deck, context.cache, context.root, cell.name + " leakage replay");
     } catch (const ngspice::SimulationError& error) {
       if (header_file.empty()) throw;
       throw ngspice::SimulationError("replay of " + cell.name + " with model header " + header_file.string() + ": " + error.what());
     }
+    for (const auto& stepped : simulated.outcome.gmin_stepped)
+      ngspice::progress(cell.name + " leakage replay: reached by completed gmin stepping at " + stepped);
     const auto& point = simulated.outcome.analysis("op");
     for (size_t s = 0; s < states.size(); ++s) {
       auto& row = cell_rows[s];

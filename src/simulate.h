@@ -17,8 +17,9 @@ struct Simulated {
 // Runs a rendered deck through the cache: a hit returns the stored result, a miss runs a
 // session and stores its result. A failed or interrupted run throws and leaves no entry and
 // no deck. The key is locked for the run, so two processes never simulate one deck twice.
-// allow_gmin_stepping is part of the key, so a strict run never takes a permissive entry.
+// The key covers the deck with its includes expanded, while the entry keeps only their paths
+// and digests.
 Simulated simulate(const std::string& deck_text, const Cache& cache, const std::filesystem::path& base,
-                   bool allow_gmin_stepping = false, const std::string& label = "");
+                   const std::string& label = "");
 
 }  // namespace opgate

@@ -4,6 +4,8 @@
 #include <cmath>
 #include <stdexcept>
 
+#include <nlohmann/json.hpp>
+
 #include "cluster/census.h"
 #include "cluster/direct.h"
 #include "cluster/netlist.h"

@@ -4,6 +4,8 @@
 #include <optional>
 #include <stdexcept>
 
+#include <nlohmann/json.hpp>
+
 #include "fit.h"
 #include "kit.h"
 #include "liberty/parser.h"

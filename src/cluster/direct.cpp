@@ -216,10 +216,24 @@ std::string direct_deck(const Context& context, const Netlist& netlist, const Ev
   return render_file(context.deck("cluster_leakage.sp"), fields);
 }
 
-std::string replay_deck(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
-                        const std::map<std::string, std::uint64_t>& vector, const std::vector<DirectPoint>& points) {
+namespace {
+
+// The replay's pins and instance lines, built once for its deck and for reading its currents
+struct Replay {
+  std::vector<ReplayPin> pins;
   std::string instances;
-  const auto pins = replay_pins(context, netlist, input_levels(netlist, vector), evaluation, &instances);
+};
+
+Replay replay_of(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
+                 const std::map<std::string, std::uint64_t>& vector) {
+  Replay replay;
+  replay.pins = replay_pins(context, netlist, input_levels(netlist, vector), evaluation, &replay.instances);
+  return replay;
+}
+
+std::string render_replay(const Context& context, const Netlist& netlist, const std::map<std::string, std::uint64_t>& vector,
+                          const Replay& replay, const std::vector<DirectPoint>& points) {
+  const auto& pins = replay.pins;
   std::string saves;
   for (size_t k = 0; k < pins.size(); ++k) saves += (k % 10 == 0 ? (k ? "\n.save" : ".save") : "") + (" i(" + pins[k].source + ")");
 
@@ -236,8 +250,15 @@ std::string replay_deck(const Context& context, const Netlist& netlist, const Ev
   auto fields = deck_fields(context, netlist.top, context.options);
   fields.erase("cell");
   fields.erase("vdd");
-  fields.insert({{"top", netlist.top}, {"vector", vector_text(vector)}, {"instances", instances}, {"saves", saves}, {"points", control}});
+  fields.insert({{"top", netlist.top}, {"vector", vector_text(vector)}, {"instances", replay.instances}, {"saves", saves}, {"points", control}});
   return render_file(context.deck("cluster_replay.sp"), fields);
+}
+
+}  // namespace
+
+std::string replay_deck(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
+                        const std::map<std::string, std::uint64_t>& vector, const std::vector<DirectPoint>& points) {
+  return render_replay(context, netlist, vector, replay_of(context, netlist, evaluation, vector), points);
 }
 
 double high_side_current(const std::vector<PinCurrent>& pins, double rail) {
@@ -253,9 +274,9 @@ DirectRun run_direct(const Context& context, const Netlist& netlist, const Evalu
   DirectRun run;
   run.vector = vector_text(vector);
   // Newton alone failed at one low rail voltage or another, depending even on the order of
-  // the instances, so completed gmin stepping is accepted here as in the cell decks and listed.
+  // the instances. Those points are reached by gmin stepping and listed.
   if (volts.empty()) throw std::invalid_argument("a direct run needs at least one rail voltage");
-  auto simulated = simulate(direct_deck(context, netlist, evaluation, vector, volts), context.cache, context.root, true,
+  auto simulated = simulate(direct_deck(context, netlist, evaluation, vector, volts), context.cache, context.root,
                             netlist.top + " direct leakage " + run.vector);
   run.key = simulated.key;
   run.from_cache = simulated.from_cache;
@@ -266,15 +287,15 @@ DirectRun run_direct(const Context& context, const Netlist& netlist, const Evalu
     run.points.push_back(read_point(simulated.outcome.analysis("op", static_cast<int>(k)), volts[k], nodes));
 
   // the leakage, instance by instance at the voltages the cluster solved
-  auto replayed = simulate(replay_deck(context, netlist, evaluation, vector, run.points), context.cache, context.root, true,
+  const auto replay = replay_of(context, netlist, evaluation, vector);
+  auto replayed = simulate(render_replay(context, netlist, vector, replay, run.points), context.cache, context.root,
                            netlist.top + " replay " + run.vector);
   run.replay_key = replayed.key;
   run.replay = replayed.outcome.without_vectors();
-  const auto pins = replay_pins(context, netlist, input_levels(netlist, vector), evaluation, nullptr);
   for (size_t k = 0; k < run.points.size(); ++k) {
     const auto& analysis = replayed.outcome.analysis("op", static_cast<int>(k));
     std::vector<PinCurrent> currents;
-    for (const auto& pin : pins) {
+    for (const auto& pin : replay.pins) {
       const auto& values = source_current(analysis, pin.source);
       if (values.size() != 1) throw ngspice::SimulationError("replay op " + std::to_string(k) + " has no single current of " + pin.source);
       currents.push_back({node_volts(run.points[k], pin.node), -values[0]});

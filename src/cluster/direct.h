@@ -73,8 +73,8 @@ std::string direct_deck(const Context& context, const Netlist& netlist, const Ev
 std::string replay_deck(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
                         const std::map<std::string, std::uint64_t>& vector, const std::vector<DirectPoint>& points);
 
-// Runs the direct deck through the cache, then the replay of its points. Completed dynamic gmin
-// stepping is accepted in both and named in outcome.gmin_stepped and replay.gmin_stepped by the
+// Runs the direct deck through the cache, then the replay of its points. A point reached by
+// completed dynamic gmin stepping is named in outcome.gmin_stepped or replay.gmin_stepped by the
 // alter before it. Any other failure throws.
 DirectRun run_direct(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
                      const std::map<std::string, std::uint64_t>& vector, const std::vector<double>& volts);

@@ -4,6 +4,8 @@
 #include <cstdio>
 #include <set>
 
+#include <nlohmann/json.hpp>
+
 #include "cluster/census.h"
 #include "cluster/netlist.h"
 

@@ -8,9 +8,8 @@ namespace opgate::ngspice {
 
 namespace {
 
-// Gmin and source stepping announce themselves with these words too, so a deck that
-// needs either fails here and must be given a better start. So does a transient op,
-// ngspice's last resort: with both steppings turned off, the mult8 cluster at 0.375 V
+// Stepping other than completed dynamic gmin stepping fails here, and so does a transient
+// op, ngspice's last resort: with both steppings turned off, the mult8 cluster at 0.375 V
 // ended one "successfully" at -40 nA, where Newton alone gives +15 pA.
 constexpr std::array<std::string_view, 11> failure_words = {
     "error", "singular matrix", "timestep too small", "failed", "no convergence", "aborted",
@@ -31,8 +30,8 @@ bool completed_gmin_stepping(std::string_view line) {
   return line == "Note: Starting dynamic gmin stepping" || line == "Note: Dynamic gmin stepping completed";
 }
 
-std::string failure_reason(std::string_view line, bool allow_gmin_stepping) {
-  if (allow_gmin_stepping && completed_gmin_stepping(line)) return {};
+std::string failure_reason(std::string_view line) {
+  if (completed_gmin_stepping(line)) return {};
 
   std::string_view body;
   if (line.rfind("stdout ", 0) == 0 || line.rfind("stderr ", 0) == 0)

@@ -15,6 +15,7 @@
 #include <sstream>
 
 #include <ngspice/sharedspice.h>
+#include <nlohmann/json.hpp>
 
 #include "ngspice/scan.h"
 
@@ -150,7 +151,6 @@ struct Child {
   std::vector<std::string> failures;
   std::vector<std::string> banner;
   bool exited = false;
-  bool allow_gmin_stepping = false;
   std::vector<std::string> gmin_stepped;
   std::string last_alter;
 };
@@ -160,9 +160,9 @@ Child* child = nullptr;
 int on_char(char* text, int, void*) {
   std::string line(text ? text : "");
   if (child->command.empty() && child->analyses.empty()) child->banner.push_back(line);
-  if (child->allow_gmin_stepping && completed_gmin_stepping(line) && line.find("completed") != std::string::npos)
+  if (completed_gmin_stepping(line) && line.find("completed") != std::string::npos)
     child->gmin_stepped.push_back(child->last_alter.empty() ? child->command : child->last_alter + "; " + child->command);
-  if (auto reason = failure_reason(line, child->allow_gmin_stepping); !reason.empty())
+  if (auto reason = failure_reason(line); !reason.empty())
     child->failures.push_back((child->command.empty() ? std::string("load") : child->command) + ": " + reason);
   return 0;
 }
@@ -197,9 +197,8 @@ bool send(const std::string& line) {
   return ngSpice_Command(buffer.data()) == 0;
 }
 
-[[noreturn]] void child_main(int fd, const std::string* deck_text, bool allow_gmin_stepping) {
+[[noreturn]] void child_main(int fd, const std::string* deck_text) {
   Child state;
-  state.allow_gmin_stepping = allow_gmin_stepping;
   child = &state;
   json reply;
   try {
@@ -253,7 +252,7 @@ bool send(const std::string& line) {
   _exit(state.exited ? 2 : 0);
 }
 
-json in_child(const std::string* deck_text, bool allow_gmin_stepping, const std::string& label) {
+json in_child(const std::string* deck_text, const std::string& label) {
   check_interrupted();
   std::unique_lock<std::mutex> fork_lock(forking);
   int pipe_fds[2];
@@ -271,7 +270,7 @@ json in_child(const std::string* deck_text, bool allow_gmin_stepping, const std:
     std::signal(SIGINT, SIG_DFL);
     if (::prctl(PR_SET_PDEATHSIG, SIGKILL) != 0 || ::getppid() != parent) _exit(4);
     ::close(pipe_fds[0]);
-    child_main(pipe_fds[1], deck_text, allow_gmin_stepping);
+    child_main(pipe_fds[1], deck_text);
   }
   std::atomic<pid_t>* slot = nullptr;
   for (auto& candidate : running_workers) {
@@ -342,14 +341,14 @@ json in_child(const std::string* deck_text, bool allow_gmin_stepping, const std:
 
 }  // namespace
 
-Outcome run(const std::string& deck_text, bool allow_gmin_stepping, const std::string& label) {
-  return in_child(&deck_text, allow_gmin_stepping, label).at("outcome").get<Outcome>();
+Outcome run(const std::string& deck_text, const std::string& label) {
+  return in_child(&deck_text, label).at("outcome").get<Outcome>();
 }
 
 const std::string& library_version() {
   static const std::string version = [] {
     std::string found;
-    const json reply = in_child(nullptr, false, "");
+    const json reply = in_child(nullptr, "");
     for (const auto& line : reply.at("banner")) {
       auto text = line.get<std::string>();
       if (auto at = text.find("ngspice-"); at != std::string::npos && found.empty()) found = text.substr(at);

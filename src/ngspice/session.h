@@ -5,7 +5,7 @@
 #include <string>
 #include <vector>
 
-#include <nlohmann/json.hpp>
+#include <nlohmann/json_fwd.hpp>
 
 namespace opgate::ngspice {
 
@@ -60,7 +60,7 @@ SplitDeck split_deck(const std::string& text);
 // naming the command and the message when any line fails or the child ends badly.
 // The worker dies with this process. A label prints a line on stderr as the worker
 // starts, with its pid, and as it ends, with its wall time.
-Outcome run(const std::string& deck_text, bool allow_gmin_stepping = false, const std::string& label = "");
+Outcome run(const std::string& deck_text, const std::string& label = "");
 
 // One line on stderr in a single write, so lines of parallel workers do not mix
 void progress(const std::string& line);

@@ -7,6 +7,8 @@
 #include <stdexcept>
 #include <system_error>
 
+#include <nlohmann/json.hpp>
+
 #include "figures.h"
 #include "kit.h"
 

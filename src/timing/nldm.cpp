@@ -9,6 +9,8 @@
 #include <stdexcept>
 #include <thread>
 
+#include <nlohmann/json.hpp>
+
 #include "deck.h"
 #include "kit.h"
 #include "logic.h"
@@ -122,7 +124,7 @@ BenchRun run_bench(const Context& context, const Cell& cell, const std::vector<T
                  {"saves", saves},
                  {"transients", commands}});
   const std::string deck = render_file(context.deck("nldm.sp"), fields);
-  auto simulated = simulate(deck, context.cache, context.root, false, label);
+  auto simulated = simulate(deck, context.cache, context.root, label);
 
   BenchRun run;
   run.key = simulated.key;
@@ -172,7 +174,8 @@ json run_json(const std::string& kind, double slew, const BenchRun& run, size_t 
               {"from_cache", run.from_cache},
               {"transients", transients},
               {"load_seconds", run.outcome.load_seconds},
-              {"run_seconds", run.outcome.run_seconds}};
+              {"run_seconds", run.outcome.run_seconds},
+              {"gmin_stepped", run.outcome.gmin_stepped}};
 }
 
 }  // namespace

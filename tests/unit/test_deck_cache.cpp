@@ -13,9 +13,12 @@
 #include <sstream>
 #include <string>
 
+#include <nlohmann/json.hpp>
+
 #include "cache.h"
 #include "deck.h"
 #include "simulate.h"
+#include "stepping_decks.h"
 
 namespace fs = std::filesystem;
 using namespace opgate;
@@ -161,6 +164,42 @@ TEST_F(DeckFiles, SelfIncludeThrows) {
   EXPECT_THROW(expand_includes(".include loop.spice\n", folder), DeckError);
 }
 
+// Stored text
+
+TEST_F(DeckFiles, StoredTextNamesEachInclude) {
+  write(folder / "models" / "res.spice", "r1 a 0 1k\n");
+  write(folder / "all.lib", ".lib tt\nr2 a 0 1k\n.endl\n.lib ss\nr2 a 0 2k\n.endl\n");
+  const std::string text = "* title\n.include models/res.spice\n.lib all.lib ss\nv1 a 0 1\n.end\n";
+  const auto deck = expand_deck(text, folder);
+
+  EXPECT_EQ(deck.text, expand_includes(text, folder));
+  EXPECT_EQ(deck.stored, "* title\n"
+                         "* include " + (folder / "models" / "res.spice").string() + " sha256 " + sha256_hex("r1 a 0 1k\n") + "\n"
+                         "* include " + (folder / "all.lib").string() + " section ss sha256 " + sha256_hex("r2 a 0 2k\n") + "\n"
+                         "v1 a 0 1\n"
+                         ".end\n");
+}
+
+// The digest covers a nested include's expansion, and only the .lib section taken
+TEST_F(DeckFiles, NestedEditChangesKeyAndStoredText) {
+  write(folder / "kit" / "top.spice", ".include parts/inner.spice\n");
+  write(folder / "kit" / "parts" / "inner.spice", ".lib ../corners.lib tt\n");
+  write(folder / "kit" / "corners.lib", ".lib tt\n.param vth=0.4\n.endl\n.lib ss\n.param vth=0.5\n.endl\n");
+  const std::string text = "* title\n.include kit/top.spice\n.end\n";
+  const auto before = expand_deck(text, folder);
+
+  write(folder / "kit" / "corners.lib", ".lib tt\n.param vth=0.4\n.endl\n.lib ss\n.param vth=0.6\n.endl\n");
+  const auto other_section = expand_deck(text, folder);
+  EXPECT_EQ(cache_key(other_section.text, "ngspice-45"), cache_key(before.text, "ngspice-45"));
+  EXPECT_EQ(other_section.stored, before.stored);
+
+  write(folder / "kit" / "corners.lib", ".lib tt\n.param vth=0.41\n.endl\n.lib ss\n.param vth=0.6\n.endl\n");
+  const auto edited = expand_deck(text, folder);
+  EXPECT_NE(cache_key(edited.text, "ngspice-45"), cache_key(before.text, "ngspice-45"));
+  EXPECT_NE(edited.stored, before.stored);
+  EXPECT_EQ(first_difference(before.stored, edited.stored).rfind("line 2 ", 0), 0u) << first_difference(before.stored, edited.stored);
+}
+
 // Cache key
 
 TEST_F(DeckFiles, KeyFollowsIncludedText) {
@@ -215,9 +254,26 @@ TEST_F(DeckFiles, MalformedKeyThrows) {
 
 TEST_F(DeckFiles, GarbledEntryThrows) {
   Cache cache(folder);
-  write(folder / "aa" / (key_a + ".json"), "{\"deck\": \"deck\", \"res");
+  write(folder / "aa" / (key_a + ".json"), "{\"stored_deck\": \"deck\", \"res");
   EXPECT_THROW(cache.find(key_a, "deck"), CacheError);
-  write(folder / "aa" / (key_a + ".json"), "{\"deck\": \"deck\"}");
+  write(folder / "aa" / (key_a + ".json"), "{\"stored_deck\": \"deck\"}");
+  EXPECT_THROW(cache.find(key_a, "deck"), CacheError);
+}
+
+// An entry of the earlier format holds the expanded deck under "deck"
+TEST_F(DeckFiles, EarlierFormatIsRefused) {
+  Cache cache(folder);
+  cache.store(key_a, "deck", {{"current", 1e-14}});
+  const auto path = folder / "aa" / (key_a + ".json");
+  auto entry = nlohmann::json::parse(std::ifstream(path));
+  entry["deck"] = entry["stored_deck"];
+  entry.erase("stored_deck");
+  write(path, entry.dump());
+
+  const std::string error = error_of([&] { cache.find(key_a, "deck"); });
+  EXPECT_NE(error.find(key_a), std::string::npos) << error;
+  EXPECT_NE(error.find("earlier format"), std::string::npos) << error;
+  EXPECT_NE(error.find("remove " + folder.string() + " and"), std::string::npos) << error;
   EXPECT_THROW(cache.find(key_a, "deck"), CacheError);
 }
 
@@ -252,7 +308,7 @@ TEST_F(DeckFiles, EditedDigitIsRefused) {
 
 TEST_F(DeckFiles, EntryWithoutChecksumIsRefused) {
   Cache cache(folder);
-  write(folder / "aa" / (key_a + ".json"), R"({"deck": "deck", "result": {"current": 1e-14}})");
+  write(folder / "aa" / (key_a + ".json"), R"({"stored_deck": "deck", "result": {"current": 1e-14}})");
   const std::string error = error_of([&] { cache.find(key_a, "deck"); });
   EXPECT_NE(error.find(key_a), std::string::npos) << error;
   EXPECT_THROW(cache.find(key_a, "deck"), CacheError);
@@ -299,6 +355,15 @@ TEST(CacheDifference, FirstLineInBothOrders) {
   EXPECT_LT(cut.size(), 100u) << cut;
 }
 
+// Both sides of a long line are shown from just before their first difference
+TEST(CacheDifference, LongLineShowsTheChange) {
+  const std::string path = "* include /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice section tt sha256 ";
+  const std::string said = first_difference(path + "0123abcd\n", path + "0123ef01\n");
+  EXPECT_NE(said.find("0123abcd\""), std::string::npos) << said;
+  EXPECT_NE(said.find("0123ef01\""), std::string::npos) << said;
+  EXPECT_LT(said.size(), 120u) << said;
+}
+
 // Runs through the cache
 
 namespace {
@@ -327,10 +392,91 @@ TEST_F(DeckFiles, SimulateRunsOnceThenFinds) {
   EXPECT_EQ(second.key, first.key);
   EXPECT_NEAR(second.outcome.analysis("op").vectors.at("out").at(0), 2.0, 1e-9);
 
-  auto permissive = simulate(divider, cache, folder, true);
-  EXPECT_FALSE(permissive.from_cache);
-  EXPECT_NE(permissive.key, first.key);
-  EXPECT_EQ(files_named(".json").size(), 2u);
+  EXPECT_EQ(first.key, cache_key(expand_includes(divider, folder), ngspice::library_version()));
+  EXPECT_EQ(files_named(".json").size(), 1u);
+}
+
+// Entries without model text
+
+namespace {
+
+// A model file with a marker line and 100 kB of comment, and a diode deck that includes it
+std::string diode_deck(const fs::path& models) {
+  write(models, "* marker 5e1f model text\n" + std::string(100000, '*') + "\n.model dmod d is=1e-14\n");
+  return "* diode\n.include " + models.string() + "\nv1 in 0 dc 5\nr1 in a 1k\nd1 a 0 dmod\n.save v(a)\n.control\nop\n.endc\n.end\n";
+}
+
+}  // namespace
+
+TEST_F(DeckFiles, EntryHoldsNoIncludedText) {
+  Cache cache(folder / "cache");
+  const auto models = folder / "models" / "diode.spice";
+  const std::string deck = diode_deck(models);
+  const auto run = simulate(deck, cache, folder);
+  ASSERT_FALSE(run.from_cache);
+
+  const std::string entry = read_all(cache.entry(run.key));
+  EXPECT_EQ(entry.find("marker 5e1f"), std::string::npos);
+  EXPECT_NE(entry.find(models.string()), std::string::npos) << entry;
+  EXPECT_NE(entry.find("sha256 " + sha256_hex(read_all(models))), std::string::npos) << entry;
+  EXPECT_LT(entry.size(), 4000u);
+  EXPECT_TRUE(simulate(deck, cache, folder).from_cache);
+}
+
+TEST_F(DeckFiles, EditedIncludeChangesKeyOfRun) {
+  Cache cache(folder / "cache");
+  const auto models = folder / "models" / "diode.spice";
+  const std::string deck = diode_deck(models);
+  const auto first = simulate(deck, cache, folder);
+
+  write(models, read_all(models) + ".param unused=1\n");
+  const auto edited = simulate(deck, cache, folder);
+  EXPECT_FALSE(edited.from_cache);
+  EXPECT_NE(edited.key, first.key);
+}
+
+// An entry whose stored text names another digest under the same key is refused, naming
+// the entry and the include line.
+TEST_F(DeckFiles, StoredTextDifferenceIsRefused) {
+  Cache cache(folder / "cache");
+  const auto models = folder / "models" / "diode.spice";
+  const std::string deck = diode_deck(models);
+  const auto run = simulate(deck, cache, folder);
+
+  const std::string digest = sha256_hex(read_all(models));
+  auto entry = nlohmann::json::parse(read_all(cache.entry(run.key)));
+  std::string stored = entry.at("stored_deck");
+  ASSERT_NE(stored.find(digest), std::string::npos) << stored;
+  stored.replace(stored.find(digest), 64, std::string(64, digest[0] == '0' ? '1' : '0'));
+  entry["stored_deck"] = stored;
+  write(cache.entry(run.key), entry.dump());
+
+  const std::string error = error_of([&] { simulate(deck, cache, folder); });
+  EXPECT_NE(error.find(run.key), std::string::npos) << error;
+  EXPECT_NE(error.find("line 2"), std::string::npos) << error;
+  EXPECT_NE(error.find(digest.substr(0, 16)), std::string::npos) << error;
+  EXPECT_THROW(simulate(deck, cache, folder), CacheError);
+}
+
+// One stepping rule for every deck
+
+TEST_F(DeckFiles, GminSteppedRunIsCachedWithItsPoints) {
+  Cache cache(folder / "cache");
+  const auto first = simulate(test::two_diodes(true), cache, folder);
+  const std::vector<std::string> points{"op", "alter v1 dc=4; op"};
+  EXPECT_EQ(first.outcome.gmin_stepped, points);
+  EXPECT_NEAR(first.outcome.analysis("op").vectors.at("a").at(0), 1.376830, 1e-6);
+
+  const auto second = simulate(test::two_diodes(true), cache, folder);
+  EXPECT_TRUE(second.from_cache);
+  EXPECT_EQ(second.outcome.gmin_stepped, points);
+}
+
+TEST_F(DeckFiles, FailedGminSteppingIsNeverCached) {
+  Cache cache(folder / "cache");
+  EXPECT_THROW(simulate(test::cusp, cache, folder), ngspice::SimulationError);
+  EXPECT_TRUE(files_named(".json").empty());
+  EXPECT_TRUE(files_named(".sp").empty());
 }
 
 TEST_F(DeckFiles, FailedRunLeavesNoEntry) {

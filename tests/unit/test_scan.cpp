@@ -27,23 +27,23 @@ TEST(ScanFailure, ReasonIsTheLineBody) {
   EXPECT_EQ(failure_reason("stderr Error: unknown subckt"), "Error: unknown subckt");
 }
 
-TEST(ScanGmin, StartingGminStepping) {
+TEST(ScanGmin, CompletedGminSteppingPasses) {
   const std::string start = "stdout Note: Starting dynamic gmin stepping";
   const std::string done = "stdout Note: Dynamic gmin stepping completed";
-  EXPECT_NE(failure_reason(start), "");
-  EXPECT_NE(failure_reason(done), "");
-  EXPECT_EQ(failure_reason(start, true), "");
-  EXPECT_EQ(failure_reason(done, true), "");
+  EXPECT_EQ(failure_reason(start), "");
+  EXPECT_EQ(failure_reason(done), "");
+  EXPECT_EQ(failure_reason("stderr Note: Dynamic gmin stepping completed"), "");
   EXPECT_TRUE(completed_gmin_stepping(start));
   EXPECT_TRUE(completed_gmin_stepping(done));
 }
 
-TEST(ScanGmin, FailedSteppingFailsEvenWhenAllowed) {
-  for (const char* line : {"stdout Warning: Dynamic gmin stepping failed", "stdout Note: Starting source stepping",
-                           "stdout Note: Starting true gmin stepping", "stdout Warning: source stepping failed",
+// What batch ngspice 45 prints after dynamic gmin stepping fails, in order
+TEST(ScanGmin, FailedSteppingFails) {
+  for (const char* line : {"stdout Warning: Dynamic gmin stepping failed", "stdout Note: Starting true gmin stepping",
+                           "stdout Warning: True gmin stepping failed",
+                           "stdout Note: Starting source stepping", "stdout Warning: source stepping failed",
                            "stdout Note: Transient op started", "stdout Note: Transient op finished successfully"}) {
-    EXPECT_NE(failure_reason(line, true), "") << line;
-    EXPECT_NE(failure_reason(line, false), "") << line;
+    EXPECT_NE(failure_reason(line), "") << line;
     EXPECT_FALSE(completed_gmin_stepping(line)) << line;
   }
 }
@@ -57,7 +57,7 @@ TEST(ScanGmin, OnlyTheExactLinesCount) {
 TEST(ScanGarbled, LineWithoutPrefixFails) {
   EXPECT_NE(failure_reason("Doing analysis at TEMP = 25"), "");
   EXPECT_NE(failure_reason("stdoutDoing analysis at TEMP = 25"), "");
-  EXPECT_NE(failure_reason("Note: Starting dynamic gmin stepping", true), "");
+  EXPECT_NE(failure_reason("Note: Starting dynamic gmin stepping"), "");
   EXPECT_NE(failure_reason(""), "");
 }
 

@@ -6,8 +6,11 @@
 #include <functional>
 #include <string>
 
+#include <nlohmann/json.hpp>
+
 #include "leakage.h"
 #include "ngspice/session.h"
+#include "stepping_decks.h"
 
 using namespace opgate;
 using ngspice::SimulationError;
@@ -145,6 +148,34 @@ TEST(SessionRun, LibraryVersion) {
   const std::string& version = ngspice::library_version();
   EXPECT_NE(version.find("ngspice-45"), std::string::npos) << version;
   EXPECT_EQ(&version, &ngspice::library_version());
+}
+
+// Stepping
+
+// A cold start reaches each op by completed gmin stepping: the run gives Newton's figures,
+// within vntol, and names both points, the second by its alter.
+TEST(SessionStepping, CompletedGminSteppingGivesFigureAndPoint) {
+  const auto newton = ngspice::run(test::two_diodes(false));
+  EXPECT_TRUE(newton.gmin_stepped.empty());
+
+  const auto stepped = ngspice::run(test::two_diodes(true));
+  EXPECT_EQ(stepped.gmin_stepped, (std::vector<std::string>{"op", "alter v1 dc=4; op"}));
+  for (int point : {0, 1}) {
+    const double expected = newton.analysis("op", point).vectors.at("a").at(0);
+    EXPECT_NEAR(stepped.analysis("op", point).vectors.at("a").at(0), expected, 1e-6) << point;
+  }
+  EXPECT_NEAR(stepped.analysis("op").vectors.at("a").at(0), 1.376830, 1e-6);
+  EXPECT_NEAR(stepped.analysis("op", 1).vectors.at("a").at(0), 1.360445, 1e-6);
+}
+
+// Gmin stepping fails on the cusp, source stepping after it fails too, and the transient op
+// ends "successfully". The run must throw and name the failed stepping.
+TEST(SessionStepping, FailedGminSteppingGivesNoFigure) {
+  const std::string error = error_of([] { ngspice::run(test::cusp); });
+  EXPECT_NE(error.find("op: Warning: Dynamic gmin stepping failed"), std::string::npos) << error;
+  EXPECT_NE(error.find("Starting source stepping"), std::string::npos) << error;
+  EXPECT_NE(error.find("Transient op"), std::string::npos) << error;
+  EXPECT_THROW(ngspice::run(test::cusp), SimulationError);
 }
 
 // Picking an analysis

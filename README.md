@@ -9,7 +9,7 @@ The leakage method, its decks and where it departs from the plan are in [doc/met
 The machine image provides ngspice 45 with libngspice in /usr/local, Yosys, OpenSTA (`sta`), the sky130A kit under `$PDK_ROOT` (default /opt/pdk) and `signoff`. The libraries are Debian packages:
 
 ```
-apt-get install cmake pkg-config libeigen3-dev libgtest-dev nlohmann-json3-dev libtomlplusplus-dev libcli11-dev libssl-dev python3-matplotlib
+apt-get install cmake ninja-build ccache pkg-config libeigen3-dev libgtest-dev nlohmann-json3-dev libtomlplusplus-dev libcli11-dev libssl-dev python3-matplotlib
 ```
 
 Characterise the six cells of the specification (a2111oi_1, ebufn_4, fa_1, mux2i_2, nor3b_4, xnor2_1) at tt and write `build/lib/tt/opgate_tt.lib` with the cells that pass. At tt the kit comparison leaves out all but fa_1 and mux2i_2 (see `reports/kit_leakage_tt.md`):
@@ -20,17 +20,19 @@ make lib
 
 Make runs `JOBS` workers at once (2 unless given), so `make lib JOBS=8` uses eight cores without `-j`. Each step prints a line on stderr as it starts and as it ends, with its wall time and the pid of its ngspice worker. `make lib` on a fresh clone at commit f74ca4c, pinned to two cores with the default `JOBS=2`, took 275 s of wall time on 2026-12-20: 107 s to build the binary and 168 s to characterise the six cells, of which a2111oi_1 alone took 168 s in one worker.
 
-Run every test (unit tests, the mapping of a small design onto the written library, the command-line cases in `tests/cli/` and the leakage replay):
+The binary is built with Ninja at `-Og -g1`, because its own time is spent in parsing and bookkeeping while ngspice does the work. Objects go through ccache, whose folder is `build/ccache` in the tree, with paths taken relative to the tree and the build folder left out of the hash. A copy of the built tree in another folder, which signoff makes for each fault, therefore compiles only the units that differ, and the progress line of the build says how many units were compiled and how many came from ccache.
+
+Run every test (unit tests, the mapping of a small design onto the written library, the command-line cases in `tests/cli/`, the report and pending-list cases, a fault copy of the built tree and the leakage replay):
 
 ```
 make test
 ```
 
-`.ci/run` installs the packages, runs `make test`, then `signoff run signoff/opgate.toml` and `signoff run signoff/wakeup.toml`.
+`.ci/run` installs the packages, runs `make test`, checks `signoff/pending` with `scripts/check_pending.py`, then runs `signoff run` on every configuration in `signoff/` (today `cluster.toml` and `opgate.toml`) and prints the time of each part.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of the machine image. `signoff run signoff/opgate.toml` re-simulates the written library and judges the figures that `opgate bench leakage` prints against the locked limits in `signoff/opgate.limits.toml`. `signoff run signoff/wakeup.toml` judges what `opgate bench wakeup` prints against `signoff/wakeup.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. Items not built yet or not met are listed in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off command of the machine image. `signoff run signoff/opgate.toml` re-simulates the written library and judges the figures that `opgate bench leakage` prints against the locked limits in `signoff/opgate.limits.toml`. `signoff run signoff/cluster.toml` judges what `opgate bench cluster` prints against `signoff/cluster.limits.toml`. The limits files are locked, one for each part of the specification (cluster, switches, wakeup, paths and regress besides the library), and a configuration comes with its part. Each configuration carries the scope in its name (`cluster-ci`, and `-D scope=release` at a release). Only a last line of `SIGNOFF PASS` is signed off. Items not built yet or not met are listed in `signoff/pending`, which CI prints. `scripts/check_pending.py` fails CI when a row there names an accuracy check (signoff's `arcs` and `reference`, and the rows leakage_fit, kit_leakage_median, cluster_leakage, r1, timed_paths and baseline_drift), because such a gate must pass, or its cell, arc or corner must be left out under `left_out:`.
 
 ## Commands
 
@@ -42,13 +44,13 @@ The project needs `signoff`, the sign-off command of the machine image. `signoff
 | `opgate liberty CORNER CELL...` | leaves out cells that fail the leakage rules or, at tt, the 25% kit timing median, writes the header and cell fragments under `build/lib/CORNER/` |
 | `opgate bench leakage` | prints the figures of the leakage rows as `name = value` |
 | `opgate cluster CORNER --netlist F --top T --vector a=0xA5,b=0x3C` | logic evaluation, state census, load capacitance and summed leakage of a mapped netlist (see [doc/cluster.md](doc/cluster.md)) |
-| `opgate bench wakeup [--jobs N]`, `make cluster` | census, summed profile, direct DC run and replay of mult8 for the three fixed vectors, printing `leakage_error_pct` (see [doc/cluster_direct.md](doc/cluster_direct.md)) |
+| `opgate bench cluster [--scope ci\|release] [--jobs N]`, `make cluster` | census, summed profile, direct DC run and replay of mult8 for the three fixed vectors, printing `leakage_error_pct` (see [doc/cluster_direct.md](doc/cluster_direct.md)) |
 | `opgate check-leakage CORNER` | every `leakage_power` of the written Liberty against a fresh operating point |
 | `make report`, `make kit-report`, `make timing-report` | `reports/leakage_tt.md`, `reports/kit_leakage_tt.md` and `reports/kit_timing_tt.md`, each kit report with its histogram |
 
 A cell is named by its short name (`fa_1`) or the kit's full one (`sky130_fd_sc_hd__fa_1`). Before anything runs, the catalog is checked against the kit netlist's `.subckt` ports (names and order), and every function against the cell's input pins. A command that fails, or is stopped by SIGTERM or SIGINT, leaves the outputs of the previous run as they were, and its ngspice worker ends with it.
 
-Results of ngspice runs are kept in `build/cache`, keyed by the deck text with every include expanded and the libngspice version. Each entry holds the SHA-256 of its result, and an entry that fails it, or whose stored deck differs from the current one, is refused with a one-line message naming the file. Remove that file and run again. A run holds a lock on its key, so two processes that need the same deck simulate it once. The rendered deck of each finished run is kept in `build/cache/decks/KEY.sp` and runs in batch ngspice as it is.
+Results of ngspice runs are kept in `build/cache`, keyed by the deck text with every include expanded and the libngspice version. An entry stores the deck's own text with each include line replaced by the included file's path and the SHA-256 of its expansion, so no entry holds the 2 MB model file. Each entry holds the SHA-256 of its result, and an entry that fails it, or whose stored deck differs from the current one, is refused with a one-line message naming the file. Remove that file and run again. A run holds a lock on its key, so two processes that need the same deck simulate it once. The rendered deck of each finished run is kept in `build/cache/decks/KEY.sp` and runs in batch ngspice as it is.
 
 ## Committed samples
 

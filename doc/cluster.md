@@ -18,7 +18,7 @@ CL is the sum of the input capacitance of every cell pin in the cluster, tied pi
 
 `decks/cluster_leakage.sp` holds one instance of the kit's subcircuit per mapped instance. VPWR and VPB sit on an ideal rail source, and VGND and VNB return to ground through a 0 V source. Constants and every primary input bit are tied to the rail (1) or ground (0) as the vector sets them, so their pin charge and gate current flow as in the cell decks. The rail is set to each of the 44 unseen points of the cell fits (the 36 midpoints and the 8 seeded points) by `alter`, an `op` runs at each from a cold start, and every net voltage is read. `decks/cluster_replay.sp` then holds each instance alone with its pins at those voltages, and the leakage is the current into every pin above half the rail. Why the cluster deck's own source currents are not used, and what the runs cost, is in [cluster_direct.md](cluster_direct.md).
 
-The method's domain is the set of rail voltages at which every net of the cluster sits within n vT ln(1.05) of its logic level (n = 1.5, 1.88 mV at 25 C). Points at or above the lowest such voltage are held to 5% (`cluster.leakage_error_pct`, the worst over the vectors and points), and points below it are printed with their error and listed as outside the domain. `opgate bench wakeup` runs the three fixed vectors and writes `build/cluster/CORNER/mult8_leakage.json`; `make cluster-report` turns it into `reports/cluster_tt.md` with its plot. CI runs the bench through `signoff run signoff/wakeup.toml`.
+The method's domain is the set of rail voltages at which every net of the cluster sits within n vT ln(1.05) of its logic level (n = 1.5, 1.88 mV at 25 C). Points at or above the lowest such voltage are held to 5% (`cluster.leakage_error_pct`, the worst over the vectors and points), and points below it are printed with their error and listed as outside the domain. `opgate bench cluster` runs the three fixed vectors and writes `build/cluster/CORNER/mult8_leakage.json`, and `make cluster-report` turns it into `reports/cluster_tt.md` with its plot. CI runs the bench through `signoff run signoff/cluster.toml`, which includes the locked `signoff/cluster.limits.toml`.
 
 | vector | distinct fa_1 states | domain floor | worst error inside the domain | at |
 |---|---|---|---|---|

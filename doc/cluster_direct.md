@@ -15,15 +15,15 @@ Every mapped instance becomes one instance of the kit subcircuit, with its pins 
 | driven net | node `n<bit>` |
 | output left open | node `x<instance>_<pin>` |
 
-Inputs and constants sit on the rail or on `vss` rather than on sources of their own, so their gate and junction currents flow as in the cell decks. The options are the run's option string (the baseline is `reltol=1e-4 abstol=1e-15 gmin=1e-17 itl1=1000 itl2=1000 method=trap`) plus `.option klu`. The control block runs `alter vrail dc=V` and `op` at each rail voltage that it is given, and each op saves every net and both source currents. `opgate bench wakeup` gives each vector's 44 unseen points (the 36 midpoints and the 8 seeded points) to two decks, alternate points to each, so that three vectors spread evenly over two workers.
+Inputs and constants sit on the rail or on `vss` rather than on sources of their own, so their gate and junction currents flow as in the cell decks. The options are the run's option string (the baseline is `reltol=1e-4 abstol=1e-15 gmin=1e-17 itl1=1000 itl2=1000 method=trap`) plus `.option klu`. The control block runs `alter vrail dc=V` and `op` at each rail voltage that it is given, and each op saves every net and both source currents. `opgate bench cluster` gives each vector's 44 unseen points (the 36 midpoints and the 8 seeded points) to two decks, alternate points to each, so that three vectors spread evenly over two workers.
 
-Completed dynamic gmin stepping is accepted, as in the cell decks, and `outcome.gmin_stepped` names each point that needed it by its `alter`. A transient op, ngspice's last resort after both steppings, counts as a failure, as does any other failure of the run.
+Completed dynamic gmin stepping is accepted, as in every deck kind, and `outcome.gmin_stepped` names each point that needed it by its `alter`. Failed gmin stepping, source stepping and a transient op, ngspice's last resort after both steppings, count as failures, as does any other failure of the run.
 
 ## Readout
 
 The cluster's leakage is the current that crosses from the nodes above half the rail to the nodes below it. We read it from a second deck, `decks/cluster_replay.sp`, which holds every instance alone with each pin that is not at ground on its own source. At each point the sources take the voltages that the cluster run solved (the rail for VPWR, VPB and high ties). The leakage is the current that the sources drive into all pins above half the rail (`high_side_current()`). Current that enters one high pin and leaves by another, such as an on pfet's share of the microvolts of error in the solved net voltages, cancels. Because no node joins two instances, KLU factors each instance as its own block, and the pin currents are as precise as in a cell deck. The replay costs about half as much as the direct run (see the table below).
 
-We read it this way because both source currents of the cluster deck carry solver error. Each sky130 transistor has `rbodymod=1`, with three body nodes and 50 ohm body resistors, so the rail node ties to the body networks of 1680 pfets and `vss` to those of 1680 nfets. We did not pin the mechanism down. The source currents move with the solver and with the start while the node voltages agree within a microvolt, and a probe without the body resistors (below) removed most of it, so we take it to be rounding across those 20 mS conductances. For a = 0xA5 and b = 0x3C:
+We read it this way because both source currents of the cluster deck carry error that the node voltages do not. Solver tolerance is not the cause: a review's own decks ran the whole mult8 deck with abstol 1e-18 and 1e-20 and reltol 1e-6, and the rail source's reading did not move in its first 12 digits (25.84 pA at 1.025 V, where the ground source read 20.61 pA and the summed profile 20.62 pA). Each sky130 transistor has `rbodymod=1`, with three body nodes and 50 ohm body resistors, so the rail node ties to the body networks of 1680 pfets and `vss` to those of 1680 nfets. We did not pin the mechanism down. The source currents move with the solver and with the start while the node voltages agree within a microvolt, and a probe without the body resistors (below) removed most of it, so we take it to be rounding across those 20 mS conductances. For a = 0xA5 and b = 0x3C:
 
 | rail | readout | KLU | sparse | sum of single-cell currents |
 |---|---|---|---|---|

@@ -73,11 +73,11 @@ The option string of every run is `reltol=1e-4 abstol=1e-15 gmin=1e-17 itl1=1000
 |---|---|---|---|
 | baseline gmin | 1e-15 S | 1e-17 S | xnor2_1 with A = B = 0 drew 0.2492 pA at gmin 1e-15, 0.2414 pA at 1e-17 and 0.2409 pA at 1e-19 (batch ngspice probe, tt, 25 C), so the 1% gmin rule would have failed this state at 1e-15 and passes it at 1e-17 (0.23%) |
 | iteration limits | ngspice defaults | itl1=1000, itl2=1000 | with the defaults, the fa_1 sweep needed gmin stepping at 22 of its 81 points, with 1000 at none of the training points |
-| gmin stepping in leakage decks | a failure | a completed dynamic gmin stepping is accepted, and the command it ran at is listed in the result (`gmin_stepped`) and the report; any other stepping message, or stepping that fails, is still a failure | Newton from a cold start fails at a few low rail voltages for fa_1. A batch probe traced one such point (0.025 V) to the state !A&B&!CIN, whose stack nodes sit between two off devices. Which points fail changes with any option (rshunt, reltol, sweep step or direction), while ngspice's dynamic gmin stepping ends with a Newton solve at the deck's own gmin. The run of 2026-12-20 stepped once, at the unseen point 0.375 V of fa_1. The pin-capacitance decks keep the strict rule. |
+| gmin stepping | a failure | one rule for every deck kind: a completed dynamic gmin stepping is accepted, and the command it ran at is listed in the result (`gmin_stepped`) and the report; stepping that fails, any source stepping and a transient op fail the point | Newton from a cold start fails at a few low rail voltages for fa_1. A batch probe traced one such point (0.025 V) to the state !A&B&!CIN, whose stack nodes sit between two off devices. Which points fail changes with any option (rshunt, reltol, sweep step or direction), while ngspice's dynamic gmin stepping ends with a Newton solve at the deck's own gmin. The architecture now takes the same rule. |
 | unseen points | a second DC sweep | one operating point each | the midpoint sweep's cold first point at 0.025 V needed gmin stepping for fa_1 |
 | model loading | `.lib sky130.lib.spice tt` | the lines of section tt, with whole paths | ngspice read the whole combined file for `.lib` (8.3 s per load against 0.6 s) |
 
-Each ngspice session runs in a child process of its own: the child calls ngSpice_Init once, sets `ngbehavior=hsa`, `ng_nomodcheck`, `num_threads=1` and `norefvalue`, loads the deck with ngSpice_Circ and sends its control lines with ngSpice_Command. Results come back through SendData per analysis. SendChar lines are scanned, and a line with "error", "singular matrix", "timestep too small", "failed", "no convergence", "aborted", "no such command", "not found" or a stepping message (as above) fails the run, as does a line without its stdout or stderr prefix. A failed run gives no figure, is not cached and makes the command exit non-zero.
+Each ngspice session runs in a child process of its own: the child calls ngSpice_Init once, sets `ngbehavior=hsa`, `ng_nomodcheck`, `num_threads=1` and `norefvalue`, loads the deck with ngSpice_Circ and sends its control lines with ngSpice_Command. Results come back through SendData per analysis. SendChar lines are scanned, and a line with "error", "singular matrix", "timestep too small", "failed", "no convergence", "aborted", "no such command", "not found", a stepping message other than the two lines of a completed dynamic gmin stepping, or a transient op fails the run, as does a line without its stdout or stderr prefix. A failed run gives no figure, is not cached and makes the command exit non-zero.
 
 ## Results
 
