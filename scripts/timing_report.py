@@ -84,6 +84,20 @@ def main():
                 fail(f"{path.name} has an arc to {arc['output']}, which is not among its outputs")
         for item in timing["runs"]:
             need(item, ("kind", "from_cache", "transients", "load_seconds", "run_seconds"), f"{path.name} run")
+        check = need(timing, ("between_points",), path.name)["between_points"]
+        need(check, ("rounds", "tables", "passed", "wall_seconds"), f"{path.name} between_points")
+        if not isinstance(check.get("added"), list):
+            fail(f"{path.name} between_points has no list of added points")
+        if len(check["tables"]) != len(KINDS) * len(timing["arcs"]):
+            fail(f"{path.name} between_points has {len(check['tables'])} tables for {len(timing['arcs'])} arcs")
+        for entry in check["tables"]:
+            need(entry, ("table", "before", "after"), f"{path.name} between_points table")
+            for when in ("before", "after"):
+                need(entry[when], ("slew", "load", "table_value", "ngspice", "error", "over_bound"), f"{path.name} {entry['table']} {when}")
+        for entry in check["added"]:
+            need(entry, ("round", "axis", "between", "table", "centre", "slew_edge_over_bound", "load_edge_over_bound"),
+                 f"{path.name} added point")
+            need(entry, ("slew",) if entry["axis"] == "slew" else ("loads",), f"{path.name} added point")
         timed[name] = timing
 
     if not kit_path.is_file():
@@ -150,24 +164,77 @@ def main():
               "The histogram is drawn by scripts/plot_timing.py from the table medians of the written cells. The dotted "
               f"line marks {LIMIT_PCT}%, the limit that the median rule applies to all points of a cell together.", ""]
 
+    # Between grid points
+    lines += ["## Between grid points", "",
+              "Every table is also run at the centre of every cell of its grid, where slew and load sit at the arithmetic "
+              "midpoints of their intervals, and its bilinear value there must lie within 5% or 2 ps, whichever is larger, "
+              "of ngspice. Where a centre misses, the cell's midpoints of its slew edges and of its load edges are run too, "
+              "and the axis whose edge midpoint misses more gains that interval's midpoint (both axes when both edges miss), "
+              "for every table of the cell. The check then runs again on the new cells, for at most three rounds of "
+              "added points. Errors are table minus ngspice, and the share is |error| over the bound.", ""]
+    lines += ["| cell | base grid | final grid | rounds | centres run | passed |", "|---|---|---|---|---|---|"]
+    for name, timing in timed.items():
+        check = timing["between_points"]
+        first, last = check["rounds"][0], check["rounds"][-1]
+        lines.append(f"| {name} | {first['slews']} x {first['loads']} | {last['slews']} x {last['loads']} | {len(check['rounds'])} | "
+                     f"{sum(entry['centres_run'] for entry in check['rounds'])} | {'yes' if check['passed'] else 'no'} |")
+    lines += ["", "### Added points", ""]
+    added = [(name, entry) for name, timing in timed.items() for entry in timing["between_points"]["added"]]
+    if added:
+        lines += ["| cell | round | axis | point | between | for | centre error ps (share) | slew edge share | load edge share |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        for name, entry in added:
+            if entry["axis"] == "slew":
+                point = f"{entry['slew'] * 1e12:.1f} ps"
+                between = " and ".join(f"{value * 1e12:.1f}" for value in entry["between"]) + " ps"
+            else:
+                point = ", ".join(f"{pin} {load * 1e15:.3f} fF" for pin, load in sorted(entry["loads"].items()))
+                between = " and ".join(", ".join(f"{load * 1e15:.3f}" for _, load in sorted(column.items())) for column in entry["between"]) + " fF"
+            centre = entry["centre"]
+            lines.append(f"| {name} | {entry['round']} | {entry['axis']} | {point} | {between} | {entry['table']} | "
+                         f"{centre['error'] * 1e12:.2f} ({centre['over_bound']:.2f}) | {entry['slew_edge_over_bound']:.2f} | "
+                         f"{entry['load_edge_over_bound']:.2f} |")
+    else:
+        lines.append("No point was added.")
+    lines += ["", "### Worst centre error per table", "",
+              "Before is over the centres of the base grid and after over those of the final grid.", "",
+              "| cell | table | before ps | share | at slew ps, load fF | after ps | share | at slew ps, load fF |",
+              "|---|---|---|---|---|---|---|---|"]
+    for name, timing in timed.items():
+        for entry in timing["between_points"]["tables"]:
+            cells = []
+            for when in ("before", "after"):
+                worst = entry[when]
+                cells.append(f"{worst['error'] * 1e12:.2f} | {worst['over_bound']:.2f} | {worst['slew'] * 1e12:.1f}, {worst['load'] * 1e15:.3f}")
+            lines.append(f"| {name} | {entry['table']} | {cells[0]} | {cells[1]} |")
+    lines.append("")
+
     # Cost
     lines += ["## Cost", "",
-              "Every deck is one ngspice run: the load search at the largest slew, then one deck per slew of the grid. "
+              "Every deck is one ngspice run: the load search at the largest slew, one deck per slew of the grid, and the "
+              "decks of the check between grid points, one per slew of its centres, edge midpoints and added grid points. "
               "Each load runs one rising and one falling transient. An instance edge is one arc at one slew, one load and "
-              "one input direction. Worker seconds are the load and run time that each single-threaded ngspice worker "
-              "measured, so on a machine with more workers than cores they exceed its CPU time. A run taken from the "
-              "cache counts the seconds of the run that filled it.", "",
-              "| cell | decks | from cache | transient analyses | instance edges | worker s |", "|---|---|---|---|---|---|"]
-    totals = [0, 0, 0, 0, 0.0]
+              "one input direction, counted over the final grid. Worker seconds are the load and run time that each "
+              "single-threaded ngspice worker measured, so on a machine with more workers than cores they exceed its CPU "
+              "time. A run taken from the cache counts the seconds of the run that filled it. The check's columns count "
+              "its centre and edge decks and the grid points it added, and its wall time is that of the last run of "
+              "`opgate timing`.", "",
+              "| cell | decks | from cache | transient analyses | instance edges | worker s | check decks | check transients | "
+              "check worker s | check wall s |", "|---|---|---|---|---|---|---|---|---|---|"]
+    totals = [0, 0, 0, 0, 0.0, 0, 0, 0.0, 0.0]
     for name, timing in timed.items():
         runs = timing["runs"]
+        checking = [item for item in runs if item["kind"] in ("centre", "edge") or (item["kind"] == "grid" and item.get("round", 0) > 0)]
         loads = {output["pin"]: len(output["loads"]) for output in timing["outputs"]}
         row = [len(runs), sum(1 for item in runs if item["from_cache"]), sum(2 * item["transients"] for item in runs),
                sum(len(timing["slews"]) * loads[arc["output"]] * 2 for arc in timing["arcs"]),
-               sum(item["load_seconds"] + item["run_seconds"] for item in runs)]
+               sum(item["load_seconds"] + item["run_seconds"] for item in runs),
+               len(checking), sum(2 * item["transients"] for item in checking),
+               sum(item["load_seconds"] + item["run_seconds"] for item in checking), timing["between_points"]["wall_seconds"]]
         totals = [total + value for total, value in zip(totals, row)]
-        lines.append(f"| {name} | {row[0]} | {row[1]} | {row[2]} | {row[3]} | {row[4]:.1f} |")
-    lines += [f"| all | {totals[0]} | {totals[1]} | {totals[2]} | {totals[3]} | {totals[4]:.1f} |", ""]
+        lines.append(f"| {name} | {row[0]} | {row[1]} | {row[2]} | {row[3]} | {row[4]:.1f} | {row[5]} | {row[6]} | {row[7]:.1f} | {row[8]:.1f} |")
+    lines += [f"| all | {totals[0]} | {totals[1]} | {totals[2]} | {totals[3]} | {totals[4]:.1f} | {totals[5]} | {totals[6]} | "
+              f"{totals[7]:.1f} | {totals[8]:.1f} |", ""]
 
     out = root / "reports" / f"kit_timing_{corner}.md"
     out.parent.mkdir(exist_ok=True)

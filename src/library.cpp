@@ -15,6 +15,7 @@
 #include "liberty/writer.h"
 #include "ngspice/session.h"
 #include "replay.h"
+#include "timing/centres.h"
 #include "timing/kit_timing.h"
 
 namespace opgate {
@@ -134,13 +135,16 @@ LibraryBuild write_library(const Context& context, const std::vector<std::string
       }
       kit_timing.push_back({{"cell", name}, {"median_abs_error_pct", against.median_abs_error_pct}, {"points", against.points.size()},
                             {"table_medians_abs_pct", medians}});
-      if (against.median_abs_error_pct > kit_timing_median_limit_pct) {
-        const std::string why = "kit delay and slew median " + format_number(against.median_abs_error_pct) + "% is above " +
-                                format_number(kit_timing_median_limit_pct) + "%";
-        build.left_out.push_back({name, why});
-        left.push_back({{"cell", name}, {"reason", why}});
-        continue;
-      }
+      if (against.median_abs_error_pct > kit_timing_median_limit_pct)
+        reason = "kit delay and slew median " + format_number(against.median_abs_error_pct) + "% is above " +
+                 format_number(kit_timing_median_limit_pct) + "%";
+    }
+    const std::string between = timing::centre_verdict(timing);
+    if (!between.empty()) reason += (reason.empty() ? "" : "; ") + between;
+    if (!reason.empty()) {
+      build.left_out.push_back({name, reason});
+      left.push_back({{"cell", name}, {"reason", reason}});
+      continue;
     }
     for (const auto& arc : timing.at("arcs")) table_sizes.insert({arc.at("cell_rise").size(), arc.at("cell_rise").at(0).size()});
     fragments[name] = liberty::cell(*cell, results, lef_area(context.kit.lef, context.kit_cell(name)), header, &timing);

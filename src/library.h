@@ -30,8 +30,8 @@ nlohmann::json read_results(const std::filesystem::path& path);
 std::string leakage_verdict(const Context& context, const Cell& cell, const nlohmann::json& results,
                             const std::filesystem::path& kit_liberty_file, CellComparison* comparison = nullptr);
 
-// Reads each cell's results, leaves out every cell with a failed state or, at tt, a kit
-// median above the limit, and writes the fragments that make merges into
+// Reads each cell's results, leaves out every cell with a failed state, a table that misses
+// between grid points or, at tt, a kit median above the limit, and writes the fragments that make merges into
 // build/lib/CORNER/opgate_CORNER.lib, with left_out.json beside them.
 LibraryBuild write_library(const Context& context, const std::vector<std::string>& cells, const std::string& made_by);
 

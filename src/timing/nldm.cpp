@@ -2,9 +2,11 @@
 
 #include <algorithm>
 #include <atomic>
+#include <chrono>
 #include <cmath>
 #include <exception>
 #include <functional>
+#include <iterator>
 #include <mutex>
 #include <stdexcept>
 #include <thread>
@@ -16,6 +18,7 @@
 #include "logic.h"
 #include "parallel.h"
 #include "simulate.h"
+#include "timing/centres.h"
 
 namespace opgate::timing {
 
@@ -167,6 +170,9 @@ BenchRun run_bench(const Context& context, const Cell& cell, const std::vector<T
   return run;
 }
 
+// The order of an arc's tables among the values at one point
+constexpr const char* table_kinds[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+
 json run_json(const std::string& kind, double slew, const BenchRun& run, size_t transients) {
   return json{{"kind", kind},
               {"slew", slew},
@@ -306,49 +312,86 @@ json characterise_timing(const Context& context, const Cell& cell, int jobs) {
     out["outputs"].push_back({{"pin", name}, {"loads", loads[name]}, {"max_capacitance", found}, {"search", searched_points}});
   }
 
-  // grid: one deck per slew, one transient per load column
-  const auto slews = geometric(first_slew, max_transition, grid_points);
-  out["slews"] = slews;
-  std::vector<Transient> columns;
-  for (int k = 0; k < grid_points; ++k) {
+  // Every arc's four tables, in the order of their values at a point
+  std::vector<TableName> tables;
+  for (const auto& arc : arcs)
+    for (const char* kind : table_kinds)
+      tables.push_back({arc.related + " to " + arc.output + (arc.when.empty() ? "" : " when " + arc.when) + " " + kind, arc.output});
+
+  // An output at max_capacitance takes about 4 of its 20% to 80% times to settle within 1%,
+  // and SUM of fa_1 took more than 0.3 ns at the lightest load.
+  auto transient_at = [&](const Column& column) {
     Transient transient;
     double share = 0;
-    for (const auto& name : outputs) {
-      transient.loads[name] = loads[name][k];
-      share = std::max(share, loads[name][k] / max_capacitance[name]);
+    for (const auto& [name, load] : column) {
+      transient.loads[name] = load;
+      share = std::max(share, load / max_capacitance.at(name));
     }
-    // An output at max_capacitance takes about 4 of its 20% to 80% times to settle within 1%,
-    // and SUM of fa_1 took more than 0.3 ns at the lightest load.
     transient.settle = 1e-9 + 6 * max_transition * share;
-    columns.push_back(transient);
-  }
+    return transient;
+  };
 
-  std::vector<BenchRun> runs(slews.size());
-  in_parallel(slews.size(), jobs, [&](size_t i) {
-    runs[i] = run_bench(context, cell, arcs, slews[i], columns, thresholds,
-                        label + " slew " + std::to_string(i + 1) + " of " + std::to_string(slews.size()));
-  });
+  // one deck per slew, every column of it one rising and one falling transient
+  Measure measure = [&](const std::vector<Point>& points, const std::string& purpose, int round) {
+    std::map<double, std::vector<Column>> decks;
+    for (const auto& point : points) decks[point.slew].push_back(point.column);
+    std::vector<std::pair<double, std::vector<Column>>> order(decks.begin(), decks.end());
+    for (auto& [slew, columns] : order) std::sort(columns.begin(), columns.end());
 
-  std::vector<std::map<std::string, std::vector<std::vector<double>>>> tables(arcs.size());
-  for (size_t i = 0; i < slews.size(); ++i) {
-    const auto& run = runs[i];
-    out["runs"].push_back(run_json("grid", slews[i], run, columns.size()));
-    for (size_t n = 0; n < arcs.size(); ++n) {
-      auto& table = tables[n];
-      for (const char* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) table[name].emplace_back();
+    std::vector<BenchRun> runs(order.size());
+    const std::string stage = purpose == "grid" && round == 0 ? "" : " " + purpose + " round " + std::to_string(round);
+    in_parallel(order.size(), jobs, [&](size_t i) {
+      std::vector<Transient> transients;
+      for (const auto& column : order[i].second) transients.push_back(transient_at(column));
+      runs[i] = run_bench(context, cell, arcs, order[i].first, transients, thresholds,
+                          label + stage + " slew " + std::to_string(i + 1) + " of " + std::to_string(order.size()));
+    });
+
+    Measured measured;
+    for (size_t i = 0; i < order.size(); ++i) {
+      const auto& [slew, columns] = order[i];
+      json run = run_json(purpose, slew, runs[i], columns.size());
+      run["round"] = round;
+      out["runs"].push_back(run);
       for (size_t k = 0; k < columns.size(); ++k) {
-        const auto [rise, fall] = output_edges(arcs[n].positive, run.edges[k][n].input_rise, run.edges[k][n].input_fall);
-        table["cell_rise"].back().push_back(rise.delay);
-        table["rise_transition"].back().push_back(rise.transition);
-        table["cell_fall"].back().push_back(fall.delay);
-        table["fall_transition"].back().push_back(fall.transition);
+        Values values;
+        for (size_t n = 0; n < arcs.size(); ++n) {
+          const auto [rise, fall] = output_edges(arcs[n].positive, runs[i].edges[k][n].input_rise, runs[i].edges[k][n].input_fall);
+          values.insert(values.end(), {rise.delay, fall.delay, rise.transition, fall.transition});
+        }
+        measured[{slew, columns[k]}] = values;
       }
     }
-  }
+    return measured;
+  };
 
+  // the base grid, then the check between its points, which may add points
+  Grid grid;
+  grid.slews = geometric(first_slew, max_transition, grid_points);
+  for (int k = 0; k < grid_points; ++k) {
+    grid.columns.emplace_back();
+    for (const auto& name : outputs) grid.columns.back()[name] = loads[name][k];
+  }
+  std::vector<Point> base_points;
+  for (double slew : grid.slews)
+    for (const auto& column : grid.columns) base_points.push_back({slew, column});
+  auto started = std::chrono::steady_clock::now();
+  Measured known = measure(base_points, "grid", 0);
+  const double grid_wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+
+  started = std::chrono::steady_clock::now();
+  const auto checked = check_between_points(grid, tables, std::move(known), measure);
+  json record = checked.record(tables);
+  record["wall_seconds"] = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+  record["grid_wall_seconds"] = grid_wall;
+  out["between_points"] = record;
+
+  out["slews"] = checked.grid.slews;
+  for (auto& output : out["outputs"]) output["loads"] = checked.grid.loads(output["pin"].get<std::string>());
   for (size_t n = 0; n < arcs.size(); ++n) {
     json arc{{"output", arcs[n].output}, {"related", arcs[n].related}, {"when", arcs[n].when}, {"sense", arcs[n].sense()}};
-    for (const auto& [name, values] : tables[n]) arc[name] = values;
+    for (size_t kind = 0; kind < std::size(table_kinds); ++kind)
+      arc[table_kinds[kind]] = table_values(checked.grid, checked.known, std::size(table_kinds) * n + kind);
     out["arcs"].push_back(arc);
   }
   for (auto& output : out["outputs"]) {

@@ -51,8 +51,9 @@ struct OutputEdges {
 };
 OutputEdges output_edges(bool positive, const Edge& input_rise, const Edge& input_fall);
 
-// Every arc of the cell on the grid, as build/char/CORNER/CELL.timing.json holds it (SI units).
-// The decks of the grid, one per slew, run on up to jobs ngspice workers at once.
+// Every arc of the cell on the grid, as build/char/CORNER/CELL.timing.json holds it (SI units),
+// with the check between grid points and the points it added. The decks, one per slew, run on
+// up to jobs ngspice workers at once.
 nlohmann::json characterise_timing(const Context& context, const Cell& cell, int jobs = 1);
 
 }  // namespace opgate::timing

@@ -30,8 +30,14 @@ elif ! grep -q '^| nand2_1 | cell_rise | 2 | 12.0 | 14.0 | B to Y |$' "$dir/$rep
     fail good "no cell_rise row with median 12.0 and worst 14.0 at B to Y"
 elif ! grep -q '^| nand2_1 | Y | 60.0 | 72.3 | 1.520 |$' "$dir/$report"; then
     fail good "no Y row with 60.0 fF against the kit's 72.3 fF"
-elif ! grep -q '^| nand2_1 | 3 | 1 | 12 | 16 | 7.5 |$' "$dir/$report"; then
-    fail good "cost row is not 3 decks, 1 cached, 12 transients, 16 edges, 7.5 s"
+elif ! grep -q '^| nand2_1 | 7 | 1 | 22 | 24 | 15.5 | 4 | 10 | 8.0 | 4.2 |$' "$dir/$report"; then
+    fail good "cost row is not 7 decks, 1 cached, 22 transients, 24 edges, 15.5 s, and 4 check decks, 10 transients, 8.0 s, 4.2 s wall"
+elif ! grep -q '^| nand2_1 | 2 x 2 | 3 x 2 | 2 | 3 | yes |$' "$dir/$report"; then
+    fail good "no check row from 2 x 2 to 3 x 2 in 2 rounds"
+elif ! grep -q '^| nand2_1 | 1 | slew | 755.0 ps | 10.0 and 1500.0 ps | A to Y cell_fall | 25.00 (1.79) | 1.60 | 0.20 |$' "$dir/$report"; then
+    fail good "no added slew of 755.0 ps for A to Y cell_fall"
+elif ! grep -q '^| nand2_1 | A to Y cell_fall | 25.00 | 1.79 | 755.0, 30.250 | -4.00 | 0.25 | 1127.5, 30.250 |$' "$dir/$report"; then
+    fail good "no worst centre row of A to Y cell_fall from 25.00 ps to -4.00 ps"
 elif ! grep -q '^| xor2_1 | not timed |  | no: kit leakage median' "$dir/$report"; then
     fail good "xor2_1 is not listed as left out"
 else
@@ -50,6 +56,28 @@ broken missing_key "entry 0 has no points"
 dir=$(scratch empty_list)
 sed -i 's/"arcs": \[/"arcs": [], "unused": [/' "$dir/build/char/tt/nand2_1.timing.json"
 broken empty_list "has an empty arcs"
+
+dir=$(scratch no_check)
+python3 - "$dir/build/char/tt/nand2_1.timing.json" <<'END'
+import json, sys
+timing = json.load(open(sys.argv[1]))
+del timing["between_points"]
+json.dump(timing, open(sys.argv[1], "w"))
+END
+broken no_check "has no between_points"
+
+dir=$(scratch check_tables_short)
+python3 - "$dir/build/char/tt/nand2_1.timing.json" <<'END'
+import json, sys
+timing = json.load(open(sys.argv[1]))
+timing["between_points"]["tables"].pop()
+json.dump(timing, open(sys.argv[1], "w"))
+END
+broken check_tables_short "has 7 tables for 2 arcs"
+
+dir=$(scratch added_without_axis)
+sed -i 's/"axis": "slew", //' "$dir/build/char/tt/nand2_1.timing.json"
+broken added_without_axis "added point has no axis"
 
 dir=$(scratch no_kit_cell)
 sed -i 's/__nand2_1"/__nand2_2"/' "$dir/build/char/tt/nand2_1.timing.json"

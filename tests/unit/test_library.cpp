@@ -135,3 +135,49 @@ TEST(Library, CellFarFromKitTimingIsLeftOut) {
       EXPECT_LT(median, opgate::kit_timing_median_limit_pct);
   }
 }
+
+// A table that still misses between grid points leaves its cell out, named with its worst miss.
+TEST(Library, CellMissingBetweenGridPointsIsLeftOut) {
+  const auto root = copy_of_results("library_between_points");
+  const auto path = root / "build" / "char" / "tt" / "fa_1.timing.json";
+  json timing = json::parse(std::ifstream(path));
+  auto& check = timing.at("between_points");
+  check["passed"] = false;
+  check["failed"] = json::array({{{"table", "A to COUT when B&!CIN cell_fall"}, {"slew", 1.0754e-9}, {"load", 0.89e-15},
+                                  {"table_value", 30e-12}, {"ngspice", 36e-12}}});
+  std::ofstream(path) << timing.dump();
+
+  auto context = opgate::make_context(root, "sky130hd", "tt");
+  auto build = opgate::write_library(context, {"fa_1", "mux2i_2"}, "test");
+  EXPECT_EQ(build.written, std::vector<std::string>{"mux2i_2"});
+  ASSERT_EQ(build.left_out.size(), 1u);
+  EXPECT_EQ(build.left_out[0].cell, "fa_1");
+  const std::string& reason = build.left_out[0].reason;
+  EXPECT_NE(reason.find("between grid points"), std::string::npos) << reason;
+  EXPECT_NE(reason.find("A to COUT when B&!CIN cell_fall reads 30.00 ps where ngspice gives 36.00 ps"), std::string::npos) << reason;
+  EXPECT_FALSE(fs::exists(root / "build" / "lib" / "tt" / "cells" / "fa_1.lib"));
+
+  const json left = json::parse(std::ifstream(root / "build" / "lib" / "tt" / "left_out.json"));
+  ASSERT_EQ(left.size(), 1u);
+  EXPECT_EQ(left[0].at("reason"), reason);
+}
+
+// Timing results from before the check, or with the check garbled, write nothing.
+TEST(Library, TimingWithoutTheCheckFails) {
+  const auto root = copy_of_results("library_no_check");
+  const auto path = root / "build" / "char" / "tt" / "mux2i_2.timing.json";
+  json timing = json::parse(std::ifstream(path));
+  timing.erase("between_points");
+  std::ofstream(path) << timing.dump();
+
+  auto context = opgate::make_context(root, "sky130hd", "tt");
+  EXPECT_THROW(opgate::write_library(context, {"fa_1", "mux2i_2"}, "test"), std::runtime_error);
+  EXPECT_FALSE(fs::exists(root / "build" / "lib"));
+
+  timing = json::parse(std::ifstream(root / "build" / "char" / "tt" / "fa_1.timing.json"));
+  timing["between_points"]["failed"] = "none";
+  std::ofstream(root / "build" / "char" / "tt" / "fa_1.timing.json") << timing.dump();
+  std::ofstream(path) << json::parse(std::ifstream(OPGATE_SOURCE_DIR "/build/char/tt/mux2i_2.timing.json")).dump();
+  EXPECT_THROW(opgate::write_library(context, {"fa_1", "mux2i_2"}, "test"), std::runtime_error);
+  EXPECT_FALSE(fs::exists(root / "build" / "lib"));
+}

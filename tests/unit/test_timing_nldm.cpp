@@ -2,6 +2,7 @@
 
 #include "support.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -139,28 +140,39 @@ TEST(SecondSimulation, FullAdderDelayAtOneGridPoint) {
   if (!in) throw std::runtime_error(path + " is missing; make lib runs before the tests");
   const auto timing = nlohmann::json::parse(in);
 
-  // the deck's ramp is written for this slew
-  ASSERT_NEAR(timing.at("slews").at(2).get<double>(), 0.0531329e-9, 1e-6 * 0.0531329e-9);
-  const nlohmann::json* load = nullptr;
+  // The deck's ramp is written for the third slew of the base grid, and the load is the fourth
+  // of COUT's base axis. Points added between them move their indices.
+  const auto slews = timing.at("slews").get<std::vector<double>>();
+  const auto row = std::find_if(slews.begin(), slews.end(), [](double slew) { return std::abs(slew / 0.0531329e-9 - 1) < 1e-6; });
+  ASSERT_NE(row, slews.end());
+  const size_t i = static_cast<size_t>(row - slews.begin());
+  double load = 0;
+  size_t k = 0;
   for (const auto& output : timing.at("outputs"))
-    if (output.at("pin") == "COUT") load = &output.at("loads").at(3);
-  ASSERT_NE(load, nullptr);
+    if (output.at("pin") == "COUT") {
+      const auto loads = output.at("loads").get<std::vector<double>>();
+      load = geometric(first_load, output.at("max_capacitance").get<double>(), grid_points).at(3);
+      const auto column = std::find_if(loads.begin(), loads.end(), [&](double value) { return std::abs(value / load - 1) < 1e-9; });
+      ASSERT_NE(column, loads.end());
+      k = static_cast<size_t>(column - loads.begin());
+    }
+  ASSERT_GT(load, 0);
   const nlohmann::json* arc = nullptr;
   for (const auto& entry : timing.at("arcs"))
     if (entry.at("output") == "COUT" && entry.at("related") == "A" && entry.at("when") == "B&!CIN") arc = &entry;
   ASSERT_NE(arc, nullptr);
   ASSERT_EQ(arc->at("sense"), "positive_unate");
 
-  const double cell_rise = arc->at("cell_rise")[2][3].get<double>(), cell_fall = arc->at("cell_fall")[2][3].get<double>();
+  const double cell_rise = arc->at("cell_rise")[i][k].get<double>(), cell_fall = arc->at("cell_fall")[i][k].get<double>();
   ASSERT_GT(std::abs(cell_fall - cell_rise), 0.2 * cell_rise);
 
   char load_text[40];
-  std::snprintf(load_text, sizeof load_text, "%.9g", load->get<double>());
+  std::snprintf(load_text, sizeof load_text, "%.9g", load);
   const std::string output = batch_output("fa_1_delay.sp", {{"LOAD", load_text}});
   EXPECT_NEAR(cell_rise / printed(output, "delay_rise"), 1.0, 0.02) << "batch " << printed(output, "delay_rise") << " s";
   EXPECT_NEAR(cell_fall / printed(output, "delay_fall"), 1.0, 0.02) << "batch " << printed(output, "delay_fall") << " s";
-  EXPECT_NEAR(arc->at("rise_transition")[2][3].get<double>() / printed(output, "transition_rise"), 1.0, 0.02);
-  EXPECT_NEAR(arc->at("fall_transition")[2][3].get<double>() / printed(output, "transition_fall"), 1.0, 0.02);
+  EXPECT_NEAR(arc->at("rise_transition")[i][k].get<double>() / printed(output, "transition_rise"), 1.0, 0.02);
+  EXPECT_NEAR(arc->at("fall_transition")[i][k].get<double>() / printed(output, "transition_fall"), 1.0, 0.02);
 }
 
 TEST(NldmLoadSearch, StopsWithinOnePercentEitherSide) {

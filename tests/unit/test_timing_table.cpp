@@ -38,6 +38,11 @@ TEST(TimingTable, FirstIntervals) { EXPECT_NEAR(grid().at(1.5, 12), 21.5, 1e-12)
 // mean of 43, 108, 89 and 207, which is 111.75.
 TEST(TimingTable, LastIntervalOfEachAxis) { EXPECT_NEAR(grid().at(3, 35), 111.75, 1e-12); }
 
+// Off the centre of the last cell of both axes: x1 = 2.5 is a quarter along 2..4 and x2 = 26 a
+// fifth along 20..50. Row 2: 43 + 0.2 (108 - 43) = 56, row 4: 89 + 0.2 (207 - 89) = 112.6,
+// and a quarter of the way between them 70.15. A swap of the axes or of a corner moves it.
+TEST(TimingTable, LastIntervalOffCentre) { EXPECT_NEAR(grid().at(2.5, 26), 70.15, 1e-12); }
+
 // x2 = 65 is 1.5 intervals along 20..50 on the row x1 = 4: 89 + 1.5 (207 - 89) = 266.
 // x1 = 6 is 2 intervals along 2..4 on the column x2 = 10: 26 + 2 (45 - 26) = 64.
 TEST(TimingTable, BeyondTheLastPoint) {
