@@ -40,8 +40,8 @@ The project needs `signoff`, the sign-off command of the machine image. `signoff
 |---|---|
 | `opgate extract CELL...`, `make extract` | extracts each cell from the kit's layout with magic, checks its devices against the kit netlist and writes `build/extract/CELL.spice` (see [doc/extract.md](doc/extract.md)) |
 | `opgate characterise CORNER CELL` | leakage sweeps at gmin and gmin/100, fits, unseen-point errors, the mechanism split at Vdd and pin capacitance, into `build/char/CORNER/CELL.json` |
-| `opgate timing CORNER CELL [--jobs N]` | NLDM delay and transition tables of every sensitised arc and max_capacitance of each output, into `build/char/CORNER/CELL.timing.json`; a cell that the leakage rules leave out is not simulated and its file says why |
-| `opgate liberty CORNER CELL...` | leaves out cells that fail the leakage rules or, at tt, the 25% kit timing median, writes the header and cell fragments under `build/lib/CORNER/` |
+| `opgate timing CORNER CELL [--jobs N]` | NLDM delay and transition tables of every sensitised arc and max_capacitance of each output, each table checked against ngspice at the centre of every grid cell, with interval midpoints added where one misses, into `build/char/CORNER/CELL.timing.json`; a cell that the leakage rules leave out is not simulated and its file says why |
+| `opgate liberty CORNER CELL...` | leaves out cells that fail the leakage rules, have a table that still misses between grid points or, at tt, fail the 25% kit timing median, and writes the header and cell fragments under `build/lib/CORNER/` |
 | `opgate bench leakage` | prints the figures of the leakage rows as `name = value` |
 | `opgate cluster CORNER --netlist F --top T --vector a=0xA5,b=0x3C` | logic evaluation, state census, load capacitance and summed leakage of a mapped netlist (see [doc/cluster.md](doc/cluster.md)) |
 | `opgate bench cluster [--scope ci\|release] [--jobs N]`, `make cluster` | census, summed profile, direct DC run and replay of mult8 for the three fixed vectors, printing `leakage_error_pct` (see [doc/cluster_direct.md](doc/cluster_direct.md)) |
