@@ -86,12 +86,28 @@ report-tests:
 fault-copy-test: $(LIB)
 	bash tests/build/run_fault_copy_test.sh
 
+# make map DESIGN=path/to/file.v TOP=name maps a design of one's own into build/TOP/, with the
+# same proof and link; without DESIGN it maps adder4 and mult8
+DESIGN ?=
+TOP ?=
+ifeq ($(DESIGN),)
 map: $(LIB) $(MULT8)
 	mkdir -p build/adder4
 	LIBERTY=$(LIB) DESIGN=designs/adder4/adder4.v TOP=adder4 OUT_V=build/adder4/adder4.v \
 	  OUT_JSON=build/adder4/adder4.json yosys -q -c designs/map/map.tcl
 	LIBERTY=$(LIB) NETLIST=build/adder4/adder4.v TOP=adder4 sta -no_init -exit sta/link.tcl
 	LIBERTY=$(LIB) NETLIST=build/mult8/mult8.v TOP=mult8 sta -no_init -exit sta/link.tcl
+else
+map: $(LIB)
+	@case '$(TOP)' in \
+	  '') echo "make map: DESIGN=$(DESIGN) needs TOP=name, its top module" >&2; exit 1 ;; \
+	  *[!A-Za-z0-9_]*) echo "make map: TOP=$(TOP) is not a plain module name (letters, digits and _)" >&2; exit 1 ;; \
+	esac
+	mkdir -p build/$(TOP)
+	LIBERTY=$(LIB) DESIGN='$(DESIGN)' TOP=$(TOP) OUT_V=build/$(TOP)/$(TOP).v OUT_JSON=build/$(TOP)/$(TOP).json \
+	  yosys -q -c designs/map/map.tcl || { rmdir build/$(TOP) 2> /dev/null; exit 1; }
+	LIBERTY=$(LIB) NETLIST=build/$(TOP)/$(TOP).v TOP=$(TOP) sta -no_init -exit sta/link.tcl
+endif
 
 # mult8 mapped onto the written cells, with its equivalence proof
 $(MULT8): $(LIB) designs/mult8/mult8.v designs/map/map.tcl $(wildcard designs/map/rules_*.v)
@@ -123,6 +139,7 @@ map-tests: $(LIB)
 
 cli-tests: $(OPGATE) $(LIB)
 	bash tests/cli/run_cli_tests.sh
+	bash tests/cli/run_cluster_design_tests.sh
 
 # the parts of test run one after another, each with its own parallelism
 .NOTPARALLEL: test

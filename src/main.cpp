@@ -13,6 +13,7 @@
 #include "context.h"
 #include "extract/extract.h"
 #include "files.h"
+#include "leakage.h"
 #include "library.h"
 #include "ngspice/session.h"
 #include "replay.h"
@@ -54,6 +55,9 @@ int main(int argc, char** argv) {
   liberty->add_option("cells", cells)->required();
   liberty->add_option("--made-by", made_by, "first line of the merged file");
 
+  std::string netlist_file, top, volts_text;
+  std::vector<std::string> vectors;
+
   auto* bench = app.add_subcommand("bench", "figures for signoff's [[spec]] rows, as name = value");
   std::string bench_name;
   bench->add_option("name", bench_name)->required()->check(CLI::IsMember({"leakage", "cluster"}));
@@ -65,6 +69,10 @@ int main(int argc, char** argv) {
       ->check(CLI::IsMember({"ci", "release"}));
   int bench_jobs = 1;
   bench->add_option("--jobs", bench_jobs, "cluster: ngspice workers at once")->capture_default_str()->check(CLI::Range(1, 64));
+  auto* bench_netlist = bench->add_option("--netlist", netlist_file, "cluster: Yosys JSON of make map (default build/mult8/mult8.json)");
+  auto* bench_top = bench->add_option("--top", top, "cluster: top module of the netlist (default mult8)");
+  auto* bench_vectors = bench->add_option("--vector", vectors, "cluster: input values, e.g. a=0xA5,b=0x3C; may be repeated (default the three fixed vectors)");
+  auto* bench_volts = bench->add_option("--volts", volts_text, "cluster: rail voltages in place of the 44 unseen points, e.g. 0.9,1.35");
 
   auto* check = app.add_subcommand("check-leakage", "every Liberty leakage_power value against a fresh operating point");
   check->add_option("corner", corner)->required();
@@ -72,11 +80,10 @@ int main(int argc, char** argv) {
 
   auto* cluster = app.add_subcommand("cluster", "state census, load capacitance and summed leakage of a mapped netlist");
   cluster->add_option("corner", corner)->required();
-  std::string netlist_file, top;
-  std::vector<std::string> vectors;
   cluster->add_option("--netlist", netlist_file, "Yosys JSON of make map, e.g. build/mult8/mult8.json")->required();
   cluster->add_option("--top", top, "top module")->required();
   cluster->add_option("--vector", vectors, "input values, e.g. a=0xA5,b=0x3C; may be repeated")->required();
+  auto* cluster_volts = cluster->add_option("--volts", volts_text, "rail voltages of the summed profile, e.g. 0.9,1.35,1.8 (default vdd)");
 
   auto* extract = app.add_subcommand("extract", "extracted netlist of kit cells from their layout, checked against the kit netlist");
   std::vector<std::string> extract_cells;
@@ -158,10 +165,21 @@ int main(int argc, char** argv) {
 
     if (*bench && bench_name == "cluster") {
       if (!header_file.empty()) throw std::runtime_error("bench cluster takes no --header; its direct runs load the product's model section");
-      auto result = opgate::cluster::cluster_leakage(context, context.root / "build" / "mult8" / "mult8.json", "mult8",
-                                                           opgate::cluster::fixed_vectors, bench_jobs);
+      if (bench_netlist->count() != bench_top->count()) throw std::runtime_error("bench cluster takes --netlist and --top together");
+      const bool own = bench_netlist->count() > 0;
+      if (own && vectors.empty()) throw std::runtime_error("bench cluster --netlist " + netlist_file + " needs at least one --vector");
+
+      // mult8 and its fixed vectors at the unseen points unless told otherwise
+      const bool given = bench_volts->count() > 0;
+      const auto rails = given ? opgate::cluster::parse_volts(volts_text, context.corner.vdd) : opgate::unseen_points(context.corner.vdd);
+      const fs::path netlist = own ? fs::path(netlist_file) : context.root / "build" / "mult8" / "mult8.json";
+      if (!own) top = "mult8";
+      if (vectors.empty()) vectors = opgate::cluster::fixed_vectors;
+
+      auto result = opgate::cluster::cluster_leakage(context, netlist, top, vectors, rails, bench_jobs);
       result["scope"] = scope;
-      opgate::replace_file(context.root / "build" / "cluster" / context.corner.name / "mult8_leakage.json", result.dump(1) + "\n");
+      result["rails"] = given ? "given" : "unseen";
+      opgate::replace_file(context.root / "build" / "cluster" / context.corner.name / (top + "_leakage.json"), result.dump(1) + "\n");
       const auto& worst = result["worst"];
       std::cerr << "opgate: cluster.leakage_error_pct worst at " << worst["vector"].get<std::string>() << ", "
                 << worst["volts"].get<double>() << " V\n";
@@ -173,6 +191,8 @@ int main(int argc, char** argv) {
     }
 
     if (*bench) {
+      for (const auto* option : {bench_netlist, bench_top, bench_vectors, bench_volts})
+        if (option->count()) throw std::runtime_error("bench leakage takes no " + option->get_name());
       auto figures = opgate::leakage_figures(context, merged_library(context), header_file);
       for (const auto& [name, value] : figures) std::printf("%s = %.6g\n", name.c_str(), value);
       return 0;
@@ -193,7 +213,8 @@ int main(int argc, char** argv) {
     }
 
     if (*cluster) {
-      opgate::cluster::print_summary(context, netlist_file, top, vectors, std::cout);
+      const auto rails = cluster_volts->count() ? opgate::cluster::parse_volts(volts_text, context.corner.vdd) : std::vector<double>{};
+      opgate::cluster::print_summary(context, netlist_file, top, vectors, rails, std::cout);
       return 0;
     }
   } catch (const opgate::ngspice::Interrupted& stop) {

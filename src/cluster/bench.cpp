@@ -1,7 +1,10 @@
 #include "cluster/bench.h"
 
 #include <algorithm>
+#include <cerrno>
 #include <cmath>
+#include <cstdlib>
+#include <sstream>
 #include <stdexcept>
 
 #include <nlohmann/json.hpp>
@@ -10,7 +13,6 @@
 #include "cluster/direct.h"
 #include "cluster/netlist.h"
 #include "kit.h"
-#include "leakage.h"
 #include "parallel.h"
 
 namespace opgate::cluster {
@@ -24,10 +26,38 @@ json compared_json(const Compared& point) {
               {"error_pct", 100 * point.error()}};
 }
 
+std::string trimmed(const std::string& text) {
+  const auto begin = text.find_first_not_of(" \t");
+  if (begin == std::string::npos) return "";
+  return text.substr(begin, text.find_last_not_of(" \t") - begin + 1);
+}
+
 }  // namespace
 
+std::vector<double> parse_volts(const std::string& text, double vdd) {
+  const std::string quoted = "--volts \"" + text + "\"";
+  if (trimmed(text).empty()) throw std::runtime_error("--volts is empty; give rail voltages in volts, such as 0.9,1.35");
+
+  std::vector<double> out;
+  std::istringstream items(text + ",");
+  for (std::string item; std::getline(items, item, ',');) {
+    item = trimmed(item);
+    if (item.empty()) throw std::runtime_error(quoted + " has an empty item");
+    char* end = nullptr;
+    errno = 0;
+    const double volts = std::strtod(item.c_str(), &end);
+    if (end != item.c_str() + item.size() || errno != 0 || !std::isfinite(volts))
+      throw std::runtime_error(quoted + ": '" + item + "' is not a voltage in volts");
+    if (!(volts > 0 && volts <= vdd))
+      throw std::runtime_error(quoted + ": " + item + " V lies outside (0, " + format_number(vdd) + "] V");
+    if (std::find(out.begin(), out.end(), volts) != out.end()) throw std::runtime_error(quoted + " gives " + item + " V twice");
+    out.push_back(volts);
+  }
+  return out;
+}
+
 json cluster_leakage(const Context& context, const std::filesystem::path& netlist_file, const std::string& top,
-                     const std::vector<std::string>& vectors, int jobs) {
+                     const std::vector<std::string>& vectors, const std::vector<double>& volts, int jobs) {
   const double vdd = context.corner.vdd;
   const Netlist netlist = read_mapped(netlist_file, top, context.catalog, context.kit.cell_prefix);
   std::vector<std::map<std::string, std::uint64_t>> parsed;
@@ -63,9 +93,9 @@ json cluster_leakage(const Context& context, const std::filesystem::path& netlis
     evaluations[v] = evaluate(netlist, context.catalog, parsed[v]);
   }
   // Each vector's points run as two decks of alternate points, so that three vectors spread
-  // evenly over two workers.
-  constexpr size_t parts = 2;
-  const auto volts = unseen_points(vdd);
+  // evenly over two workers. A single point makes a single deck.
+  if (volts.empty()) throw std::invalid_argument("the cluster bench needs at least one rail voltage");
+  const size_t parts = std::min<size_t>(2, volts.size());
   std::vector<std::vector<double>> part_volts(parts);
   for (size_t k = 0; k < volts.size(); ++k) part_volts[k % parts].push_back(volts[k]);
   std::vector<DirectRun> part_runs(parsed.size() * parts);

@@ -52,7 +52,7 @@ struct DirectRun {
   ngspice::Outcome outcome;  // without vectors, with the commands that needed gmin stepping
   std::string replay_key;
   ngspice::Outcome replay;   // without vectors
-  std::vector<DirectPoint> points;  // midpoints, then seeded points, as unseen_points gives them
+  std::vector<DirectPoint> points;  // in the order of the volts it was given
 };
 
 // "a=0xA5,b=0x3C", ports in name order

@@ -33,7 +33,7 @@ std::string hex(std::uint64_t value, std::size_t width) {
 }  // namespace
 
 void print_summary(const Context& context, const std::filesystem::path& netlist_file, const std::string& top,
-                   const std::vector<std::string>& vectors, std::ostream& out) {
+                   const std::vector<std::string>& vectors, const std::vector<double>& volts, std::ostream& out) {
   const Netlist netlist = read_mapped(netlist_file, top, context.catalog, context.kit.cell_prefix);
   std::vector<std::map<std::string, std::uint64_t>> parsed;
   for (const auto& text : vectors) parsed.push_back(parse_vector(text, netlist));
@@ -82,7 +82,15 @@ void print_summary(const Context& context, const std::filesystem::path& netlist_
     out << printed("%-10s %-22s %6d %12s %12.4f\n", "total", "", instances, "", total * 1e12);
 
     out << printed("\nCL ours %.2f fF, kit %.2f fF, ours/kit %.3f\n", load.ours * 1e15, load.kit * 1e15, load.ours / load.kit);
-    out << printed("summed leakage at %g V: %.4f nA (%zu states occupied)\n", vdd, total * 1e9, rows.size());
+    if (volts.empty()) {
+      out << printed("summed leakage at %g V: %.4f nA (%zu states occupied)\n", vdd, total * 1e9, rows.size());
+      continue;
+    }
+
+    // profile at the given rail voltages
+    out << printed("\nsummed leakage profile, %zu states occupied\n", rows.size());
+    out << printed("%10s %14s\n", "rail_V", "summed_pA");
+    for (double rail : volts) out << printed("%10.6g %14.8g\n", rail, summed_current(rows, results, rail, vdd) * 1e12);
   }
 }
 

@@ -1,0 +1,174 @@
+#!/usr/bin/env bash
+# adder4 as a user's own design: make map, opgate bench cluster and opgate cluster --volts, and their bad inputs
+set -u -o pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+opgate=${OPGATE:-$root/build/cmake/opgate}
+corner=tt
+liberty=build/lib/$corner/opgate_$corner.lib
+netlist=$root/build/adder4/adder4.json
+vector=a=0x7,b=0xC,sub=1
+volts=0.9,1.35,1.8
+bound_pct=5
+
+failures=0
+pass() { echo "PASS $1"; }
+fail() { echo "FAIL $1: $2"; failures=$((failures + 1)); }
+
+# inputs
+for path in "$opgate" "$root/cells/catalog.toml" "$root/designs/adder4/adder4.v" "$root/$liberty" \
+    "$root/build/char/$corner/fa_1.json" "$root/build/char/$corner/mux2i_2.json"; do
+    if [[ ! -r $path || ! -f $path ]]; then
+        echo "run_cluster_design_tests: cannot read $path (run make lib first)" >&2
+        exit 2
+    fi
+done
+for tool in make yosys sta python3; do
+    if ! command -v "$tool" > /dev/null; then
+        echo "run_cluster_design_tests: $tool is not on PATH" >&2
+        exit 2
+    fi
+done
+
+work=$(mktemp -d /tmp/opgate_cluster_design.XXXXXX)
+trap 'rm -rf "$work"' EXIT
+
+elapsed() { awk -v start="$1" -v end="$EPOCHREALTIME" 'BEGIN { printf "%.1f", end - start }'; }
+
+# The bench runs in a scratch root with an empty cache, so every deck is simulated afresh.
+scratch() {
+    local dir=$work/$1
+    mkdir -p "$dir/cells" "$dir/build/char/$corner"
+    ln -s "$root/decks" "$dir/decks"
+    cp "$root/cells/catalog.toml" "$dir/cells/"
+    cp "$root/build/char/$corner/"*.json "$dir/build/char/$corner/"
+    echo "$dir"
+}
+
+# make map of the design alone, without remaking the library. The outputs are the ones that
+# plain make map writes into build/adder4.
+map() {
+    env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory -C "$root" -o "$liberty" map "$@"
+}
+
+# mapping
+start=$EPOCHREALTIME
+if ! map DESIGN=designs/adder4/adder4.v TOP=adder4 > "$work/map.log" 2>&1; then
+    fail map "$(tail -n 3 "$work/map.log" | tr '\n' ' ')"
+elif ! grep -q '^map: equivalence of adder4 with its mapped netlist holds' "$work/map.log"; then
+    fail map "no equivalence proof in the log"
+elif ! grep -q '^link: adder4 linked with' "$work/map.log"; then
+    fail map "no link line in the log"
+elif [[ ! -s $netlist || ! -s $root/build/adder4/adder4.v ]]; then
+    fail map "build/adder4/adder4.json or adder4.v not written"
+else
+    pass "map in $(elapsed "$start") s: $(sed -n 's/^link: //p' "$work/map.log")"
+fi
+
+map_fails() {
+    local name=$1 expect=$2
+    shift 2
+    if map "$@" > "$work/$name.log" 2>&1; then
+        fail "$name" "exit 0"
+    elif ! grep -q -- "$expect" "$work/$name.log"; then
+        fail "$name" "message does not say '$expect': $(tail -n 2 "$work/$name.log" | tr '\n' ' ')"
+    elif [[ -e $root/build/nokit ]]; then
+        fail "$name" "build/nokit was left behind"
+    else
+        pass "$name"
+    fi
+}
+map_fails map_missing_design "cannot read $work/nokit.v" DESIGN="$work/nokit.v" TOP=nokit
+map_fails map_top_not_in_design "Module \`nokit' not found" DESIGN=designs/adder4/adder4.v TOP=nokit
+map_fails map_without_top "needs TOP=name" DESIGN=designs/adder4/adder4.v
+
+# bench at three points against the summed profile
+dir=$(scratch bench)
+result=$dir/build/cluster/$corner/adder4_leakage.json
+start=$EPOCHREALTIME
+if ! "$opgate" --root "$dir" bench cluster --corner "$corner" --netlist "$netlist" --top adder4 --vector "$vector" \
+        --volts "$volts" --jobs 2 > "$dir/bench.out" 2> "$dir/bench.err"; then
+    fail bench "$(tail -n 3 "$dir/bench.err" | tr '\n' ' ')"
+elif ! grep -qE '^leakage_error_pct = [0-9.e+-]+$' "$dir/bench.out"; then
+    fail bench "no leakage_error_pct line: $(head -c 200 "$dir/bench.out")"
+elif [[ ! -s $result ]]; then
+    fail bench "no $result"
+else
+    pass "bench in $(elapsed "$start") s: $(cat "$dir/bench.out")"
+fi
+
+if ! "$opgate" --root "$dir" cluster "$corner" --netlist "$netlist" --top adder4 --vector "$vector" --volts "$volts" \
+        > "$dir/profile.out" 2> "$dir/profile.err"; then
+    fail profile "$(tail -n 3 "$dir/profile.err" | tr '\n' ' ')"
+else
+    awk '/^ *rail_V +summed_pA$/ { inside = 1; next } inside && NF == 2 { print $1, $2 }' "$dir/profile.out" > "$dir/profile.txt"
+    # direct current of the bench against the printed profile, and the bench's own model against it
+    if verdict=$(python3 - "$result" "$dir/profile.txt" "$volts" "$bound_pct" 2>&1 << 'PY'
+import json, sys
+result, profile, volts, bound = json.load(open(sys.argv[1])), sys.argv[2], sys.argv[3], float(sys.argv[4])
+printed = {float(rail): float(pa) * 1e-12 for rail, pa in (line.split() for line in open(profile))}
+wanted = [float(text) for text in volts.split(",")]
+if sorted(printed) != sorted(wanted):
+    sys.exit(f"profile printed at {sorted(printed)} V, not {wanted}")
+points = result["vectors"][0]["points"]
+if result["rails"] != "given" or sorted(point["volts"] for point in points) != sorted(wanted):
+    sys.exit(f"bench ran {len(points)} points, not {wanted}")
+said = []
+for point in points:
+    summed, direct = printed[point["volts"]], point["direct"]
+    error = 100 * (summed - direct) / direct
+    if abs(point["model"] - summed) > 1e-6 * summed:
+        sys.exit(f"bench model {point['model']:.6g} A and printed profile {summed:.6g} A differ at {point['volts']} V")
+    if not point["in_domain"] or abs(error) > bound:
+        sys.exit(f"{error:+.2f}% at {point['volts']} V (in domain: {point['in_domain']}), bound {bound}%")
+    said.append(f"{point['volts']} V {direct * 1e12:.3f} pA {error:+.2f}%")
+print(", ".join(said))
+PY
+    ); then
+        pass "profile against the direct run: $verdict"
+    else
+        fail profile "$verdict"
+    fi
+fi
+
+# bad inputs: each fails with its message before any ngspice worker starts
+dir=$(scratch bad)
+bad() {
+    local name=$1 expect=$2
+    shift 2
+    if "$opgate" --root "$dir" "$@" > "$dir/$name.out" 2> "$dir/$name.err"; then
+        fail "$name" "exit 0"
+    elif ! grep -qF -- "$expect" "$dir/$name.err"; then
+        fail "$name" "message does not say '$expect': $(head -c 200 "$dir/$name.err")"
+    elif grep -q 'worker' "$dir/$name.err"; then
+        fail "$name" "an ngspice worker ran"
+    elif [[ -e $dir/build/cluster ]]; then
+        fail "$name" "build/cluster written"
+    else
+        pass "$name"
+    fi
+}
+bench=(bench cluster --corner "$corner")
+bad bench_missing_netlist "cannot read mapped netlist $work/nokit.json" \
+    "${bench[@]}" --netlist "$work/nokit.json" --top adder4 --vector "$vector" --volts 0.9
+bad bench_top_not_in_netlist "no module nokit (modules: adder4)" \
+    "${bench[@]}" --netlist "$netlist" --top nokit --vector "$vector" --volts 0.9
+bad bench_unknown_input "vector names nokit, which is not an input of adder4" \
+    "${bench[@]}" --netlist "$netlist" --top adder4 --vector a=0x7,b=0xC,sub=1,nokit=1 --volts 0.9
+bad bench_value_too_wide "vector value 16 (0x10) of a does not fit its 4 bits" \
+    "${bench[@]}" --netlist "$netlist" --top adder4 --vector a=0x10,b=0xC,sub=1 --volts 0.9
+bad bench_netlist_without_top "takes --netlist and --top together" \
+    "${bench[@]}" --netlist "$netlist" --vector "$vector"
+bad bench_volts_empty "--volts is empty" \
+    "${bench[@]}" --netlist "$netlist" --top adder4 --vector "$vector" --volts ""
+bad bench_volts_garbled "'x' is not a voltage in volts" \
+    "${bench[@]}" --netlist "$netlist" --top adder4 --vector "$vector" --volts 0.9,x
+bad bench_volts_zero "0 V lies outside (0, 1.8] V" \
+    "${bench[@]}" --netlist "$netlist" --top adder4 --vector "$vector" --volts 0
+bad bench_volts_above_vdd "1.9 V lies outside (0, 1.8] V" \
+    "${bench[@]}" --netlist "$netlist" --top adder4 --vector "$vector" --volts 0.9,1.9
+bad cluster_volts_above_vdd "2.5 V lies outside (0, 1.8] V" \
+    cluster "$corner" --netlist "$netlist" --top adder4 --vector "$vector" --volts 2.5
+
+echo "run_cluster_design_tests: $failures failed"
+(( failures == 0 ))
