@@ -43,14 +43,63 @@ The project needs `signoff`, the sign-off command of the machine image. `signoff
 | `opgate timing CORNER CELL [--jobs N]` | NLDM delay and transition tables of every sensitised arc and max_capacitance of each output, into `build/char/CORNER/CELL.timing.json`; a cell that the leakage rules leave out is not simulated and its file says why |
 | `opgate liberty CORNER CELL...` | leaves out cells that fail the leakage rules or, at tt, the 25% kit timing median, writes the header and cell fragments under `build/lib/CORNER/` |
 | `opgate bench leakage` | prints the figures of the leakage rows as `name = value` |
-| `opgate cluster CORNER --netlist F --top T --vector a=0xA5,b=0x3C` | logic evaluation, state census, load capacitance and summed leakage of a mapped netlist (see [doc/cluster.md](doc/cluster.md)) |
-| `opgate bench cluster [--scope ci\|release] [--jobs N]`, `make cluster` | census, summed profile, direct DC run and replay of mult8 for the three fixed vectors, printing `leakage_error_pct` (see [doc/cluster_direct.md](doc/cluster_direct.md)) |
+| `opgate cluster CORNER --netlist F --top T --vector a=0xA5,b=0x3C [--volts 0.9,1.35]` | logic evaluation, state census, load capacitance and summed leakage of a mapped netlist, at Vdd or at the given rail voltages (see [doc/cluster.md](doc/cluster.md)) |
+| `opgate bench cluster [--netlist F --top T --vector V...] [--volts LIST] [--scope ci\|release] [--jobs N]`, `make cluster` | census, summed profile, direct DC run and replay, printing `leakage_error_pct`; without options mult8 for the three fixed vectors at the 44 unseen points (see [doc/cluster_direct.md](doc/cluster_direct.md)) |
 | `opgate check-leakage CORNER` | every `leakage_power` of the written Liberty against a fresh operating point |
 | `make report`, `make kit-report`, `make timing-report` | `reports/leakage_tt.md`, `reports/kit_leakage_tt.md` and `reports/kit_timing_tt.md`, each kit report with its histogram |
 
 A cell is named by its short name (`fa_1`) or the kit's full one (`sky130_fd_sc_hd__fa_1`). Before anything runs, the catalog is checked against the kit netlist's `.subckt` ports (names and order), and every function against the cell's input pins. A command that fails, or is stopped by SIGTERM or SIGINT, leaves the outputs of the previous run as they were, and its ngspice worker ends with it.
 
 Results of ngspice runs are kept in `build/cache`, keyed by the deck text with every include expanded and the libngspice version. An entry stores the deck's own text with each include line replaced by the included file's path and the SHA-256 of its expansion, so no entry holds the 2 MB model file. Each entry holds the SHA-256 of its result, and an entry that fails it, or whose stored deck differs from the current one, is refused with a one-line message naming the file. Remove that file and run again. A run holds a lock on its key, so two processes that need the same deck simulate it once. The rendered deck of each finished run is kept in `build/cache/decks/KEY.sp` and runs in batch ngspice as it is.
+
+## Running another design
+
+Any combinational design built from written cells goes through the same flow as mult8. `make map` maps it onto the written library, proves the mapped netlist equivalent to the source and links it in OpenSTA, as it does for adder4 and mult8 ([designs/map/README.md](designs/map/README.md)). The results are `build/TOP/TOP.v` and `build/TOP/TOP.json`. Without DESIGN, `make map` maps adder4 and mult8 as before.
+
+```
+make map DESIGN=designs/adder4/adder4.v TOP=adder4
+```
+
+`opgate cluster` gives the census and the summed profile of a vector at once, without ngspice, which is a quick look before the bench. With `--volts` it prints the profile at those rail voltages instead of at Vdd only:
+
+```
+build/cmake/opgate cluster tt --netlist build/adder4/adder4.json --top adder4 --vector a=0x7,b=0xC,sub=1 --volts 0.9,1.35,1.8
+```
+
+The bench runs the census, the summed profile, the direct run and the replay of the mapped design for each `--vector`, at the 44 unseen points of the cell fits, or at the rail voltages of `--volts` where given. A vector gives every input port a value, in hex (0x) or decimal. The result goes to `build/cluster/CORNER/TOP_leakage.json` and the figure is printed as `leakage_error_pct = ...`, as for mult8:
+
+```
+build/cmake/opgate bench cluster --netlist build/adder4/adder4.json --top adder4 --vector a=0x7,b=0xC,sub=1 --jobs 2
+```
+
+Rail voltages must lie in (0, Vdd]. A missing netlist, a top that is not in it, a vector that names an input the design lacks or gives a value too wide for its port, and an empty or garbled `--volts` list stop the command with a message before any deck runs. Note that a run of mult8 with `--volts` or with vectors of one's own writes `mult8_leakage.json`, the file that `make cluster` makes, so `make cluster` and `make cluster-report` will then take it as theirs. Remove the file to get the fixed run back.
+
+### Cell list and corner
+
+`CELLS` chooses the cells that `make lib` characterises and writes, from the six of `cells/catalog.toml`, for example `make lib CELLS="fa_1 mux2i_2"`. A name that is not in the catalog stops the run, and the message lists the catalog. Make remakes the library only when a cell's results are newer than it, so remove `build/lib/CORNER/opgate_CORNER.lib` after changing CELLS, or the old library stays. `make map` maps onto whatever the written library holds, so another cell list gives another mapping (adder4 onto fa_1 alone is 19 fa_1).
+
+`CORNER` selects the corner of every step (`make lib CORNER=ss`), but only tt is built today, and the other corners of the specification stand in `signoff/pending` as `unbuilt:corners:*`. We tried `opgate characterise CORNER fa_1` at three of them on 2026-12-21 at commit 3061daa:
+
+| corner | result |
+|---|---|
+| ss (1.60 V, 100 C) | stops after the first sweep (5.6 s) with "training sweep point 23 is off its voltage" |
+| ff (1.95 V, -40 C) | stops after the first sweep (4.1 s) with "training sweep gave 36 points, not 37" |
+| sf (1.80 V, 25 C) | every sweep runs (35 s), but no degree up to 24 fits any of the eight states, so fa_1 would be left out |
+
+fs was not tried. The sweep deck writes its step, Vdd/36, with nine digits. At ss the rounded step puts point 23 1.0e-9 V below its grid voltage, past the reader's 1e-9 V check, and at ff the step is rounded up, so the last point lands past Vdd and ngspice leaves it out. At tt the step is exactly 0.05 V.
+
+### Cost of the cluster bench
+
+Each vector runs as two decks of alternate points, and each deck loads the whole cluster. The seconds below are sums over the two decks of a vector.
+
+| run | instances | points | direct load | direct ops | replay load | replay ops | wall |
+|---|---|---|---|---|---|---|---|
+| mult8, three fixed vectors, `make cluster JOBS=4` on 2026-12-21 ([doc/cluster_direct.md](doc/cluster_direct.md)) | 120 | 44 per vector | 31 to 44 s | 315 to 349 s | 32 to 40 s | 283 to 430 s | |
+| mult8, three fixed vectors, `opgate bench cluster --jobs 2` at 1aadbf3, pinned to two cores | 120 | 44 per vector | 24 to 28 s | 232 to 279 s | 25 to 28 s | 225 to 310 s | 884 s |
+| adder4, a=0x7,b=0xC,sub=1, `opgate bench cluster --netlist build/adder4/adder4.json --top adder4 --vector a=0x7,b=0xC,sub=1 --jobs 2` at 1aadbf3, two cores, empty cache | 17 | 44 | 3.6 s | 10.0 s | 3.0 s | 10.6 s | 16.9 s |
+| adder4, the same vector at 0.9, 1.35 and 1.8 V (`tests/cli/run_cluster_design_tests.sh` at 1aadbf3, 5.8 s for the whole test) | 17 | 3 | | | | | 4.7 s |
+
+A mult8 direct worker holds about 2.4 GB and an adder4 worker 0.36 GB. The runs at 1aadbf3 found none of their decks in the cache, and the mult8 run gave the same `leakage_error_pct` (1.39%) and domain floors as the `make cluster` run. An earlier adder4 run of the same 44 points on the same code took 12.2 s, so the wall times move by about a third with the load of the machine.
 
 ## Committed samples
 

@@ -27,3 +27,29 @@ The method's domain is the set of rail voltages at which every net of the cluste
 | a = 0xA5, b = 0x3C | 7 | 0.275 V | +0.61% | 1.775 V |
 
 `cluster.leakage_error_pct` is 1.39% against the limit of 5%, from the `make cluster` run of 2026-12-21 described in [cluster_direct.md](cluster_direct.md). Below the floors the error reaches 36.3% (a = 0xA5, b = 0x3C at 0.025 V), and every point is in `reports/cluster_tt.md`.
+
+## Another design
+
+Any combinational design of written cells can take the place of mult8. `make map DESIGN=path/to/file.v TOP=name` maps it, proves it and links it into `build/TOP/`, and the bench takes the mapped JSON, its top and one `--vector` per input vector:
+
+```
+make map DESIGN=designs/adder4/adder4.v TOP=adder4
+build/cmake/opgate bench cluster --netlist build/adder4/adder4.json --top adder4 --vector a=0x7,b=0xC,sub=1 --jobs 2
+```
+
+The bench writes `build/cluster/CORNER/TOP_leakage.json` in the same form as mult8's. Without `--volts` it runs the 44 unseen points. With `--volts 0.9,1.35` it runs only those, and the domain floor is then found among the given points alone, so a short list says nothing about the voltages below its lowest point. `opgate cluster` takes the same `--volts` and prints the summed profile at each voltage, which is the model column of the bench.
+
+adder4 maps onto 16 fa_1 and one mux2i_2. For a = 0x7, b = 0xC and sub = 1 (y = 0xB) its 17 instances occupy 9 states. The bench at 1aadbf3, on two cores with an empty cache, gave these figures:
+
+| points | domain floor | worst error inside the domain | at | points below the floor | worst below |
+|---|---|---|---|---|---|
+| the 44 unseen points | 0.275 V | 0.45% | 0.4277 V | 7 | 27.7% at 0.025 V |
+| 0.9, 1.35 and 1.8 V | 0.9 V | 0.31% | 1.35 V | 0 | |
+
+| rail | summed profile | direct (replay) | error |
+|---|---|---|---|
+| 0.9 V | 2.792 pA | 2.799 pA | -0.26% |
+| 1.35 V | 5.335 pA | 5.351 pA | -0.31% |
+| 1.8 V | 88.428 pA | 88.414 pA | +0.02% |
+
+`tests/cli/run_cluster_design_tests.sh` runs the three-point case in about 5 s and holds the printed profile to the bench's direct current within the 5% bound, together with the bad inputs of `make map`, the bench and `--volts`.
