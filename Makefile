@@ -12,6 +12,8 @@ OPGATE := build/cmake/opgate
 CHAR := $(CELLS:%=build/char/$(CORNER)/%.json)
 TIMED := $(CELLS:%=build/char/$(CORNER)/%.timing.json)
 LIB := build/lib/$(CORNER)/opgate_$(CORNER).lib
+# the result files of the library set that later steps read, made together by opgate liberty
+LIB_SET := $(LIB) $(addprefix build/lib/$(CORNER)/,left_out.json kit_leakage.json kit_timing.json)
 MULT8 := build/mult8/mult8.json
 EXTRACTED := $(CELLS:%=build/extract/%.spice)
 CLUSTER := build/cluster/$(CORNER)/mult8_leakage.json
@@ -51,11 +53,12 @@ extract: $(EXTRACTED)
 build/extract/%.spice: $(OPGATE) extract/extract.tcl
 	$(OPGATE) extract $*
 
-lib: $(LIB)
-$(LIB): $(CHAR) $(TIMED)
+# opgate liberty writes the merged library with its fragments and swaps the whole set in.
+# A results file that a reader refused was moved aside, so it is missing here and made again.
+lib: $(LIB_SET)
+	@python3 scripts/library_summary.py $(CORNER)
+$(LIB_SET) &: $(CHAR) $(TIMED)
 	$(OPGATE) liberty $(CORNER) $(CELLS) --made-by "$(MADE_BY)"
-	cat build/lib/$(CORNER)/header.lib build/lib/$(CORNER)/cells/*.lib build/lib/$(CORNER)/footer.lib > $@.tmp
-	mv $@.tmp $@
 
 # committed sample, which signoff's [[rebuilt]] holds to the fresh build
 sample: $(LIB)
@@ -65,19 +68,20 @@ sample: $(LIB)
 # the run named in the reports: the command, the commit it ran at and the day
 RUN = make lib CORNER=$(CORNER) at $$(git rev-parse --short HEAD), $$(date -u +%F)
 
-report: $(LIB)
+report: $(LIB_SET)
 	python3 scripts/leakage_report.py $(CORNER) "$(RUN)"
 
 # matplotlib comes from Debian's python3-matplotlib, in the system's Python
-kit-report: $(LIB)
+kit-report: $(LIB_SET)
 	python3 scripts/kit_report.py $(CORNER) "$(RUN)"
 	/usr/bin/python3 scripts/plot_histograms.py $(CORNER)
 
-timing-report: $(LIB)
+timing-report: $(LIB_SET)
 	python3 scripts/timing_report.py $(CORNER) "$(RUN)"
 	/usr/bin/python3 scripts/plot_timing.py $(CORNER)
 
 report-tests:
+	bash tests/reports/run_leakage_report_tests.sh
 	bash tests/reports/run_timing_report_tests.sh
 	bash tests/reports/run_cluster_report_tests.sh
 	bash tests/pending/run_pending_tests.sh
@@ -124,9 +128,12 @@ map-tests: $(LIB)
 cli-tests: $(OPGATE) $(LIB)
 	bash tests/cli/run_cli_tests.sh
 
-# the parts of test run one after another, each with its own parallelism
-.NOTPARALLEL: test
-test: unit-tests map-tests cli-tests report-tests fault-copy-test map check-leakage
+# The tools are checked first, then make lib runs, then each part in a make of its own and
+# with its own parallelism. A failed part does not stop the parts after it.
+TEST_TOOLS := ngspice magic yosys sta
+TEST_PARTS := unit-tests map-tests cli-tests report-tests fault-copy-test map check-leakage
+test:
+	+@MAKE="$(MAKE)" bash tests/run_parts.sh "$(TEST_TOOLS)" $(TEST_PARTS)
 
 signoff: $(LIB)
 	signoff run signoff/opgate.toml

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture found ten faults (F1 to F10), a second reading of the plan (issue 6) added more cases, and a trial of the first landing as a new user, with bad input and interruption (issue 8), added six more (R8.1 to R8.6). V1 is the first finding of the review of the netlist-views change that a built part covers. W1 to W5 come from the review of the CI-scope and Release 2 change. Each is listed with its fix and with the test or run that covers it. Where the part is not built yet, the entry names the part that will cover it.
+The design review of the architecture found ten faults (F1 to F10), a second reading of the plan (issue 6) added more cases, and a trial of the first landing as a new user, with bad input and interruption (issue 8), added six more (R8.1 to R8.6). A second such trial on a clean clone (issue 16, part 3) added R16.1 to R16.7. V1 is the first finding of the review of the netlist-views change that a built part covers. W1 to W5 come from the review of the CI-scope and Release 2 change. Each is listed with its fix and with the test or run that covers it. Where the part is not built yet, the entry names the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +97,41 @@ The design review of the architecture found ten faults (F1 to F10), a second rea
      - low
      - A run holds an flock on its key. A second process waits and then reads the entry.
      - ``tests/unit/test_deck_cache.cpp`` (TwoProcessesOneSimulation) and ``tests/cli/run_cli_tests.sh`` (parallel_runs).
+   * - R16.1
+     - One delay of ``build/char/tt/fa_1.timing.json`` times ten was written into ``opgate_tt.lib`` (A to COUT when !B&CIN, cell_rise 0.0774572 became 0.774572 ns), and ``make lib`` exited 0
+     - high
+     - Every results file that a later step reads holds the SHA-256 of its own bytes (``content_sha256``). opgate and the report scripts refuse a file that fails it, name the file and the remedy, and move it to ``NAME.refused``.
+     - ``tests/unit/test_results_file.cpp`` (EditedDigitIsRefusedAndMovedAside), ``tests/unit/test_library.cpp`` (EditedTimingIsRefused), ``tests/cli/run_cli_tests.sh`` (results_edited) and the edited_digit cases of ``tests/reports/``.
+   * - R16.2
+     - The same file cut in half was refused with no remedy, and ``make lib`` never made it again, because it was newer than its inputs
+     - medium
+     - The refused file is moved aside, so make finds it missing and the next ``make lib`` makes it again from the cache. The message says so. A check in the Makefile could not do this, because make decides what is out of date before any recipe runs.
+     - ``tests/unit/test_results_file.cpp`` (CutInHalfIsRefused), ``tests/unit/test_library.cpp`` (CutResultsAreRefused) and ``tests/reports/run_cluster_report_tests.sh`` (cut_in_half). With a cut ``fa_1.timing.json`` at tt, ``make lib`` exited 2 and the next ``make lib`` wrote a library equal to ``lib/tt/opgate_tt.lib``.
+   * - R16.3
+     - ``make report`` on a fresh build stopped with KeyError 'runs', because ``scripts/leakage_report.py`` read the timing file of a skipped cell
+     - medium
+     - The report reads the leakage results of the cells that ``left_out.json`` names, written and left out, and nothing else in ``build/char``.
+     - ``tests/reports/run_leakage_report_tests.sh`` (a left-out cell with a skipped timing file and a stray file in ``build/char``).
+   * - R16.4
+     - ``opgate liberty tt fa_1 mux2i_2`` by hand rewrote the fragments and ``left_out.json`` but left ``opgate_tt.lib`` as it was, and ``make lib`` then did nothing
+     - medium
+     - ``opgate liberty`` writes the merged library with its fragments, ``left_out.json`` and the kit comparisons as one set. The Makefile's merge is gone.
+     - ``tests/unit/test_library.cpp`` (MergedLibraryMatchesItsFragments) and ``tests/cli/run_cli_tests.sh`` (liberty_by_hand).
+   * - R16.5
+     - With ``build/lib/tt/cells`` read-only, a user other than root got half a set: new cells, a ``.retired.PID`` folder, and the old header and footer
+     - medium
+     - The set is written into a fresh folder ``build/lib/.tt.PID``, and the relative link ``build/lib/tt`` is renamed onto it. A folder of the earlier layout is moved aside first and put back if the rename fails. A previous set that cannot be removed stays, unlinked, with a message.
+     - ``tests/unit/test_library.cpp`` (FailedPublishLeavesPreviousSet, a publish made to fail at its second file, and EarlierLayoutIsReplaced) and ``tests/cli/run_cli_tests.sh`` (liberty_read_only_cells and liberty_read_only_lib, run as nobody when the tests run as root).
+   * - R16.6
+     - ``opgate characterise nokit fa_1`` did not list the corners, and ``characterise tt ""`` printed "cell  is not in the catalog"
+     - low
+     - Unknown corners, kits and cells are quoted, and the known ones listed.
+     - ``tests/unit/test_kit.cpp`` (KitCorner.ByName, KitPaths.UnknownKitNamed) and ``tests/cli/run_cli_tests.sh`` (unknown_corner, empty_cell_name).
+   * - R16.7
+     - Without ngspice on PATH, ``make test`` built the unit tests and failed 8 of them (95 s at commit 3061daa, 84 s of it compiling), and its output had no closing line
+     - low
+     - ``make test`` checks ngspice, magic, yosys, sta and the kit first and names any that is missing. It then runs ``make lib`` and every part in a make of its own and ends with ``test: N passed, N failed``. ``make lib`` ends with one line naming the library, the cells written and each cell left out with its rule.
+     - ``tests/cli/run_cli_tests.sh`` (make_test_without_ngspice).
    * - V1
      - Both views at the probe's 3.6 CPU-minutes per arc deck would take about 80 minutes of CI on 2 cores
      - high

@@ -8,7 +8,7 @@ import report_input
 from report_input import fail, need, read
 
 report_input.program = "cluster_report"
-report_input.remedy = "run make cluster first"
+report_input.command = "make cluster"
 
 BOUND_PCT = 5
 FIGURE = "cluster.leakage_error_pct"

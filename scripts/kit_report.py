@@ -1,12 +1,17 @@
 #!/usr/bin/env python3
-"""Writes reports/kit_leakage_CORNER.md from build/char/CORNER/*.json and build/lib/CORNER/.
+"""Writes reports/kit_leakage_CORNER.md from build/lib/CORNER/ and the leakage results of the cells it compares.
 
 Exits non-zero, after writing the report, when a state's mechanism parts miss its rail current."""
 
-import json
 import statistics
 import sys
 from pathlib import Path
+
+import report_input
+from report_input import fail, need, read
+
+report_input.program = "kit_report"
+report_input.command = "make lib"
 
 LIMIT_PCT = 40
 
@@ -20,22 +25,16 @@ def main():
     run = sys.argv[2] if len(sys.argv) > 2 else "make lib"
     root = Path(__file__).resolve().parent.parent
     lib = root / "build" / "lib" / corner
-    for needed in (lib / "kit_leakage.json", lib / "left_out.json"):
-        if not needed.is_file():
-            sys.exit(f"kit_report: {needed} is missing; run make lib first")
-    compared = {entry["cell"]: entry for entry in json.loads((lib / "kit_leakage.json").read_text())}
-    left = {entry["cell"]: entry["reason"] for entry in json.loads((lib / "left_out.json").read_text())}
+    compared = {entry["cell"]: entry for entry in need(read(lib / "kit_leakage.json"), ("cells",), "kit_leakage.json", may_be_empty=("cells",))["cells"]}
+    left = {entry["cell"]: entry["reason"] for entry in need(read(lib / "left_out.json"), ("left_out",), "left_out.json", may_be_empty=("left_out",))["left_out"]}
     if not compared:
-        sys.exit("kit_report: no cell was compared with the kit")
+        fail("no cell was compared with the kit")
 
     results = {}
     for name in compared:
-        path = root / "build" / "char" / corner / f"{name}.json"
-        if not path.is_file():
-            sys.exit(f"kit_report: {path} is missing")
-        results[name] = json.loads(path.read_text())
+        results[name] = read(root / "build" / "char" / corner / f"{name}.json")
         if "mechanisms" not in results[name]:
-            sys.exit(f"kit_report: {path} has no mechanism split")
+            fail(f"{name}.json has no mechanism split")
 
     written = [name for name in compared if name not in left]
     all_errors = [abs(row["error_pct"]) for entry in compared.values() for row in entry["states"]]

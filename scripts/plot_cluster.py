@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Summed model and direct leakage of each cluster vector against the rail voltage, from build/cluster/CORNER/mult8_leakage.json."""
 
-import json
 import sys
 from pathlib import Path
 
 import matplotlib
+
+import report_input
+from report_input import read
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -17,10 +19,10 @@ def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
     root = Path(__file__).resolve().parent.parent
     path = root / "build" / "cluster" / corner / "mult8_leakage.json"
-    if not path.is_file():
-        sys.exit(f"plot_cluster: {path} is missing; run make cluster first")
-    data = json.loads(path.read_text())
-    vectors = data.get("vectors") if isinstance(data, dict) else None
+    report_input.program = "plot_cluster"
+    report_input.command = "make cluster"
+    data = read(path)
+    vectors = data.get("vectors")
     if not vectors:
         sys.exit(f"plot_cluster: {path} has no vectors")
     for vector in vectors:

@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 """Histogram of log10(ours / kit) leakage per state, from build/lib/CORNER/kit_leakage.json."""
 
-import json
 import math
 import sys
 from pathlib import Path
 
 import matplotlib
+
+import report_input
+from report_input import read
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -15,10 +17,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
     root = Path(__file__).resolve().parent.parent
+    report_input.program = "plot_histograms"
     source = root / "build" / "lib" / corner / "kit_leakage.json"
-    if not source.is_file():
-        sys.exit(f"plot_histograms: {source} is missing; run make lib first")
-    cells = json.loads(source.read_text())
+    cells = read(source).get("cells")
     if not cells:
         sys.exit(f"plot_histograms: {source} compares no cell")
 

@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 """Histogram of the median |error| per delay and slew table of each written cell, from build/lib/CORNER/kit_timing.json."""
 
-import json
 import math
 import sys
 from pathlib import Path
 
 import matplotlib
+
+import report_input
+from report_input import read
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -18,11 +20,9 @@ def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
     root = Path(__file__).resolve().parent.parent
     lib = root / "build" / "lib" / corner
-    for needed in (lib / "kit_timing.json", lib / "left_out.json"):
-        if not needed.is_file():
-            sys.exit(f"plot_timing: {needed} is missing; run make lib first")
-    cells = json.loads((lib / "kit_timing.json").read_text())
-    left = {entry.get("cell") for entry in json.loads((lib / "left_out.json").read_text())}
+    report_input.program = "plot_timing"
+    cells = read(lib / "kit_timing.json").get("cells") or []
+    left = {entry.get("cell") for entry in read(lib / "left_out.json").get("left_out", [])}
 
     names, medians = [], []
     for cell in cells:

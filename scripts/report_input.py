@@ -1,33 +1,66 @@
-"""Input checks of the report scripts: a missing file, key or list stops the script with a message."""
+"""Input checks of the report scripts: a missing, edited or cut file, key or list stops the script with a message."""
 
+import hashlib
 import json
+import re
 import sys
 
 # set by each script
 program = "report"
-remedy = "run make lib first"
+command = "make lib"
+
+# A results file holds the SHA-256 of its own bytes, taken with these 64 digits written as zeros.
+CHECKSUM = re.compile(rb'"content_sha256"\s*:\s*"([0-9a-f]{64})"')
 
 
 def fail(message):
     sys.exit(f"{program}: {message}")
 
 
-def read(path):
-    if not path.is_file():
-        fail(f"{path} is missing; {remedy}")
+def problem_of(data):
+    found = CHECKSUM.search(data) if data.count(b'"content_sha256"') == 1 else None
+    if found:
+        zeroed = data[:found.start(1)] + b"0" * 64 + data[found.end(1):]
+        if hashlib.sha256(zeroed).hexdigest().encode() != found.group(1):
+            return "fails its checksum (edited or cut short)"
     try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        fail(f"{path} is not JSON: {error}")
+        content = json.loads(data)
+    except ValueError:
+        return "is cut short or is not JSON"
+    if not isinstance(content, dict):
+        return "is not a JSON object"
+    if not found:
+        return "has no content_sha256 (written by hand or by an older opgate)"
+    return None
 
 
-def need(entry, keys, where):
+def read(path):
+    """The object of a results file without its checksum. A refused file is moved to NAME.refused,
+    so that make sees it missing and makes it again."""
+    if not path.is_file():
+        fail(f"{path} is missing; run {command} first")
+    data = path.read_bytes()
+    problem = problem_of(data)
+    if problem:
+        refused = path.with_name(path.name + ".refused")
+        try:
+            path.replace(refused)
+            where = f"It was moved to {refused.name}; run {command} to make it again"
+        except OSError as error:
+            where = f"It could not be moved aside ({error.strerror}); remove it and run {command} to make it again"
+        fail(f"refused results {path}: it {problem}. {where}")
+    content = json.loads(data)
+    del content["content_sha256"]
+    return content
+
+
+def need(entry, keys, where, may_be_empty=()):
     if not isinstance(entry, dict):
         fail(f"{where} is not an object")
     missing = [key for key in keys if key not in entry]
     if missing:
         fail(f"{where} has no {', '.join(missing)}")
     for key in keys:
-        if isinstance(entry[key], (list, dict)) and not entry[key]:
+        if isinstance(entry[key], (list, dict)) and not entry[key] and key not in may_be_empty:
             fail(f"{where} has an empty {key}")
     return entry

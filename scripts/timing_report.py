@@ -11,7 +11,7 @@ import report_input
 from report_input import fail, need, read
 
 report_input.program = "timing_report"
-report_input.remedy = "run make lib first"
+report_input.command = "make lib"
 
 LIMIT_PCT = 25
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -60,12 +60,13 @@ def main():
 
     # inputs
     compared = {}
-    for n, entry in enumerate(need_list(read(lib / "kit_timing.json"), "kit_timing.json")):
+    kit_timing = need(read(lib / "kit_timing.json"), ("cells",), "kit_timing.json")
+    for n, entry in enumerate(need_list(kit_timing["cells"], "kit_timing.json cells")):
         need(entry, ("cell", "median_abs_error_pct", "points", "table_medians_abs_pct"), f"kit_timing.json entry {n}")
         compared[entry["cell"]] = entry
-    left_list = read(lib / "left_out.json")
+    left_list = read(lib / "left_out.json").get("left_out")
     if not isinstance(left_list, list):
-        fail("left_out.json is not a list")
+        fail("left_out.json has no left_out list")
     left = {need(entry, ("cell", "reason"), f"left_out.json entry {n}")["cell"]: entry["reason"] for n, entry in enumerate(left_list)}
 
     timed = {}

@@ -83,7 +83,7 @@ const Cell& Catalog::cell(const std::string& name) const {
     if (cell.name == name) return cell;
     known += (known.empty() ? "" : ", ") + cell.name;
   }
-  throw std::runtime_error("cell " + name + " is not in the catalog (cells: " + known + ")");
+  throw std::runtime_error("cell '" + name + "' is not in the catalog (cells: " + known + ")");
 }
 
 std::vector<std::string> function_variables(const std::string& function) {

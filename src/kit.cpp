@@ -120,11 +120,11 @@ Corner corner_by_name(const std::string& name) {
   // The kit ships no sf or fs Liberty, so these corners take the tt header.
   if (name == "sf") return {"sf", "sf", 1.80, 25, "tt_025C_1v80"};
   if (name == "fs") return {"fs", "fs", 1.80, 25, "tt_025C_1v80"};
-  throw std::runtime_error("unknown corner " + name);
+  throw std::runtime_error("unknown corner '" + name + "' (known: tt, ss, ff, sf, fs)");
 }
 
 Kit kit_by_name(const std::string& name) {
-  if (name != "sky130hd") throw std::runtime_error("unknown kit " + name + " (known: sky130hd)");
+  if (name != "sky130hd") throw std::runtime_error("unknown kit '" + name + "' (known: sky130hd)");
 
   fs::path base = pdk_root() / "sky130A";
   fs::path library = base / "libs.ref" / "sky130_fd_sc_hd";

@@ -1,7 +1,9 @@
 #include "library.h"
 
+#include <signal.h>
 #include <unistd.h>
 
+#include <cerrno>
 #include <fstream>
 #include <iostream>
 #include <optional>
@@ -11,6 +13,7 @@
 #include <nlohmann/json.hpp>
 
 #include "figures.h"
+#include "files.h"
 #include "liberty/parser.h"
 #include "liberty/writer.h"
 #include "ngspice/session.h"
@@ -24,33 +27,35 @@ using nlohmann::json;
 
 namespace {
 
-json read_json_file(const fs::path& path) {
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error("cannot read " + path.string() + "; make lib writes it");
-  try {
-    return json::parse(in);
-  } catch (const std::exception& error) {
-    throw std::runtime_error("unreadable results " + path.string() + ": " + error.what());
-  }
-}
-
 void write_text(const fs::path& path, const std::string& text) {
   fs::create_directories(path.parent_path());
   std::ofstream out(path);
   out << text;
+  out.close();
   if (!out) throw std::runtime_error("cannot write " + path.string());
 }
 
-// Staged files move into place by rename, so no fragment is ever seen half written.
-void publish(const fs::path& staging, const fs::path& folder) {
-  const std::string id = std::to_string(::getpid());
-  const auto retired = folder / (".retired." + id);
-  fs::remove_all(retired);
-  if (fs::exists(folder / "cells")) fs::rename(folder / "cells", retired);
-  fs::rename(staging / "cells", folder / "cells");
-  fs::remove_all(retired);
-  for (const auto& entry : fs::directory_iterator(staging)) fs::rename(entry.path(), folder / entry.path().filename());
-  fs::remove_all(staging);
+bool process_alive(pid_t pid) { return ::kill(pid, 0) == 0 || errno == EPERM; }
+
+// The pid in a set's name (.tt.4711, .tt.4711.link), or 0
+pid_t set_owner(const std::string& name, const std::string& prefix) {
+  if (name.compare(0, prefix.size(), prefix) != 0) return 0;
+  const std::string rest = name.substr(prefix.size(), name.find('.', prefix.size()) - prefix.size());
+  if (rest.empty() || rest.size() > 9 || rest.find_first_not_of("0123456789") != std::string::npos) return 0;
+  return static_cast<pid_t>(std::stol(rest));
+}
+
+// Sets and links left by runs that were killed before they could clean up
+void remove_stale_sets(const fs::path& parent, const std::string& prefix, const fs::path& current) {
+  std::error_code error;
+  for (const auto& entry : fs::directory_iterator(parent, error)) {
+    const std::string name = entry.path().filename().string();
+    const pid_t owner = set_owner(name, prefix);
+    if (owner == 0 || owner == ::getpid() || entry.path() == current || process_alive(owner)) continue;
+    std::error_code removed;
+    fs::remove_all(entry.path(), removed);
+    if (removed) ngspice::progress("cannot remove the stale library set " + entry.path().string() + ": " + removed.message());
+  }
 }
 
 // The kit's leakage is the specification's reference at tt only
@@ -58,7 +63,64 @@ bool compared_with_kit(const Corner& corner) { return corner.name == "tt"; }
 
 }  // namespace
 
-json read_results(const fs::path& path) { return read_json_file(path); }
+void publish_set(const fs::path& parent, const std::string& corner, const LibrarySet& files,
+                 const std::function<void(const std::string&)>& after_write) {
+  const fs::path link = parent / corner;
+  const std::string prefix = "." + corner + ".";
+  fs::create_directories(parent);
+  const fs::path current = fs::is_symlink(link) ? parent / fs::read_symlink(link) : fs::path();
+  remove_stale_sets(parent, prefix, current);
+
+  // A set left by an earlier process of the same pid may still be the current one.
+  std::string own = prefix + std::to_string(::getpid());
+  for (int suffix = 1; parent / own == current; ++suffix) own = prefix + std::to_string(::getpid()) + "." + std::to_string(suffix);
+  const fs::path fresh = parent / own;
+  const fs::path new_link = parent / (own + ".link");
+
+  // Whole set in a fresh folder
+  fs::remove_all(fresh);
+  fs::remove(new_link);
+  try {
+    fs::create_directory(fresh);
+    for (const auto& [name, text] : files) {
+      write_text(fresh / name, text);
+      if (after_write) after_write(name);
+    }
+    ngspice::check_interrupted();
+    fs::create_directory_symlink(own, new_link);
+  } catch (...) {
+    std::error_code ignored;
+    fs::remove_all(fresh, ignored);
+    fs::remove(new_link, ignored);
+    throw;
+  }
+
+  // One rename swaps the link. A folder of the earlier layout is moved aside first and put
+  // back if the swap fails.
+  fs::path previous = current;
+  if (!fs::is_symlink(link) && fs::exists(link)) {
+    previous = parent / (own + ".previous");
+    fs::rename(link, previous);
+  }
+  try {
+    fs::rename(new_link, link);
+  } catch (...) {
+    std::error_code ignored;
+    if (previous.filename() == own + ".previous") fs::rename(previous, link, ignored);
+    fs::remove_all(fresh, ignored);
+    fs::remove(new_link, ignored);
+    throw;
+  }
+
+  // The previous set goes only if it is one of ours. One that cannot be removed stays, unlinked.
+  if (!previous.empty() && previous.parent_path() == parent && set_owner(previous.filename().string(), prefix) != 0 &&
+      previous != fresh) {
+    std::error_code error;
+    fs::remove_all(previous, error);
+    if (error) ngspice::progress("the new library set is in place, but the previous one " + previous.string() + " could not be removed: " +
+                                 error.message());
+  }
+}
 
 std::string leakage_verdict(const Context& context, const Cell& cell, const json& results, const fs::path& kit_liberty_file,
                             CellComparison* comparison) {
@@ -92,7 +154,7 @@ LibraryBuild write_library(const Context& context, const std::vector<std::string
   };
   for (const Cell* cell : chosen) {
     const std::string& name = cell->name;
-    const json results = read_json_file(context.characterised(name));
+    const json results = read_results(context.characterised(name));
     if (results.at("options") != context.options)
       throw std::runtime_error(name + " was characterised with options '" + results.at("options").get<std::string>() + "'");
 
@@ -107,11 +169,14 @@ LibraryBuild write_library(const Context& context, const std::vector<std::string
     }
 
     if (!reason.empty()) {
-      build.left_out.push_back({name, reason});
-      left.push_back({{"cell", name}, {"reason", reason}});
+      std::string rule = results.at("failures").empty() ? "" : "failed states";
+      if (compared_with_kit(context.corner) && !comparison.kept())
+        rule += (rule.empty() ? "" : " and ") + std::string("kit leakage median above ") + format_number(kit_median_limit_pct) + "%";
+      build.left_out.push_back({name, reason, rule});
+      left.push_back({{"cell", name}, {"rule", rule}, {"reason", reason}});
       continue;
     }
-    const json timing = read_json_file(context.timed(name));
+    const json timing = read_results(context.timed(name));
     if (timing.at("options") != context.options)
       throw std::runtime_error(name + " was timed with options '" + timing.at("options").get<std::string>() + "'");
     if (timing.at("cell") != name || timing.at("corner") != context.corner.name)
@@ -137,8 +202,9 @@ LibraryBuild write_library(const Context& context, const std::vector<std::string
       if (against.median_abs_error_pct > kit_timing_median_limit_pct) {
         const std::string why = "kit delay and slew median " + format_number(against.median_abs_error_pct) + "% is above " +
                                 format_number(kit_timing_median_limit_pct) + "%";
-        build.left_out.push_back({name, why});
-        left.push_back({{"cell", name}, {"reason", why}});
+        const std::string rule = "kit timing median above " + format_number(kit_timing_median_limit_pct) + "%";
+        build.left_out.push_back({name, why, rule});
+        left.push_back({{"cell", name}, {"rule", rule}, {"reason", why}});
         continue;
       }
     }
@@ -148,24 +214,25 @@ LibraryBuild write_library(const Context& context, const std::vector<std::string
   }
   if (build.written.empty()) throw std::runtime_error("every cell was left out; no library is written");
 
-  // Staged, then moved into place
-  const fs::path folder = context.root / "build" / "lib" / context.corner.name;
-  const fs::path staging = folder / (".staging." + std::to_string(::getpid()));
-  fs::remove_all(staging);
-  try {
-    fs::create_directories(staging / "cells");
-    for (const auto& [name, text] : fragments) write_text(staging / "cells" / (name + ".lib"), text);
-    write_text(staging / "header.lib", liberty::header("opgate_" + context.corner.name, header, context.corner, made_by, table_sizes));
-    write_text(staging / "footer.lib", liberty::footer());
-    write_text(staging / "left_out.json", left.dump(1) + "\n");
-    write_text(staging / "kit_leakage.json", compared.dump(1) + "\n");
-    write_text(staging / "kit_timing.json", kit_timing.dump(1) + "\n");
-    ngspice::check_interrupted();
-    publish(staging, folder);
-  } catch (...) {
-    fs::remove_all(staging);
-    throw;
+  // The whole set, merged library included
+  const std::string library_name = "opgate_" + context.corner.name;
+  const std::string header_text = liberty::header(library_name, header, context.corner, made_by, table_sizes);
+  const std::string footer_text = liberty::footer();
+  LibrarySet files;
+  std::string merged = header_text;
+  for (const auto& [name, text] : fragments) {
+    files["cells/" + name + ".lib"] = text;
+    merged += text;
   }
+  merged += footer_text;
+  files["header.lib"] = header_text;
+  files["footer.lib"] = footer_text;
+  files[library_name + ".lib"] = merged;
+  files["left_out.json"] = stamped_results({{"corner", context.corner.name}, {"library", library_name + ".lib"},
+                                            {"written", build.written}, {"left_out", left}});
+  files["kit_leakage.json"] = stamped_results({{"corner", context.corner.name}, {"cells", compared}});
+  files["kit_timing.json"] = stamped_results({{"corner", context.corner.name}, {"cells", kit_timing}});
+  publish_set(context.root / "build" / "lib", context.corner.name, files);
   return build;
 }
 
@@ -178,7 +245,7 @@ std::map<std::string, double> leakage_figures(const Context& context, const fs::
   for (const auto* group : library.children("cell")) {
     const std::string name = group->args.at(0).substr(context.kit.cell_prefix.size());
     const Cell& cell = context.cell(name);
-    const json results = read_json_file(context.characterised(name));
+    const json results = read_results(context.characterised(name));
     if (!results.at("failures").empty()) throw std::runtime_error(name + " is in the library with failed states");
     for (const auto& state : results.at("states")) {
       const std::string label = name + " " + state.at("when").get<std::string>();

@@ -49,7 +49,7 @@ int main(int argc, char** argv) {
   int jobs = 1;
   timing->add_option("--jobs", jobs, "ngspice workers at once")->capture_default_str()->check(CLI::Range(1, 64));
 
-  auto* liberty = app.add_subcommand("liberty", "Liberty fragments of the characterised cells that pass");
+  auto* liberty = app.add_subcommand("liberty", "merged Liberty of the characterised cells that pass, with its fragments, as one set");
   liberty->add_option("corner", corner)->required();
   liberty->add_option("cells", cells)->required();
   liberty->add_option("--made-by", made_by, "first line of the merged file");
@@ -119,7 +119,7 @@ int main(int argc, char** argv) {
       opgate::ngspice::progress(label + ": started");
       auto result = opgate::characterise(context, cell);
       opgate::ngspice::check_interrupted();
-      opgate::replace_file(context.characterised(cell.name), result.dump(1) + "\n");
+      opgate::write_results(context.characterised(cell.name), result);
       for (const auto& failure : result["failures"]) opgate::ngspice::progress(failure.get<std::string>());
       char said[80];
       std::snprintf(said, sizeof said, ": done in %.1f s", std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
@@ -142,7 +142,7 @@ int main(int argc, char** argv) {
         result = opgate::timing::characterise_timing(context, cell, jobs);
       }
       opgate::ngspice::check_interrupted();
-      opgate::replace_file(context.timed(cell.name), result.dump(1) + "\n");
+      opgate::write_results(context.timed(cell.name), result);
       char said[80];
       std::snprintf(said, sizeof said, ": done in %.1f s", std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
       opgate::ngspice::progress(label + said);
@@ -153,6 +153,7 @@ int main(int argc, char** argv) {
       auto build = opgate::write_library(context, cells, made_by);
       for (const auto& name : build.written) std::cout << "written: " << name << "\n";
       for (const auto& left : build.left_out) std::cout << "left out: " << left.cell << " (" << left.reason << ")\n";
+      std::cout << "library: " << merged_library(context).lexically_normal().string() << "\n";
       return 0;
     }
 
@@ -161,7 +162,7 @@ int main(int argc, char** argv) {
       auto result = opgate::cluster::cluster_leakage(context, context.root / "build" / "mult8" / "mult8.json", "mult8",
                                                            opgate::cluster::fixed_vectors, bench_jobs);
       result["scope"] = scope;
-      opgate::replace_file(context.root / "build" / "cluster" / context.corner.name / "mult8_leakage.json", result.dump(1) + "\n");
+      opgate::write_results(context.root / "build" / "cluster" / context.corner.name / "mult8_leakage.json", result);
       const auto& worst = result["worst"];
       std::cerr << "opgate: cluster.leakage_error_pct worst at " << worst["vector"].get<std::string>() << ", "
                 << worst["volts"].get<double>() << " V\n";

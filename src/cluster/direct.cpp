@@ -186,7 +186,6 @@ std::vector<Node> cluster_nodes(const Context& context, const Netlist& netlist, 
 
 std::string direct_deck(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
                         const std::map<std::string, std::uint64_t>& vector, const std::vector<double>& volts) {
-  const double vdd = context.corner.vdd;
   const auto inputs = input_levels(netlist, vector);
 
   std::string instances;

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Command-line cases of opgate: bad arguments and catalogs, interruption, parallel runs.
+# Command-line cases of opgate: bad arguments and catalogs, edited results, the library set,
+# interruption, parallel runs.
 # Each case runs in a scratch root made of the project's decks, a copy of its catalog and
 # a copy of its characterised results, so the project's own build is never touched.
 set -u -o pipefail
@@ -41,15 +42,21 @@ scratch() {
 
 digest() { (cd "$1" && find . -type f ! -name '*.err' -print0 | sort -z | xargs -0 sha256sum); }
 
+# the sets beside the link build/lib/CORNER; one when nothing is left behind
+sets() { find "$1/build/lib" -mindepth 1 -maxdepth 1 -name ".$corner.*" | wc -l; }
+
+# the merged library is its header, fragments and footer
+merged() { cmp -s "$1/opgate_$corner.lib" <(cat "$1/header.lib" "$1"/cells/*.lib "$1/footer.lib"); }
+
 files_under() { find "$1" -type f 2>/dev/null | sed "s|^$1/||" | sort; }
 
 # liberty: a bad cell leaves the prepared outputs as they were
 dir=$(scratch liberty results)
 "$opgate" --root "$dir" liberty "$corner" fa_1 mux2i_2 > "$dir/good.out" 2>&1
-before=$(digest "$dir/build/lib")
+before=$(digest "$dir/build/lib/$corner")
 if "$opgate" --root "$dir" liberty "$corner" fa_1 nokit_1 > "$dir/bad.out" 2> "$dir/bad.err"; then
     fail liberty_bad_cell "exit 0 for an unknown cell"
-elif [[ $(digest "$dir/build/lib") != "$before" ]]; then
+elif [[ $(digest "$dir/build/lib/$corner") != "$before" ]]; then
     fail liberty_bad_cell "outputs under build/lib changed"
 elif ! grep -q "nokit_1.*fa_1.*mux2i_2" "$dir/bad.err"; then
     fail liberty_bad_cell "message does not name the cell and list the catalog: $(head -c 200 "$dir/bad.err")"
@@ -60,7 +67,7 @@ fi
 mv "$dir/build/char/$corner/mux2i_2.json" "$dir/mux2i_2.json.away"
 if "$opgate" --root "$dir" liberty "$corner" fa_1 mux2i_2 > /dev/null 2> "$dir/missing.err"; then
     fail liberty_missing_results "exit 0 without mux2i_2's results"
-elif [[ $(digest "$dir/build/lib") != "$before" ]]; then
+elif [[ $(digest "$dir/build/lib/$corner") != "$before" ]]; then
     fail liberty_missing_results "outputs under build/lib changed"
 else
     pass liberty_missing_results
@@ -70,7 +77,7 @@ mv "$dir/mux2i_2.json.away" "$dir/build/char/$corner/mux2i_2.json"
 mv "$dir/build/char/$corner/fa_1.timing.json" "$dir/fa_1.timing.json.away"
 if "$opgate" --root "$dir" liberty "$corner" fa_1 mux2i_2 > /dev/null 2> "$dir/untimed.err"; then
     fail liberty_missing_timing "exit 0 without fa_1's timing"
-elif [[ $(digest "$dir/build/lib") != "$before" ]]; then
+elif [[ $(digest "$dir/build/lib/$corner") != "$before" ]]; then
     fail liberty_missing_timing "outputs under build/lib changed"
 elif ! grep -q "fa_1.timing.json" "$dir/untimed.err"; then
     fail liberty_missing_timing "message does not name the file: $(head -c 200 "$dir/untimed.err")"
@@ -93,12 +100,131 @@ fi
 
 if ! "$opgate" --root "$dir" liberty "$corner" sky130_fd_sc_hd__fa_1 mux2i_2 > /dev/null 2> "$dir/full.err"; then
     fail liberty_full_name "$(head -c 200 "$dir/full.err")"
-elif [[ $(digest "$dir/build/lib") != "$before" ]]; then
+elif [[ $(digest "$dir/build/lib/$corner") != "$before" ]]; then
     fail liberty_full_name "the full kit name wrote other outputs than the short one"
-elif [[ -n $(find "$dir/build/lib" -name '.staging.*' -o -name '.retired.*') ]]; then
-    fail liberty_full_name "staging folders left behind"
+elif [[ $(sets "$dir") -ne 1 ]]; then
+    fail liberty_full_name "$(sets "$dir") sets under build/lib, not one"
 else
     pass liberty_full_name
+fi
+
+# a run by hand writes the merged library with its fragments and left_out.json
+"$opgate" --root "$dir" liberty "$corner" fa_1 mux2i_2 > "$dir/hand.out" 2> "$dir/hand.err"
+status=$?
+lib=$dir/build/lib/$corner
+if (( status != 0 )); then
+    fail liberty_by_hand "exit $status: $(head -c 200 "$dir/hand.err")"
+elif [[ $(head -n 1 "$lib/opgate_$corner.lib") != "/* made by opgate liberty */" ]]; then
+    fail liberty_by_hand "opgate_$corner.lib begins $(head -n 1 "$lib/opgate_$corner.lib")"
+elif ! merged "$lib"; then
+    fail liberty_by_hand "opgate_$corner.lib is not its header, fragments and footer"
+elif ! grep -q '"written": \[' "$lib/left_out.json"; then
+    fail liberty_by_hand "left_out.json lists no written cells"
+elif [[ ! -L $dir/build/lib/$corner || $(readlink "$dir/build/lib/$corner") == /* ]]; then
+    fail liberty_by_hand "build/lib/$corner is not a relative link"
+else
+    pass liberty_by_hand
+fi
+
+# one delay times ten with the checksum left as it was: refused by name with the remedy,
+# moved aside so that make lib makes it again, and no output changed
+before=$(digest "$dir/build/lib/$corner")
+timed=$dir/build/char/$corner/fa_1.timing.json
+cp "$timed" "$dir/fa_1.timing.json.good"
+sed -i '0,/7.745717999489972e-11/s//7.745717999489972e-10/' "$timed"
+if cmp -s "$timed" "$dir/fa_1.timing.json.good"; then
+    echo "run_cli_tests: fa_1.timing.json holds no delay 7.745717999489972e-11 to edit" >&2
+    exit 2
+fi
+if "$opgate" --root "$dir" liberty "$corner" fa_1 mux2i_2 > /dev/null 2> "$dir/edited.err"; then
+    fail results_edited "exit 0 for an edited delay"
+elif ! grep -qF "refused results $timed: it fails its checksum" "$dir/edited.err" || ! grep -q "run make lib to make it again" "$dir/edited.err"; then
+    fail results_edited "message does not name the file and the remedy: $(head -c 300 "$dir/edited.err")"
+elif [[ -e $timed || ! -e $timed.refused ]]; then
+    fail results_edited "fa_1.timing.json was not moved to fa_1.timing.json.refused"
+elif [[ $(digest "$dir/build/lib/$corner") != "$before" ]]; then
+    fail results_edited "outputs under build/lib changed"
+else
+    pass results_edited
+fi
+mv "$dir/fa_1.timing.json.good" "$timed"
+rm -f "$timed.refused"
+
+# A set that cannot be removed or written, as a user other than root: the cells folder of the
+# previous set read-only (the new set is swapped in whole), then build/lib read-only (the
+# previous set stays whole). Root writes through both, so root runs these as nobody.
+dir=$(scratch read_only results)
+cp "$opgate" "$dir/opgate"
+"$dir/opgate" --root "$dir" liberty "$corner" fa_1 mux2i_2 > /dev/null 2> "$dir/first.err"
+if (( $(id -u) == 0 )); then
+    chmod 755 "$work"
+    chown -R nobody: "$dir"
+    as_user() { setpriv --reuid=nobody --regid=nogroup --clear-groups -- "$@"; }
+else
+    as_user() { "$@"; }
+fi
+chmod a-w "$dir/build/lib/$corner/cells"
+previous=$(readlink -f "$dir/build/lib/$corner")
+as_user "$dir/opgate" --root "$dir" liberty "$corner" fa_1 mux2i_2 > /dev/null 2> "$dir/locked.err"
+status=$?
+if (( status != 0 )); then
+    fail liberty_read_only_cells "exit $status: $(head -c 300 "$dir/locked.err")"
+elif [[ $(readlink -f "$dir/build/lib/$corner") == "$previous" ]]; then
+    fail liberty_read_only_cells "the link still points to the previous set"
+elif ! merged "$dir/build/lib/$corner" || [[ $(ls "$dir/build/lib/$corner/cells") != $'fa_1.lib\nmux2i_2.lib' ]]; then
+    fail liberty_read_only_cells "the new set is not whole"
+elif ! grep -q "previous one .* could not be removed" "$dir/locked.err"; then
+    fail liberty_read_only_cells "no word of the previous set left in place: $(head -c 300 "$dir/locked.err")"
+else
+    pass liberty_read_only_cells
+fi
+chmod -R u+w "$previous"
+rm -rf "$previous"
+
+before=$(digest "$dir/build/lib/$corner")
+chmod a-w "$dir/build/lib"
+if as_user "$dir/opgate" --root "$dir" liberty "$corner" fa_1 mux2i_2 > /dev/null 2> "$dir/no_write.err"; then
+    fail liberty_read_only_lib "exit 0 with build/lib read-only"
+elif [[ $(digest "$dir/build/lib/$corner") != "$before" ]] || ! merged "$dir/build/lib/$corner"; then
+    fail liberty_read_only_lib "the previous set changed"
+elif [[ $(sets "$dir") -ne 1 ]]; then
+    fail liberty_read_only_lib "$(sets "$dir") sets under build/lib, not one"
+else
+    pass liberty_read_only_lib
+fi
+chmod u+w "$dir/build/lib"
+
+# a wrong corner lists the corners, and an empty cell name shows quoted
+dir=$(scratch names none)
+"$opgate" --root "$dir" characterise nokit fa_1 > /dev/null 2> "$dir/corner.err"
+if ! grep -qF "unknown corner 'nokit' (known: tt, ss, ff, sf, fs)" "$dir/corner.err"; then
+    fail unknown_corner "$(head -c 200 "$dir/corner.err")"
+else
+    pass unknown_corner
+fi
+"$opgate" --root "$dir" characterise "$corner" "" > /dev/null 2> "$dir/cell.err"
+if ! grep -qF "cell '' is not in the catalog (cells: a2111oi_1," "$dir/cell.err"; then
+    fail empty_cell_name "$(head -c 200 "$dir/cell.err")"
+else
+    pass empty_cell_name
+fi
+
+# make test without ngspice on PATH fails at once and names it
+tools=$work/tools
+mkdir -p "$tools"
+for tool in magic yosys sta; do printf '#!/bin/sh\n' > "$tools/$tool" && chmod +x "$tools/$tool"; done
+start=$(date +%s%N)
+PATH=$tools MAKE=false "$BASH" "$root/tests/run_parts.sh" "ngspice magic yosys sta" unit-tests > "$work/tools.out" 2>&1
+status=$?
+took=$(( ($(date +%s%N) - start) / 1000000 ))
+if (( status == 0 )); then
+    fail make_test_without_ngspice "exit 0"
+elif ! grep -qx "make test: FAILED in tools, not found: ngspice" "$work/tools.out" || [[ $(tail -n 1 "$work/tools.out") != "test: 0 passed, 1 failed" ]]; then
+    fail make_test_without_ngspice "$(head -c 200 "$work/tools.out")"
+elif (( took > 2000 )); then
+    fail make_test_without_ngspice "took $took ms"
+else
+    pass make_test_without_ngspice
 fi
 
 # catalog against the kit, before any deck is written

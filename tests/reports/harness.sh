@@ -1,9 +1,12 @@
 # Shared by the report tests: pass and fail lines, and the case of a broken input, which
-# needs run, $dir and $report from the sourcing script.
+# needs run, $root, $dir and $report from the sourcing script.
 
 failures=0
 pass() { echo "PASS $1"; }
 fail() { echo "FAIL $1: $2"; failures=$((failures + 1)); }
+
+# An input edited on purpose gets its checksum again, so the check under test is the one that fails.
+stamp() { python3 "$root/tests/stamp_results.py" "$@"; }
 
 # A broken input must fail before any report is written.
 broken() {

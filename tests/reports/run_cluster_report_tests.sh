@@ -63,6 +63,7 @@ for vector in data["vectors"]:
         point["in_domain"] = True
 json.dump(data, open(sys.argv[1], "w"), indent=1)
 PY
+stamp "$dir/$input"
 if ! run "$dir"; then
     fail all_inside "exit non-zero: $(cat "$dir/err")"
 elif ! grep -q '^All 6 points lie inside the domain.$' "$dir/$report"; then
@@ -78,6 +79,7 @@ broken missing_file "mult8_leakage.json is missing"
 
 dir=$(scratch missing_key)
 sed -i '/"domain_floor"/d' "$dir/$input"
+stamp "$dir/$input"
 broken missing_key "vector 0 has no domain_floor"
 
 dir=$(scratch missing_replay)
@@ -87,6 +89,7 @@ data = json.load(open(sys.argv[1]))
 del data["vectors"][0]["run"]["replay_run_seconds"]
 json.dump(data, open(sys.argv[1], "w"), indent=1)
 PY
+stamp "$dir/$input"
 broken missing_replay "vector a=0x00,b=0x00 run has no replay_run_seconds"
 
 dir=$(scratch empty_list)
@@ -96,11 +99,18 @@ data = json.load(open(sys.argv[1]))
 data["vectors"][1]["census"] = []
 json.dump(data, open(sys.argv[1], "w"), indent=1)
 PY
+stamp "$dir/$input"
 broken empty_list "vector 1 has an empty census"
 
 dir=$(scratch outside_disagrees)
 sed -i 's/"in_domain": false/"in_domain": true/' "$dir/$input"
+stamp "$dir/$input"
 broken outside_disagrees "1 listed, 0 marked outside the domain"
+
+# cut in half: refused with the command that makes it again
+dir=$(scratch cut_in_half)
+head -c $(( $(stat -c %s "$dir/$input") / 2 )) "$dir/$input" > "$dir/half" && mv "$dir/half" "$dir/$input"
+broken cut_in_half "refused results .*mult8_leakage.json: it .*run make cluster to make it again"
 
 echo "$failures failed"
 [[ $failures -eq 0 ]]

@@ -45,15 +45,28 @@ broken missing_file "left_out.json is missing"
 
 dir=$(scratch missing_key)
 sed -i '/"points"/d' "$dir/build/lib/tt/kit_timing.json"
+stamp "$dir/build/lib/tt/kit_timing.json"
 broken missing_key "entry 0 has no points"
 
 dir=$(scratch empty_list)
 sed -i 's/"arcs": \[/"arcs": [], "unused": [/' "$dir/build/char/tt/nand2_1.timing.json"
+stamp "$dir/build/char/tt/nand2_1.timing.json"
 broken empty_list "has an empty arcs"
 
 dir=$(scratch no_kit_cell)
 sed -i 's/__nand2_1"/__nand2_2"/' "$dir/build/char/tt/nand2_1.timing.json"
+stamp "$dir/build/char/tt/nand2_1.timing.json"
 broken no_kit_cell "has no cell sky130_fd_sc_hd__nand2_2"
+
+# one edited digit without its checksum: refused, moved aside for make lib to make it again
+dir=$(scratch edited_digit)
+sed -i '0,/"median_abs_error_pct": 16.4/s//"median_abs_error_pct": 16.5/' "$dir/build/lib/tt/kit_timing.json"
+broken edited_digit "refused results .*kit_timing.json: it fails its checksum.*run make lib to make it again"
+if [[ -e $dir/build/lib/tt/kit_timing.json || ! -e $dir/build/lib/tt/kit_timing.json.refused ]]; then
+    fail edited_digit_moved "kit_timing.json was not moved to kit_timing.json.refused"
+else
+    pass edited_digit_moved
+fi
 
 echo "$failures failed"
 [[ $failures -eq 0 ]]

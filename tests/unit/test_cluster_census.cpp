@@ -12,6 +12,7 @@
 
 #include "cluster/census.h"
 #include "cluster/netlist.h"
+#include "files.h"
 #include "kit.h"
 
 using namespace opgate;
@@ -29,8 +30,7 @@ constexpr double vdd = 1.8;
 
 const std::map<std::string, json>& results() {
   static const std::map<std::string, json> results = {
-      {"fa_1", json::parse(test::read_text((cases / "fa_1.json").string()))},
-      {"mux2i_2", json::parse(test::read_text((cases / "mux2i_2.json").string()))}};
+      {"fa_1", read_results(cases / "fa_1.json")}, {"mux2i_2", read_results(cases / "mux2i_2.json")}};
   return results;
 }
 

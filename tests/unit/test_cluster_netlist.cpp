@@ -188,7 +188,7 @@ TEST(ClusterNetlist, GarbledNetlistFails) {
 
 TEST(ClusterNetlist, UnknownCellFails) {
   const std::string error = read_error(edited("unknown_cell.json", "sky130_fd_sc_hd__mux2i_2", "sky130_fd_sc_hd__nand2_1"));
-  EXPECT_NE(error.find("instance mux: cell nand2_1 is not in the catalog"), std::string::npos) << error;
+  EXPECT_NE(error.find("instance mux: cell 'nand2_1' is not in the catalog"), std::string::npos) << error;
 
   const std::string foreign = read_error(edited("foreign_cell.json", "sky130_fd_sc_hd__mux2i_2", "$_MUX_"));
   EXPECT_NE(foreign.find("instance mux is a $_MUX_, not a sky130_fd_sc_hd__ cell"), std::string::npos) << foreign;

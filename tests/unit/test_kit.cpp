@@ -49,7 +49,8 @@ TEST(KitCorner, ByName) {
   EXPECT_EQ(sf.process, "sf");
   EXPECT_EQ(sf.kit_library, "tt_025C_1v80");
 
-  EXPECT_EQ(error_of([] { corner_by_name("tf"); }), "unknown corner tf");
+  EXPECT_EQ(error_of([] { corner_by_name("tf"); }), "unknown corner 'tf' (known: tt, ss, ff, sf, fs)");
+  EXPECT_EQ(error_of([] { corner_by_name("nokit"); }), "unknown corner 'nokit' (known: tt, ss, ff, sf, fs)");
   EXPECT_THROW(corner_by_name("TT"), std::runtime_error);
 }
 
@@ -62,7 +63,7 @@ TEST(KitPaths, Sky130hd) {
 }
 
 TEST(KitPaths, UnknownKitNamed) {
-  EXPECT_EQ(error_of([] { kit_by_name("nokit"); }), "unknown kit nokit (known: sky130hd)");
+  EXPECT_EQ(error_of([] { kit_by_name("nokit"); }), "unknown kit 'nokit' (known: sky130hd)");
 }
 
 TEST(KitPaths, MissingFileNamed) {

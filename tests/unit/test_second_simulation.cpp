@@ -6,6 +6,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include "files.h"
 #include "fit.h"
 #include "support.h"
 
@@ -15,10 +16,7 @@ using opgate::test::printed;
 namespace {
 
 nlohmann::json results(const std::string& cell) {
-  const std::string path = std::string(OPGATE_SOURCE_DIR) + "/build/char/tt/" + cell + ".json";
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error(path + " is missing; make lib runs before the tests");
-  return nlohmann::json::parse(in);
+  return opgate::read_results(std::string(OPGATE_SOURCE_DIR) + "/build/char/tt/" + cell + ".json");
 }
 
 const nlohmann::json& state(const nlohmann::json& characterised, const std::string& when) {

@@ -14,6 +14,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include "files.h"
 #include "kit.h"
 #include "timing/nldm.h"
 
@@ -134,10 +135,7 @@ TEST(NldmDeck, RampPoints) {
 // 0.30 ns and cell_rise 0.16 ns, and fall_transition is 22% below rise_transition, so a
 // swapped edge or a factor of 2 shows at 2%.
 TEST(SecondSimulation, FullAdderDelayAtOneGridPoint) {
-  const std::string path = std::string(OPGATE_SOURCE_DIR) + "/build/char/tt/fa_1.timing.json";
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error(path + " is missing; make lib runs before the tests");
-  const auto timing = nlohmann::json::parse(in);
+  const auto timing = opgate::read_results(std::string(OPGATE_SOURCE_DIR) + "/build/char/tt/fa_1.timing.json");
 
   // the deck's ramp is written for this slew
   ASSERT_NEAR(timing.at("slews").at(2).get<double>(), 0.0531329e-9, 1e-6 * 0.0531329e-9);
