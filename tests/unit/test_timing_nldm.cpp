@@ -15,6 +15,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include "files.h"
 #include "kit.h"
 #include "timing/nldm.h"
 
@@ -135,10 +136,7 @@ TEST(NldmDeck, RampPoints) {
 // 0.30 ns and cell_rise 0.16 ns, and fall_transition is 22% below rise_transition, so a
 // swapped edge or a factor of 2 shows at 2%.
 TEST(SecondSimulation, FullAdderDelayAtOneGridPoint) {
-  const std::string path = std::string(OPGATE_SOURCE_DIR) + "/build/char/tt/fa_1.timing.json";
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error(path + " is missing; make lib runs before the tests");
-  const auto timing = nlohmann::json::parse(in);
+  const auto timing = opgate::read_results(std::string(OPGATE_SOURCE_DIR) + "/build/char/tt/fa_1.timing.json");
 
   // The deck's ramp is written for the third slew of the base grid, and the load is the fourth
   // of COUT's base axis. Points added between them move their indices.
