@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
@@ -153,6 +154,16 @@ std::string format_number(double value) {
   if (!std::isfinite(value)) throw std::runtime_error("a deck value is not a finite number");
   char text[40];
   std::snprintf(text, sizeof text, "%.9g", value);
+  return text;
+}
+
+std::string format_exact(double value) {
+  if (!std::isfinite(value)) throw std::runtime_error("a deck value is not a finite number");
+  char text[40];
+  for (int digits = 9; digits <= 17; ++digits) {
+    std::snprintf(text, sizeof text, "%.*g", digits, value);
+    if (std::strtod(text, nullptr) == value) break;
+  }
   return text;
 }
 

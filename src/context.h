@@ -46,6 +46,10 @@ std::string with_option(const std::string& options, const std::string& name, con
 
 std::string format_number(double value);
 
+// The shortest text from 9 digits up that reads back as exactly this value. For a sweep step,
+// where ngspice adds the step 36 times and nine digits put a point off its grid voltage.
+std::string format_exact(double value);
+
 // Fields every cell deck template shares: cell, corner, options, models, netlist, temp, vdd.
 std::map<std::string, std::string> deck_fields(const Context& context, const std::string& cell, const std::string& options);
 

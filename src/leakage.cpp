@@ -12,7 +12,8 @@ namespace opgate {
 
 std::vector<double> training_grid(double vdd) {
   std::vector<double> out;
-  for (int k = 0; k <= training_steps; ++k) out.push_back(vdd * k / training_steps);
+  // The last point is Vdd itself: 1.95 * 36 / 36 rounds above 1.95 and leaves the fit's range.
+  for (int k = 0; k <= training_steps; ++k) out.push_back(k == training_steps ? vdd : vdd * k / training_steps);
   return out;
 }
 
@@ -116,7 +117,7 @@ std::string sweep_deck(const Context& context, const Cell& cell, const std::stri
   auto fields = deck_fields(context, cell.name, options);
   fields.insert({{"instances", instances},
                  {"saves", saves},
-                 {"step", format_number(vdd / training_steps)},
+                 {"step", format_exact(vdd / training_steps)},
                  {"unseen_points", unseen}});
   return render_file(context.deck("leakage_sweep.sp"), fields);
 }

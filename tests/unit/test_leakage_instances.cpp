@@ -2,6 +2,7 @@
 
 #include "support.h"
 
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -85,4 +86,31 @@ TEST(LeakageHold, ReadingSigns) {
   EXPECT_DOUBLE_EQ(high.z, 0.4e-12);
   EXPECT_THROW(read_probe(point, {"1", "VGND"}, 1), ngspice::SimulationError);
   EXPECT_THROW(read_probe(point, {"2", ""}), ngspice::SimulationError);
+}
+
+// The sweep step at each corner's Vdd, read back as ngspice adds it: 37 points, each on its
+// grid voltage. Nine digits put ss point 23 1e-9 V off and ff's last point past Vdd.
+TEST(LeakageSweep, StepKeepsEveryPointOnItsGrid) {
+  for (const char* corner : {"tt", "ss", "ff"}) {
+    const auto context = make_context(OPGATE_SOURCE_DIR, "sky130hd", corner);
+    const std::string deck = sweep_deck(context, context.cell("fa_1"), context.options);
+    const auto at = deck.find("\ndc vrail 0 ");
+    ASSERT_NE(at, std::string::npos) << corner;
+    std::istringstream line(deck.substr(at + 12));
+    double stop = 0, step = 0;
+    line >> stop >> step;
+    ASSERT_EQ(stop, context.corner.vdd) << corner;
+    double volts = 0;
+    int points = 1;
+    for (; volts + step <= stop + 1e-12; ++points) volts += step;
+    EXPECT_EQ(points, 37) << corner;
+    EXPECT_NEAR(volts, stop, 1e-12) << corner;
+    double at_23 = 0;
+    for (int k = 0; k < 23; ++k) at_23 += step;
+    EXPECT_NEAR(at_23, 23 * context.corner.vdd / 36, 1e-12) << corner;
+    EXPECT_EQ(training_grid(context.corner.vdd).back(), context.corner.vdd) << corner;
+  }
+  EXPECT_EQ(format_exact(1.8 / 36), "0.05");
+  EXPECT_EQ(format_exact(1.6 / 36), "0.044444444444444446");
+  EXPECT_EQ(format_exact(0.1), "0.1");
 }

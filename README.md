@@ -96,15 +96,15 @@ Rail voltages must lie in (0, Vdd]. A missing netlist, a top that is not in it, 
 
 `CELLS` chooses the cells that `make lib` characterises and writes, from the six of `cells/catalog.toml`, for example `make lib CELLS="fa_1 mux2i_2"`. A name that is not in the catalog stops the run, and the message lists the catalog. Make remakes the library only when a cell's results are newer than it, so remove `build/lib/CORNER/opgate_CORNER.lib` after changing CELLS, or the old library stays. `make map` maps onto whatever the written library holds, so another cell list gives another mapping (adder4 onto fa_1 alone is 19 fa_1).
 
-`CORNER` selects the corner of every step (`make lib CORNER=ss`), but only tt is built today, and the other corners of the specification stand in `signoff/pending` as `unbuilt:corners:*`. We tried `opgate characterise CORNER fa_1` at three of them on 2026-12-21 at commit 3061daa:
+`CORNER` selects the corner of every step (`make lib CORNER=ss`), but only tt is built and signed off today, and the other corners of the specification stand in `signoff/pending` as `unbuilt:corners:*`. `opgate characterise CORNER fa_1` was run at three of them on 2026-12-21:
 
 | corner | result |
 |---|---|
-| ss (1.60 V, 100 C) | stops after the first sweep (5.6 s) with "training sweep point 23 is off its voltage" |
-| ff (1.95 V, -40 C) | stops after the first sweep (4.1 s) with "training sweep gave 36 points, not 37" |
-| sf (1.80 V, 25 C) | every sweep runs (35 s), but no degree up to 24 fits any of the eight states, so fa_1 would be left out |
+| ss (1.60 V, 100 C) | every sweep runs (23.5 s); the eight states fit at degrees 16 to 24, worst unseen error 0.27 of the bound |
+| ff (1.95 V, -40 C) | every sweep runs (17.3 s); the eight states fit at degrees 7 to 12, worst unseen error 0.004 of the bound |
+| sf (1.80 V, 25 C) | every sweep runs (35 s, at commit 3061daa), but no degree up to 24 fits any of the eight states, so fa_1 would be left out |
 
-fs was not tried. The sweep deck writes its step, Vdd/36, with nine digits. At ss the rounded step puts point 23 1.0e-9 V below its grid voltage, past the reader's 1e-9 V check, and at ff the step is rounded up, so the last point lands past Vdd and ngspice leaves it out. At tt the step is exactly 0.05 V.
+fs was not tried. The ss and ff runs are from after the sweep step was written with enough digits to read back exactly (Vdd/36, so 0.044444444444444446 V at ss), and the last training point was set to Vdd itself. Before that, nine digits put ss point 23 1.0e-9 V off its grid voltage and ff's last point past Vdd.
 
 ### Cost of the cluster bench
 
