@@ -2,6 +2,8 @@
 # make test runs every own test; signoff judges the result.
 
 CORNER ?= tt
+# plain (the kit's SPICE) or extracted (build/extract/CELL.spice from make extract)
+VIEW ?= plain
 CELLS ?= a2111oi_1 ebufn_4 fa_1 mux2i_2 nor3b_4 xnor2_1
 # parallel characterisation workers; make lib JOBS=8 to use more cores
 JOBS ?= 2
@@ -9,15 +11,23 @@ JOBS ?= 2
 SCOPE ?= ci
 MAKEFLAGS += -j$(JOBS)
 OPGATE := build/cmake/opgate
-CHAR := $(CELLS:%=build/char/$(CORNER)/%.json)
-TIMED := $(CELLS:%=build/char/$(CORNER)/%.timing.json)
-LIB := build/lib/$(CORNER)/opgate_$(CORNER).lib
+ifeq ($(filter $(VIEW),plain extracted),)
+$(error VIEW=$(VIEW) is not a netlist view (plain or extracted))
+endif
+RESULTS := build/char/$(VIEW)/$(CORNER)
+CHAR := $(CELLS:%=$(RESULTS)/%.json)
+TIMED := $(CELLS:%=$(RESULTS)/%.timing.json)
+# the library set: tt for the plain view, tt_extracted for the extracted one
+SET := $(if $(filter plain,$(VIEW)),$(CORNER),$(CORNER)_$(VIEW))
+LIB := build/lib/$(SET)/opgate_$(SET).lib
 # the result files of the library set that later steps read, made together by opgate liberty
-LIB_SET := $(LIB) $(addprefix build/lib/$(CORNER)/,left_out.json kit_leakage.json kit_timing.json)
+LIB_SET := $(LIB) $(addprefix build/lib/$(SET)/,left_out.json kit_leakage.json kit_timing.json)
+# mult8 is mapped onto the plain library in every view
+PLAIN_LIB := build/lib/$(CORNER)/opgate_$(CORNER).lib
 MULT8 := build/mult8/mult8.json
 EXTRACTED := $(CELLS:%=build/extract/%.spice)
-CLUSTER := build/cluster/$(CORNER)/mult8_leakage.json
-MADE_BY := made by: make lib CORNER=$(CORNER) (opgate characterise, opgate timing, then opgate liberty); do not edit
+CLUSTER := build/cluster/$(VIEW)/$(CORNER)/mult8_leakage.json
+MADE_BY := made by: make lib CORNER=$(CORNER)$(if $(filter plain,$(VIEW)),, VIEW=$(VIEW)) (opgate characterise, opgate timing, then opgate liberty); do not edit
 
 export TMPDIR := /tmp
 
@@ -40,13 +50,14 @@ $(OPGATE): FORCE
 	env -u MAKEFLAGS -u MFLAGS cmake --build build/cmake --target opgate -j$(JOBS) >> build/cmake.log || { tail -40 build/cmake.log; exit 1; }; \
 	echo "opgate: binary built in $$(( $$(date +%s) - start )) s, $(COMPILED)" >&2
 
-# characterisation, one worker per cell
-build/char/$(CORNER)/%.json: $(OPGATE) decks/leakage_sweep.sp decks/leakage_mechanisms.sp decks/pin_capacitance.sp cells/catalog.toml
-	$(OPGATE) characterise $(CORNER) $*
+# characterisation, one worker per cell; the extracted view reads each cell's extracted netlist
+CELL_NETLIST = $(if $(filter extracted,$(VIEW)),build/extract/%.spice)
+$(RESULTS)/%.json: $(OPGATE) decks/leakage_sweep.sp decks/leakage_mechanisms.sp decks/pin_capacitance.sp cells/catalog.toml $(CELL_NETLIST)
+	$(OPGATE) characterise $(CORNER) $* --view $(VIEW)
 
 # NLDM tables of each cell that the leakage rules keep; the others get a file saying why not
-build/char/$(CORNER)/%.timing.json: $(OPGATE) build/char/$(CORNER)/%.json decks/nldm.sp
-	$(OPGATE) timing $(CORNER) $* --jobs $(JOBS)
+$(RESULTS)/%.timing.json: $(OPGATE) $(RESULTS)/%.json decks/nldm.sp
+	$(OPGATE) timing $(CORNER) $* --view $(VIEW) --jobs $(JOBS)
 
 # extracted view of each cell from the kit's layout, checked device for device against the kit netlist
 extract: $(EXTRACTED)
@@ -56,29 +67,35 @@ build/extract/%.spice: $(OPGATE) extract/extract.tcl
 # opgate liberty writes the merged library with its fragments and swaps the whole set in.
 # A results file that a reader refused was moved aside, so it is missing here and made again.
 lib: $(LIB_SET)
-	@python3 scripts/library_summary.py $(CORNER)
+	@python3 scripts/library_summary.py $(CORNER) $(VIEW)
 $(LIB_SET) &: $(CHAR) $(TIMED)
-	$(OPGATE) liberty $(CORNER) $(CELLS) --made-by "$(MADE_BY)"
+	$(OPGATE) liberty $(CORNER) $(CELLS) --view $(VIEW) --made-by "$(MADE_BY)"
+
+# The plain library, which the mapping needs, made by its own make when another view asks for it
+ifneq ($(VIEW),plain)
+$(PLAIN_LIB):
+	$(MAKE) lib VIEW=plain CORNER=$(CORNER)
+endif
 
 # committed sample, which signoff's [[rebuilt]] holds to the fresh build
 sample: $(LIB)
 	mkdir -p lib/$(CORNER)
-	cp $(LIB) lib/$(CORNER)/opgate_$(CORNER).lib
+	cp $(LIB) lib/$(CORNER)/opgate_$(SET).lib
 
 # the run named in the reports: the command, the commit it ran at and the day
-RUN = make lib CORNER=$(CORNER) at $$(git rev-parse --short HEAD), $$(date -u +%F)
+RUN = make lib CORNER=$(CORNER)$(if $(filter plain,$(VIEW)),, VIEW=$(VIEW)) at $$(git rev-parse --short HEAD), $$(date -u +%F)
 
 report: $(LIB_SET)
-	python3 scripts/leakage_report.py $(CORNER) "$(RUN)"
+	python3 scripts/leakage_report.py $(CORNER) "$(RUN)" $(VIEW)
 
 # matplotlib comes from Debian's python3-matplotlib, in the system's Python
 kit-report: $(LIB_SET)
-	python3 scripts/kit_report.py $(CORNER) "$(RUN)"
-	/usr/bin/python3 scripts/plot_histograms.py $(CORNER)
+	python3 scripts/kit_report.py $(CORNER) "$(RUN)" $(VIEW)
+	/usr/bin/python3 scripts/plot_histograms.py $(CORNER) $(VIEW)
 
 timing-report: $(LIB_SET)
-	python3 scripts/timing_report.py $(CORNER) "$(RUN)"
-	/usr/bin/python3 scripts/plot_timing.py $(CORNER)
+	python3 scripts/timing_report.py $(CORNER) "$(RUN)" $(VIEW)
+	/usr/bin/python3 scripts/plot_timing.py $(CORNER) $(VIEW)
 
 report-tests:
 	bash tests/reports/run_leakage_report_tests.sh
@@ -95,51 +112,51 @@ fault-copy-test: $(LIB)
 DESIGN ?=
 TOP ?=
 ifeq ($(DESIGN),)
-map: $(LIB) $(MULT8)
+map: $(PLAIN_LIB) $(MULT8)
 	mkdir -p build/adder4
-	LIBERTY=$(LIB) DESIGN=designs/adder4/adder4.v TOP=adder4 OUT_V=build/adder4/adder4.v \
+	LIBERTY=$(PLAIN_LIB) DESIGN=designs/adder4/adder4.v TOP=adder4 OUT_V=build/adder4/adder4.v \
 	  OUT_JSON=build/adder4/adder4.json yosys -q -c designs/map/map.tcl
-	LIBERTY=$(LIB) NETLIST=build/adder4/adder4.v TOP=adder4 sta -no_init -exit sta/link.tcl
-	LIBERTY=$(LIB) NETLIST=build/mult8/mult8.v TOP=mult8 sta -no_init -exit sta/link.tcl
+	LIBERTY=$(PLAIN_LIB) NETLIST=build/adder4/adder4.v TOP=adder4 sta -no_init -exit sta/link.tcl
+	LIBERTY=$(PLAIN_LIB) NETLIST=build/mult8/mult8.v TOP=mult8 sta -no_init -exit sta/link.tcl
 else
-map: $(LIB)
+map: $(PLAIN_LIB)
 	@case '$(TOP)' in \
 	  '') echo "make map: DESIGN=$(DESIGN) needs TOP=name, its top module" >&2; exit 1 ;; \
 	  *[!A-Za-z0-9_]*) echo "make map: TOP=$(TOP) is not a plain module name (letters, digits and _)" >&2; exit 1 ;; \
 	esac
 	mkdir -p build/$(TOP)
-	LIBERTY=$(LIB) DESIGN='$(DESIGN)' TOP=$(TOP) OUT_V=build/$(TOP)/$(TOP).v OUT_JSON=build/$(TOP)/$(TOP).json \
+	LIBERTY=$(PLAIN_LIB) DESIGN='$(DESIGN)' TOP=$(TOP) OUT_V=build/$(TOP)/$(TOP).v OUT_JSON=build/$(TOP)/$(TOP).json \
 	  yosys -q -c designs/map/map.tcl || { rmdir build/$(TOP) 2> /dev/null; exit 1; }
-	LIBERTY=$(LIB) NETLIST=build/$(TOP)/$(TOP).v TOP=$(TOP) sta -no_init -exit sta/link.tcl
+	LIBERTY=$(PLAIN_LIB) NETLIST=build/$(TOP)/$(TOP).v TOP=$(TOP) sta -no_init -exit sta/link.tcl
 endif
 
 # mult8 mapped onto the written cells, with its equivalence proof
-$(MULT8): $(LIB) designs/mult8/mult8.v designs/map/map.tcl $(wildcard designs/map/rules_*.v)
+$(MULT8): $(PLAIN_LIB) designs/mult8/mult8.v designs/map/map.tcl $(wildcard designs/map/rules_*.v)
 	mkdir -p build/mult8
-	LIBERTY=$(LIB) DESIGN=designs/mult8/mult8.v TOP=mult8 OUT_V=build/mult8/mult8.v \
+	LIBERTY=$(PLAIN_LIB) DESIGN=designs/mult8/mult8.v TOP=mult8 OUT_V=build/mult8/mult8.v \
 	  OUT_JSON=$@ yosys -q -c designs/map/map.tcl
 
 # census, summed profile, direct DC run and replay of each fixed vector of mult8; CI runs the
 # same bench through signoff run signoff/cluster.toml
 cluster: $(CLUSTER)
 $(CLUSTER): $(OPGATE) $(MULT8) $(CHAR) decks/cluster_leakage.sp decks/cluster_replay.sp
-	$(OPGATE) bench cluster --corner $(CORNER) --scope $(SCOPE) --jobs $(JOBS)
+	$(OPGATE) bench cluster --corner $(CORNER) --view $(VIEW) --scope $(SCOPE) --jobs $(JOBS)
 
 cluster-report: $(CLUSTER)
-	python3 scripts/cluster_report.py $(CORNER) "$(RUN)"
-	/usr/bin/python3 scripts/plot_cluster.py $(CORNER)
+	python3 scripts/cluster_report.py $(CORNER) "$(RUN)" $(VIEW)
+	/usr/bin/python3 scripts/plot_cluster.py $(CORNER) $(VIEW)
 
 check-leakage: $(LIB)
-	$(OPGATE) check-leakage $(CORNER)
+	$(OPGATE) check-leakage $(CORNER) --view $(VIEW)
 
-unit-tests: $(OPGATE) $(LIB)
+unit-tests: $(OPGATE) $(LIB) $(EXTRACTED)
 	@start=$$(date +%s); rm -f build/cmake/ccache_stats.log; \
 	env -u MAKEFLAGS -u MFLAGS cmake --build build/cmake --target opgate_tests -j$(JOBS) >> build/cmake.log || { tail -40 build/cmake.log; exit 1; }; \
 	echo "opgate: unit tests built in $$(( $$(date +%s) - start )) s, $(COMPILED)" >&2
 	cd build/cmake && ctest --output-on-failure -j$(JOBS)
 
-map-tests: $(LIB)
-	LIBERTY=$(LIB) bash tests/map/run_map_tests.sh
+map-tests: $(PLAIN_LIB)
+	LIBERTY=$(PLAIN_LIB) bash tests/map/run_map_tests.sh
 
 cli-tests: $(OPGATE) $(LIB)
 	bash tests/cli/run_cli_tests.sh
@@ -153,7 +170,7 @@ test:
 	+@MAKE="$(MAKE)" bash tests/run_parts.sh "$(TEST_TOOLS)" $(TEST_PARTS)
 
 signoff: $(LIB)
-	signoff run signoff/opgate.toml
+	signoff run signoff/opgate$(if $(filter plain,$(VIEW)),,_$(VIEW)).toml
 
 clean:
 	rm -rf build/extract build/char build/lib build/adder4 build/mult8 build/cluster build/signoff

@@ -1,5 +1,5 @@
 * opgate direct leakage of {top} at {corner}, vector {vector}, options {options}
-{models}.include {netlist}
+{models}{netlist}
 .option {options}
 * KLU: with node sets, a Newton iteration of the cluster took 0.12 to 0.29 s, against about 1.1 s with Sparse 1.3.
 .option klu

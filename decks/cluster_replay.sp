@@ -1,5 +1,5 @@
 * opgate replay of {top} at {corner}, vector {vector}: each instance alone, pins held at the cluster's voltages, options {options}
-{models}.include {netlist}
+{models}{netlist}
 .option {options}
 .option klu
 .temp {temp}

@@ -1,6 +1,6 @@
 * opgate leakage replay of {cell} at {corner}, options {options}
 {header}
-.include {netlist}
+{netlist}
 
 vrail rail 0 {vdd}
 {instances}

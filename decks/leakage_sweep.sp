@@ -1,5 +1,5 @@
 * opgate leakage sweep of {cell} at {corner}, options {options}
-{models}.include {netlist}
+{models}{netlist}
 .option {options}
 .temp {temp}
 

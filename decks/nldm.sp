@@ -1,5 +1,5 @@
 * opgate NLDM transients of {cell} at {corner}, input slew {slew} s, options {options}
-{models}.include {netlist}
+{models}{netlist}
 .option {options}
 .option chgtol={chgtol}
 .temp {temp}

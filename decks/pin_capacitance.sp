@@ -1,5 +1,5 @@
 * opgate pin capacitance of {cell} at {corner}, options {options}
-{models}.include {netlist}
+{models}{netlist}
 .option {options}
 .temp {temp}
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import matplotlib
 
 import report_input
-from report_input import read
+from report_input import library_set, read, view_argument
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -17,8 +17,9 @@ POINT_KEYS = ("volts", "model", "direct", "in_domain")
 
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    view = view_argument(2)
     root = Path(__file__).resolve().parent.parent
-    path = root / "build" / "cluster" / corner / "mult8_leakage.json"
+    path = root / "build" / "cluster" / view / corner / "mult8_leakage.json"
     report_input.program = "plot_cluster"
     report_input.command = "make cluster"
     data = read(path)
@@ -58,7 +59,7 @@ def main():
     panels[0][0].set_ylabel("leakage nA")
     figure.suptitle(f"Summed model against the direct DC run of {data.get('top', 'the cluster')} at {corner}")
     figure.tight_layout()
-    out = root / "reports" / f"cluster_{corner}.png"
+    out = root / "reports" / f"cluster_{library_set(corner, view)}.png"
     out.parent.mkdir(exist_ok=True)
     figure.savefig(out, dpi=100, metadata={"Software": None})
     print(f"plot_cluster: wrote {out.relative_to(root)}")

@@ -8,7 +8,7 @@ from pathlib import Path
 import matplotlib
 
 import report_input
-from report_input import read
+from report_input import library_set, read, view_argument
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -16,9 +16,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    view = view_argument(2)
     root = Path(__file__).resolve().parent.parent
     report_input.program = "plot_histograms"
-    source = root / "build" / "lib" / corner / "kit_leakage.json"
+    source = root / "build" / "lib" / library_set(corner, view) / "kit_leakage.json"
     cells = read(source).get("cells")
     if not cells:
         sys.exit(f"plot_histograms: {source} compares no cell")
@@ -46,7 +47,7 @@ def main():
     axes.set_title(f"Leakage per state against the kit's {corner} Liberty ({sum(len(v) for v in ratios)} states)")
     axes.legend(fontsize=8)
     figure.tight_layout()
-    out = root / "reports" / f"kit_leakage_{corner}.png"
+    out = root / "reports" / f"kit_leakage_{library_set(corner, view)}.png"
     out.parent.mkdir(exist_ok=True)
     figure.savefig(out, dpi=100, metadata={"Software": None})
     print(f"plot_histograms: wrote {out.relative_to(root)}")

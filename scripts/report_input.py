@@ -64,3 +64,26 @@ def need(entry, keys, where, may_be_empty=()):
         if isinstance(entry[key], (list, dict)) and not entry[key] and key not in may_be_empty:
             fail(f"{where} has an empty {key}")
     return entry
+
+
+VIEWS = ("plain", "extracted")
+
+
+def view_argument(position):
+    """The netlist view given at argv[position], plain when it is not given."""
+    global command
+    view = sys.argv[position] if len(sys.argv) > position else "plain"
+    if view not in VIEWS:
+        fail(f"view {view} is not a netlist view ({' or '.join(VIEWS)})")
+    if view != "plain":
+        command += f" VIEW={view}"
+    return view
+
+
+def library_set(corner, view):
+    """The folder and name of a library set: tt for the plain view, tt_extracted for the extracted one."""
+    return corner if view == "plain" else f"{corner}_{view}"
+
+
+def netlists_of(view):
+    return "the kit's SPICE netlists" if view == "plain" else "our own C-only extraction of the kit's layout"

@@ -37,6 +37,7 @@ json characterise(const Context& context, const Cell& cell) {
   json out{{"cell", cell.name},
            {"kit_cell", context.kit_cell(cell.name)},
            {"corner", context.corner.name},
+           {"view", context.view},
            {"vdd", vdd},
            {"temp", context.corner.temp},
            {"options", context.options},

@@ -12,12 +12,30 @@
 
 namespace opgate {
 
-std::filesystem::path Context::characterised(const std::string& cell) const {
-  return root / "build" / "char" / corner.name / (cell + ".json");
+std::filesystem::path Context::results_folder() const { return root / "build" / "char" / view / corner.name; }
+
+std::filesystem::path Context::characterised(const std::string& cell) const { return results_folder() / (cell + ".json"); }
+
+std::filesystem::path Context::timed(const std::string& cell) const { return results_folder() / (cell + ".timing.json"); }
+
+std::filesystem::path Context::cluster_folder() const { return root / "build" / "cluster" / view / corner.name; }
+
+std::string Context::library_set() const { return view == "plain" ? corner.name : corner.name + "_" + view; }
+
+std::filesystem::path Context::merged_library() const {
+  return root / "build" / "lib" / library_set() / ("opgate_" + library_set() + ".lib");
 }
 
-std::filesystem::path Context::timed(const std::string& cell) const {
-  return root / "build" / "char" / corner.name / (cell + ".timing.json");
+std::filesystem::path Context::cell_netlist(const std::string& cell) const {
+  if (view == "plain") return kit.netlist;
+  return root / "build" / "extract" / (cell + ".spice");
+}
+
+void check_view(const std::string& view) {
+  if (std::find(views.begin(), views.end(), view) != views.end()) return;
+  std::string names;
+  for (const auto& known : views) names += (names.empty() ? "" : " or ") + known;
+  throw std::runtime_error("view " + view + " is not a netlist view of opgate (" + names + ")");
 }
 
 const Cell& Context::cell(const std::string& name) const {
@@ -57,9 +75,11 @@ void check_catalog_against_kit(const Catalog& catalog, const Kit& kit) {
 }
 
 Context make_context(const std::filesystem::path& root, const std::string& kit, const std::string& corner,
-                     const std::string& options) {
+                     const std::string& options, const std::string& view) {
+  check_view(view);
   Context context;
   context.root = root;
+  context.view = view;
   context.kit = kit_by_name(kit);
   context.corner = corner_by_name(corner);
   context.catalog = read_catalog(root / "cells" / "catalog.toml");
@@ -139,12 +159,31 @@ std::string model_lines(const Context& context) {
   return out;
 }
 
-std::map<std::string, std::string> deck_fields(const Context& context, const std::string& cell, const std::string& options) {
+std::string netlist_lines(const Context& context, const std::vector<std::string>& cells) {
+  if (context.view == "plain") return ".include " + context.kit.netlist.string();
+  std::string out = "* view " + context.view;
+  for (const auto& cell : cells) {
+    const auto path = context.cell_netlist(cell);
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("the " + context.view + " view of " + cell + " needs " + path.string() + "; run make extract");
+    std::stringstream text;
+    text << in.rdbuf();
+    std::string body = text.str();
+    if (body.find(".subckt " + context.kit_cell(cell) + " ") == std::string::npos)
+      throw std::runtime_error(path.string() + " holds no .subckt " + context.kit_cell(cell));
+    while (!body.empty() && body.back() == '\n') body.pop_back();
+    out += "\n* netlist build/extract/" + cell + ".spice\n" + body;
+  }
+  return out;
+}
+
+std::map<std::string, std::string> deck_fields(const Context& context, const std::string& cell, const std::string& options,
+                                               const std::vector<std::string>& netlist_cells) {
   return {{"cell", cell},
           {"corner", context.corner.name},
           {"options", options},
           {"models", model_lines(context)},
-          {"netlist", context.kit.netlist.string()},
+          {"netlist", netlist_lines(context, netlist_cells.empty() ? std::vector<std::string>{cell} : netlist_cells)},
           {"temp", format_number(context.corner.temp)},
           {"vdd", format_number(context.corner.vdd)}};
 }

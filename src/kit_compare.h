@@ -11,8 +11,10 @@
 namespace opgate {
 
 inline constexpr double kit_median_limit_pct = 40;
-// signoff's reference bound on the median delay and slew error of a plain-netlist library
+// signoff's reference bounds on the median delay and slew error: 25% for a library from the
+// kit's plain netlists, 10% for one from extracted layout
 inline constexpr double kit_timing_median_limit_pct = 25;
+inline constexpr double kit_timing_median_limit_extracted_pct = 10;
 
 struct StateComparison {
   std::string when;

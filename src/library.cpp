@@ -62,6 +62,20 @@ void remove_stale_sets(const fs::path& parent, const std::string& prefix, const 
 // The kit's leakage is the specification's reference at tt only
 bool compared_with_kit(const Corner& corner) { return corner.name == "tt"; }
 
+double timing_limit_pct(const Context& context) {
+  return context.view == "plain" ? kit_timing_median_limit_pct : kit_timing_median_limit_extracted_pct;
+}
+
+// Results of another view or options are never mixed into a library.
+void check_made_like(const Context& context, const std::string& name, const json& results, const std::string& what) {
+  if (results.at("options") != context.options)
+    throw std::runtime_error(name + " was " + what + " with options '" + results.at("options").get<std::string>() + "'");
+  const std::string view = results.value("view", "");
+  if (view != context.view)
+    throw std::runtime_error(name + " was " + what + " in the " + (view.empty() ? "(unnamed)" : view) + " view, not the " + context.view +
+                             " view");
+}
+
 }  // namespace
 
 void publish_set(const fs::path& parent, const std::string& corner, const LibrarySet& files,
@@ -156,8 +170,7 @@ LibraryBuild write_library(const Context& context, const std::vector<std::string
   for (const Cell* cell : chosen) {
     const std::string& name = cell->name;
     const json results = read_results(context.characterised(name));
-    if (results.at("options") != context.options)
-      throw std::runtime_error(name + " was characterised with options '" + results.at("options").get<std::string>() + "'");
+    check_made_like(context, name, results, "characterised");
 
     CellComparison comparison;
     std::string reason = leakage_verdict(context, *cell, results, kit_liberty_file, &comparison);
@@ -178,8 +191,7 @@ LibraryBuild write_library(const Context& context, const std::vector<std::string
       continue;
     }
     const json timing = read_results(context.timed(name));
-    if (timing.at("options") != context.options)
-      throw std::runtime_error(name + " was timed with options '" + timing.at("options").get<std::string>() + "'");
+    check_made_like(context, name, timing, "timed");
     if (timing.at("cell") != name || timing.at("corner") != context.corner.name)
       throw std::runtime_error(context.timed(name).string() + " holds " + timing.at("cell").get<std::string>() + " at " +
                                timing.at("corner").get<std::string>());
@@ -201,10 +213,10 @@ LibraryBuild write_library(const Context& context, const std::vector<std::string
       }
       kit_timing.push_back({{"cell", name}, {"median_abs_error_pct", against.median_abs_error_pct}, {"points", against.points.size()},
                             {"table_medians_abs_pct", medians}});
-      if (against.median_abs_error_pct > kit_timing_median_limit_pct) {
-        why = "kit delay and slew median " + format_number(against.median_abs_error_pct) + "% is above " +
-              format_number(kit_timing_median_limit_pct) + "%";
-        rule = "kit timing median above " + format_number(kit_timing_median_limit_pct) + "%";
+      const double limit = timing_limit_pct(context);
+      if (against.median_abs_error_pct > limit) {
+        why = "kit delay and slew median " + format_number(against.median_abs_error_pct) + "% is above " + format_number(limit) + "%";
+        rule = "kit timing median above " + format_number(limit) + "%";
       }
     }
     const std::string between = timing::centre_verdict(timing);
@@ -224,7 +236,7 @@ LibraryBuild write_library(const Context& context, const std::vector<std::string
   if (build.written.empty()) throw std::runtime_error("every cell was left out; no library is written");
 
   // The whole set, merged library included
-  const std::string library_name = "opgate_" + context.corner.name;
+  const std::string library_name = "opgate_" + context.library_set();
   const std::string header_text = liberty::header(library_name, header, context.corner, made_by, table_sizes);
   const std::string footer_text = liberty::footer();
   LibrarySet files;
@@ -237,11 +249,13 @@ LibraryBuild write_library(const Context& context, const std::vector<std::string
   files["header.lib"] = header_text;
   files["footer.lib"] = footer_text;
   files[library_name + ".lib"] = merged;
-  files["left_out.json"] = stamped_results({{"corner", context.corner.name}, {"library", library_name + ".lib"},
+  files["left_out.json"] = stamped_results({{"corner", context.corner.name}, {"view", context.view}, {"library", library_name + ".lib"},
                                             {"written", build.written}, {"left_out", left}});
-  files["kit_leakage.json"] = stamped_results({{"corner", context.corner.name}, {"cells", compared}});
-  files["kit_timing.json"] = stamped_results({{"corner", context.corner.name}, {"cells", kit_timing}});
-  publish_set(context.root / "build" / "lib", context.corner.name, files);
+  files["kit_leakage.json"] = stamped_results({{"corner", context.corner.name}, {"view", context.view}, {"cells", compared}});
+  files["kit_timing.json"] = stamped_results({{"corner", context.corner.name}, {"view", context.view},
+                                              {"limit_pct", compared_with_kit(context.corner) ? json(timing_limit_pct(context)) : json()},
+                                              {"cells", kit_timing}});
+  publish_set(context.root / "build" / "lib", context.library_set(), files);
   return build;
 }
 
@@ -255,6 +269,7 @@ std::map<std::string, double> leakage_figures(const Context& context, const fs::
     const std::string name = group->args.at(0).substr(context.kit.cell_prefix.size());
     const Cell& cell = context.cell(name);
     const json results = read_results(context.characterised(name));
+    check_made_like(context, name, results, "characterised");
     if (!results.at("failures").empty()) throw std::runtime_error(name + " is in the library with failed states");
     for (const auto& state : results.at("states")) {
       const std::string label = name + " " + state.at("when").get<std::string>();

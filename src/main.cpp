@@ -21,14 +21,6 @@
 
 namespace fs = std::filesystem;
 
-namespace {
-
-fs::path merged_library(const opgate::Context& context) {
-  return context.root / "build" / "lib" / context.corner.name / ("opgate_" + context.corner.name + ".lib");
-}
-
-}  // namespace
-
 int main(int argc, char** argv) {
   CLI::App app{"opgate: leakage characterisation and wakeup bench for power-gated sky130 logic"};
   app.require_subcommand(1);
@@ -37,16 +29,21 @@ int main(int argc, char** argv) {
   app.add_option("--root", root, "project root")->capture_default_str();
   app.add_option("--options", options, "ngspice option string")->capture_default_str();
 
-  std::string corner = "tt", cell_name, header_file, made_by = "made by opgate liberty";
+  std::string corner = "tt", cell_name, header_file, made_by = "made by opgate liberty", view = "plain";
   std::vector<std::string> cells;
+  auto add_view = [&view](CLI::App* command) {
+    command->add_option("--view", view, "netlist view: plain (the kit's SPICE) or extracted (build/extract/CELL.spice)")->capture_default_str();
+  };
 
   auto* characterise = app.add_subcommand("characterise", "leakage sweeps, fits and pin capacitance of one cell");
   characterise->add_option("corner", corner)->required();
   characterise->add_option("cell", cell_name)->required();
+  add_view(characterise);
 
   auto* timing = app.add_subcommand("timing", "NLDM delay and slew tables of one cell that the leakage rules keep");
   timing->add_option("corner", corner)->required();
   timing->add_option("cell", cell_name)->required();
+  add_view(timing);
   int jobs = 1;
   timing->add_option("--jobs", jobs, "ngspice workers at once")->capture_default_str()->check(CLI::Range(1, 64));
 
@@ -54,6 +51,7 @@ int main(int argc, char** argv) {
   liberty->add_option("corner", corner)->required();
   liberty->add_option("cells", cells)->required();
   liberty->add_option("--made-by", made_by, "first line of the merged file");
+  add_view(liberty);
 
   std::string netlist_file, top, volts_text;
   std::vector<std::string> vectors;
@@ -62,6 +60,7 @@ int main(int argc, char** argv) {
   std::string bench_name;
   bench->add_option("name", bench_name)->required()->check(CLI::IsMember({"leakage", "cluster"}));
   bench->add_option("--corner", corner)->capture_default_str();
+  add_view(bench);
   bench->add_option("--header", header_file, "leakage: model header to use in fresh runs (signoff's $SIGNOFF_HEADER)");
   std::string scope = "ci";
   bench->add_option("--scope", scope, "cluster: ci or release, recorded in the result (signoff's $scope)")
@@ -77,11 +76,13 @@ int main(int argc, char** argv) {
   auto* check = app.add_subcommand("check-leakage", "every Liberty leakage_power value against a fresh operating point");
   check->add_option("corner", corner)->required();
   check->add_option("--header", header_file, "model header to use in fresh runs");
+  add_view(check);
 
   auto* cluster = app.add_subcommand("cluster", "state census, load capacitance and summed leakage of a mapped netlist");
   cluster->add_option("corner", corner)->required();
   cluster->add_option("--netlist", netlist_file, "Yosys JSON of make map, e.g. build/mult8/mult8.json")->required();
   cluster->add_option("--top", top, "top module")->required();
+  add_view(cluster);
   cluster->add_option("--vector", vectors, "input values, e.g. a=0xA5,b=0x3C; may be repeated")->required();
   auto* cluster_volts = cluster->add_option("--volts", volts_text, "rail voltages of the summed profile, e.g. 0.9,1.35,1.8 (default vdd)");
 
@@ -117,12 +118,12 @@ int main(int argc, char** argv) {
       return failed ? 1 : 0;
     }
 
-    auto context = opgate::make_context(root, kit, corner, options);
+    auto context = opgate::make_context(root, kit, corner, options, view);
 
     if (*characterise) {
       const auto& cell = context.cell(cell_name);
       const auto start = std::chrono::steady_clock::now();
-      const std::string label = "characterise " + corner + " " + cell.name;
+      const std::string label = "characterise " + corner + " " + view + " " + cell.name;
       opgate::ngspice::progress(label + ": started");
       auto result = opgate::characterise(context, cell);
       opgate::ngspice::check_interrupted();
@@ -137,12 +138,16 @@ int main(int argc, char** argv) {
     if (*timing) {
       const auto& cell = context.cell(cell_name);
       const auto start = std::chrono::steady_clock::now();
-      const std::string label = "timing " + corner + " " + cell.name;
+      const std::string label = "timing " + corner + " " + view + " " + cell.name;
       nlohmann::json result;
       const std::string verdict = opgate::leakage_verdict(context, cell, opgate::read_results(context.characterised(cell.name)),
                                                           opgate::kit_liberty(context.kit, context.corner));
       if (!verdict.empty()) {
-        result = {{"cell", cell.name}, {"corner", corner}, {"options", context.options}, {"skipped", "left out by the leakage rules: " + verdict}};
+        result = {{"cell", cell.name},
+                  {"corner", corner},
+                  {"view", view},
+                  {"options", context.options},
+                  {"skipped", "left out by the leakage rules: " + verdict}};
         opgate::ngspice::progress(label + ": not run, " + result["skipped"].get<std::string>());
       } else {
         opgate::ngspice::progress(label + ": started");
@@ -160,7 +165,7 @@ int main(int argc, char** argv) {
       auto build = opgate::write_library(context, cells, made_by);
       for (const auto& name : build.written) std::cout << "written: " << name << "\n";
       for (const auto& left : build.left_out) std::cout << "left out: " << left.cell << " (" << left.reason << ")\n";
-      std::cout << "library: " << merged_library(context).lexically_normal().string() << "\n";
+      std::cout << "library: " << context.merged_library().lexically_normal().string() << "\n";
       return 0;
     }
 
@@ -180,7 +185,7 @@ int main(int argc, char** argv) {
       auto result = opgate::cluster::cluster_leakage(context, netlist, top, vectors, rails, bench_jobs);
       result["scope"] = scope;
       result["rails"] = given ? "given" : "unseen";
-      opgate::write_results(context.root / "build" / "cluster" / context.corner.name / (top + "_leakage.json"), result);
+      opgate::write_results(context.cluster_folder() / (top + "_leakage.json"), result);
       const auto& worst = result["worst"];
       std::cerr << "opgate: cluster.leakage_error_pct worst at " << worst["vector"].get<std::string>() << ", "
                 << worst["volts"].get<double>() << " V\n";
@@ -194,13 +199,13 @@ int main(int argc, char** argv) {
     if (*bench) {
       for (const auto* option : {bench_netlist, bench_top, bench_vectors, bench_volts})
         if (option->count()) throw std::runtime_error("bench leakage takes no " + option->get_name());
-      auto figures = opgate::leakage_figures(context, merged_library(context), header_file);
+      auto figures = opgate::leakage_figures(context, context.merged_library(), header_file);
       for (const auto& [name, value] : figures) std::printf("%s = %.6g\n", name.c_str(), value);
       return 0;
     }
 
     if (*check) {
-      auto rows = opgate::replay_leakage(context, merged_library(context), header_file);
+      auto rows = opgate::replay_leakage(context, context.merged_library(), header_file);
       int bad = 0;
       std::printf("%-10s %-16s %12s %12s %9s\n", "cell", "when", "liberty_pW", "fresh_pW", "error_%");
       for (const auto& row : rows) {

@@ -38,7 +38,8 @@ std::vector<Device> read_subckt_devices(const fs::path& netlist, const std::stri
     if (!head.empty() && head[0] == '+') {
       if (lines.empty()) throw std::runtime_error(netlist.string() + ": continuation line first in " + subckt);
       lines.back() += " " + line.substr(line.find('+') + 1);
-    } else if (!head.empty() && head[0] != '*') {
+    } else if (!head.empty() && head[0] != '*' && head[0] != 'C' && head[0] != 'c') {
+      // capacitors of an extracted netlist carry no DC current
       lines.push_back(line);
     }
   }
@@ -133,7 +134,7 @@ json parts_json(const Mechanisms& parts) {
 }  // namespace
 
 MechanismRun measure_mechanisms(const Context& context, const Cell& cell) {
-  const auto devices = read_subckt_devices(context.kit.netlist, context.kit_cell(cell.name));
+  const auto devices = read_subckt_devices(context.cell_netlist(cell.name), context.kit_cell(cell.name));
   std::vector<StateProbes> probes;
   std::string saves;
   const std::string instances = state_instances(context, cell, cell.states(), probes, saves);

@@ -19,7 +19,7 @@ struct Device {
   bool pfet() const { return model.find("pfet") != std::string::npos; }
 };
 
-// Every device of one .subckt. Throws for a missing cell and for any line that is not a
+// Every device of one .subckt, capacitors skipped. Throws for a missing cell and for any line that is not a
 // four-terminal sky130_fd_pr FET, since its current could not be split.
 std::vector<Device> read_subckt_devices(const std::filesystem::path& netlist, const std::string& subckt);
 

@@ -83,7 +83,7 @@ std::vector<ReplayRow> replay_leakage(const Context& context, const std::filesys
                                                            {"corner", context.corner.name},
                                                            {"options", context.options},
                                                            {"header", header},
-                                                           {"netlist", context.kit.netlist.string()},
+                                                           {"netlist", netlist_lines(context, {cell.name})},
                                                            {"vdd", format_number(vdd)},
                                                            {"instances", instances},
                                                            {"saves", saves}});

@@ -62,7 +62,7 @@ json cluster_leakage(const Context& context, const std::filesystem::path& netlis
   const Netlist netlist = read_mapped(netlist_file, top, context.catalog, context.kit.cell_prefix);
   std::vector<std::map<std::string, std::uint64_t>> parsed;
   for (const auto& text : vectors) parsed.push_back(parse_vector(text, netlist));
-  const auto results = read_cell_results(context.root / "build" / "char" / context.corner.name, netlist);
+  const auto results = read_cell_results(context.results_folder(), netlist);
   const double tolerance = level_tolerance(context.corner.temp);
 
   // load capacitance, ours and the kit's
@@ -78,6 +78,7 @@ json cluster_leakage(const Context& context, const std::filesystem::path& netlis
   json out{{"top", top},
            {"netlist", netlist_file.string()},
            {"corner", context.corner.name},
+           {"view", context.view},
            {"vdd", vdd},
            {"temp", context.corner.temp},
            {"options", context.options},

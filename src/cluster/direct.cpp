@@ -184,6 +184,17 @@ std::vector<Node> cluster_nodes(const Context& context, const Netlist& netlist, 
   return out;
 }
 
+namespace {
+
+// The catalog cells of the netlist, once each in name order, for the deck's netlist lines
+std::vector<std::string> netlist_cells(const Context& context, const Netlist& netlist) {
+  std::set<std::string> names;
+  for (const auto& instance : netlist.instances) names.insert(context.cell(instance.cell).name);
+  return {names.begin(), names.end()};
+}
+
+}  // namespace
+
 std::string direct_deck(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
                         const std::map<std::string, std::uint64_t>& vector, const std::vector<double>& volts) {
   const auto inputs = input_levels(netlist, vector);
@@ -205,7 +216,7 @@ std::string direct_deck(const Context& context, const Netlist& netlist, const Ev
   for (double rail : volts) points += "alter vrail dc=" + format_number(rail) + "\nop\n";
   points.pop_back();
 
-  auto fields = deck_fields(context, netlist.top, context.options);
+  auto fields = deck_fields(context, netlist.top, context.options, netlist_cells(context, netlist));
   fields.erase("cell");
   fields.insert({{"top", netlist.top},
                  {"vector", vector_text(vector)},
@@ -246,7 +257,7 @@ std::string render_replay(const Context& context, const Netlist& netlist, const 
   }
   if (!control.empty()) control.pop_back();
 
-  auto fields = deck_fields(context, netlist.top, context.options);
+  auto fields = deck_fields(context, netlist.top, context.options, netlist_cells(context, netlist));
   fields.erase("cell");
   fields.erase("vdd");
   fields.insert({{"top", netlist.top}, {"vector", vector_text(vector)}, {"instances", replay.instances}, {"saves", saves}, {"points", control}});

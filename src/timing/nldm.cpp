@@ -248,6 +248,7 @@ json characterise_timing(const Context& context, const Cell& cell, int jobs) {
   json out{{"cell", cell.name},
            {"kit_cell", context.kit_cell(cell.name)},
            {"corner", context.corner.name},
+           {"view", context.view},
            {"vdd", context.corner.vdd},
            {"options", context.options},
            {"chgtol", transient_chgtol},

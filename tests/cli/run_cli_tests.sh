@@ -14,8 +14,8 @@ pass() { echo "PASS $1"; }
 fail() { echo "FAIL $1: $2"; failures=$((failures + 1)); }
 
 # inputs
-for path in "$opgate" "$root/cells/catalog.toml" "$root/build/char/$corner/fa_1.json" \
-    "$root/build/char/$corner/mux2i_2.json" "$root/build/lib/$corner/opgate_$corner.lib"; do
+for path in "$opgate" "$root/cells/catalog.toml" "$root/build/char/plain/$corner/fa_1.json" \
+    "$root/build/char/plain/$corner/mux2i_2.json" "$root/build/lib/$corner/opgate_$corner.lib"; do
     if [[ ! -r $path || ! -f $path ]]; then
         echo "run_cli_tests: cannot read $path (run make lib first)" >&2
         exit 2
@@ -33,8 +33,8 @@ scratch() {
     ln -s "$root/decks" "$dir/decks"
     cp "$root/cells/catalog.toml" "$dir/cells/"
     if [[ $with_results == results ]]; then
-        mkdir -p "$dir/build/char/$corner" "$dir/build/lib/$corner"
-        cp "$root/build/char/$corner/"*.json "$dir/build/char/$corner/"
+        mkdir -p "$dir/build/char/plain/$corner" "$dir/build/lib/$corner"
+        cp "$root/build/char/plain/$corner/"*.json "$dir/build/char/plain/$corner/"
         cp "$root/build/lib/$corner/opgate_$corner.lib" "$dir/build/lib/$corner/"
     fi
     echo "$dir"
@@ -64,7 +64,7 @@ else
     pass liberty_bad_cell
 fi
 
-mv "$dir/build/char/$corner/mux2i_2.json" "$dir/mux2i_2.json.away"
+mv "$dir/build/char/plain/$corner/mux2i_2.json" "$dir/mux2i_2.json.away"
 if "$opgate" --root "$dir" liberty "$corner" fa_1 mux2i_2 > /dev/null 2> "$dir/missing.err"; then
     fail liberty_missing_results "exit 0 without mux2i_2's results"
 elif [[ $(digest "$dir/build/lib/$corner") != "$before" ]]; then
@@ -72,9 +72,9 @@ elif [[ $(digest "$dir/build/lib/$corner") != "$before" ]]; then
 else
     pass liberty_missing_results
 fi
-mv "$dir/mux2i_2.json.away" "$dir/build/char/$corner/mux2i_2.json"
+mv "$dir/mux2i_2.json.away" "$dir/build/char/plain/$corner/mux2i_2.json"
 
-mv "$dir/build/char/$corner/fa_1.timing.json" "$dir/fa_1.timing.json.away"
+mv "$dir/build/char/plain/$corner/fa_1.timing.json" "$dir/fa_1.timing.json.away"
 if "$opgate" --root "$dir" liberty "$corner" fa_1 mux2i_2 > /dev/null 2> "$dir/untimed.err"; then
     fail liberty_missing_timing "exit 0 without fa_1's timing"
 elif [[ $(digest "$dir/build/lib/$corner") != "$before" ]]; then
@@ -84,13 +84,13 @@ elif ! grep -q "fa_1.timing.json" "$dir/untimed.err"; then
 else
     pass liberty_missing_timing
 fi
-mv "$dir/fa_1.timing.json.away" "$dir/build/char/$corner/fa_1.timing.json"
+mv "$dir/fa_1.timing.json.away" "$dir/build/char/plain/$corner/fa_1.timing.json"
 
 # timing of a cell the leakage rules leave out runs nothing and says why
 "$opgate" --root "$dir" timing "$corner" xnor2_1 > /dev/null 2> "$dir/skip.err"
 if [[ $? -ne 0 ]]; then
     fail timing_left_out "$(head -c 200 "$dir/skip.err")"
-elif ! grep -q '"skipped": "left out by the leakage rules: kit leakage median' "$dir/build/char/$corner/xnor2_1.timing.json"; then
+elif ! grep -q '"skipped": "left out by the leakage rules: kit leakage median' "$dir/build/char/plain/$corner/xnor2_1.timing.json"; then
     fail timing_left_out "no reason in xnor2_1.timing.json"
 elif grep -q "worker" "$dir/skip.err"; then
     fail timing_left_out "an ngspice worker ran"
@@ -129,7 +129,7 @@ fi
 # one delay times ten with the checksum left as it was: refused by name with the remedy,
 # moved aside so that make lib makes it again, and no output changed
 before=$(digest "$dir/build/lib/$corner")
-timed=$dir/build/char/$corner/fa_1.timing.json
+timed=$dir/build/char/plain/$corner/fa_1.timing.json
 cp "$timed" "$dir/fa_1.timing.json.good"
 sed -i '0,/7.745717999489972e-11/s//7.745717999489972e-10/' "$timed"
 if cmp -s "$timed" "$dir/fa_1.timing.json.good"; then
@@ -207,6 +207,25 @@ if ! grep -qF "cell '' is not in the catalog (cells: a2111oi_1," "$dir/cell.err"
     fail empty_cell_name "$(head -c 200 "$dir/cell.err")"
 else
     pass empty_cell_name
+fi
+
+# a wrong view is named, with the views, by every command that takes one, and nothing is written
+wrong=""
+for command in "characterise $corner fa_1" "timing $corner fa_1" "liberty $corner fa_1" "bench leakage" "bench cluster" \
+    "check-leakage $corner" "cluster $corner --netlist none.json --top none --vector a=1"; do
+    # shellcheck disable=SC2086
+    if "$opgate" --root "$dir" $command --view nokit > /dev/null 2> "$dir/view.err"; then
+        wrong+="$command: exit 0; "
+    elif ! grep -qF "view nokit is not a netlist view of opgate (plain or extracted)" "$dir/view.err"; then
+        wrong+="$command: $(head -c 120 "$dir/view.err"); "
+    fi
+done
+if [[ -n $wrong ]]; then
+    fail unknown_view "$wrong"
+elif [[ -n $(files_under "$dir/build") ]]; then
+    fail unknown_view "files written: $(files_under "$dir/build" | head -3 | tr '\n' ' ')"
+else
+    pass unknown_view
 fi
 
 # make test without ngspice on PATH fails at once and names it

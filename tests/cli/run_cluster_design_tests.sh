@@ -17,7 +17,7 @@ fail() { echo "FAIL $1: $2"; failures=$((failures + 1)); }
 
 # inputs
 for path in "$opgate" "$root/cells/catalog.toml" "$root/designs/adder4/adder4.v" "$root/$liberty" \
-    "$root/build/char/$corner/fa_1.json" "$root/build/char/$corner/mux2i_2.json"; do
+    "$root/build/char/plain/$corner/fa_1.json" "$root/build/char/plain/$corner/mux2i_2.json"; do
     if [[ ! -r $path || ! -f $path ]]; then
         echo "run_cluster_design_tests: cannot read $path (run make lib first)" >&2
         exit 2
@@ -38,10 +38,10 @@ elapsed() { awk -v start="$1" -v end="$EPOCHREALTIME" 'BEGIN { printf "%.1f", en
 # The bench runs in a scratch root with an empty cache, so every deck is simulated afresh.
 scratch() {
     local dir=$work/$1
-    mkdir -p "$dir/cells" "$dir/build/char/$corner"
+    mkdir -p "$dir/cells" "$dir/build/char/plain/$corner"
     ln -s "$root/decks" "$dir/decks"
     cp "$root/cells/catalog.toml" "$dir/cells/"
-    cp "$root/build/char/$corner/"*.json "$dir/build/char/$corner/"
+    cp "$root/build/char/plain/$corner/"*.json "$dir/build/char/plain/$corner/"
     echo "$dir"
 }
 
@@ -84,7 +84,7 @@ map_fails map_without_top "needs TOP=name" DESIGN=designs/adder4/adder4.v
 
 # bench at three points against the summed profile
 dir=$(scratch bench)
-result=$dir/build/cluster/$corner/adder4_leakage.json
+result=$dir/build/cluster/plain/$corner/adder4_leakage.json
 start=$EPOCHREALTIME
 if ! "$opgate" --root "$dir" bench cluster --corner "$corner" --netlist "$netlist" --top adder4 --vector "$vector" \
         --volts "$volts" --jobs 2 > "$dir/bench.out" 2> "$dir/bench.err"; then

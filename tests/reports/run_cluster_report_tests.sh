@@ -4,7 +4,7 @@ set -u -o pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 cases=$root/tests/cases/cluster_report
-input=build/cluster/tt/mult8_leakage.json
+input=build/cluster/plain/tt/mult8_leakage.json
 report=reports/cluster_tt.md
 
 source "$(dirname "${BASH_SOURCE[0]}")/harness.sh"

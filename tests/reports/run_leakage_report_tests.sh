@@ -25,7 +25,7 @@ run() { python3 "$1/scripts/leakage_report.py" tt "test run" > "$1/out" 2> "$1/e
 
 # known figures; a stray file in build/char is never read
 dir=$(scratch good)
-echo "not results" > "$dir/build/char/tt/inv_1.json"
+echo "not results" > "$dir/build/char/plain/tt/inv_1.json"
 if ! run "$dir"; then
     fail good "exit non-zero: $(cat "$dir/err")"
 elif ! grep -qF '| !A&!B | 18.000 | 3.600 | 21.600 | 20.000 | +8.0 | 6 | 0.1234 | 0.56 | 0.012 |' "$dir/$report"; then
@@ -43,22 +43,51 @@ else
 fi
 
 dir=$(scratch missing_results)
-rm "$dir/build/char/tt/xor2_1.json"
+rm "$dir/build/char/plain/tt/xor2_1.json"
 broken missing_results "xor2_1.json is missing; run make lib first"
 
 dir=$(scratch missing_key)
-sed -i '/"pins"/,/^ \]/d' "$dir/build/char/tt/nand2_1.json"
-stamp "$dir/build/char/tt/nand2_1.json"
+sed -i '/"pins"/,/^ \]/d' "$dir/build/char/plain/tt/nand2_1.json"
+stamp "$dir/build/char/plain/tt/nand2_1.json"
 broken missing_key "nand2_1.json has no pins"
 
 # one edited digit without its checksum: refused, moved aside for make lib to make it again
 dir=$(scratch edited_digit)
-sed -i 's/"vpwr_at_vdd": 1e-11/"vpwr_at_vdd": 1e-10/' "$dir/build/char/tt/nand2_1.json"
+sed -i 's/"vpwr_at_vdd": 1e-11/"vpwr_at_vdd": 1e-10/' "$dir/build/char/plain/tt/nand2_1.json"
 broken edited_digit "refused results .*nand2_1.json: it fails its checksum (edited or cut short). It was moved to nand2_1.json.refused; run make lib to make it again"
-if [[ -e $dir/build/char/tt/nand2_1.json || ! -e $dir/build/char/tt/nand2_1.json.refused ]]; then
+if [[ -e $dir/build/char/plain/tt/nand2_1.json || ! -e $dir/build/char/plain/tt/nand2_1.json.refused ]]; then
     fail edited_digit_moved "nand2_1.json was not moved to nand2_1.json.refused"
 else
     pass edited_digit_moved
+fi
+
+# the extracted view reads its own results and set and writes its own report
+dir=$(scratch extracted)
+mv "$dir/build/char/plain" "$dir/build/char/extracted"
+mv "$dir/build/lib/tt" "$dir/build/lib/tt_extracted"
+if ! python3 "$dir/scripts/leakage_report.py" tt "test run" extracted > "$dir/out" 2> "$dir/err"; then
+    fail extracted_view "exit non-zero: $(cat "$dir/err")"
+elif [[ -e $dir/$report ]] || ! grep -qx '# Leakage fits at tt, extracted view' "$dir/reports/leakage_tt_extracted.md"; then
+    fail extracted_view "no reports/leakage_tt_extracted.md with its title, or the plain report written"
+else
+    pass extracted_view
+fi
+rm "$dir/build/char/extracted/tt/xor2_1.json"
+if python3 "$dir/scripts/leakage_report.py" tt "test run" extracted > "$dir/out" 2> "$dir/err"; then
+    fail extracted_view_remedy "exit 0 without xor2_1.json"
+elif ! grep -q "xor2_1.json is missing; run make lib VIEW=extracted first" "$dir/err"; then
+    fail extracted_view_remedy "$(cat "$dir/err")"
+else
+    pass extracted_view_remedy
+fi
+
+dir=$(scratch unknown_view)
+if python3 "$dir/scripts/leakage_report.py" tt "test run" nokit > "$dir/out" 2> "$dir/err"; then
+    fail unknown_view "exit 0"
+elif ! grep -qF "view nokit is not a netlist view (plain or extracted)" "$dir/err" || [[ -d $dir/reports ]]; then
+    fail unknown_view "$(cat "$dir/err")"
+else
+    pass unknown_view
 fi
 
 echo "$failures failed"

@@ -55,43 +55,43 @@ stamp "$dir/build/lib/tt/kit_timing.json"
 broken missing_key "entry 0 has no points"
 
 dir=$(scratch empty_list)
-sed -i 's/"arcs": \[/"arcs": [], "unused": [/' "$dir/build/char/tt/nand2_1.timing.json"
-stamp "$dir/build/char/tt/nand2_1.timing.json"
+sed -i 's/"arcs": \[/"arcs": [], "unused": [/' "$dir/build/char/plain/tt/nand2_1.timing.json"
+stamp "$dir/build/char/plain/tt/nand2_1.timing.json"
 broken empty_list "has an empty arcs"
 
 dir=$(scratch no_check)
-python3 - "$dir/build/char/tt/nand2_1.timing.json" <<'END'
+python3 - "$dir/build/char/plain/tt/nand2_1.timing.json" <<'END'
 import json, sys
 timing = json.load(open(sys.argv[1]))
 del timing["between_points"]
 json.dump(timing, open(sys.argv[1], "w"))
 END
-stamp "$dir/build/char/tt/nand2_1.timing.json"
+stamp "$dir/build/char/plain/tt/nand2_1.timing.json"
 broken no_check "has no between_points"
 
 dir=$(scratch check_tables_short)
-python3 - "$dir/build/char/tt/nand2_1.timing.json" <<'END'
+python3 - "$dir/build/char/plain/tt/nand2_1.timing.json" <<'END'
 import json, sys
 timing = json.load(open(sys.argv[1]))
 timing["between_points"]["tables"].pop()
 json.dump(timing, open(sys.argv[1], "w"))
 END
-stamp "$dir/build/char/tt/nand2_1.timing.json"
+stamp "$dir/build/char/plain/tt/nand2_1.timing.json"
 broken check_tables_short "has 7 tables for 2 arcs"
 
 dir=$(scratch added_without_axis)
-python3 - "$dir/build/char/tt/nand2_1.timing.json" <<'END'
+python3 - "$dir/build/char/plain/tt/nand2_1.timing.json" <<'END'
 import json, sys
 timing = json.load(open(sys.argv[1]))
 del timing["between_points"]["added"][0]["axis"]
 json.dump(timing, open(sys.argv[1], "w"))
 END
-stamp "$dir/build/char/tt/nand2_1.timing.json"
+stamp "$dir/build/char/plain/tt/nand2_1.timing.json"
 broken added_without_axis "added point has no axis"
 
 dir=$(scratch no_kit_cell)
-sed -i 's/__nand2_1"/__nand2_2"/' "$dir/build/char/tt/nand2_1.timing.json"
-stamp "$dir/build/char/tt/nand2_1.timing.json"
+sed -i 's/__nand2_1"/__nand2_2"/' "$dir/build/char/plain/tt/nand2_1.timing.json"
+stamp "$dir/build/char/plain/tt/nand2_1.timing.json"
 broken no_kit_cell "has no cell sky130_fd_sc_hd__nand2_2"
 
 # one edited digit without its checksum: refused, moved aside for make lib to make it again

@@ -25,14 +25,14 @@ fs::path copy_of_results(const std::string& name) {
   const fs::path root = fs::path(::testing::TempDir()) / name;
   fs::remove_all(root);
   fs::create_directories(root / "cells");
-  fs::create_directories(root / "build" / "char" / "tt");
+  fs::create_directories(root / "build" / "char" / "plain" / "tt");
   fs::copy_file(source / "cells" / "catalog.toml", root / "cells" / "catalog.toml");
   for (const auto* cell : {"fa_1", "mux2i_2"})
     for (const auto* suffix : {".json", ".timing.json"}) {
       const std::string file = std::string(cell) + suffix;
-      const auto results = source / "build" / "char" / "tt" / file;
+      const auto results = source / "build" / "char" / "plain" / "tt" / file;
       if (!fs::exists(results)) throw std::runtime_error(results.string() + " is missing; make lib runs before the tests");
-      fs::copy_file(results, root / "build" / "char" / "tt" / file);
+      fs::copy_file(results, root / "build" / "char" / "plain" / "tt" / file);
     }
   return root;
 }
@@ -42,7 +42,7 @@ fs::path copy_of_results(const std::string& name) {
 // A state that moves with gmin fails its whole cell; the other states are never written alone.
 TEST(Library, CellWithOneFailedStateIsLeftOut) {
   const auto root = copy_of_results("library_gmin");
-  const auto path = root / "build" / "char" / "tt" / "fa_1.json";
+  const auto path = root / "build" / "char" / "plain" / "tt" / "fa_1.json";
   json results = opgate::read_results(path);
   results["failures"].push_back("fa_1 !A&!B&!CIN: moves 3.1% between gmin 1e-15 and 1e-17");
   opgate::write_results(path, results);
@@ -61,7 +61,7 @@ TEST(Library, CellWithOneFailedStateIsLeftOut) {
 TEST(Library, EveryCellLeftOutWritesNothing) {
   const auto root = copy_of_results("library_none");
   for (const auto* cell : {"fa_1", "mux2i_2"}) {
-    const auto path = root / "build" / "char" / "tt" / (std::string(cell) + ".json");
+    const auto path = root / "build" / "char" / "plain" / "tt" / (std::string(cell) + ".json");
     json results = opgate::read_results(path);
     results["failures"].push_back("made-up failure");
     opgate::write_results(path, results);
@@ -78,7 +78,7 @@ TEST(Library, ResultsOfOtherOptionsAreRefused) {
 
 TEST(Library, MissingResultsFail) {
   const auto root = copy_of_results("library_missing");
-  fs::remove(root / "build" / "char" / "tt" / "mux2i_2.json");
+  fs::remove(root / "build" / "char" / "plain" / "tt" / "mux2i_2.json");
   auto context = opgate::make_context(root, "sky130hd", "tt");
   EXPECT_THROW(opgate::write_library(context, {"fa_1", "mux2i_2"}, "test"), std::runtime_error);
 }
@@ -116,7 +116,7 @@ TEST(Library, GarbledKitLibertyFails) {
 // timing rule's reason while mux2i_2 stays in.
 TEST(Library, CellFarFromKitTimingIsLeftOut) {
   const auto root = copy_of_results("library_kit_timing");
-  const auto path = root / "build" / "char" / "tt" / "fa_1.timing.json";
+  const auto path = root / "build" / "char" / "plain" / "tt" / "fa_1.timing.json";
   json timing = opgate::read_results(path);
   for (auto& arc : timing["arcs"])
     for (const auto* table : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
@@ -147,7 +147,7 @@ TEST(Library, CellFarFromKitTimingIsLeftOut) {
 // A table that still misses between grid points leaves its cell out, named with its worst miss.
 TEST(Library, CellMissingBetweenGridPointsIsLeftOut) {
   const auto root = copy_of_results("library_between_points");
-  const auto path = root / "build" / "char" / "tt" / "fa_1.timing.json";
+  const auto path = root / "build" / "char" / "plain" / "tt" / "fa_1.timing.json";
   json timing = opgate::read_results(path);
   auto& check = timing.at("between_points");
   check["passed"] = false;
@@ -174,7 +174,7 @@ TEST(Library, CellMissingBetweenGridPointsIsLeftOut) {
 // Timing results from before the check, or with the check garbled, write nothing.
 TEST(Library, TimingWithoutTheCheckFails) {
   const auto root = copy_of_results("library_no_check");
-  const auto path = root / "build" / "char" / "tt" / "mux2i_2.timing.json";
+  const auto path = root / "build" / "char" / "plain" / "tt" / "mux2i_2.timing.json";
   json timing = opgate::read_results(path);
   timing.erase("between_points");
   opgate::write_results(path, timing);
@@ -183,10 +183,10 @@ TEST(Library, TimingWithoutTheCheckFails) {
   EXPECT_THROW(opgate::write_library(context, {"fa_1", "mux2i_2"}, "test"), std::runtime_error);
   EXPECT_FALSE(fs::exists(root / "build" / "lib"));
 
-  timing = opgate::read_results(root / "build" / "char" / "tt" / "fa_1.timing.json");
+  timing = opgate::read_results(root / "build" / "char" / "plain" / "tt" / "fa_1.timing.json");
   timing["between_points"]["failed"] = "none";
-  opgate::write_results(root / "build" / "char" / "tt" / "fa_1.timing.json", timing);
-  fs::copy_file(fs::path(OPGATE_SOURCE_DIR) / "build" / "char" / "tt" / "mux2i_2.timing.json", path, fs::copy_options::overwrite_existing);
+  opgate::write_results(root / "build" / "char" / "plain" / "tt" / "fa_1.timing.json", timing);
+  fs::copy_file(fs::path(OPGATE_SOURCE_DIR) / "build" / "char" / "plain" / "tt" / "mux2i_2.timing.json", path, fs::copy_options::overwrite_existing);
   EXPECT_THROW(opgate::write_library(context, {"fa_1", "mux2i_2"}, "test"), std::runtime_error);
   EXPECT_FALSE(fs::exists(root / "build" / "lib"));
 }
@@ -215,7 +215,7 @@ std::set<std::string> lib_entries(const fs::path& root) {
 // make lib makes it again.
 TEST(Library, EditedTimingIsRefused) {
   const auto root = copy_of_results("library_edited");
-  const auto path = root / "build" / "char" / "tt" / "fa_1.timing.json";
+  const auto path = root / "build" / "char" / "plain" / "tt" / "fa_1.timing.json";
   std::string text = read_text(path.string());
   const size_t at = text.find("7.745717999489972e-11");
   ASSERT_NE(at, std::string::npos) << "the first cell_rise value of fa_1 A to COUT when !B&CIN has changed";
@@ -233,7 +233,7 @@ TEST(Library, EditedTimingIsRefused) {
 
 TEST(Library, CutResultsAreRefused) {
   const auto root = copy_of_results("library_cut");
-  const auto path = root / "build" / "char" / "tt" / "fa_1.timing.json";
+  const auto path = root / "build" / "char" / "plain" / "tt" / "fa_1.timing.json";
   const std::string text = read_text(path.string());
   std::ofstream(path) << text.substr(0, text.size() / 2);
 

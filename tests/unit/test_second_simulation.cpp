@@ -16,7 +16,7 @@ using opgate::test::printed;
 namespace {
 
 nlohmann::json results(const std::string& cell) {
-  return opgate::read_results(std::string(OPGATE_SOURCE_DIR) + "/build/char/tt/" + cell + ".json");
+  return opgate::read_results(std::string(OPGATE_SOURCE_DIR) + "/build/char/plain/tt/" + cell + ".json");
 }
 
 const nlohmann::json& state(const nlohmann::json& characterised, const std::string& when) {

@@ -136,7 +136,7 @@ TEST(NldmDeck, RampPoints) {
 // 0.30 ns and cell_rise 0.16 ns, and fall_transition is 22% below rise_transition, so a
 // swapped edge or a factor of 2 shows at 2%.
 TEST(SecondSimulation, FullAdderDelayAtOneGridPoint) {
-  const auto timing = opgate::read_results(std::string(OPGATE_SOURCE_DIR) + "/build/char/tt/fa_1.timing.json");
+  const auto timing = opgate::read_results(std::string(OPGATE_SOURCE_DIR) + "/build/char/plain/tt/fa_1.timing.json");
 
   // The deck's ramp is written for the third slew of the base grid, and the load is the fourth
   // of COUT's base axis. Points added between them move their indices.

@@ -47,26 +47,28 @@ The project needs `signoff`, the sign-off command of the machine image. `signoff
 | command | what it does |
 |---|---|
 | `opgate extract CELL...`, `make extract` | extracts each cell from the kit's layout with magic, checks its devices against the kit netlist and writes `build/extract/CELL.spice` (see [doc/extract.md](doc/extract.md)) |
-| `opgate characterise CORNER CELL` | leakage sweeps at gmin and gmin/100, fits, unseen-point errors, the mechanism split at Vdd and pin capacitance, into `build/char/CORNER/CELL.json` |
-| `opgate timing CORNER CELL [--jobs N]` | NLDM delay and transition tables of every sensitised arc and max_capacitance of each output, each table checked against ngspice at the centre of every grid cell, with interval midpoints added where one misses, into `build/char/CORNER/CELL.timing.json`; a cell that the leakage rules leave out is not simulated and its file says why |
-| `opgate liberty CORNER CELL...` | leaves out cells that fail the leakage rules, have a table that still misses between grid points or, at tt, fail the 25% kit timing median, and publishes one set under `build/lib/CORNER/`: the merged `opgate_CORNER.lib`, its header, footer and cell fragments, `left_out.json` (cells written and left out, with each cell's rule), `kit_leakage.json` and `kit_timing.json` |
+| `opgate characterise CORNER CELL` | leakage sweeps at gmin and gmin/100, fits, unseen-point errors, the mechanism split at Vdd and pin capacitance, into `build/char/VIEW/CORNER/CELL.json` |
+| `opgate timing CORNER CELL [--jobs N]` | NLDM delay and transition tables of every sensitised arc and max_capacitance of each output, each table checked against ngspice at the centre of every grid cell, with interval midpoints added where one misses, into `build/char/VIEW/CORNER/CELL.timing.json`; a cell that the leakage rules leave out is not simulated and its file says why |
+| `opgate liberty CORNER CELL...` | leaves out cells that fail the leakage rules, have a table that still misses between grid points or, at tt, fail the kit timing median of the view (25% plain, 10% extracted), and publishes one set under `build/lib/SET/`: the merged `opgate_SET.lib`, its header, footer and cell fragments, `left_out.json` (cells written and left out, with each cell's rule), `kit_leakage.json` and `kit_timing.json` |
 | `opgate bench leakage` | prints the figures of the leakage rows as `name = value` |
 | `opgate cluster CORNER --netlist F --top T --vector a=0xA5,b=0x3C [--volts 0.9,1.35]` | logic evaluation, state census, load capacitance and summed leakage of a mapped netlist, at Vdd or at the given rail voltages (see [doc/cluster.md](doc/cluster.md)) |
 | `opgate bench cluster [--netlist F --top T --vector V...] [--volts LIST] [--scope ci\|release] [--jobs N]`, `make cluster` | census, summed profile, direct DC run and replay, printing `leakage_error_pct`; without options mult8 for the three fixed vectors at the 44 unseen points (see [doc/cluster_direct.md](doc/cluster_direct.md)) |
 | `opgate check-leakage CORNER` | every `leakage_power` of the written Liberty against a fresh operating point |
 | `make report`, `make kit-report`, `make timing-report` | `reports/leakage_tt.md`, `reports/kit_leakage_tt.md` and `reports/kit_timing_tt.md`, each kit report with its histogram, from the library set and the results of the cells that `left_out.json` names |
 
+Every command that runs or reads cell results takes `--view plain` (the default, the kit's SPICE netlists) or `--view extracted` (our own extraction, `build/extract/CELL.spice`), and make passes `VIEW` to each step (`make lib VIEW=extracted`). Results are kept apart by view, and a library set is named by its corner and view: `build/lib/tt/opgate_tt.lib` for the plain view and `build/lib/tt_extracted/opgate_tt_extracted.lib` for the extracted one. [doc/views.md](doc/views.md) describes the two views and what each leaves out.
+
 A cell is named by its short name (`fa_1`) or the kit's full one (`sky130_fd_sc_hd__fa_1`). Before anything runs, the catalog is checked against the kit netlist's `.subckt` ports (names and order), and every function against the cell's input pins. A command that fails, or is stopped by SIGTERM or SIGINT, leaves the outputs of the previous run as they were, and its ngspice worker ends with it.
 
-Every results file that a later step reads holds the SHA-256 of its own bytes in the member `content_sha256`, taken with those 64 digits written as zeros. These are `build/char/CORNER/CELL.json` and `CELL.timing.json`, the JSON files of the library set and `build/cluster/CORNER/mult8_leakage.json`. Every reader, opgate and the report scripts alike, refuses a file that fails its checksum or cannot be parsed, names it, and renames it to `NAME.refused`, for example:
+Every results file that a later step reads holds the SHA-256 of its own bytes in the member `content_sha256`, taken with those 64 digits written as zeros. These are `build/char/VIEW/CORNER/CELL.json` and `CELL.timing.json`, the JSON files of the library set and `build/cluster/VIEW/CORNER/mult8_leakage.json`. Every reader, opgate and the report scripts alike, refuses a file that fails its checksum or cannot be parsed, names it, and renames it to `NAME.refused`, for example:
 
 ```
-opgate: refused results build/char/tt/fa_1.timing.json: it fails its checksum (edited or cut short). It was moved to fa_1.timing.json.refused; run make lib to make it again
+opgate: refused results build/char/plain/tt/fa_1.timing.json: it fails its checksum (edited or cut short). It was moved to fa_1.timing.json.refused; run make lib to make it again
 ```
 
 Make goes by timestamps, so a bad file that is newer than its inputs would never be made again. Once moved aside it is missing, and the next `make lib` (or `make cluster` for the cluster result) makes it again from the cache. We chose this over a check in the Makefile because make decides what is out of date before any recipe runs, and because the reader also catches a file used by a command run by hand.
 
-The library set is written whole into a fresh folder `build/lib/.CORNER.PID`, and the relative link `build/lib/CORNER` is then renamed onto it, so a reader sees either the previous set or the new one. The previous set is removed afterwards. If it cannot be removed (a read-only folder, say), a message names it, and it stays beside the link while each later run tries again. The link is relative, so a copy of the build folder reads its own set.
+The library set is written whole into a fresh folder `build/lib/.SET.PID`, and the relative link `build/lib/SET` is then renamed onto it, so a reader sees either the previous set or the new one. The previous set is removed afterwards. If it cannot be removed (a read-only folder, say), a message names it, and it stays beside the link while each later run tries again. The link is relative, so a copy of the build folder reads its own set.
 
 Results of ngspice runs are kept in `build/cache`, keyed by the deck text with every include expanded and the libngspice version. An entry stores the deck's own text with each include line replaced by the included file's path and the SHA-256 of its expansion, so no entry holds the 2 MB model file. Each entry holds the SHA-256 of its result, and an entry that fails it, or whose stored deck differs from the current one, is refused with a one-line message naming the file. Remove that file and run again. A run holds a lock on its key, so two processes that need the same deck simulate it once. The rendered deck of each finished run is kept in `build/cache/decks/KEY.sp` and runs in batch ngspice as it is.
 
@@ -84,7 +86,7 @@ make map DESIGN=designs/adder4/adder4.v TOP=adder4
 build/cmake/opgate cluster tt --netlist build/adder4/adder4.json --top adder4 --vector a=0x7,b=0xC,sub=1 --volts 0.9,1.35,1.8
 ```
 
-The bench runs the census, the summed profile, the direct run and the replay of the mapped design for each `--vector`, at the 44 unseen points of the cell fits, or at the rail voltages of `--volts` where given. A vector gives every input port a value, in hex (0x) or decimal. The result goes to `build/cluster/CORNER/TOP_leakage.json` and the figure is printed as `leakage_error_pct = ...`, as for mult8:
+The bench runs the census, the summed profile, the direct run and the replay of the mapped design for each `--vector`, at the 44 unseen points of the cell fits, or at the rail voltages of `--volts` where given. A vector gives every input port a value, in hex (0x) or decimal. The result goes to `build/cluster/VIEW/CORNER/TOP_leakage.json` and the figure is printed as `leakage_error_pct = ...`, as for mult8:
 
 ```
 build/cmake/opgate bench cluster --netlist build/adder4/adder4.json --top adder4 --vector a=0x7,b=0xC,sub=1 --jobs 2

@@ -37,7 +37,7 @@ make map DESIGN=designs/adder4/adder4.v TOP=adder4
 build/cmake/opgate bench cluster --netlist build/adder4/adder4.json --top adder4 --vector a=0x7,b=0xC,sub=1 --jobs 2
 ```
 
-The bench writes `build/cluster/CORNER/TOP_leakage.json` in the same form as mult8's. Without `--volts` it runs the 44 unseen points. With `--volts 0.9,1.35` it runs only those, and the domain floor is then found among the given points alone, so a short list says nothing about the voltages below its lowest point. `opgate cluster` takes the same `--volts` and prints the summed profile at each voltage, which is the model column of the bench.
+The bench writes `build/cluster/VIEW/CORNER/TOP_leakage.json` in the same form as mult8's. Without `--volts` it runs the 44 unseen points. With `--volts 0.9,1.35` it runs only those, and the domain floor is then found among the given points alone, so a short list says nothing about the voltages below its lowest point. `opgate cluster` takes the same `--volts` and prints the summed profile at each voltage, which is the model column of the bench.
 
 adder4 maps onto 16 fa_1 and one mux2i_2. For a = 0x7, b = 0xC and sub = 1 (y = 0xB) its 17 instances occupy 9 states. The bench at 1aadbf3, on two cores with an empty cache, gave these figures:
 
