@@ -31,7 +31,7 @@ MADE_BY := made by: make lib CORNER=$(CORNER)$(if $(filter plain,$(VIEW)),, VIEW
 
 export TMPDIR := /tmp
 
-.PHONY: all binary extract lib sample report kit-report timing-report cluster-report report-tests fault-copy-test map cluster test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
+.PHONY: all binary extract extracted-tests lib sample report kit-report timing-report cluster-report report-tests fault-copy-test map cluster test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
 all: lib
 
 binary: $(OPGATE)
@@ -162,10 +162,17 @@ cli-tests: $(OPGATE) $(LIB)
 	bash tests/cli/run_cli_tests.sh
 	bash tests/cli/run_cluster_design_tests.sh
 
+# The extracted library, which signoff/opgate_extracted.toml signs off in CI, its replay and
+# the two sets side by side
+extracted-tests:
+	+$(MAKE) --no-print-directory lib VIEW=extracted
+	+$(MAKE) --no-print-directory check-leakage VIEW=extracted
+	bash tests/views/run_view_tests.sh
+
 # The tools are checked first, then make lib runs, then each part in a make of its own and
 # with its own parallelism. A failed part does not stop the parts after it.
 TEST_TOOLS := ngspice magic yosys sta
-TEST_PARTS := unit-tests map-tests cli-tests report-tests fault-copy-test map check-leakage
+TEST_PARTS := unit-tests map-tests cli-tests report-tests fault-copy-test map check-leakage extracted-tests
 test:
 	+@MAKE="$(MAKE)" bash tests/run_parts.sh "$(TEST_TOOLS)" $(TEST_PARTS)
 

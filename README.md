@@ -28,13 +28,13 @@ Make runs `JOBS` workers at once (2 unless given), so `make lib JOBS=8` uses eig
 
 The binary is built with Ninja at `-Og -g1`, because its own time is spent in parsing and bookkeeping while ngspice does the work. Objects go through ccache, whose folder is `build/ccache` in the tree, with paths taken relative to the tree and the build folder left out of the hash. A copy of the built tree in another folder, which signoff makes for each fault, therefore compiles only the units that differ, and the progress line of the build says how many units were compiled and how many came from ccache.
 
-Run every test (unit tests, the mapping of a small design onto the written library, the command-line cases in `tests/cli/`, the report and pending-list cases, a fault copy of the built tree and the leakage replay):
+Run every test (unit tests, the mapping of a small design onto the written library, the command-line cases in `tests/cli/`, the report and pending-list cases, a fault copy of the built tree, the leakage replay, and the extracted library with its replay and the two library sets side by side):
 
 ```
 make test
 ```
 
-It first checks that ngspice, magic, yosys, sta and the sky130A kit are there, and stops at once naming any that is missing. It then runs `make lib` and every part in a make of its own, so a failed part does not stop the parts after it. The last line counts `make lib` and the parts, as in `test: 8 passed, 0 failed`, and a line before it names the parts that failed.
+It first checks that ngspice, magic, yosys, sta and the sky130A kit are there, and stops at once naming any that is missing. It then runs `make lib` and every part in a make of its own, so a failed part does not stop the parts after it. The last line counts `make lib` and the parts, as in `test: 9 passed, 0 failed`, and a line before it names the parts that failed.
 
 `.ci/run` installs the packages, runs `make test`, checks `signoff/pending` with `scripts/check_pending.py`, then runs `signoff run` on every configuration in `signoff/` (today `cluster.toml` and `opgate.toml`) and prints the time of each part.
 
@@ -123,4 +123,4 @@ A mult8 direct worker holds about 2.4 GB and an adder4 worker 0.36 GB. The runs 
 
 ## Committed samples
 
-`lib/tt/opgate_tt.lib` is a copy of the built library made by `make sample`. Its first line names the command that made it, and signoff's `[[rebuilt]]` check holds it to the fresh build.
+`lib/tt/opgate_tt.lib` is a copy of the built library made by `make sample`, and `lib/tt/opgate_tt_extracted.lib` one of the extracted library made by `make sample VIEW=extracted`. The first line of each names the command that made it, and signoff's `[[rebuilt]]` check of each configuration holds it to the fresh build.
