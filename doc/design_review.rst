@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture found ten faults (F1 to F10), a second reading of the plan (issue 6) added more cases, and a trial of the first landing as a new user, with bad input and interruption (issue 8), added six more (R8.1 to R8.6). A second such trial on a clean clone (issue 16, part 3) added R16.1 to R16.7. V1 is the first finding of the review of the netlist-views change that a built part covers. W1 to W5 come from the review of the CI-scope and Release 2 change. Each is listed with its fix and with the test or run that covers it. Where the part is not built yet, the entry names the part that will cover it.
+The design review of the architecture found ten faults (F1 to F10), a second reading of the plan (issue 6) added more cases, and a trial of the first landing as a new user, with bad input and interruption (issue 8), added six more (R8.1 to R8.6). A second such trial on a clean clone (issue 16, part 3) added R16.1 to R16.7. V1 to V5 come from the review of the netlist-views change. W1 to W5 come from the review of the CI-scope and Release 2 change. Each is listed with its fix and with the test or run that covers it. Where the part is not built yet, the entry names the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -135,8 +135,28 @@ The design review of the architecture found ten faults (F1 to F10), a second rea
    * - V1
      - Both views at the probe's 3.6 CPU-minutes per arc deck would take about 80 minutes of CI on 2 cores
      - high
-     - The NLDM step cuts the cost of a deck and measures it. The plain library stays the one CI signs off, and the extracted one enters CI only with a measured budget.
-     - ``decks/nldm.sp`` holds every arc of a cell and runs one deck per input slew, with one transient per load column and edge. At tt, fa_1 (18 arcs) took 401 CPU-s and mux2i_2 (6 arcs) 34 CPU-s for the whole grid and the max_capacitance search, 22 and 6 CPU-s per arc (``reports/kit_timing_tt.md``). The extracted view comes with its own step.
+     - The NLDM step cuts the cost of a deck and measures it. The extracted library enters CI with a measured budget.
+     - ``decks/nldm.sp`` holds every arc of a cell and runs one deck per input slew, with one transient per load column and edge. At tt, fa_1 (18 arcs) took 401 CPU-s and mux2i_2 (6 arcs) 34 CPU-s in the plain view (``reports/kit_timing_tt.md``). ``make lib VIEW=extracted`` on an empty cache at e7b1000 took 362 s of wall time pinned to two cores with ``JOBS=2`` (800 worker-seconds) and 162 s on six cores with ``JOBS=6``, and ``signoff run signoff/opgate_extracted.toml`` 9.2 s on two cores (``doc/views.md``). ``make test`` builds the extracted library in its part ``extracted-tests``, and ``.ci/run`` signs it off.
+   * - V2
+     - Both views wrote one set of result files and one library, so the merged library held whichever view finished last
+     - medium
+     - The view is in every result path (``build/char/VIEW/CORNER``), library set (``build/lib/tt`` and ``build/lib/tt_extracted``), library name, cluster result and report name, and each result records its view. Figure names stay the same in both views, and each view has its own sign-off configuration.
+     - ``tests/unit/test_views.cpp`` (one deck in two views gives two keys, two cache entries and two result files; the paths of each view; ``--view nokit`` and a missing extraction are refused by name), ``tests/views/run_view_tests.sh`` after both ``make lib`` runs (library names, the view of every result, fa_1 pin A 1.94 times larger extracted, two sweep keys), the ``unknown_view`` case of ``tests/cli/run_cli_tests.sh`` on all seven commands. The baseline and manifest come with the regression (``unbuilt:regress``).
+   * - V3
+     - The two views can leave out different cells, and a cluster mapped on one library would not link on the other
+     - medium
+     - mult8 is mapped onto the plain library only, and the extracted cluster run uses that netlist with the extracted netlists, fits and capacitances of its cells, written or not.
+     - It happens at tt: the plain view writes fa_1 and mux2i_2, the extracted view fa_1 alone, because mux2i_2's kit median rises from 37.9% to 44.8% (``signoff/pending``, ``reports/kit_leakage_tt_extracted.md``). ``make map`` takes the plain library in every view, and the cluster decks of the extracted view write each cell's extracted netlist in place. The per-state shifts are in ``doc/views.md``.
+   * - V4
+     - A regression variant at gmin 1e-12 either leaves every cell out or tests nothing for leakage
+     - medium
+     - Variants keep the baseline's cell set and netlist, sweep at their own options and report the gmin rule as a figure.
+     - Not built yet: the regression (``unbuilt:regress``).
+   * - V5
+     - A fourth configuration without a locked limits file could have its rows widened unnoticed
+     - low
+     - ``signoff/opgate_extracted.toml`` includes the same locked ``signoff/opgate.limits.toml``.
+     - The lock comparison of ``signoff run signoff/opgate_extracted.toml`` (PASS on 2026-12-21, with the configuration on e7b1000), which CI runs with every configuration.
    * - W1
      - The guard on the pending list would fail the landing that adds it, because the list held the accuracy rows r1, timed_paths and baseline_drift of parts not built
      - high

@@ -5,6 +5,7 @@
 #include <unistd.h>
 
 #include <algorithm>
+#include <array>
 #include <cctype>
 #include <chrono>
 #include <cmath>
@@ -241,6 +242,29 @@ std::vector<std::string> device_mismatches(const std::vector<Fet>& kit, const st
   return misses;
 }
 
+std::string in_fixed_order(const std::string& text) {
+  // ext2spice writes the capacitors in another order on every run, which would give every
+  // extracted deck a new cache key. They go last, each pair of nets in name order, sorted and
+  // numbered afresh.
+  std::istringstream lines(text);
+  std::string out;
+  std::vector<std::array<std::string, 3>> capacitors;
+  for (std::string line; std::getline(lines, line);) {
+    std::istringstream words(line);
+    std::string name, first, second, value, more;
+    if (words >> name >> first >> second >> value && !(words >> more) && (name[0] == 'C' || name[0] == 'c')) {
+      if (second < first) std::swap(first, second);
+      capacitors.push_back({first, second, value});
+    } else {
+      out += line + "\n";
+    }
+  }
+  std::sort(capacitors.begin(), capacitors.end());
+  for (size_t k = 0; k < capacitors.size(); ++k)
+    out += "C" + std::to_string(k) + " " + capacitors[k][0] + " " + capacitors[k][1] + " " + capacitors[k][2] + "\n";
+  return out;
+}
+
 double capacitance_between(const Body& body, const std::string& first, const std::string& second) {
   double sum = 0;
   for (const auto& capacitor : body.capacitors)
@@ -326,11 +350,12 @@ Result extract_cell(const Inputs& inputs, const fs::path& folder, const fs::path
   }
 
   std::ostringstream text;
+  const std::string body_lines = in_fixed_order(body_text);
   text << "* " << inputs.subckt << " extracted by opgate extract\n"
        << "* magic " << result.magic_version << ", script " << inputs.script.filename().string() << ", magicrc " << inputs.magicrc.string() << "\n"
        << "* mag " << inputs.mag.string() << " sha256 " << result.mag_sha256 << "\n"
        << kit_subckt_line(inputs.netlist, inputs.subckt) << "\n"
-       << body_text << (body_text.empty() || body_text.back() == '\n' ? "" : "\n") << ".ends\n";
+       << body_lines << ".ends\n";
   replace_file(output, text.str());
   result.netlist = output;
   result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();

@@ -42,6 +42,10 @@ std::vector<Fet> kit_fets(const std::filesystem::path& netlist, const std::strin
 // nets in either order. Returns one line per device without its match, naming it.
 std::vector<std::string> device_mismatches(const std::vector<Fet>& kit, const std::vector<Fet>& extracted);
 
+// The body with its capacitor lines last, each pair of nets in name order, sorted and numbered
+// C0, C1 and so on, so that one layout always gives the same text
+std::string in_fixed_order(const std::string& text);
+
 // Sum of the capacitors between two nets of a body, in farads
 double capacitance_between(const Body& body, const std::string& first, const std::string& second);
 

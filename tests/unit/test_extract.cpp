@@ -106,6 +106,21 @@ TEST(ExtractCell, WrittenNetlistNamesMagicAndLayout) {
   EXPECT_EQ(fourth, ".subckt sky130_fd_sc_hd__xnor2_1 A B VGND VNB VPB VPWR Y");
 }
 
+TEST(ExtractCell, CapacitorsInFixedOrder) {
+  const std::string one = "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nC0 B A 0.1f\nC1 Y VGND 0.2f\n";
+  const std::string two = "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nC0 VGND Y 0.2f\nC1 A B 0.1f\n";
+  EXPECT_EQ(extract::in_fixed_order(one), extract::in_fixed_order(two));
+  EXPECT_EQ(extract::in_fixed_order(one), "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nC0 A B 0.1f\nC1 VGND Y 0.2f\n");
+}
+
+// magic writes the capacitors in another order on each run; the written netlist must not change.
+TEST(ExtractCell, SecondRunWritesTheSameText) {
+  const auto& first = xnor2_extracted();
+  const auto folder = scratch_folder();
+  const auto second = extract::extract_cell(xnor2_inputs(), folder / "xnor2_1", folder / "xnor2_1.spice");
+  EXPECT_EQ(read_text(first.netlist.string()), read_text(second.netlist.string()));
+}
+
 // The nfet with gate B between a_129_47# and a_47_47# (kit X5). In the .mag, net a_129_47# is
 // the single ndiff rectangle "rect 129 47 171 177" between the A gate (x 99 to 129) and the B
 // gate (x 171 to 201), with no contact. At magscale 1 2 a unit is 0.005 um, so it is 0.21 um by

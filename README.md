@@ -36,11 +36,11 @@ make test
 
 It first checks that ngspice, magic, yosys, sta and the sky130A kit are there, and stops at once naming any that is missing. It then runs `make lib` and every part in a make of its own, so a failed part does not stop the parts after it. The last line counts `make lib` and the parts, as in `test: 9 passed, 0 failed`, and a line before it names the parts that failed.
 
-`.ci/run` installs the packages, runs `make test`, checks `signoff/pending` with `scripts/check_pending.py`, then runs `signoff run` on every configuration in `signoff/` (today `cluster.toml` and `opgate.toml`) and prints the time of each part.
+`.ci/run` installs the packages, runs `make test`, checks `signoff/pending` with `scripts/check_pending.py`, then runs `signoff run` on every configuration in `signoff/` (today `cluster.toml`, `opgate.toml` and `opgate_extracted.toml`) and prints the time of each part.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of the machine image. `signoff run signoff/opgate.toml` re-simulates the written library and judges the figures that `opgate bench leakage` prints against the locked limits in `signoff/opgate.limits.toml`. `signoff run signoff/cluster.toml` judges what `opgate bench cluster` prints against `signoff/cluster.limits.toml`. The limits files are locked, one for each part of the specification (cluster, switches, wakeup, paths and regress besides the library), and a configuration comes with its part. Each configuration carries the scope in its name (`cluster-ci`, and `-D scope=release` at a release). Only a last line of `SIGNOFF PASS` is signed off. Items not built yet or not met are listed in `signoff/pending`, which CI prints. `scripts/check_pending.py` fails CI when a row there names an accuracy check (signoff's `arcs` and `reference`, and the rows leakage_fit, kit_leakage_median, cluster_leakage, r1, timed_paths and baseline_drift), because such a gate must pass, or its cell, arc or corner must be left out under `left_out:`.
+The project needs `signoff`, the sign-off command of the machine image. `signoff run signoff/opgate.toml` re-simulates the written library and judges the figures that `opgate bench leakage` prints against the locked limits in `signoff/opgate.limits.toml`. `signoff run signoff/opgate_extracted.toml` does the same for the extracted library under `parasitics = "c"`, with the same locked limits and the 10% reference median. `signoff run signoff/cluster.toml` judges what `opgate bench cluster` prints against `signoff/cluster.limits.toml`. The limits files are locked, one for each part of the specification (cluster, switches, wakeup, paths and regress besides the library), and a configuration comes with its part. Each configuration carries the scope in its name (`cluster-ci`, and `-D scope=release` at a release). Only a last line of `SIGNOFF PASS` is signed off. Items not built yet or not met are listed in `signoff/pending`, which CI prints. `scripts/check_pending.py` fails CI when a row there names an accuracy check (signoff's `arcs` and `reference`, and the rows leakage_fit, kit_leakage_median, cluster_leakage, r1, timed_paths and baseline_drift), because such a gate must pass, or its cell, arc or corner must be left out under `left_out:`.
 
 ## Commands
 

@@ -13,7 +13,7 @@ With `scale off`, W, L, AD, AS, PD and PS are written in microns, the same units
 | `opgate extract CELL...` | `build/extract/CELL.spice` for each cell that passes; `build/extract/CELL/` holds the `.mag` copy, the `.ext`, the raw body and `magic.log` |
 | `make extract` | the same for the six catalog cells |
 
-The first three lines of `CELL.spice` are comments with the magic version, the script and magicrc, and the path and SHA-256 of the kit's `.mag`. A cell is named short (`fa_1`) or in full. The command carries on with the next cell after a failure and exits with 1 if any cell failed. It takes `--magic PROGRAM` to run another magic.
+The first three lines of `CELL.spice` are comments with the magic version, the script and magicrc, and the path and SHA-256 of the kit's `.mag`. ext2spice writes the capacitors in a different order on every run, and since the extracted decks carry the netlist text, each run would have given every extracted deck a new cache key. The capacitor lines are therefore written last, sorted by their two nets (each pair in name order) and numbered afresh, so one layout always gives the same file. A unit test extracts xnor2_1 twice and compares the files. A cell is named short (`fa_1`) or in full. The command carries on with the next cell after a failure and exits with 1 if any cell failed. It takes `--magic PROGRAM` to run another magic.
 
 ## Device check
 
@@ -37,3 +37,5 @@ A cell also fails when the kit has no `.subckt` or no `.mag` by that name, when 
 ## Tests
 
 The tests in `tests/unit/test_extract.cpp` extract xnor2_1 into a scratch folder. They remove one device and change one W, and each must fail naming the device. `nokit`, a garbled `.mag` of our own (`tests/cases/extract/garbled/`) and a missing magic must fail with a message naming the cell, and nothing is written. The drain area and perimeter of the B nfet on net `a_129_47#` are compared with the ndiff rectangle 129 47 171 177, which is 0.21 um by 0.65 um and shared by two devices (0.06825 um^2 and 0.86 um each). Pin B's capacitance to VNB (144.8 aF) is compared with 185.8 aF from its poly over the field at the ngspice() style's area and perimeter values, within a factor of 1.5.
+
+The extracted netlists feed the second view of every cell, described in [views.md](views.md).

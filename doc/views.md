@@ -30,3 +30,48 @@ The mechanism split reads its devices from the netlist of the view, because the 
 Each results file records its view, and `opgate liberty` and `opgate bench leakage` refuse results of another view. The figure names that the benches print are the same in both views (`leakage.kit_median_error_pct`), and each view has its own sign-off configuration, which includes the same locked limits.
 
 mult8 is mapped onto the plain library only. The extracted cluster run takes that netlist with the extracted netlists, fits and capacitances of its cells.
+
+## The two libraries at tt
+
+`make lib` and `make lib VIEW=extracted` apply the same rules, each to its own results: failed states, the 40% kit leakage median, the check between grid points, and the kit timing median. The timing limit follows signoff's reference bound of the view, 25% for the plain library and 10% for the extracted one, because a cell past that bound would fail the library's sign-off. These are the medians of the runs at e7b1000 on 2026-12-21:
+
+| cell | kit leakage median, plain | kit leakage median, extracted | kit timing median, plain | kit timing median, extracted | plain library | extracted library |
+|---|---|---|---|---|---|---|
+| a2111oi_1 | 254.9% | 209.7% | not timed | not timed | left out | left out |
+| ebufn_4 | 81.2% | 81.1% | not timed | not timed | left out | left out |
+| fa_1 | 28.6% | 28.5% | 21.06% | 8.21% | written | written |
+| mux2i_2 | 37.9% | 44.8% | 19.5% | not timed | written | left out |
+| nor3b_4 | 42.5% | 44.2% | not timed | not timed | left out | left out |
+| xnor2_1 | 64.6% | 61.9% | not timed | not timed | left out | left out |
+
+The two views leave out different cells. mux2i_2 passes the leakage rule in the plain view and fails it in the extracted one, because the diffusion areas take 17.2% off its smallest state (!A0&!A1&!S, 0.783 to 0.649 pW against the kit's 1.194 pW) and 14.3% off !A0&A1&!S, both already below the kit. The larger states, where most of the current is GIDL, move by 0.7% to 4.3%. In a2111oi_1, 10 of the 32 states find no polynomial degree up to 24 that fits their training sweep, where the plain view has one such state. Over all 64 states the extracted view reads 0.017 to 0.337 pW less than the plain one, which is 0.6% to 45.3% of the state. The left-out cells of each view are listed in `signoff/pending` with their medians.
+
+The extracted fa_1 meets the kit's timing tables at a median of 8.21% over 3528 points, against 21.06% in the plain view, and its input pins carry about twice the plain capacitance (pin A 7.578 fF against 3.902 fF, the kit 6.729 fF).
+
+## Sign-off of the extracted library
+
+`signoff/opgate_extracted.toml` sets `parasitics = "c"`, so signoff simulates its own C-only extraction of each cell's layout. It includes the locked `signoff/opgate.limits.toml`, the same file as the plain configuration, and it is held to the 10% reference median. Its leakage bench is `opgate bench leakage --view extracted`. It has no faults of its own, because the three faults of the plain configuration already plant their bugs in the writer and the library code that both views share.
+
+The run of 2026-12-21 at e7b1000, with the configuration added, ended in `SIGNOFF PASS`:
+
+| check | result |
+|---|---|
+| reference | median 8.21% against the kit's tables (bound 10%) |
+| arcs | 151 of 151 items, worst CIN to SUM when !A&B rising, between grid points (797.6 ps against ngspice's 776.0 ps at 16.5 ps and 38.5 fF, +2.78%, 0.56 of the bound) |
+| pin capacitance | A 7.578 fF against signoff's 7.123 to 7.562 fF, B 6.449 against 6.248 to 6.301 fF, CIN 5.075 against 4.712 to 4.740 fF |
+| spec rows | kit leakage median 28.47%, replay 0.008%, gmin 0.008%, fit 0.0025 of the bound |
+
+signoff's extraction of fa_1 holds 86 capacitors where ours holds 112, and our pin capacitance is up to 7.7% above its charge over swing (CIN). Both are well inside the 1.35 factor of the arcs check, and every delay agrees within 2.8%, so we did not look further into which capacitors differ.
+
+## Cost
+
+The extracted library is built by `make test` (part `extracted-tests`, which also replays its leakage and compares the two sets), and `.ci/run` signs it off with every other configuration. On an empty cache at e7b1000 on 2026-12-21:
+
+| run | cores | wall time | worker time |
+|---|---|---|---|
+| `make lib VIEW=extracted JOBS=2`, pinned with `taskset -c 2,3` | 2 | 362 s | 800 s |
+| `make lib VIEW=extracted JOBS=6`, pinned with `taskset -c 2-7` | 6 | 162 s | 751 s |
+| `signoff run signoff/opgate_extracted.toml` | 2 | 9.2 s | |
+| `signoff run signoff/opgate_extracted.toml` | 6 | 4.9 s | |
+
+On two cores the time goes to fa_1's tables (297 s in the timing step, 564 worker-seconds with its characterisation) and to the two leakage sweeps of a2111oi_1 (196 s in one worker), which run side by side. CI thus gains about 6 minutes on 2 cores. A whole CI run on a clean clone was not measured with this change.
