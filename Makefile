@@ -31,7 +31,7 @@ MADE_BY := made by: make lib CORNER=$(CORNER)$(if $(filter plain,$(VIEW)),, VIEW
 
 export TMPDIR := /tmp
 
-.PHONY: all binary extract extracted-tests lib sample report kit-report timing-report cluster-report report-tests fault-copy-test map cluster test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
+.PHONY: all binary extract extracted-tests lib sample report kit-report timing-report views-report cluster-report report-tests fault-copy-test map cluster test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
 all: lib
 
 binary: $(OPGATE)
@@ -96,6 +96,13 @@ kit-report: $(LIB_SET)
 timing-report: $(LIB_SET)
 	python3 scripts/timing_report.py $(CORNER) "$(RUN)" $(VIEW)
 	/usr/bin/python3 scripts/plot_timing.py $(CORNER) $(VIEW)
+
+# both views side by side; each library set is made by a make of its own view
+views-report: $(MULT8)
+	+$(MAKE) --no-print-directory lib VIEW=plain
+	+$(MAKE) --no-print-directory lib VIEW=extracted
+	python3 scripts/views_report.py $(CORNER) "make views-report at $$(git rev-parse --short HEAD), $$(date -u +%F)"
+	/usr/bin/python3 scripts/plot_views.py $(CORNER)
 
 report-tests:
 	bash tests/reports/run_leakage_report_tests.sh
@@ -162,12 +169,13 @@ cli-tests: $(OPGATE) $(LIB)
 	bash tests/cli/run_cli_tests.sh
 	bash tests/cli/run_cluster_design_tests.sh
 
-# The extracted library, which signoff/opgate_extracted.toml signs off in CI, its replay and
-# the two sets side by side
-extracted-tests:
+# The extracted library, which signoff/opgate_extracted.toml signs off in CI, its replay, the
+# two sets side by side and the views report
+extracted-tests: $(MULT8)
 	+$(MAKE) --no-print-directory lib VIEW=extracted
 	+$(MAKE) --no-print-directory check-leakage VIEW=extracted
 	bash tests/views/run_view_tests.sh
+	bash tests/reports/run_views_report_tests.sh
 
 # The tools are checked first, then make lib runs, then each part in a make of its own and
 # with its own parallelism. A failed part does not stop the parts after it.

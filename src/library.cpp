@@ -200,10 +200,11 @@ LibraryBuild write_library(const Context& context, const std::vector<std::string
     std::string why, rule;
     if (compared_with_kit(context.corner)) {
       const auto against = timing::compare_timing_with_kit(timing, timing::read_kit_timing(kit_library(), kit_liberty_file.string(), context.kit_cell(name)));
-      json tables = json::object();
+      json tables = json::object(), points = json::object();
       for (const auto& point : against.points) {
         const std::string key = point.related + " to " + point.output + (point.when.empty() ? "" : " when " + point.when) + " " + point.table;
         tables[key].push_back(point.error_pct);
+        points[key].push_back({point.slew, point.load, point.error_pct});
       }
       json medians = json::object();
       for (const auto& [key, errors] : tables.items()) {
@@ -212,7 +213,7 @@ LibraryBuild write_library(const Context& context, const std::vector<std::string
         medians[key] = median(magnitudes);
       }
       kit_timing.push_back({{"cell", name}, {"median_abs_error_pct", against.median_abs_error_pct}, {"points", against.points.size()},
-                            {"table_medians_abs_pct", medians}});
+                            {"table_medians_abs_pct", medians}, {"table_points", points}});
       const double limit = timing_limit_pct(context);
       if (against.median_abs_error_pct > limit) {
         why = "kit delay and slew median " + format_number(against.median_abs_error_pct) + "% is above " + format_number(limit) + "%";

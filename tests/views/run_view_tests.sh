@@ -68,5 +68,39 @@ else
     pass sweep_keys
 fi
 
+# CL of mult8 in each view is the sum of that view's input pin capacitances over the instances
+if [[ ! -f build/mult8/mult8.json ]]; then
+    fail cluster_load "build/mult8/mult8.json is missing (run make map first)"
+else
+    wrong=""
+    for view in plain extracted; do
+        printed=$(build/cmake/opgate cluster tt --view "$view" --netlist build/mult8/mult8.json --top mult8 --vector a=0xA5,b=0x3C 2>&1)
+        load=$(sed -n 's/^CL ours \([0-9.]*\) fF.*/\1/p' <<< "$printed")
+        expected=$(python3 - "$view" <<'END'
+import json, sys
+from collections import Counter
+view = sys.argv[1]
+netlist = json.load(open("build/mult8/mult8.json"))
+cells = Counter(cell["type"].split("__")[-1] for module in netlist["modules"].values() for cell in module.get("cells", {}).values())
+total = 0.0
+for name, count in cells.items():
+    result = json.load(open(f"build/char/{view}/tt/{name}.json"))
+    total += count * sum(pin["capacitance"] for pin in result["pins"] if pin["pin"] not in ("Z",))
+print(f"{total * 1e15:.2f}")
+END
+)
+        if ! grep -q "^cluster mult8 at tt, $view view:" <<< "$printed"; then
+            wrong+="$view: no header naming the view; "
+        elif [[ -z $load ]] || ! awk -v a="$load" -v b="$expected" 'BEGIN { exit !(a - b < 0.02 && b - a < 0.02) }'; then
+            wrong+="$view: CL '$load' fF, the $view pins sum to $expected fF; "
+        fi
+    done
+    if [[ -n $wrong ]]; then
+        fail cluster_load "$wrong"
+    else
+        pass cluster_load
+    fi
+fi
+
 echo "run_view_tests: $failures failed"
 (( failures == 0 ))

@@ -1,0 +1,199 @@
+#!/usr/bin/env python3
+"""Writes reports/views_CORNER.md, the plain and extracted views side by side, from both library sets,
+the results of both views and opgate cluster of mult8 in each view."""
+
+import os
+import re
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+import report_input
+from report_input import fail, library_set, need, read
+
+report_input.program = "views_report"
+report_input.command = "make lib VIEW=plain and make lib VIEW=extracted"
+
+VIEWS = ("plain", "extracted")
+KIT_LIBRARY = {"tt": "tt_025C_1v80"}
+VECTORS = ("a=0x00,b=0x00", "a=0xFF,b=0xFF", "a=0xA5,b=0x3C")
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+# Input pin capacitances of one kit cell by a plain text search of its pin groups
+def kit_pin_capacitance(text, path, kit_cell, pins):
+    unit = re.search(r'capacitive_load_unit\s*\(\s*([\d.eE+-]+)\s*,\s*"(pf|ff)"', text, re.IGNORECASE)
+    if not unit:
+        fail(f"{path} has no capacitive_load_unit in pf or ff")
+    farads = float(unit.group(1)) * (1e-12 if unit.group(2).lower() == "pf" else 1e-15)
+    start = re.search(rf'\bcell \("{re.escape(kit_cell)}"\)', text)
+    if not start:
+        fail(f"{path} has no cell {kit_cell}")
+    end = re.compile(r'\bcell \("').search(text, start.end())
+    group = text[start.end():end.start() if end else len(text)]
+    found = {}
+    for pin in pins:
+        at = re.search(rf'\bpin \("{re.escape(pin)}"\)', group)
+        value = None
+        if at:
+            following = re.compile(r'\bpin \("').search(group, at.end())
+            value = re.search(r"\n\s*capacitance\s*:\s*([\d.eE+-]+)", group[at.end():following.start() if following else len(group)])
+        if not value:
+            fail(f"{path} gives {kit_cell} pin {pin} no capacitance")
+        found[pin] = float(value.group(1)) * farads
+    return found
+
+
+# CL and the summed leakage at vdd of one vector, as opgate cluster prints them
+def cluster_figures(root, corner, view, vector):
+    command = [str(root / "build" / "cmake" / "opgate"), "--root", str(root), "cluster", corner, "--view", view,
+               "--netlist", str(root / "build" / "mult8" / "mult8.json"), "--top", "mult8", "--vector", vector]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        fail(f"opgate cluster --view {view} --vector {vector} failed: {done.stderr.strip()[-300:]}")
+    load = re.search(r"^CL ours ([\d.]+) fF, kit ([\d.]+) fF", done.stdout, re.MULTILINE)
+    leakage = re.search(r"^summed leakage at [\d.]+ V: ([\d.eE+-]+) nA", done.stdout, re.MULTILINE)
+    if not load or not leakage:
+        fail(f"opgate cluster --view {view} --vector {vector} printed no CL or summed leakage line")
+    return float(load.group(1)), float(load.group(2)), float(leakage.group(1))
+
+
+def main():
+    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    run = sys.argv[2] if len(sys.argv) > 2 else "make views-report"
+    if corner not in KIT_LIBRARY:
+        fail(f"the kit has no Liberty of its own at corner {corner}, so nothing was compared")
+    root = Path(__file__).resolve().parent.parent
+    pdk = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+    kit_path = pdk / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"sky130_fd_sc_hd__{KIT_LIBRARY[corner]}.lib"
+
+    # inputs of both views
+    sets, leakage, timing, results = {}, {}, {}, {}
+    for view in VIEWS:
+        lib = root / "build" / "lib" / library_set(corner, view)
+        listed = need(read(lib / "left_out.json"), ("view", "written", "left_out"), f"{view} left_out.json", may_be_empty=("left_out",))
+        if listed["view"] != view:
+            fail(f"{lib / 'left_out.json'} is of the {listed['view']} view")
+        sets[view] = {"written": listed["written"], "left_out": {item["cell"]: item["rule"] for item in listed["left_out"]}}
+        leakage[view] = {entry["cell"]: entry for entry in need(read(lib / "kit_leakage.json"), ("cells",), f"{view} kit_leakage.json")["cells"]}
+        timing[view] = {entry["cell"]: entry for entry in need(read(lib / "kit_timing.json"), ("cells",), f"{view} kit_timing.json")["cells"]}
+        for entry in timing[view].values():
+            need(entry, ("cell", "median_abs_error_pct", "table_points"), f"{view} kit_timing.json entry")
+        results[view] = {}
+        for cell in leakage[view]:
+            data = need(read(root / "build" / "char" / view / corner / f"{cell}.json"), ("view", "kit_cell", "pins"), f"{view} {cell}.json")
+            if data["view"] != view:
+                fail(f"build/char/{view}/{corner}/{cell}.json holds the {data['view']} view")
+            results[view][cell] = data
+    cells = sorted(leakage["plain"])
+    if sorted(leakage["extracted"]) != cells:
+        fail("the two views compared different cells with the kit")
+    if not kit_path.is_file():
+        fail(f"{kit_path} is missing; set PDK_ROOT")
+    kit_text = kit_path.read_text()
+
+    lines = [f"<!-- Generated by scripts/views_report.py from the results of `{run}`; do not edit. -->",
+             f"# Plain and extracted views at {corner}", "",
+             "Every figure below comes from our own ngspice runs of the same cells in two netlist views: the kit's SPICE "
+             "netlists (plain) and our own C-only extraction of the kit's layout (extracted, `make extract`). The kit's "
+             "Liberty is read for comparison only. Errors are (ours - kit) / kit.", ""]
+
+    # library of each view
+    lines += ["## Libraries", "", "| view | cells written | cells left out |", "|---|---|---|"]
+    for view in VIEWS:
+        left = "; ".join(f"{cell} ({rule})" for cell, rule in sets[view]["left_out"].items()) or "none"
+        lines.append(f"| {view} | {', '.join(sets[view]['written'])} | {left} |")
+    lines.append("")
+
+    # pin capacitance
+    lines += ["## Pin capacitance", "",
+              "Charge over swing, the largest over side states for rise and fall, and capacitance their mean.", "",
+              "| cell | pin | plain fF | extracted fF | extracted / plain | kit fF | plain / kit | extracted / kit |",
+              "|---|---|---|---|---|---|---|---|"]
+    for cell in cells:
+        pins = {view: {pin["pin"]: pin["capacitance"] for pin in results[view][cell]["pins"]} for view in VIEWS}
+        kit = kit_pin_capacitance(kit_text, kit_path, results["plain"][cell]["kit_cell"], list(pins["plain"]))
+        for pin, plain in pins["plain"].items():
+            extracted = pins["extracted"].get(pin)
+            if extracted is None:
+                fail(f"the extracted results of {cell} have no pin {pin}")
+            lines.append(f"| {cell} | {pin} | {plain * 1e15:.3f} | {extracted * 1e15:.3f} | {extracted / plain:.3f} | "
+                         f"{kit[pin] * 1e15:.3f} | {plain / kit[pin]:.3f} | {extracted / kit[pin]:.3f} |")
+    lines.append("")
+
+    # delay and slew
+    lines += ["## Delay and slew against the kit", "",
+              "The median |error| over every grid point of each table, and the error of largest magnitude with its sign, "
+              "for the cells timed in either view. A cell that the leakage rules leave out of a view is not timed in it.", "",
+              "| view | cell | median over all points % | points |", "|---|---|---|---|"]
+    for view in VIEWS:
+        for cell, entry in sorted(timing[view].items()):
+            points = sum(len(values) for values in entry["table_points"].values())
+            lines.append(f"| {view} | {cell} | {entry['median_abs_error_pct']:.2f} | {points} |")
+    lines += ["", "| cell | arc | table | plain median % | plain worst % | extracted median % | extracted worst % |",
+              "|---|---|---|---|---|---|---|"]
+    timed = sorted(set(timing["plain"]) | set(timing["extracted"]))
+    for cell in timed:
+        keys = sorted(set().union(*(timing[view][cell]["table_points"] for view in VIEWS if cell in timing[view])))
+        for key in keys:
+            arc, _, kind = key.rpartition(" ")
+            row = [cell, arc, kind]
+            for view in VIEWS:
+                values = timing[view].get(cell, {}).get("table_points", {}).get(key)
+                if values:
+                    errors = [abs(point[2]) for point in values]
+                    worst = max(values, key=lambda point: abs(point[2]))
+                    row += [f"{statistics.median(errors):.1f}", f"{worst[2]:+.1f}"]
+                else:
+                    row += ["not timed", ""]
+            lines.append("| " + " | ".join(row) + " |")
+    lines.append("")
+
+    # leakage per state
+    lines += ["## Leakage per state", "",
+              "Vdd times the state's current from the rail at Vdd, VPWR and VPB together. The shift is extracted over plain.", "",
+              "| cell | plain median % | extracted median % |", "|---|---|---|"]
+    for cell in cells:
+        lines.append(f"| {cell} | {leakage['plain'][cell]['median_abs_error_pct']:.1f} | {leakage['extracted'][cell]['median_abs_error_pct']:.1f} |")
+    lines += ["", "| cell | state | kit pW | plain pW | extracted pW | shift % | plain error % | extracted error % |",
+              "|---|---|---|---|---|---|---|---|"]
+    shifts = []
+    for cell in cells:
+        extracted = {row["when"]: row for row in leakage["extracted"][cell]["states"]}
+        for row in leakage["plain"][cell]["states"]:
+            other = extracted.get(row["when"])
+            if other is None:
+                fail(f"the extracted view of {cell} has no state {row['when']}")
+            shift = 100 * (other["ours_w"] / row["ours_w"] - 1)
+            shifts.append((shift, other["ours_w"] - row["ours_w"]))
+            lines.append(f"| {cell} | {row['when']} | {row['kit_w'] * 1e12:.3f} | {row['ours_w'] * 1e12:.3f} | "
+                         f"{other['ours_w'] * 1e12:.3f} | {shift:+.1f} | {row['error_pct']:+.1f} | {other['error_pct']:+.1f} |")
+    lines += ["", f"Over the {len(shifts)} states the shift runs from {min(s for s, _ in shifts):+.1f}% to "
+              f"{max(s for s, _ in shifts):+.1f}%, and from {min(d for _, d in shifts) * 1e12:+.3f} to "
+              f"{max(d for _, d in shifts) * 1e12:+.3f} pW.", ""]
+
+    # cluster load
+    lines += ["## Cluster load", "",
+              "CL of mult8 as mapped onto the plain library, from `opgate cluster --view` with the pin capacitances of "
+              "each view, and the summed leakage of the census at Vdd.", "",
+              "| vector | CL plain fF | CL extracted fF | CL kit fF | extracted / plain | leakage plain nA | leakage extracted nA |",
+              "|---|---|---|---|---|---|---|"]
+    for vector in VECTORS:
+        plain, kit, plain_leakage = cluster_figures(root, corner, "plain", vector)
+        extracted, _, extracted_leakage = cluster_figures(root, corner, "extracted", vector)
+        lines.append(f"| {vector} | {plain:.2f} | {extracted:.2f} | {kit:.2f} | {extracted / plain:.3f} | "
+                     f"{plain_leakage:.4f} | {extracted_leakage:.4f} |")
+    lines += ["", "CL sums every input pin of every instance, tied pins included, at its largest over side states, so it "
+              "does not change with the vector.", "",
+              f"![Delay error against load, one arc in both views](views_{corner}.png)", "",
+              "The plot is drawn by scripts/plot_views.py.", ""]
+
+    out = root / "reports" / f"views_{corner}.md"
+    out.parent.mkdir(exist_ok=True)
+    out.write_text("\n".join(lines))
+    print(f"views_report: wrote {out.relative_to(root)}")
+
+
+if __name__ == "__main__":
+    main()

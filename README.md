@@ -55,6 +55,7 @@ The project needs `signoff`, the sign-off command of the machine image. `signoff
 | `opgate bench cluster [--netlist F --top T --vector V...] [--volts LIST] [--scope ci\|release] [--jobs N]`, `make cluster` | census, summed profile, direct DC run and replay, printing `leakage_error_pct`; without options mult8 for the three fixed vectors at the 44 unseen points (see [doc/cluster_direct.md](doc/cluster_direct.md)) |
 | `opgate check-leakage CORNER` | every `leakage_power` of the written Liberty against a fresh operating point |
 | `make report`, `make kit-report`, `make timing-report` | `reports/leakage_tt.md`, `reports/kit_leakage_tt.md` and `reports/kit_timing_tt.md`, each kit report with its histogram, from the library set and the results of the cells that `left_out.json` names |
+| `make views-report` | `reports/views_tt.md` and its plot: capacitance, delay and slew errors, leakage per state and the mult8 CL in both views (see [doc/views.md](doc/views.md)) |
 
 Every command that runs or reads cell results takes `--view plain` (the default, the kit's SPICE netlists) or `--view extracted` (our own extraction, `build/extract/CELL.spice`), and make passes `VIEW` to each step (`make lib VIEW=extracted`). Results are kept apart by view, and a library set is named by its corner and view: `build/lib/tt/opgate_tt.lib` for the plain view and `build/lib/tt_extracted/opgate_tt_extracted.lib` for the extracted one. [doc/views.md](doc/views.md) describes the two views and what each leaves out.
 

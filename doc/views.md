@@ -75,3 +75,19 @@ The extracted library is built by `make test` (part `extracted-tests`, which als
 | `signoff run signoff/opgate_extracted.toml` | 6 | 4.9 s | |
 
 On two cores the time goes to fa_1's tables (297 s in the timing step, 564 worker-seconds with its characterisation) and to the two leakage sweeps of a2111oi_1 (196 s in one worker), which run side by side. CI thus gains about 6 minutes on 2 cores. A whole CI run on a clean clone was not measured with this change.
+
+## The cluster in both views
+
+mult8 stays mapped onto the plain library (120 fa_1), and `opgate cluster --view extracted` takes that netlist with the extracted results of fa_1. CL is the sum of the input pin capacitances of every instance, tied pins included, so it is the same for every vector. From `make views-report` at 9ee630b on 2026-12-21:
+
+| vector | CL plain | CL extracted | CL from the kit's pin capacitances | summed leakage at Vdd, plain | extracted |
+|---|---|---|---|---|---|
+| a = b = 0x00 | 1252.76 fF | 2292.33 fF | 2073.36 fF | 0.3860 nA | 0.3704 nA |
+| a = b = 0xFF | 1252.76 fF | 2292.33 fF | 2073.36 fF | 0.6288 nA | 0.6181 nA |
+| a = 0xA5, b = 0x3C | 1252.76 fF | 2292.33 fF | 2073.36 fF | 0.4696 nA | 0.4570 nA |
+
+The layout puts 1.83 times the plain CL on the virtual rail, and 1.106 times the kit's. The direct runs of the cluster bench (`make cluster VIEW=extracted`) were not made in the extracted view.
+
+## The views report
+
+`make views-report` makes both library sets and writes `reports/views_tt.md` with `scripts/views_report.py` and `reports/views_tt.png` with `scripts/plot_views.py`. The report gives the pin capacitance of every cell and pin in both views against the kit, the median and worst delay and slew error of every table of the timed cells, the leakage of every state with its shift, the two CLs and, in the plot, the delay error of fa_1 A to COUT (when !B&CIN, rising) against load at the middle slew. To give per-point errors, `opgate liberty` keeps each point's slew, load and error in `kit_timing.json` (`table_points`).
