@@ -146,7 +146,7 @@ The design review of the architecture found ten faults (F1 to F10), a second rea
      - The two views can leave out different cells, and a cluster mapped on one library would not link on the other
      - medium
      - mult8 is mapped onto the plain library only, and the extracted cluster run uses that netlist with the extracted netlists, fits and capacitances of its cells, written or not.
-     - It happens at tt: the plain view writes fa_1 and mux2i_2, the extracted view fa_1 alone, because mux2i_2's kit median rises from 37.9% to 44.8% (``signoff/pending``, ``reports/kit_leakage_tt_extracted.md``). ``make map`` takes the plain library in every view, and the cluster decks of the extracted view write each cell's extracted netlist in place. ``opgate cluster --view extracted`` gives the census of the plain mapping with the extracted capacitances (CL 2292.33 fF against 1252.76 fF plain), held by the ``cluster_load`` case of ``tests/views/run_view_tests.sh``. ``reports/views_tt.md`` gives the per-state shift in percent, the kit medians of each view and both CLs; ``tests/reports/run_views_report_tests.sh`` holds its script. The direct cluster runs in the extracted view were not made (``unbuilt:views:cluster_direct``).
+     - It happens at tt: the plain view writes fa_1 and mux2i_2, the extracted view fa_1 alone, because mux2i_2's kit median rises from 37.9% to 44.8% (``signoff/pending``, ``reports/kit_leakage_tt_extracted.md``). ``make map`` takes the plain library in every view, and the cluster decks of the extracted view write each cell's extracted netlist in place. ``opgate cluster --view extracted`` gives the census of the plain mapping with the extracted capacitances (CL 2292.33 fF against 1252.76 fF plain), held by the ``cluster_load`` case of ``tests/views/run_view_tests.sh``. ``reports/views_tt.md`` gives the per-state shift in percent, the kit medians of each view and both CLs; ``tests/reports/run_views_report_tests.sh`` holds its script. The direct cluster runs fail the stepping rule at some points in the extracted view (``unbuilt:views:cluster_direct``).
    * - V4
      - A regression variant at gmin 1e-12 either leaves every cell out or tests nothing for leakage
      - medium

@@ -86,7 +86,7 @@ mult8 stays mapped onto the plain library (120 fa_1), and `opgate cluster --view
 | a = b = 0xFF | 1252.76 fF | 2292.33 fF | 2073.36 fF | 0.6288 nA | 0.6181 nA |
 | a = 0xA5, b = 0x3C | 1252.76 fF | 2292.33 fF | 2073.36 fF | 0.4696 nA | 0.4570 nA |
 
-The layout puts 1.83 times the plain CL on the virtual rail, and 1.106 times the kit's. The direct runs of the cluster bench (`make cluster VIEW=extracted`) were not made in the extracted view.
+The layout puts 1.83 times the plain CL on the virtual rail, and 1.106 times the kit's. The cluster bench does not complete in the extracted view yet. In `make cluster VIEW=extracted JOBS=6` at 7eb4d00, one direct deck of a = b = 0x00 and one of a = b = 0xFF failed at an operating point whose dynamic gmin stepping failed before true gmin stepping completed, which the stepping rule refuses, while both decks of a = 0xA5, b = 0x3C and their replays completed. The run was stopped after 25 minutes, with the second deck of a = b = 0xFF still running.
 
 ## The views report
 
