@@ -69,6 +69,30 @@ def need(entry, keys, where, may_be_empty=()):
 VIEWS = ("plain", "extracted")
 
 
+def kit_pin_values(text, path, kit_cell, pins, attribute):
+    """Each pin's attribute of a kit cell, in farads, from the Liberty text"""
+    unit = re.search(r'capacitive_load_unit\s*\(\s*([\d.eE+-]+)\s*,\s*"(pf|ff)"', text, re.IGNORECASE)
+    if not unit:
+        fail(f"{path} has no capacitive_load_unit in pf or ff")
+    farads = float(unit.group(1)) * (1e-12 if unit.group(2).lower() == "pf" else 1e-15)
+    start = re.search(rf'\bcell \("{re.escape(kit_cell)}"\)', text)
+    if not start:
+        fail(f"{path} has no cell {kit_cell}")
+    end = re.compile(r'\bcell \("').search(text, start.end())
+    group = text[start.end():end.start() if end else len(text)]
+    found = {}
+    for pin in pins:
+        at = re.search(rf'\bpin \("{re.escape(pin)}"\)', group)
+        value = None
+        if at:
+            following = re.compile(r'\bpin \("').search(group, at.end())
+            value = re.search(rf"\n\s*{attribute}\s*:\s*([\d.eE+-]+)", group[at.end():following.start() if following else len(group)])
+        if not value:
+            fail(f"{path} gives {kit_cell} pin {pin} no {attribute}")
+        found[pin] = float(value.group(1)) * farads
+    return found
+
+
 def view_argument(position):
     """The netlist view given at argv[position], plain when it is not given."""
     global command

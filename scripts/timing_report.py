@@ -26,29 +26,6 @@ def need_list(value, where):
 
 
 # The kit's max_capacitance is taken by a plain text search of the cell's pin group, not a Liberty parse.
-def kit_max_capacitance(text, path, kit_cell, pins):
-    unit = re.search(r'capacitive_load_unit\s*\(\s*([\d.eE+-]+)\s*,\s*"(pf|ff)"', text, re.IGNORECASE)
-    if not unit:
-        fail(f"{path} has no capacitive_load_unit in pf or ff")
-    farads = float(unit.group(1)) * (1e-12 if unit.group(2).lower() == "pf" else 1e-15)
-    start = re.search(rf'\bcell \("{re.escape(kit_cell)}"\)', text)
-    if not start:
-        fail(f"{path} has no cell {kit_cell}")
-    end = re.compile(r'\bcell \("').search(text, start.end())
-    group = text[start.end():end.start() if end else len(text)]
-    found = {}
-    for pin in pins:
-        at = re.search(rf'\bpin \("{re.escape(pin)}"\)', group)
-        value = None
-        if at:
-            following = re.compile(r'\bpin \("').search(group, at.end())
-            value = re.search(r"max_capacitance\s*:\s*([\d.eE+-]+)", group[at.end():following.start() if following else len(group)])
-        if not value:
-            fail(f"{path} gives {kit_cell} pin {pin} no max_capacitance")
-        found[pin] = float(value.group(1)) * farads
-    return found
-
-
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
     view = view_argument(3)
@@ -107,7 +84,7 @@ def main():
     if not kit_path.is_file():
         fail(f"{kit_path} is missing; set PDK_ROOT")
     kit_text = kit_path.read_text()
-    kit_limits = {name: kit_max_capacitance(kit_text, kit_path, timing["kit_cell"], [output["pin"] for output in timing["outputs"]])
+    kit_limits = {name: report_input.kit_pin_values(kit_text, kit_path, timing["kit_cell"], [output["pin"] for output in timing["outputs"]], "max_capacitance")
                   for name, timing in timed.items()}
 
     # table medians by kind

@@ -22,29 +22,6 @@ KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 # Input pin capacitances of one kit cell by a plain text search of its pin groups
-def kit_pin_capacitance(text, path, kit_cell, pins):
-    unit = re.search(r'capacitive_load_unit\s*\(\s*([\d.eE+-]+)\s*,\s*"(pf|ff)"', text, re.IGNORECASE)
-    if not unit:
-        fail(f"{path} has no capacitive_load_unit in pf or ff")
-    farads = float(unit.group(1)) * (1e-12 if unit.group(2).lower() == "pf" else 1e-15)
-    start = re.search(rf'\bcell \("{re.escape(kit_cell)}"\)', text)
-    if not start:
-        fail(f"{path} has no cell {kit_cell}")
-    end = re.compile(r'\bcell \("').search(text, start.end())
-    group = text[start.end():end.start() if end else len(text)]
-    found = {}
-    for pin in pins:
-        at = re.search(rf'\bpin \("{re.escape(pin)}"\)', group)
-        value = None
-        if at:
-            following = re.compile(r'\bpin \("').search(group, at.end())
-            value = re.search(r"\n\s*capacitance\s*:\s*([\d.eE+-]+)", group[at.end():following.start() if following else len(group)])
-        if not value:
-            fail(f"{path} gives {kit_cell} pin {pin} no capacitance")
-        found[pin] = float(value.group(1)) * farads
-    return found
-
-
 # CL and the summed leakage at vdd of one vector, as opgate cluster prints them
 def cluster_figures(root, corner, view, vector):
     command = [str(root / "build" / "cmake" / "opgate"), "--root", str(root), "cluster", corner, "--view", view,
@@ -113,7 +90,7 @@ def main():
               "|---|---|---|---|---|---|---|---|"]
     for cell in cells:
         pins = {view: {pin["pin"]: pin["capacitance"] for pin in results[view][cell]["pins"]} for view in VIEWS}
-        kit = kit_pin_capacitance(kit_text, kit_path, results["plain"][cell]["kit_cell"], list(pins["plain"]))
+        kit = report_input.kit_pin_values(kit_text, kit_path, results["plain"][cell]["kit_cell"], list(pins["plain"]), "capacitance")
         for pin, plain in pins["plain"].items():
             extracted = pins["extracted"].get(pin)
             if extracted is None:
