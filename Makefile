@@ -27,11 +27,13 @@ PLAIN_LIB := build/lib/$(CORNER)/opgate_$(CORNER).lib
 MULT8 := build/mult8/mult8.json
 EXTRACTED := $(CELLS:%=build/extract/%.spice)
 CLUSTER := build/cluster/$(VIEW)/$(CORNER)/mult8_leakage.json
+# the header switches do not depend on the cell view
+SWITCHES := build/char/$(CORNER)/switches.json
 MADE_BY := made by: make lib CORNER=$(CORNER)$(if $(filter plain,$(VIEW)),, VIEW=$(VIEW)) (opgate characterise, opgate timing, then opgate liberty); do not edit
 
 export TMPDIR := /tmp
 
-.PHONY: all binary extract extracted-tests lib sample report kit-report timing-report views-report cluster-report report-tests fault-copy-test map cluster test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
+.PHONY: all binary extract extracted-tests lib sample report kit-report timing-report views-report cluster-report report-tests fault-copy-test map cluster switches test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
 all: lib
 
 binary: $(OPGATE)
@@ -148,6 +150,11 @@ $(MULT8): $(PLAIN_LIB) designs/mult8/mult8.v designs/map/map.tcl $(wildcard desi
 cluster: $(CLUSTER)
 $(CLUSTER): $(OPGATE) $(MULT8) $(CHAR) decks/cluster_leakage.sp decks/cluster_replay.sp
 	$(OPGATE) bench cluster --corner $(CORNER) --view $(VIEW) --scope $(SCOPE) --jobs $(JOBS)
+
+# on and off curves, Rlin and Ioff of every switch of designs/switches.toml, one deck per device type
+switches: $(SWITCHES)
+$(SWITCHES): $(OPGATE) designs/switches.toml decks/switch_iv.sp
+	$(OPGATE) switches $(CORNER) --jobs $(JOBS)
 
 cluster-report: $(CLUSTER)
 	python3 scripts/cluster_report.py $(CORNER) "$(RUN)" $(VIEW)

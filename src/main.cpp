@@ -17,6 +17,7 @@
 #include "library.h"
 #include "ngspice/session.h"
 #include "replay.h"
+#include "switches/switches.h"
 #include "timing/nldm.h"
 
 namespace fs = std::filesystem;
@@ -85,6 +86,15 @@ int main(int argc, char** argv) {
   add_view(cluster);
   cluster->add_option("--vector", vectors, "input values, e.g. a=0xA5,b=0x3C; may be repeated")->required();
   auto* cluster_volts = cluster->add_option("--volts", volts_text, "rail voltages of the summed profile, e.g. 0.9,1.35,1.8 (default vdd)");
+
+  auto* switches = app.add_subcommand("switches", "on and off IV curves, Rlin and Ioff of the header switches of designs/switches.toml");
+  switches->add_option("corner", corner)->required();
+  std::string switch_scope = "release";
+  switches->add_option("--scope", switch_scope, "ci (the two switches of [scope.ci]) or release (every switch)")
+      ->capture_default_str()
+      ->check(CLI::IsMember({"ci", "release"}));
+  int switch_jobs = 1;
+  switches->add_option("--jobs", switch_jobs, "ngspice workers at once, one per device type")->capture_default_str()->check(CLI::Range(1, 64));
 
   auto* extract = app.add_subcommand("extract", "extracted netlist of kit cells from their layout, checked against the kit netlist");
   std::vector<std::string> extract_cells;
@@ -216,6 +226,23 @@ int main(int argc, char** argv) {
       }
       std::printf("check-leakage: %d of %zu states beyond %g%%\n", bad, rows.size(), opgate::replay_limit_pct);
       return bad ? 1 : 0;
+    }
+
+    if (*switches) {
+      namespace sw = opgate::switches;
+      const auto start = std::chrono::steady_clock::now();
+      const auto list = sw::in_scope(sw::read_switches(context.root / "designs" / "switches.toml"), switch_scope);
+      sw::check_bins(context, list);
+      const auto characterised = sw::characterise(context, list, switch_jobs);
+      opgate::ngspice::check_interrupted();
+      opgate::write_results(sw::results_file(context), sw::to_results(context, characterised));
+      for (const auto& entry : characterised)
+        std::printf("%-24s Rlin %10.5g ohm   Ioff %10.4g A\n", entry.sw.label().c_str(), entry.rlin, entry.ioff);
+      char said[80];
+      std::snprintf(said, sizeof said, "switches %s: %zu switches done in %.1f s", corner.c_str(), characterised.size(),
+                    std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
+      opgate::ngspice::progress(said);
+      return 0;
     }
 
     if (*cluster) {
