@@ -191,6 +191,7 @@ Section read_section(const Context& context, const std::set<std::string>& wanted
 
   for (const auto& line : logical_lines(expand_includes(model_lines(context), context.root))) {
     const auto tokens = tokens_of(line);
+    if (tokens.empty()) continue;
     const std::string& head = tokens[0];
     const std::string inside = open.empty() ? "" : open.back();
     if (head == ".subckt" && tokens.size() > 1) {

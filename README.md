@@ -53,6 +53,7 @@ The project needs `signoff`, the sign-off command of the machine image. `signoff
 | `opgate bench leakage` | prints the figures of the leakage rows as `name = value` |
 | `opgate cluster CORNER --netlist F --top T --vector a=0xA5,b=0x3C [--volts 0.9,1.35]` | logic evaluation, state census, load capacitance and summed leakage of a mapped netlist, at Vdd or at the given rail voltages (see [doc/cluster.md](doc/cluster.md)) |
 | `opgate bench cluster [--netlist F --top T --vector V...] [--volts LIST] [--scope ci\|release] [--jobs N]`, `make cluster` | census, summed profile, direct DC run and replay, printing `leakage_error_pct`; without options mult8 for the three fixed vectors at the 44 unseen points (see [doc/cluster_direct.md](doc/cluster_direct.md)) |
+| `opgate switches CORNER [--scope ci\|release] [--jobs N]`, `make switches` | refuses any switch of `designs/switches.toml` whose size, or the size with its length doubled, no model bin holds, then runs one DC sweep deck per device type and writes both IV curves, Rlin and Ioff of every switch into `build/char/CORNER/switches.json` (release, all 16, unless told otherwise) |
 | `opgate check-leakage CORNER` | every `leakage_power` of the written Liberty against a fresh operating point |
 | `make report`, `make kit-report`, `make timing-report` | `reports/leakage_tt.md`, `reports/kit_leakage_tt.md` and `reports/kit_timing_tt.md`, each kit report with its histogram, from the library set and the results of the cells that `left_out.json` names |
 | `make views-report` | `reports/views_tt.md` and its plot: capacitance, delay and slew errors, leakage per state and the mult8 CL in both views (see [doc/views.md](doc/views.md)) |
