@@ -10,6 +10,7 @@
 #include "characterise.h"
 #include "cluster/bench.h"
 #include "cluster/summary.h"
+#include "cluster/switch_bench.h"
 #include "context.h"
 #include "extract/extract.h"
 #include "files.h"
@@ -59,16 +60,16 @@ int main(int argc, char** argv) {
 
   auto* bench = app.add_subcommand("bench", "figures for signoff's [[spec]] rows, as name = value");
   std::string bench_name;
-  bench->add_option("name", bench_name)->required()->check(CLI::IsMember({"leakage", "cluster"}));
+  bench->add_option("name", bench_name)->required()->check(CLI::IsMember({"leakage", "cluster", "switches"}));
   bench->add_option("--corner", corner)->capture_default_str();
   add_view(bench);
   bench->add_option("--header", header_file, "leakage: model header to use in fresh runs (signoff's $SIGNOFF_HEADER)");
   std::string scope = "ci";
-  bench->add_option("--scope", scope, "cluster: ci or release, recorded in the result (signoff's $scope)")
+  bench->add_option("--scope", scope, "cluster and switches: ci or release (signoff's $scope)")
       ->capture_default_str()
       ->check(CLI::IsMember({"ci", "release"}));
   int bench_jobs = 1;
-  bench->add_option("--jobs", bench_jobs, "cluster: ngspice workers at once")->capture_default_str()->check(CLI::Range(1, 64));
+  bench->add_option("--jobs", bench_jobs, "cluster and switches: ngspice workers at once")->capture_default_str()->check(CLI::Range(1, 64));
   auto* bench_netlist = bench->add_option("--netlist", netlist_file, "cluster: Yosys JSON of make map (default build/mult8/mult8.json)");
   auto* bench_top = bench->add_option("--top", top, "cluster: top module of the netlist (default mult8)");
   auto* bench_vectors = bench->add_option("--vector", vectors, "cluster: input values, e.g. a=0xA5,b=0x3C; may be repeated (default the three fixed vectors)");
@@ -203,6 +204,34 @@ int main(int argc, char** argv) {
         std::cerr << "opgate: outside the method's domain: " << point["vector"].get<std::string>() << " at " << point["volts"].get<double>()
                   << " V, error " << point["error_pct"].get<double>() << "%\n";
       std::printf("leakage_error_pct = %.6g\n", worst["error_pct"].get<double>());
+      return 0;
+    }
+
+    if (*bench && bench_name == "switches") {
+      if (!header_file.empty()) throw std::runtime_error("bench switches takes no --header; its decks load the product's model section");
+      if (bench_volts->count()) throw std::runtime_error("bench switches takes no --volts; r1 is solved, not swept");
+      if (bench_netlist->count() != bench_top->count()) throw std::runtime_error("bench switches takes --netlist and --top together");
+      const bool own = bench_netlist->count() > 0;
+      if (own && vectors.empty()) throw std::runtime_error("bench switches --netlist " + netlist_file + " needs at least one --vector");
+      const fs::path netlist = own ? fs::path(netlist_file) : context.root / "build" / "mult8" / "mult8.json";
+      if (!own) top = "mult8";
+      if (vectors.empty()) vectors = opgate::cluster::switch_vectors(scope);
+
+      auto result = opgate::cluster::switch_bench(context, context.root / "designs" / "switches.toml", netlist, top, scope, vectors, bench_jobs);
+      opgate::write_results(context.cluster_folder() / (top + "_switches.json"), result);
+      for (const auto& failure : result["failed"]) opgate::ngspice::progress("failed point: " + failure.get<std::string>());
+      if (!result["failed"].empty()) throw std::runtime_error("bench switches: " + std::to_string(result["failed"].size()) + " failed points, listed above");
+      for (const auto& row : result["points"]) {
+        char said[240];
+        std::snprintf(said, sizeof said, "%s, %s: r1 model %.9f V, direct %.9f V; drop model %.5g uV, direct %.5g uV",
+                      row["switch"].get<std::string>().c_str(), row["vector"].get<std::string>().c_str(), row["model_r1"].get<double>(),
+                      row["direct_r1"].get<double>(), 1e6 * row["model_drop"].get<double>(), 1e6 * row["direct_drop"].get<double>());
+        opgate::ngspice::progress(said);
+      }
+      std::cerr << "opgate: cluster.r1_error_pct worst at " << result["worst_r1"]["label"].get<std::string>() << "\n";
+      std::cerr << "opgate: cluster.drop_error_pct worst at " << result["worst_drop"]["label"].get<std::string>() << "\n";
+      std::printf("r1_error_pct = %.6g\n", result["worst_r1"]["error_pct"].get<double>());
+      std::printf("drop_error_pct = %.6g\n", result["worst_drop"]["error_pct"].get<double>());
       return 0;
     }
 

@@ -184,21 +184,9 @@ std::vector<Node> cluster_nodes(const Context& context, const Netlist& netlist, 
   return out;
 }
 
-namespace {
-
-// The catalog cells of the netlist, once each in name order, for the deck's netlist lines
-std::vector<std::string> netlist_cells(const Context& context, const Netlist& netlist) {
-  std::set<std::string> names;
-  for (const auto& instance : netlist.instances) names.insert(context.cell(instance.cell).name);
-  return {names.begin(), names.end()};
-}
-
-}  // namespace
-
-std::string direct_deck(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
-                        const std::map<std::string, std::uint64_t>& vector, const std::vector<double>& volts) {
+std::string instance_lines(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
+                           const std::map<std::string, std::uint64_t>& vector) {
   const auto inputs = input_levels(netlist, vector);
-
   std::string instances;
   for (size_t k = 0; k < netlist.instances.size(); ++k) {
     const auto& instance = netlist.instances[k];
@@ -206,6 +194,18 @@ std::string direct_deck(const Context& context, const Netlist& netlist, const Ev
     for (const auto& node : wire(context, instance, k, inputs, evaluation).nodes) instances += " " + node;
     instances += " " + context.kit_cell(context.cell(instance.cell).name) + "\n";
   }
+  return instances;
+}
+
+std::vector<std::string> netlist_cells(const Context& context, const Netlist& netlist) {
+  std::set<std::string> names;
+  for (const auto& instance : netlist.instances) names.insert(context.cell(instance.cell).name);
+  return {names.begin(), names.end()};
+}
+
+std::string direct_deck(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
+                        const std::map<std::string, std::uint64_t>& vector, const std::vector<double>& volts) {
+  const std::string instances = instance_lines(context, netlist, evaluation, vector);
 
   std::string saves = ".save i(vrail) i(vgnd)";
   const auto nodes = cluster_nodes(context, netlist, evaluation, vector);

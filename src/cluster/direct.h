@@ -63,6 +63,14 @@ std::string vector_text(const std::map<std::string, std::uint64_t>& vector);
 std::vector<Node> cluster_nodes(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
                                 const std::map<std::string, std::uint64_t>& vector);
 
+// The instance lines of the cluster: power pins on node rail, ground pins on vss, nets on n<bit>,
+// and primary inputs and constants tied to rail or vss by their level
+std::string instance_lines(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
+                           const std::map<std::string, std::uint64_t>& vector);
+
+// The catalog cells of the netlist, once each in name order, for the deck's netlist lines
+std::vector<std::string> netlist_cells(const Context& context, const Netlist& netlist);
+
 // The whole cluster on one ideal rail source, its ground returning through vgnd, with every
 // net saved and an operating point at each of volts.
 std::string direct_deck(const Context& context, const Netlist& netlist, const Evaluation& evaluation,

@@ -66,6 +66,20 @@ inline std::string batch_output(const std::string& deck_name, const std::map<std
   return output;
 }
 
+// Batch ngspice on a deck's whole text, run in tests/cases/second_simulation for its .spiceinit
+inline std::string batch_text_output(const std::string& deck, const std::string& name) {
+  const std::string rendered = ::testing::TempDir() + name;
+  std::ofstream(rendered) << deck;
+  const std::string command = "cd " + std::string(OPGATE_TEST_CASES) + "/second_simulation && ngspice -b " + rendered + " 2>&1";
+  FILE* pipe = popen(command.c_str(), "r");
+  if (!pipe) throw std::runtime_error("cannot start ngspice");
+  std::string output;
+  char buffer[4096];
+  while (fgets(buffer, sizeof buffer, pipe)) output += buffer;
+  if (pclose(pipe) != 0 || output.find("rror") != std::string::npos) throw std::runtime_error("batch ngspice failed:\n" + output);
+  return output;
+}
+
 // A value that batch ngspice printed as "name = value"
 inline double printed(const std::string& output, const std::string& name) {
   std::smatch match;

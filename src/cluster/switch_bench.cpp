@@ -1,0 +1,139 @@
+#include "cluster/switch_bench.h"
+
+#include <stdexcept>
+
+#include <nlohmann/json.hpp>
+
+#include "cluster/bench.h"
+#include "cluster/census.h"
+#include "cluster/direct.h"
+#include "cluster/r1.h"
+#include "cluster/switched.h"
+#include "files.h"
+#include "parallel.h"
+#include "switches/switches.h"
+
+namespace opgate::cluster {
+
+using nlohmann::json;
+
+std::vector<std::string> switch_vectors(const std::string& scope) {
+  if (scope == "ci") return {"a=0xA5,b=0x3C"};
+  if (scope == "release") return fixed_vectors;
+  throw std::invalid_argument("unknown scope '" + scope + "' (known: ci, release)");
+}
+
+json switch_bench(const Context& context, const std::filesystem::path& switch_list, const std::filesystem::path& netlist_file,
+                  const std::string& top, const std::string& scope, const std::vector<std::string>& vectors, int jobs) {
+  const double vdd = context.corner.vdd;
+
+  // every listed switch is checked against the bins before any deck runs
+  const auto list = switches::read_switches(switch_list);
+  const auto chosen = switches::in_scope(list, scope);
+  switches::check_bins(context, list.all);
+
+  // the switch table, which is cheap, for every listed switch
+  const auto table = switches::characterise(context, list.all, jobs);
+  write_results(switches::results_file(context), switches::to_results(context, table));
+
+  // netlist, census and profile of each vector
+  const Netlist netlist = read_mapped(netlist_file, top, context.catalog, context.kit.cell_prefix);
+  const auto results = read_cell_results(context.results_folder(), netlist);
+  std::vector<std::map<std::string, std::uint64_t>> parsed;
+  std::vector<Evaluation> evaluations;
+  std::vector<std::vector<CensusRow>> censuses;
+  for (const auto& text : vectors) {
+    parsed.push_back(parse_vector(text, netlist));
+    evaluations.push_back(evaluate(netlist, context.catalog, parsed.back()));
+    censuses.push_back(census(netlist, evaluations.back(), context.catalog));
+  }
+
+  // one deck per device type and vector, its widths stepped inside
+  std::vector<std::vector<switches::Switch>> groups;
+  for (const auto& sw : chosen) {
+    auto group = groups.begin();
+    for (; group != groups.end(); ++group)
+      if (group->front().device == sw.device && group->front().length == sw.length) break;
+    if (group == groups.end())
+      groups.push_back({sw});
+    else
+      group->push_back(sw);
+  }
+  std::vector<SwitchedRun> runs(groups.size() * parsed.size());
+  in_parallel(runs.size(), jobs, [&](size_t task) {
+    const size_t v = task % parsed.size();
+    runs[task] = run_switched(context, netlist, evaluations[v], parsed[v], groups[task / parsed.size()]);
+  });
+
+  // model against the operating point
+  std::vector<R1Point> compared;
+  json points = json::array(), failed = json::array(), decks = json::array();
+  for (size_t task = 0; task < runs.size(); ++task) {
+    const auto& run = runs[task];
+    const size_t v = task % parsed.size();
+    auto profile = [&](double volts) { return summed_current(censuses[v], results, volts, vdd); };
+    decks.push_back({{"device", run.device},
+                     {"vector", run.vector},
+                     {"key", run.key},
+                     {"from_cache", run.from_cache},
+                     {"widths", run.points.size()},
+                     {"load_seconds", run.outcome.load_seconds},
+                     {"run_seconds", run.outcome.run_seconds},
+                     {"gmin_stepped", run.outcome.gmin_stepped}});
+    for (const auto& point : run.points) {
+      const auto& characterised = switches::find(table, point.sw);
+      const auto model = steady_state(profile, characterised.rlin, vdd);
+      const std::string label = point.sw.label() + ", " + run.vector;
+      json row{{"switch", point.sw.label()},
+               {"device", point.sw.device},
+               {"width", point.sw.width},
+               {"length", point.sw.length},
+               {"vector", run.vector},
+               {"rlin", characterised.rlin},
+               {"profile_at_vdd", profile(vdd)},
+               {"model_r1", model.r1},
+               {"model_drop", model.drop},
+               {"looser_r1", point.looser_r1},
+               {"direct_r1", point.tighter_r1},
+               {"looser_drop", vdd - point.looser_r1},
+               {"direct_drop", point.move.drop},
+               {"move_pct", 100 * point.move.move},
+               {"key", run.key}};
+      if (!point.move.held()) {
+        failed.push_back(label + ": the drop moved by " + std::to_string(100 * point.move.move) + "% between the two tolerances");
+        row["failed"] = true;
+        points.push_back(row);
+        continue;
+      }
+      R1Point entry{label, model.r1, point.tighter_r1, model.drop, point.move.drop};
+      row["r1_error_pct"] = 100 * entry.r1_error();
+      row["drop_error_pct"] = 100 * entry.drop_error();
+      compared.push_back(entry);
+      points.push_back(row);
+    }
+  }
+
+  json out{{"top", top},
+           {"netlist", netlist_file.string()},
+           {"corner", context.corner.name},
+           {"view", context.view},
+           {"scope", scope},
+           {"vdd", vdd},
+           {"temp", context.corner.temp},
+           {"vsleep", 0.0},
+           {"options", context.options},
+           {"tolerances", {{"looser", r1_tolerance(context.options).looser}, {"tighter", r1_tolerance(context.options).tighter}}},
+           {"tolerance_move_limit_pct", 100 * tolerance_move_limit},
+           {"points", points},
+           {"decks", decks},
+           {"failed", failed}};
+  if (!compared.empty()) {
+    const auto r1 = worst_of(compared, &R1Point::r1_error);
+    const auto drop = worst_of(compared, &R1Point::drop_error);
+    out["worst_r1"] = {{"label", compared[r1.index].label}, {"error_pct", 100 * r1.error}};
+    out["worst_drop"] = {{"label", compared[drop.index].label}, {"error_pct", 100 * drop.error}};
+  }
+  return out;
+}
+
+}  // namespace opgate::cluster

@@ -1,0 +1,24 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json_fwd.hpp>
+
+#include "context.h"
+
+namespace opgate::cluster {
+
+// The vectors of the switch and wakeup runs: the CI sample or the three fixed vectors
+std::vector<std::string> switch_vectors(const std::string& scope);
+
+// The switches of the scope behind mult8 (or another mapped netlist): the switch table of every
+// listed switch, written to build/char/CORNER/switches.json, then for each switch of the scope
+// and each vector the modelled r1 and the operating point at two tolerances, as
+// build/cluster/VIEW/CORNER/TOP_switches.json holds it. Throws naming every point whose drop
+// moved by 1% or more between the tolerances.
+nlohmann::json switch_bench(const Context& context, const std::filesystem::path& switch_list, const std::filesystem::path& netlist_file,
+                            const std::string& top, const std::string& scope, const std::vector<std::string>& vectors, int jobs);
+
+}  // namespace opgate::cluster
