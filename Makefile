@@ -33,7 +33,7 @@ MADE_BY := made by: make lib CORNER=$(CORNER)$(if $(filter plain,$(VIEW)),, VIEW
 
 export TMPDIR := /tmp
 
-.PHONY: all binary extract extracted-tests lib sample report kit-report timing-report views-report cluster-report report-tests fault-copy-test map cluster switches test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
+.PHONY: all binary extract extracted-tests lib sample report kit-report timing-report views-report cluster-report switches-report report-tests fault-copy-test map cluster switches test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
 all: lib
 
 binary: $(OPGATE)
@@ -110,6 +110,7 @@ report-tests:
 	bash tests/reports/run_leakage_report_tests.sh
 	bash tests/reports/run_timing_report_tests.sh
 	bash tests/reports/run_cluster_report_tests.sh
+	bash tests/reports/run_switches_report_tests.sh
 	bash tests/pending/run_pending_tests.sh
 
 # a copy of the built tree in another folder, as signoff makes for a fault, compiles one unit
@@ -159,6 +160,12 @@ $(SWITCHES): $(OPGATE) designs/switches.toml decks/switch_iv.sp
 cluster-report: $(CLUSTER)
 	python3 scripts/cluster_report.py $(CORNER) "$(RUN)" $(VIEW)
 	/usr/bin/python3 scripts/plot_cluster.py $(CORNER) $(VIEW)
+
+# Make has no rule for the r1 bench, so the report reads both files as they are and stops,
+# naming the command to run, when one is missing.
+switches-report:
+	python3 scripts/switches_report.py $(CORNER) "opgate bench switches --corner $(CORNER)$(if $(filter plain,$(VIEW)),, --view $(VIEW)) at $$(git rev-parse --short HEAD), $$(date -u +%F)" $(VIEW)
+	/usr/bin/python3 scripts/plot_switches.py $(CORNER) $(VIEW)
 
 check-leakage: $(LIB)
 	$(OPGATE) check-leakage $(CORNER) --view $(VIEW)

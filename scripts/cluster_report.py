@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 import report_input
-from report_input import fail, library_set, need, netlists_of, read, view_argument
+from report_input import fail, library_set, need, need_list, need_numbers, netlists_of, read, view_argument
 
 report_input.program = "cluster_report"
 report_input.command = "make cluster"
@@ -13,19 +13,6 @@ report_input.command = "make cluster"
 BOUND_PCT = 5
 FIGURE = "cluster.leakage_error_pct"
 COMPARED = ("vector", "volts", "model", "direct", "error_pct")
-
-
-def need_list(value, where):
-    if not isinstance(value, list) or not value:
-        fail(f"{where} is empty or not a list")
-    return value
-
-
-def need_numbers(entry, keys, where):
-    for key in keys:
-        if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
-            fail(f"{where} has a {key} that is not a number")
-    return entry
 
 
 def compared(entry, where):

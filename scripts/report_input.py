@@ -66,6 +66,19 @@ def need(entry, keys, where, may_be_empty=()):
     return entry
 
 
+def need_list(value, where):
+    if not isinstance(value, list) or not value:
+        fail(f"{where} is empty or not a list")
+    return value
+
+
+def need_numbers(entry, keys, where):
+    for key in keys:
+        if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
+            fail(f"{where} has a {key} that is not a number")
+    return entry
+
+
 VIEWS = ("plain", "extracted")
 
 

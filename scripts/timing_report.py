@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 import report_input
-from report_input import fail, library_set, need, netlists_of, read, view_argument
+from report_input import fail, library_set, need, need_list, netlists_of, read, view_argument
 
 report_input.program = "timing_report"
 report_input.command = "make lib"
@@ -17,12 +17,6 @@ report_input.command = "make lib"
 LIMIT_PCT = {"plain": 25, "extracted": 10}
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 KIT_LIBRARY = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
-
-
-def need_list(value, where):
-    if not isinstance(value, list) or not value:
-        fail(f"{where} is empty or not a list")
-    return value
 
 
 # The kit's max_capacitance is taken by a plain text search of the cell's pin group, not a Liberty parse.

@@ -57,6 +57,7 @@ The project needs `signoff`, the sign-off command of the machine image. `signoff
 | `opgate check-leakage CORNER` | every `leakage_power` of the written Liberty against a fresh operating point |
 | `make report`, `make kit-report`, `make timing-report` | `reports/leakage_tt.md`, `reports/kit_leakage_tt.md` and `reports/kit_timing_tt.md`, each kit report with its histogram, from the library set and the results of the cells that `left_out.json` names |
 | `make views-report` | `reports/views_tt.md` and its plot: capacitance, delay and slew errors, leakage per state and the mult8 CL in both views (see [doc/views.md](doc/views.md)) |
+| `make switches-report` | `reports/switches_tt.md` and its plot: the switch table beside the paper's linear-region resistances, and r1 and the drop of each switch and vector from the model and the operating point, read from `build/char/tt/switches.json` and the `mult8_switches.json` of `opgate bench switches` |
 
 Every command that runs or reads cell results takes `--view plain` (the default, the kit's SPICE netlists) or `--view extracted` (our own extraction, `build/extract/CELL.spice`), and make passes `VIEW` to each step (`make lib VIEW=extracted`). Results are kept apart by view, and a library set is named by its corner and view: `build/lib/tt/opgate_tt.lib` for the plain view and `build/lib/tt_extracted/opgate_tt_extracted.lib` for the extracted one. [doc/views.md](doc/views.md) describes the two views and what each leaves out.
 
