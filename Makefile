@@ -33,7 +33,7 @@ MADE_BY := made by: make lib CORNER=$(CORNER)$(if $(filter plain,$(VIEW)),, VIEW
 
 export TMPDIR := /tmp
 
-.PHONY: all binary extract extracted-tests lib sample report kit-report timing-report views-report cluster-report switches-report report-tests fault-copy-test map cluster switches test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
+.PHONY: release-check all binary extract extracted-tests lib sample report kit-report timing-report views-report cluster-report switches-report report-tests fault-copy-test map cluster switches test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
 all: lib
 
 binary: $(OPGATE)
@@ -197,6 +197,14 @@ TEST_TOOLS := ngspice magic yosys sta
 TEST_PARTS := unit-tests map-tests cli-tests report-tests fault-copy-test map check-leakage extracted-tests
 test:
 	+@MAKE="$(MAKE)" bash tests/run_parts.sh "$(TEST_TOOLS)" $(TEST_PARTS)
+
+# The release scope of the parts built so far, which CI does not run: every switch of
+# designs/switches.toml behind mult8 for the three fixed vectors, then its report
+RELEASE_JOBS ?= 6
+release-check: $(OPGATE) $(MULT8) $(CHAR)
+	signoff run signoff/switches.toml -D scope=release -D jobs=$(RELEASE_JOBS)
+	python3 scripts/switches_report.py $(CORNER) "make release-check at $$(git rev-parse --short HEAD), $$(date -u +%F)"
+	/usr/bin/python3 scripts/plot_switches.py $(CORNER)
 
 signoff: $(LIB)
 	signoff run signoff/opgate$(if $(filter plain,$(VIEW)),,_$(VIEW)).toml
