@@ -170,5 +170,61 @@ bad bench_volts_above_vdd "1.9 V lies outside (0, 1.8] V" \
 bad cluster_volts_above_vdd "2.5 V lies outside (0, 1.8] V" \
     cluster "$corner" --netlist "$netlist" --top adder4 --vector "$vector" --volts 2.5
 
+# r1 of adder4 behind the CI switches
+dir=$(scratch switches)
+mkdir -p "$dir/designs"
+cp "$root/designs/switches.toml" "$dir/designs/"
+result=$dir/build/cluster/plain/$corner/adder4_switches.json
+start=$EPOCHREALTIME
+if ! "$opgate" --root "$dir" bench switches --corner "$corner" --netlist "$netlist" --top adder4 --vector "$vector" \
+        --scope ci --jobs 2 > "$dir/switches.out" 2> "$dir/switches.err"; then
+    fail switches "$(tail -n 3 "$dir/switches.err" | tr '\n' ' ')"
+elif ! grep -qE '^r1_error_pct = [0-9.e+-]+$' "$dir/switches.out" || ! grep -qE '^drop_error_pct = [0-9.e+-]+$' "$dir/switches.out"; then
+    fail switches "no r1_error_pct and drop_error_pct lines: $(head -c 200 "$dir/switches.out")"
+elif ! verdict=$(python3 - "$result" << 'PY'
+import json, sys
+result = json.load(open(sys.argv[1]))
+points = result["points"]
+if result["scope"] != "ci" or sorted(point["switch"] for point in points) != ["pfet_01v8 W=4", "pfet_01v8_hvt W=1.5"]:
+    sys.exit(f"scope {result['scope']} ran {[point['switch'] for point in points]}")
+said = []
+for point in points:
+    if point["vector"] != "a=0x7,b=0xC,sub=0x1" or not 0 < point["direct_drop"] < 1e-3 or point["r1_error_pct"] > 2:
+        sys.exit(f"{point['switch']}: vector {point['vector']}, drop {point['direct_drop']} V, r1 error {point['r1_error_pct']}%")
+    said.append(f"{point['switch']} drop {point['direct_drop'] * 1e9:.2f} nV, model {point['model_drop'] * 1e9:.2f} nV")
+print(", ".join(said))
+PY
+    ); then
+    fail switches "$verdict"
+else
+    pass "switches in $(elapsed "$start") s: $verdict"
+fi
+
+# a switch list that the kit cannot simulate is refused before any deck runs
+switch_list_fails() {
+    local name=$1 expect=$2 list=$3
+    local dir
+    dir=$(scratch "$name")
+    mkdir -p "$dir/designs"
+    printf '%s\n' "$list" > "$dir/designs/switches.toml"
+    if "$opgate" --root "$dir" bench switches --corner "$corner" --netlist "$netlist" --top adder4 --vector "$vector" \
+            > "$dir/$name.out" 2> "$dir/$name.err"; then
+        fail "$name" "exit 0"
+    elif ! grep -qF -- "$expect" "$dir/$name.err"; then
+        fail "$name" "message does not say '$expect': $(head -c 200 "$dir/$name.err")"
+    elif grep -q 'worker' "$dir/$name.err" || [[ -e $dir/build/cache ]]; then
+        fail "$name" "an ngspice worker ran"
+    else
+        pass "$name"
+    fi
+}
+switch_list_fails switches_nokit "defines no device sky130_fd_pr__nokit" \
+    "$(printf '[[device]]\nname = "sky130_fd_pr__nokit"\nlength = 0.15\nwidths = [4]\n[scope.ci]\nswitches = [{ device = "sky130_fd_pr__nokit", width = 4 }]')"
+switch_list_fails switches_zero_width "not a positive size" \
+    "$(printf '[[device]]\nname = "sky130_fd_pr__pfet_01v8"\nlength = 0.15\nwidths = [0, 4]\n[scope.ci]\nswitches = [{ device = "sky130_fd_pr__pfet_01v8", width = 4 }]')"
+dir=$(scratch bad_switches)
+bad switches_volts "bench switches takes no --volts" \
+    bench switches --corner "$corner" --netlist "$netlist" --top adder4 --vector "$vector" --volts 0.9
+
 echo "run_cluster_design_tests: $failures failed"
 (( failures == 0 ))

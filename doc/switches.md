@@ -1,0 +1,66 @@
+# Header switches and r1
+
+The gated cluster sits behind one header pfet. Its source and bulk are on the true supply, its drain is the virtual rail that every VPWR and VPB pin of the cluster connects to, and its gate is SLEEP. While SLEEP is low the rail settles at r1, a little below Vdd, where the switch carries exactly the cluster's leakage. We characterise each switch alone, predict r1 from the switch's linear-region resistance and the cluster's summed leakage profile, and hold the prediction to an operating point of the whole cluster behind the switch.
+
+## Switches
+
+`designs/switches.toml` lists four device types at W = 0.5, 1.5, 4 and 12 um:
+
+| device | L (um) |
+|---|---|
+| sky130_fd_pr__pfet_01v8 | 0.15 |
+| sky130_fd_pr__pfet_01v8_hvt | 0.15 |
+| sky130_fd_pr__pfet_01v8_lvt | 0.35 |
+| sky130_fd_pr__pfet_g5v0d10v5 | 0.5 |
+
+Before any deck runs, each size and the same size with its length doubled must fall inside a bin of its device in the corner's section of the combined models, or the command stops and names the switch. We took the bin rule from probes on our ngspice 45: a limit counts as inside with 1 nm to spare.
+
+`opgate switches CORNER` runs `decks/switch_iv.sp`, one deck per device type, with every width stepped by `alterparam` and `reset`. A DC sweep of VSD from 0 to Vdd in 100 steps runs at VSG = Vdd (on) and at VSG = 0 (off). Rlin is the inverse slope of the least-squares line through the origin over the 11 points from 0 to 0.1 Vdd, and Ioff is the off current at VSD = Vdd. Both curves go into `build/char/CORNER/switches.json`.
+
+## The model
+
+r1 is the root in (Vsleep, Vdd) of (Vdd - VV)/Rlin - I(VV) = 0, where I is the summed profile of the vector (the census-weighted sum of the cells' fitted state currents). `steady_state()` scans up from Vsleep = 0 for the first sign change and bisects there. It solves for the drop d = Vdd - VV rather than for VV, because d is a fraction of a microvolt and VV would keep only ten of its digits. A profile with no root in the interval is an error.
+
+## The operating point
+
+`decks/cluster_r1.sp` is the cluster deck of `opgate bench cluster` with the ideal rail source replaced by the switch, SLEEP held at 0 V. One deck holds one device type and one vector, loads with the first width and reaches each further width by `alterparam` and `reset`, which reloads the cluster. Every width gets two operating points, the second at ten times tighter tolerance, and the drop must move by less than 1% between them. A point that moves more is reported by name and the bench fails. r1 is read as the rail's node voltage, so the source-current readout problem of [cluster_direct.md](cluster_direct.md) does not reach it.
+
+| setting | first op | second op |
+|---|---|---|
+| reltol | 1e-4 | 1e-5 |
+| vntol | 1e-12 | 1e-13 |
+| every other option | the run's option string | the same |
+
+Two things in this deck differ from a plain operating point, and both come from probes (below).
+
+The clamp. Dynamic gmin stepping starts with 1e-3 S from every node to ground. With about 13,500 nodes that load pulls a rail held only by the switch far down, and the cells then pass through the low-rail region where their nodes converge slowly. So the deck holds the rail up with `bclamp vdd rail i = 1e3 * max(0, 1.79 - v(rail))` while gmin stepping runs. Above its knee at Vdd - 10 mV the clamp carries no current and adds no conductance, so it is not part of the circuit at the answer. The bench refuses an answer at or below the knee.
+
+The tolerances. The specification asks for reltol 1e-9 and vntol 1e-12, then ten times tighter. Dynamic gmin stepping of the mult8 cluster failed at reltol 1e-9 even on the ideal rail, and behind the switch it failed or did not finish at 1e-6. At 1e-4 and 1e-5 both ops complete and the drop moves by 0.08%. The node tolerance at 1e-4 is far wider than the drop, so the move between the two tolerances is what shows that the answer has settled. The spread of the drop over the probes that converged is 0.7% (383.08 to 385.91 nV for the same switch and vector), which is small beside the 10% stretch bound on the drop and far inside the 2% bound on r1. This stands in `signoff/pending` as `weak:switches:tolerance`.
+
+## Probes
+
+Each probe is the r1 deck of pfet_01v8 W = 4 um and a = 0xA5, b = 0x3C (or the cluster deck at a fixed 1.8 V, where the table says so), run in batch ngspice 45 with the kit's spinit settings on one core. `doc/probes/switches/variants.py` makes the probe decks from the rendered deck that `build/cache/decks/` keeps. Times include about 20 s of loading. A probe that was stopped is given with how long it had run.
+
+| rail held by | reltol, first op then second | vntol | outcome |
+|---|---|---|---|
+| ideal source, no switch | 1e-4 | 1e-12 | converged, 15.7 s |
+| ideal source, no switch | 1e-6 | 1e-12 | converged, 45.7 s |
+| ideal source, no switch | 1e-9 | 1e-12 | dynamic gmin stepping failed after about 4 min, then true gmin stepping (stopped) |
+| ideal source beside the switch | 1e-6 | 1e-12 | converged, 39.1 s |
+| switch alone | 1e-3 (ngspice's default) | 1e-6 | still in dynamic gmin stepping when stopped after several minutes |
+| switch alone, `gminfactor=1e9` | 1e-4 | 1e-12 | still in dynamic gmin stepping when stopped after about 3 min |
+| switch and clamp | 1e-9 | 1e-12 | dynamic gmin stepping failed, 4 min 7 s |
+| switch and clamp | 1e-6 | 1e-12 | dynamic gmin stepping failed after about 3.5 min |
+| switch and a clamp with a smooth knee | 1e-6, then 1e-7 | 1e-12, 1e-13 | first op completed after about 5 min; second stopped |
+| switch and a clamp with a smooth knee | 1e-5, then 1e-6 | 1e-12, 1e-13 | drop 385.91 nV, then 383.43 nV (0.65%), 4 min 37 s |
+| switch and clamp (the product) | 1e-4, then 1e-5 | 1e-12, 1e-13 | drop 383.37 nV, then 383.08 nV (0.076%), 57 s |
+
+A DC sweep does not get round the cold start. In a sweep of the ideal rail from 1.8 to 1.6 V, every point after the first fell back to dynamic gmin stepping, so ngspice's warm start from the previous point failed on this cluster even at the baseline tolerance.
+
+## Why the drop misses
+
+The model's drop is Rlin times the leakage. The switch's resistance at a VSD of a microvolt is lower than Rlin, because the on-state curve bends down over the 0 to 0.18 V of the fit. The resistance VSD/ISD at the first sweep step (18 mV) is 7% to 10% below Rlin over the 16 switches, and the operating point reads lower still, so the modelled drop is about 10% above the operating point's. That error is the paper's Rwu = Rlin heuristic, not the leakage profile: the summed profile at Vdd (0.4696 nA) is within 0.2% of the ground current of the ideal-rail deck at 1.8 V (0.4689 nA). The drop row is a stretch row and its miss stands in `signoff/pending` as `weak:switches:drop`.
+
+## Results
+
+RESULTS
