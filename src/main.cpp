@@ -11,6 +11,7 @@
 #include "cluster/bench.h"
 #include "cluster/summary.h"
 #include "cluster/switch_bench.h"
+#include "cluster/wakeup_bench.h"
 #include "context.h"
 #include "extract/extract.h"
 #include "files.h"
@@ -60,16 +61,16 @@ int main(int argc, char** argv) {
 
   auto* bench = app.add_subcommand("bench", "figures for signoff's [[spec]] rows, as name = value");
   std::string bench_name;
-  bench->add_option("name", bench_name)->required()->check(CLI::IsMember({"leakage", "cluster", "switches"}));
+  bench->add_option("name", bench_name)->required()->check(CLI::IsMember({"leakage", "cluster", "switches", "wakeup"}));
   bench->add_option("--corner", corner)->capture_default_str();
   add_view(bench);
   bench->add_option("--header", header_file, "leakage: model header to use in fresh runs (signoff's $SIGNOFF_HEADER)");
   std::string scope = "ci";
-  bench->add_option("--scope", scope, "cluster and switches: ci or release (signoff's $scope)")
+  bench->add_option("--scope", scope, "cluster, switches and wakeup: ci or release (signoff's $scope)")
       ->capture_default_str()
       ->check(CLI::IsMember({"ci", "release"}));
   int bench_jobs = 1;
-  bench->add_option("--jobs", bench_jobs, "cluster and switches: ngspice workers at once")->capture_default_str()->check(CLI::Range(1, 64));
+  bench->add_option("--jobs", bench_jobs, "cluster, switches and wakeup: ngspice workers at once")->capture_default_str()->check(CLI::Range(1, 64));
   auto* bench_netlist = bench->add_option("--netlist", netlist_file, "cluster: Yosys JSON of make map (default build/mult8/mult8.json)");
   auto* bench_top = bench->add_option("--top", top, "cluster: top module of the netlist (default mult8)");
   auto* bench_vectors = bench->add_option("--vector", vectors, "cluster: input values, e.g. a=0xA5,b=0x3C; may be repeated (default the three fixed vectors)");
@@ -204,6 +205,38 @@ int main(int argc, char** argv) {
         std::cerr << "opgate: outside the method's domain: " << point["vector"].get<std::string>() << " at " << point["volts"].get<double>()
                   << " V, error " << point["error_pct"].get<double>() << "%\n";
       std::printf("leakage_error_pct = %.6g\n", worst["error_pct"].get<double>());
+      return 0;
+    }
+
+    if (*bench && bench_name == "wakeup") {
+      if (!header_file.empty()) throw std::runtime_error("bench wakeup takes no --header; its decks load the product's model section");
+      if (bench_volts->count()) throw std::runtime_error("bench wakeup takes no --volts; the rail is simulated, not swept");
+      if (bench_netlist->count() != bench_top->count()) throw std::runtime_error("bench wakeup takes --netlist and --top together");
+      const bool own = bench_netlist->count() > 0;
+      if (own && vectors.empty()) throw std::runtime_error("bench wakeup --netlist " + netlist_file + " needs at least one --vector");
+      const fs::path netlist = own ? fs::path(netlist_file) : context.root / "build" / "mult8" / "mult8.json";
+      if (!own) top = "mult8";
+      if (vectors.empty()) vectors = opgate::cluster::switch_vectors(scope);
+
+      auto result = opgate::cluster::wakeup_bench(context, context.root / "designs" / "switches.toml", netlist, top, scope, vectors, bench_jobs);
+      opgate::write_results(context.cluster_folder() / (top + "_wakeup.json"), result);
+      for (const auto& failure : result["failed"]) opgate::ngspice::progress("failed point: " + failure.get<std::string>());
+      if (!result["failed"].empty()) throw std::runtime_error("bench wakeup: " + std::to_string(result["failed"].size()) + " failed points, listed above");
+      for (const auto& row : result["points"]) {
+        char said[240];
+        std::snprintf(said, sizeof said, "%s, %s: Twu model %.4g ns, transient %.4g ns; Ewu model %.4g pJ, transient %.4g pJ; inrush %.4g mA",
+                      row["switch"].get<std::string>().c_str(), row["vector"].get<std::string>().c_str(), 1e9 * row["model_twu"].get<double>(),
+                      1e9 * row["twu"].get<double>(), 1e12 * row["model_ewu"].get<double>(), 1e12 * row["ewu"].get<double>(),
+                      1e3 * row["inrush_peak"].get<double>());
+        opgate::ngspice::progress(said);
+      }
+      for (const char* figure : {"twu", "ewu"})
+        for (const auto& entry : result[figure]["entries"])
+          if (entry["miss"].get<bool>())
+            opgate::ngspice::progress(std::string("miss: ") + figure + " of " + entry["label"].get<std::string>() + " is " +
+                                      std::to_string(entry["error_pct"].get<double>()) + "% off, past the paper's average");
+      std::printf("twu_mean_error_pct = %.6g\n", result["twu"]["mean_error_pct"].get<double>());
+      std::printf("ewu_mean_error_pct = %.6g\n", result["ewu"]["mean_error_pct"].get<double>());
       return 0;
     }
 

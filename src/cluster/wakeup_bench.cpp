@@ -1,0 +1,185 @@
+#include "cluster/wakeup_bench.h"
+
+#include <algorithm>
+#include <stdexcept>
+
+#include <nlohmann/json.hpp>
+
+#include "cluster/census.h"
+#include "cluster/direct.h"
+#include "cluster/r1.h"
+#include "cluster/switched.h"
+#include "cluster/wake_run.h"
+#include "cluster/wakeup.h"
+#include "files.h"
+#include "kit.h"
+#include "parallel.h"
+#include "switches/switches.h"
+
+namespace opgate::cluster {
+
+using nlohmann::json;
+
+namespace {
+
+json entry_json(const ErrorEntry& entry, double paper_pct) {
+  return {{"label", entry.label}, {"model", entry.model}, {"measured", entry.measured}, {"error_pct", 100 * entry.error()},
+          {"miss", 100 * entry.error() > paper_pct}};
+}
+
+}  // namespace
+
+json wakeup_bench(const Context& context, const std::filesystem::path& switch_list, const std::filesystem::path& netlist_file,
+                  const std::string& top, const std::string& scope, const std::vector<std::string>& vectors, int jobs) {
+  const double vdd = context.corner.vdd;
+  const double vsleep = 0;
+
+  // switches, refused before any deck runs when no bin holds them
+  const auto list = switches::read_switches(switch_list);
+  const auto chosen = switches::in_scope(list, scope);
+  switches::check_bins(context, list.all);
+  const auto table = switches::characterise(context, chosen, jobs);
+
+  // netlist, census, profile and CL
+  const Netlist netlist = read_mapped(netlist_file, top, context.catalog, context.kit.cell_prefix);
+  const auto results = read_cell_results(context.results_folder(), netlist);
+  std::vector<std::string> used;
+  for (const auto& instance : netlist.instances)
+    if (std::find(used.begin(), used.end(), instance.cell) == used.end()) used.push_back(instance.cell);
+  const auto kit = read_kit_pin_capacitance(kit_liberty(context.kit, context.corner), used, context.catalog, context.kit.cell_prefix);
+  const auto load = load_capacitance(netlist, context.catalog, results, kit);
+  std::vector<std::map<std::string, std::uint64_t>> parsed;
+  std::vector<Evaluation> evaluations;
+  std::vector<std::vector<CensusRow>> censuses;
+  for (const auto& text : vectors) {
+    parsed.push_back(parse_vector(text, netlist));
+    evaluations.push_back(evaluate(netlist, context.catalog, parsed.back()));
+    censuses.push_back(census(netlist, evaluations.back(), context.catalog));
+  }
+
+  // the direct r1 of each switch and vector, one deck per device type as the switch bench runs it
+  std::vector<std::vector<switches::Switch>> groups;
+  for (const auto& sw : chosen) {
+    auto group = groups.begin();
+    for (; group != groups.end(); ++group)
+      if (group->front().device == sw.device && group->front().length == sw.length) break;
+    if (group == groups.end())
+      groups.push_back({sw});
+    else
+      group->push_back(sw);
+  }
+  std::vector<SwitchedRun> operating(groups.size() * parsed.size());
+  in_parallel(operating.size(), jobs, [&](size_t task) {
+    const size_t v = task % parsed.size();
+    operating[task] = run_switched(context, netlist, evaluations[v], parsed[v], groups[task / parsed.size()]);
+  });
+
+  // the closed form of each switch and vector
+  struct Case {
+    switches::Switch sw;
+    size_t vector = 0;
+    double rlin = 0;
+    double direct_r1 = 0;
+    SteadyState model;
+    ClosedForm form;
+  };
+  std::vector<Case> cases;
+  for (size_t task = 0; task < operating.size(); ++task) {
+    const size_t v = task % parsed.size();
+    auto profile = [&](double volts) { return summed_current(censuses[v], results, volts, vdd); };
+    for (const auto& point : operating[task].points) {
+      Case entry;
+      entry.sw = point.sw;
+      entry.vector = v;
+      entry.rlin = switches::find(table, point.sw).rlin;
+      entry.direct_r1 = point.tighter_r1;
+      entry.model = steady_state(profile, entry.rlin, vdd, vsleep);
+      entry.form = closed_form(entry.rlin, load.ours, entry.model.r1, vsleep, vdd);
+      cases.push_back(entry);
+    }
+  }
+
+  // the transients; a failed one is named and gives no figure
+  std::vector<WakeupRun> runs(cases.size());
+  std::vector<std::string> failures(cases.size());
+  in_parallel(cases.size(), jobs, [&](size_t k) {
+    const auto& entry = cases[k];
+    try {
+      runs[k] = run_wakeup(context, netlist, evaluations[entry.vector], parsed[entry.vector], entry.sw, entry.direct_r1, entry.form);
+    } catch (const ngspice::SimulationError& error) {
+      failures[k] = error.what();
+    }
+  });
+
+  std::vector<ErrorEntry> twu, ewu;
+  json points = json::array(), failed = json::array();
+  for (size_t k = 0; k < cases.size(); ++k) {
+    const auto& entry = cases[k];
+    const std::string label = entry.sw.label() + ", " + vector_text(parsed[entry.vector]);
+    json row{{"switch", entry.sw.label()},
+             {"device", entry.sw.device},
+             {"width", entry.sw.width},
+             {"length", entry.sw.length},
+             {"vector", vector_text(parsed[entry.vector])},
+             {"rlin", entry.rlin},
+             {"cl", load.ours},
+             {"model_r1", entry.model.r1},
+             {"direct_r1", entry.direct_r1},
+             {"tau", entry.form.tau},
+             {"model_twu", entry.form.twu},
+             {"model_ewu", entry.form.ewu}};
+    if (!failures[k].empty()) {
+      failed.push_back(failures[k]);
+      row["failed"] = failures[k];
+      points.push_back(row);
+      continue;
+    }
+    const auto& run = runs[k];
+    twu.push_back({label, entry.form.twu, run.twu});
+    ewu.push_back({label, entry.form.ewu, run.ewu});
+    row.update({{"twu", run.twu},
+                {"ewu", run.ewu},
+                {"twu_error_pct", 100 * twu.back().error()},
+                {"ewu_error_pct", 100 * ewu.back().error()},
+                {"t50", run.t50},
+                {"t99", run.t99},
+                {"inrush_peak", run.inrush.value},
+                {"inrush_time", run.inrush.time},
+                {"end_time", run.end_time},
+                {"end_rail", run.end_rail},
+                {"step", run.step},
+                {"key", run.key},
+                {"from_cache", run.from_cache},
+                {"load_seconds", run.outcome.load_seconds},
+                {"run_seconds", run.outcome.run_seconds},
+                {"rail", {{"time", run.rail.time}, {"volts", run.rail.values}}}});
+    points.push_back(row);
+  }
+
+  json out{{"top", top},
+           {"netlist", netlist_file.string()},
+           {"corner", context.corner.name},
+           {"view", context.view},
+           {"scope", scope},
+           {"vdd", vdd},
+           {"temp", context.corner.temp},
+           {"vsleep", vsleep},
+           {"options", context.options},
+           {"cl", {{"ours", load.ours}, {"kit", load.kit}}},
+           {"sleep_edge", {{"start", sleep_edge_start}, {"fall", sleep_edge}}},
+           {"steps_per_tau", steps_per_tau},
+           {"paper_twu_error_pct", paper_twu_error_pct},
+           {"paper_ewu_error_pct", paper_ewu_error_pct},
+           {"points", points},
+           {"failed", failed}};
+  if (!twu.empty()) {
+    json twu_rows = json::array(), ewu_rows = json::array();
+    for (const auto& entry : twu) twu_rows.push_back(entry_json(entry, paper_twu_error_pct));
+    for (const auto& entry : ewu) ewu_rows.push_back(entry_json(entry, paper_ewu_error_pct));
+    out["twu"] = {{"mean_error_pct", 100 * mean_error(twu)}, {"entries", twu_rows}};
+    out["ewu"] = {{"mean_error_pct", 100 * mean_error(ewu)}, {"entries", ewu_rows}};
+  }
+  return out;
+}
+
+}  // namespace opgate::cluster
