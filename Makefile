@@ -33,7 +33,7 @@ MADE_BY := made by: make lib CORNER=$(CORNER)$(if $(filter plain,$(VIEW)),, VIEW
 
 export TMPDIR := /tmp
 
-.PHONY: release-check all binary extract extracted-tests lib sample report kit-report timing-report views-report cluster-report switches-report report-tests fault-copy-test map cluster switches test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
+.PHONY: release-check all binary extract extracted-tests lib sample report kit-report timing-report views-report cluster-report switches-report wakeup-report report-tests fault-copy-test map cluster switches test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
 all: lib
 
 binary: $(OPGATE)
@@ -111,6 +111,7 @@ report-tests:
 	bash tests/reports/run_timing_report_tests.sh
 	bash tests/reports/run_cluster_report_tests.sh
 	bash tests/reports/run_switches_report_tests.sh
+	bash tests/reports/run_wakeup_report_tests.sh
 	bash tests/pending/run_pending_tests.sh
 
 # a copy of the built tree in another folder, as signoff makes for a fault, compiles one unit
@@ -167,6 +168,11 @@ switches-report:
 	python3 scripts/switches_report.py $(CORNER) "opgate bench switches --corner $(CORNER)$(if $(filter plain,$(VIEW)),, --view $(VIEW)) at $$(git rev-parse --short HEAD), $$(date -u +%F)" $(VIEW)
 	/usr/bin/python3 scripts/plot_switches.py $(CORNER) $(VIEW)
 
+# the same for the wakeup bench
+wakeup-report:
+	python3 scripts/wakeup_report.py $(CORNER) "opgate bench wakeup --corner $(CORNER)$(if $(filter plain,$(VIEW)),, --view $(VIEW)) at $$(git rev-parse --short HEAD), $$(date -u +%F)" $(VIEW)
+	/usr/bin/python3 scripts/plot_wakeup.py $(CORNER) $(VIEW)
+
 check-leakage: $(LIB)
 	$(OPGATE) check-leakage $(CORNER) --view $(VIEW)
 
@@ -199,12 +205,15 @@ test:
 	+@MAKE="$(MAKE)" bash tests/run_parts.sh "$(TEST_TOOLS)" $(TEST_PARTS)
 
 # The release scope of the parts built so far, which CI does not run: every switch of
-# designs/switches.toml behind mult8 for the three fixed vectors, then its report
+# designs/switches.toml behind mult8 for the three fixed vectors, r1 and then wakeup, each with its report
 RELEASE_JOBS ?= 6
 release-check: $(OPGATE) $(MULT8) $(CHAR)
 	signoff run signoff/switches.toml -D scope=release -D jobs=$(RELEASE_JOBS)
 	python3 scripts/switches_report.py $(CORNER) "make release-check at $$(git rev-parse --short HEAD), $$(date -u +%F)"
 	/usr/bin/python3 scripts/plot_switches.py $(CORNER)
+	signoff run signoff/wakeup.toml -D scope=release -D jobs=$(RELEASE_JOBS)
+	python3 scripts/wakeup_report.py $(CORNER) "make release-check at $$(git rev-parse --short HEAD), $$(date -u +%F)"
+	/usr/bin/python3 scripts/plot_wakeup.py $(CORNER)
 
 signoff: $(LIB)
 	signoff run signoff/opgate$(if $(filter plain,$(VIEW)),,_$(VIEW)).toml
