@@ -70,8 +70,9 @@ TEST(R1, NoRootFails) {
 }
 
 TEST(R1, BadArgumentsFail) {
-  EXPECT_NE(error_of([&] { steady_state(profile, 0, 1.8); }).find("not positive"), std::string::npos);
-  EXPECT_NE(error_of([&] { steady_state(profile, -5, 1.8); }).find("not positive"), std::string::npos);
+  EXPECT_NE(error_of([&] { steady_state(profile, 0, 1.8); }).find("not a positive number"), std::string::npos);
+  EXPECT_NE(error_of([&] { steady_state(profile, -5, 1.8); }).find("not a positive number"), std::string::npos);
+  EXPECT_NE(error_of([&] { steady_state(profile, std::nan(""), 1.8); }).find("not a positive number"), std::string::npos);
   EXPECT_NE(error_of([&] { steady_state(profile, 1e3, 1.8, 1.8); }).find("not below Vdd"), std::string::npos);
 }
 

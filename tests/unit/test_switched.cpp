@@ -74,7 +74,7 @@ TEST(SwitchedR1, DeckHoldsTheSwitchAndItsSteps) {
   EXPECT_NE(deck.find("\n.param wsw=4\n"), std::string::npos);
   EXPECT_NE(deck.find("\nxsw rail sleep vdd vdd sky130_fd_pr__pfet_01v8 w={wsw} l=0.15\n"), std::string::npos);
   EXPECT_NE(deck.find("\nvsleep sleep 0 0\n"), std::string::npos);
-  EXPECT_NE(deck.find("max(0, 1.79 - v(rail))"), std::string::npos);
+  EXPECT_NE(deck.find("bclamp vdd rail i = 1000 * ((1.79 - v(rail)) > 1e-3 ? (1.79 - v(rail)) - 0.5e-3 : "), std::string::npos);
   // the first width is loaded with the deck; only the second one reloads
   EXPECT_EQ(deck.find("alterparam wsw=4"), std::string::npos);
   EXPECT_NE(deck.find("alterparam wsw=12\nreset\n"), std::string::npos);

@@ -33,7 +33,14 @@ r1 is the root in (Vsleep, Vdd) of (Vdd - VV)/Rlin - I(VV) = 0, where I is the s
 
 Two things in this deck differ from a plain operating point, and both come from probes (below).
 
-The clamp. Dynamic gmin stepping starts with 1e-3 S from every node to ground. With about 13,500 nodes that load pulls a rail held only by the switch far down, and the cells then pass through the low-rail region where their nodes converge slowly. So the deck holds the rail up with `bclamp vdd rail i = 1e3 * max(0, 1.79 - v(rail))` while gmin stepping runs. Above its knee at Vdd - 10 mV the clamp carries no current and adds no conductance, so it is not part of the circuit at the answer. The bench refuses an answer at or below the knee.
+The clamp. Dynamic gmin stepping starts with 1e-3 S from every node to ground. With about 13,500 nodes that load pulls a rail held only by the switch far down, and the cells then pass through the low-rail region where their nodes converge slowly. So the deck holds the rail up with a B source from Vdd to the rail while gmin stepping runs. Below its knee at Vdd - 10 mV it conducts 1e3 S, and over the first millivolt below the knee its current rises as a square, so that its slope has no step:
+
+```
+bclamp vdd rail i = 1000 * ((1.79 - v(rail)) > 1e-3 ? (1.79 - v(rail)) - 0.5e-3 :
+                            ((1.79 - v(rail)) > 0 ? (1.79 - v(rail))*(1.79 - v(rail))/2e-3 : 0))
+```
+
+Above the knee the clamp carries no current and adds no conductance, so it is not part of the circuit at the answer. The bench refuses an answer at or below the knee. A first version with a sharp knee (`max(0, 1.79 - v(rail))`) converged for a = 0xA5, b = 0x3C but failed dynamic gmin stepping for a = b = 0x00 in the first release run, at three of the four device types.
 
 The tolerances. The specification asks for reltol 1e-9 and vntol 1e-12, then ten times tighter. Dynamic gmin stepping of the mult8 cluster failed at reltol 1e-9 even on the ideal rail, and behind the switch it failed or did not finish at 1e-6. At 1e-4 and 1e-5 both ops complete and the drop moves by 0.08%. The node tolerance at 1e-4 is far wider than the drop, so the move between the two tolerances is what shows that the answer has settled. The spread of the drop over the probes that converged is 0.7% (383.08 to 385.91 nV for the same switch and vector), which is small beside the 10% stretch bound on the drop and far inside the 2% bound on r1. This stands in `signoff/pending` as `weak:switches:tolerance`.
 
@@ -49,11 +56,13 @@ Each probe is the r1 deck of pfet_01v8 W = 4 um and a = 0xA5, b = 0x3C (or the c
 | ideal source beside the switch | 1e-6 | 1e-12 | converged, 39.1 s |
 | switch alone | 1e-3 (ngspice's default) | 1e-6 | still in dynamic gmin stepping when stopped after several minutes |
 | switch alone, `gminfactor=1e9` | 1e-4 | 1e-12 | still in dynamic gmin stepping when stopped after about 3 min |
-| switch and clamp | 1e-9 | 1e-12 | dynamic gmin stepping failed, 4 min 7 s |
-| switch and clamp | 1e-6 | 1e-12 | dynamic gmin stepping failed after about 3.5 min |
-| switch and a clamp with a smooth knee | 1e-6, then 1e-7 | 1e-12, 1e-13 | first op completed after about 5 min; second stopped |
-| switch and a clamp with a smooth knee | 1e-5, then 1e-6 | 1e-12, 1e-13 | drop 385.91 nV, then 383.43 nV (0.65%), 4 min 37 s |
-| switch and clamp (the product) | 1e-4, then 1e-5 | 1e-12, 1e-13 | drop 383.37 nV, then 383.08 nV (0.076%), 57 s |
+| switch and a clamp with a sharp knee | 1e-9 | 1e-12 | dynamic gmin stepping failed, 4 min 7 s |
+| switch and a clamp with a sharp knee | 1e-6 | 1e-12 | dynamic gmin stepping failed after about 3.5 min |
+| switch and the smooth clamp | 1e-6, then 1e-7 | 1e-12, 1e-13 | first op completed after about 5 min; second stopped |
+| switch and the smooth clamp | 1e-5, then 1e-6 | 1e-12, 1e-13 | drop 385.91 nV, then 383.43 nV (0.65%), 4 min 37 s |
+| switch and a clamp with a sharp knee | 1e-4, then 1e-5 | 1e-12, 1e-13 | drop 383.37 nV, then 383.08 nV (0.076%), 57 s |
+| switch and a clamp with a sharp knee, pfet_g5v0d10v5 W = 0.5 um, a = b = 0x00 (through `opgate bench switches`) | 1e-4, then 1e-5 | 1e-12, 1e-13 | dynamic gmin stepping failed, then true gmin stepping completed, which the stepping rule fails; 3.0 min |
+| switch and the smooth clamp (the product), the same switch and vector | 1e-4, then 1e-5 | 1e-12, 1e-13 | drop 11.726 uV, 67.6 s |
 
 A DC sweep does not get round the cold start. In a sweep of the ideal rail from 1.8 to 1.6 V, every point after the first fell back to dynamic gmin stepping, so ngspice's warm start from the previous point failed on this cluster even at the baseline tolerance.
 
