@@ -40,7 +40,7 @@ It first checks that ngspice, magic, yosys, sta and the sky130A kit are there, a
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of the machine image. `signoff run signoff/opgate.toml` re-simulates the written library and judges the figures that `opgate bench leakage` prints against the locked limits in `signoff/opgate.limits.toml`. `signoff run signoff/opgate_extracted.toml` does the same for the extracted library under `parasitics = "c"`, with the same locked limits and the 10% reference median. `signoff run signoff/cluster.toml` judges what `opgate bench cluster` prints against `signoff/cluster.limits.toml`. `signoff run signoff/switches.toml` judges r1 and its drop from `opgate bench switches` against `signoff/switches.limits.toml`, and `make release-check` runs the same configuration with `-D scope=release`, all 16 switches and the three fixed vectors. The limits files are locked, one for each part of the specification (cluster, switches, wakeup, paths and regress besides the library), and a configuration comes with its part. Each configuration carries the scope in its name (`cluster-ci`, and `-D scope=release` at a release). Only a last line of `SIGNOFF PASS` is signed off. Items not built yet or not met are listed in `signoff/pending`, which CI prints. `scripts/check_pending.py` fails CI when a row there names an accuracy check (signoff's `arcs` and `reference`, and the rows leakage_fit, kit_leakage_median, cluster_leakage, r1, timed_paths and baseline_drift), because such a gate must pass, or its cell, arc or corner must be left out under `left_out:`.
+The project needs `signoff`, the sign-off command of the machine image. `signoff run signoff/opgate.toml` re-simulates the written library and judges the figures that `opgate bench leakage` prints against the locked limits in `signoff/opgate.limits.toml`. `signoff run signoff/opgate_extracted.toml` does the same for the extracted library under `parasitics = "c"`, with the same locked limits and the 10% reference median. `signoff run signoff/cluster.toml` judges what `opgate bench cluster` prints against `signoff/cluster.limits.toml`. `signoff run signoff/switches.toml` judges r1 and its drop from `opgate bench switches` against `signoff/switches.limits.toml`, and `signoff run signoff/wakeup.toml` the wakeup time and energy of `opgate bench wakeup` against `signoff/wakeup.limits.toml`. `make release-check` runs both with `-D scope=release`, all 16 switches and the three fixed vectors. The limits files are locked, one for each part of the specification (cluster, switches, wakeup, paths and regress besides the library), and a configuration comes with its part. Each configuration carries the scope in its name (`cluster-ci`, and `-D scope=release` at a release). Only a last line of `SIGNOFF PASS` is signed off. Items not built yet or not met are listed in `signoff/pending`, which CI prints. `scripts/check_pending.py` fails CI when a row there names an accuracy check (signoff's `arcs` and `reference`, and the rows leakage_fit, kit_leakage_median, cluster_leakage, r1, timed_paths and baseline_drift), because such a gate must pass, or its cell, arc or corner must be left out under `left_out:`.
 
 ## Commands
 
@@ -55,7 +55,9 @@ The project needs `signoff`, the sign-off command of the machine image. `signoff
 | `opgate bench cluster [--netlist F --top T --vector V...] [--volts LIST] [--scope ci\|release] [--jobs N]`, `make cluster` | census, summed profile, direct DC run and replay, printing `leakage_error_pct`; without options mult8 for the three fixed vectors at the 44 unseen points (see [doc/cluster_direct.md](doc/cluster_direct.md)) |
 | `opgate switches CORNER [--scope ci\|release] [--jobs N]`, `make switches` | refuses any switch of `designs/switches.toml` whose size, or the size with its length doubled, no model bin holds, then runs one DC sweep deck per device type and writes both IV curves, Rlin and Ioff of every switch into `build/char/CORNER/switches.json` (release, all 16, unless told otherwise) |
 | `opgate bench switches [--netlist F --top T --vector V...] [--scope ci\|release] [--jobs N]` | the switch table of every listed switch, then for each switch of the scope and each vector the modelled r1 and the cluster's operating point behind the switch at two tolerances, printing `r1_error_pct` and `drop_error_pct`; the CI scope is pfet_01v8 W = 4 um and pfet_01v8_hvt W = 1.5 um at a = 0xA5, b = 0x3C (see [doc/switches.md](doc/switches.md)) |
-| `make release-check [RELEASE_JOBS=6]` | `signoff run signoff/switches.toml -D scope=release`, then the switch report; the other parts have no release scope yet |
+| `opgate bench wakeup [--netlist F --top T --vector V...] [--scope ci\|release] [--jobs N]` | for each switch of the scope and each vector, a transient of the discharged cluster as SLEEP falls, with Twu, Ewu and the peak inrush current, against the closed form; prints `twu_mean_error_pct` and `ewu_mean_error_pct` (see [doc/wakeup.md](doc/wakeup.md)) |
+| `make wakeup-report` | `reports/wakeup_tt.md` and its plot: Twu and Ewu per switch and vector, the two error histograms beside the paper's averages, the misses, and VV(t) of one transient against the modelled exponential |
+| `make release-check [RELEASE_JOBS=6]` | `signoff run signoff/switches.toml` and `signoff/wakeup.toml` with `-D scope=release`, each followed by its report; the other parts have no release scope yet |
 | `opgate check-leakage CORNER` | every `leakage_power` of the written Liberty against a fresh operating point |
 | `make report`, `make kit-report`, `make timing-report` | `reports/leakage_tt.md`, `reports/kit_leakage_tt.md` and `reports/kit_timing_tt.md`, each kit report with its histogram, from the library set and the results of the cells that `left_out.json` names |
 | `make views-report` | `reports/views_tt.md` and its plot: capacitance, delay and slew errors, leakage per state and the mult8 CL in both views (see [doc/views.md](doc/views.md)) |
