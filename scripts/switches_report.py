@@ -25,6 +25,9 @@ POINT_NUMBERS = ("width", "length", "rlin", "profile_at_vdd", "model_r1", "model
                  "looser_drop", "direct_drop", "move_pct")
 POINT_KEYS = ("switch", "device", "vector", "key") + POINT_NUMBERS
 ERRORS = ("r1_error_pct", "drop_error_pct")
+# a point whose operating point deck failed has the model only
+RUN_FAILED_NUMBERS = ("width", "length", "rlin", "profile_at_vdd", "model_r1", "model_drop")
+RUN_FAILED_KEYS = ("switch", "device", "vector", "failure") + RUN_FAILED_NUMBERS
 DECK_KEYS = ("device", "vector", "key", "from_cache", "widths", "load_seconds", "run_seconds", "gmin_stepped")
 
 
@@ -107,8 +110,9 @@ def read_bench(path, corner, view, table):
     # points, each held to its own numbers
     points = need_list(data["points"], f"{where} points")
     for n, point in enumerate(points):
-        need(point, POINT_KEYS, f"{where} point {n}")
-        need_numbers(point, POINT_NUMBERS, f"{where} point {n}")
+        run_failed = "failure" in point
+        need(point, RUN_FAILED_KEYS if run_failed else POINT_KEYS, f"{where} point {n}")
+        need_numbers(point, RUN_FAILED_NUMBERS if run_failed else POINT_NUMBERS, f"{where} point {n}")
         label = f"{point['switch']}, {point['vector']}"
         if point["switch"] not in rlin_of:
             fail(f"{where} point {n} is {point['switch']}, which the switch table does not list")
@@ -118,6 +122,10 @@ def read_bench(path, corner, view, table):
         failed = point.get("failed", False)
         if not isinstance(failed, bool):
             fail(f"{where} point {n} has a failed that is not true or false")
+        if run_failed:
+            if failed is not True or not isinstance(point["failure"], str):
+                fail(f"{where} point {n} has a failure but is not marked failed")
+            continue
         if failed != (point["move_pct"] >= limit):
             fail(f"{where} marks {label} as {'failed' if failed else 'passed'}, but its drop moved by "
                  f"{point['move_pct']:g}% against a limit of {limit:g}%")
@@ -234,6 +242,11 @@ def main():
     for point in points:
         failed = point.get("failed", False)
         hand = point["rlin"] * point["profile_at_vdd"]
+        if "failure" in point:
+            lines.append(f"| {point['switch']} | {point['vector']} | {point['rlin']:.1f} | {significant(point['profile_at_vdd'] * 1e12)} | "
+                         f"{point['model_r1']:.7f} | run failed | failed | {point['model_drop'] * 1e6:.4f} | run failed | failed | "
+                         f"run failed | {hand * 1e6:.4f} | {hand / point['model_drop']:.4f} |")
+            continue
         r1_error = "failed" if failed else percent(point["r1_error_pct"])
         drop_error = "failed" if failed else percent(point["drop_error_pct"])
         lines.append(f"| {point['switch']} | {point['vector']} | {point['rlin']:.1f} | {significant(point['profile_at_vdd'] * 1e12)} | "
@@ -242,8 +255,8 @@ def main():
                      f"{hand / point['model_drop']:.4f} |")
     lines += ["", "### Failed points", ""]
     if bench["failed"]:
-        lines += [f"A point fails when its drop moves by {limit:g}% or more between the two tolerances. It has no error "
-                  "and does not count in the figures.", ""]
+        lines += [f"A point fails when its operating point deck fails, or when its drop moves by {limit:g}% or more "
+                  "between the two tolerances. It has no error and does not count in the figures.", ""]
         lines += [f"- {text}" for text in bench["failed"]]
     else:
         lines.append(f"None. The drop of every point moved by less than {limit:g}% between the two tolerances.")

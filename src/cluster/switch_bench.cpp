@@ -59,10 +59,16 @@ json switch_bench(const Context& context, const std::filesystem::path& switch_li
     else
       group->push_back(sw);
   }
+  // A deck that fails is named with each of its switches, and the others still run.
   std::vector<SwitchedRun> runs(groups.size() * parsed.size());
+  std::vector<std::string> failures(runs.size());
   in_parallel(runs.size(), jobs, [&](size_t task) {
     const size_t v = task % parsed.size();
-    runs[task] = run_switched(context, netlist, evaluations[v], parsed[v], groups[task / parsed.size()]);
+    try {
+      runs[task] = run_switched(context, netlist, evaluations[v], parsed[v], groups[task / parsed.size()]);
+    } catch (const ngspice::SimulationError& error) {
+      failures[task] = error.what();
+    }
   });
 
   // model against the operating point
@@ -72,6 +78,25 @@ json switch_bench(const Context& context, const std::filesystem::path& switch_li
     const auto& run = runs[task];
     const size_t v = task % parsed.size();
     auto profile = [&](double volts) { return summed_current(censuses[v], results, volts, vdd); };
+    if (!failures[task].empty()) {
+      for (const auto& sw : groups[task / parsed.size()]) {
+        const auto model = steady_state(profile, switches::find(table, sw).rlin, vdd);
+        const std::string label = sw.label() + ", " + vector_text(parsed[v]);
+        failed.push_back(label + ": the operating point deck of its device type failed: " + failures[task]);
+        points.push_back({{"switch", sw.label()},
+                          {"device", sw.device},
+                          {"width", sw.width},
+                          {"length", sw.length},
+                          {"vector", vector_text(parsed[v])},
+                          {"rlin", switches::find(table, sw).rlin},
+                          {"profile_at_vdd", profile(vdd)},
+                          {"model_r1", model.r1},
+                          {"model_drop", model.drop},
+                          {"failed", true},
+                          {"failure", failures[task]}});
+      }
+      continue;
+    }
     decks.push_back({{"device", run.device},
                      {"vector", run.vector},
                      {"key", run.key},

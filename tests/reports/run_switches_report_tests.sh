@@ -154,6 +154,44 @@ else
     pass failed_point
 fi
 
+# a deck that failed: its point keeps the model only and is listed
+dir=$(scratch run_failed)
+edit "$dir/$input" '
+point = data["points"][1]
+for key in ("looser_r1", "direct_r1", "looser_drop", "direct_drop", "move_pct", "key", "r1_error_pct", "drop_error_pct"):
+    del point[key]
+point["failed"] = True
+point["failure"] = "ngspice run failed"
+data["failed"] = ["pfet_01v8_hvt W=1.5, a=0xA5,b=0x3C: the operating point deck of its device type failed: ngspice run failed"]
+'"$retally"
+if ! run "$dir"; then
+    fail run_failed "exit non-zero: $(cat "$dir/err")"
+elif ! grep -q '^| pfet_01v8_hvt W=1.5 | a=0xA5,b=0x3C | .* | run failed | failed | .* | run failed | failed | run failed | ' "$dir/$report"; then
+    fail run_failed "the failed run's row has figures"
+elif ! grep -q '^- pfet_01v8_hvt W=1.5, a=0xA5,b=0x3C: the operating point deck of its device type failed: ngspice run failed$' "$dir/$report"; then
+    fail run_failed "the failed run is not listed under Failed points"
+elif ! grep -q '^| cluster.r1_error_pct | 4.94e-06 | pfet_01v8 W=4, a=0xA5,b=0x3C | 2 | within |$' "$dir/$report"; then
+    fail run_failed "the r1 figure is not taken from the point that passed"
+else
+    pass run_failed
+fi
+
+# a failure that is not marked failed is refused
+dir=$(scratch run_failed_unmarked)
+edit "$dir/$input" '
+point = data["points"][1]
+for key in ("looser_r1", "direct_r1", "looser_drop", "direct_drop", "move_pct", "key", "r1_error_pct", "drop_error_pct"):
+    del point[key]
+point["failure"] = "ngspice run failed"
+'
+if run "$dir"; then
+    fail run_failed_unmarked "exit 0"
+elif ! grep -q "has a failure but is not marked failed" "$dir/err"; then
+    fail run_failed_unmarked "message: $(cat "$dir/err")"
+else
+    pass run_failed_unmarked
+fi
+
 dir=$(scratch none_passed)
 edit "$dir/$input" "$moved"'
 data["points"][0].update(failed=True, move_pct=2.0)
