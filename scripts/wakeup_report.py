@@ -56,8 +56,10 @@ def read_bench(path, corner, view):
     # points, each held to the closed form and to its own transient numbers
     points = need_list(data["points"], f"{where} points")
     for n, point in enumerate(points):
-        need(point, MODEL_KEYS, f"{where} point {n}")
-        need_numbers(point, MODEL_NUMBERS, f"{where} point {n}")
+        # a point whose operating point failed has no direct r1
+        keys = MODEL_KEYS if "failed" not in point or "direct_r1" in point else tuple(k for k in MODEL_KEYS if k != "direct_r1")
+        need(point, keys, f"{where} point {n}")
+        need_numbers(point, tuple(k for k in keys if k in MODEL_NUMBERS), f"{where} point {n}")
         label = f"{point['switch']}, {point['vector']}"
         if not close(point["cl"], data["cl"]["ours"]):
             fail(f"{where} gives {label} a CL of {point['cl']:g} F and the file a CL of {data['cl']['ours']:g} F")

@@ -69,9 +69,14 @@ json wakeup_bench(const Context& context, const std::filesystem::path& switch_li
       group->push_back(sw);
   }
   std::vector<SwitchedRun> operating(groups.size() * parsed.size());
+  std::vector<std::string> operating_failures(operating.size());
   in_parallel(operating.size(), jobs, [&](size_t task) {
     const size_t v = task % parsed.size();
-    operating[task] = run_switched(context, netlist, evaluations[v], parsed[v], groups[task / parsed.size()]);
+    try {
+      operating[task] = run_switched(context, netlist, evaluations[v], parsed[v], groups[task / parsed.size()]);
+    } catch (const ngspice::SimulationError& error) {
+      operating_failures[task] = error.what();
+    }
   });
 
   // the closed form of each switch and vector
@@ -84,10 +89,32 @@ json wakeup_bench(const Context& context, const std::filesystem::path& switch_li
     ClosedForm form;
   };
   std::vector<Case> cases;
+  json failed = json::array(), points = json::array();
   for (size_t task = 0; task < operating.size(); ++task) {
     const size_t v = task % parsed.size();
     auto profile = [&](double volts) { return summed_current(censuses[v], results, volts, vdd); };
+    // without a direct r1 there is no level to time the wakeup to
+    auto without_r1 = [&](const switches::Switch& sw, const std::string& message) {
+      const double rlin = switches::find(table, sw).rlin;
+      const auto model = steady_state(profile, rlin, vdd, vsleep);
+      const auto form = closed_form(rlin, load.ours, model.r1, vsleep, vdd);
+      failed.push_back(message);
+      points.push_back({{"switch", sw.label()}, {"device", sw.device}, {"width", sw.width}, {"length", sw.length},
+                        {"vector", vector_text(parsed[v])}, {"rlin", rlin}, {"cl", load.ours}, {"model_r1", model.r1},
+                        {"tau", form.tau}, {"model_twu", form.twu}, {"model_ewu", form.ewu}, {"failed", message}});
+    };
+    if (!operating_failures[task].empty()) {
+      for (const auto& sw : groups[task / parsed.size()])
+        without_r1(sw, sw.label() + ", " + vector_text(parsed[v]) + ": no direct r1, because the operating point deck failed: " +
+                           operating_failures[task]);
+      continue;
+    }
     for (const auto& point : operating[task].points) {
+      if (!point.move.held()) {
+        without_r1(point.sw, point.sw.label() + ", " + vector_text(parsed[v]) + ": no direct r1, because its drop moved by " +
+                                 std::to_string(100 * point.move.move) + "% between the two tolerances");
+        continue;
+      }
       Case entry;
       entry.sw = point.sw;
       entry.vector = v;
@@ -112,7 +139,6 @@ json wakeup_bench(const Context& context, const std::filesystem::path& switch_li
   });
 
   std::vector<ErrorEntry> twu, ewu;
-  json points = json::array(), failed = json::array();
   for (size_t k = 0; k < cases.size(); ++k) {
     const auto& entry = cases[k];
     const std::string label = entry.sw.label() + ", " + vector_text(parsed[entry.vector]);

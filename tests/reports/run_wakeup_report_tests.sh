@@ -168,6 +168,33 @@ else
     pass failed_point
 fi
 
+# a point without a direct r1, because its operating point failed
+dir=$(scratch no_direct_r1)
+edit "$dir/$input" "$stopped"'
+point = data["points"][1]
+del point["direct_r1"]
+point["failed"] = "pfet_01v8_hvt W=1.5, a=0xA5,b=0x3C: no direct r1, because the operating point deck failed"
+data["failed"] = [point["failed"]]
+'"$retally"
+if ! run "$dir"; then
+    fail no_direct_r1 "exit non-zero: $(cat "$dir/err")"
+elif ! grep -q '^- pfet_01v8_hvt W=1.5, a=0xA5,b=0x3C: no direct r1, because the operating point deck failed$' "$dir/$report"; then
+    fail no_direct_r1 "the point without a direct r1 is not listed under Failed points"
+else
+    pass no_direct_r1
+fi
+
+# a point that passed must still have its direct r1
+dir=$(scratch passed_without_r1)
+edit "$dir/$input" 'del data["points"][0]["direct_r1"]'
+if run "$dir"; then
+    fail passed_without_r1 "exit 0"
+elif ! grep -q "direct_r1" "$dir/err"; then
+    fail passed_without_r1 "message does not name direct_r1: $(cat "$dir/err")"
+else
+    pass passed_without_r1
+fi
+
 dir=$(scratch none_passed)
 edit "$dir/$input" "$stopped"'
 first = data["points"][0]
