@@ -207,13 +207,14 @@ test:
 # The release scope of the parts built so far, which CI does not run: every switch of
 # designs/switches.toml behind mult8 for the three fixed vectors, r1 and then wakeup, each with its report
 RELEASE_JOBS ?= 6
+# Every part runs and writes its report even when an earlier one fails; the check fails at the end.
 release-check: $(OPGATE) $(MULT8) $(CHAR)
-	signoff run signoff/switches.toml -D scope=release -D jobs=$(RELEASE_JOBS)
-	python3 scripts/switches_report.py $(CORNER) "make release-check at $$(git rev-parse --short HEAD), $$(date -u +%F)"
-	/usr/bin/python3 scripts/plot_switches.py $(CORNER)
-	signoff run signoff/wakeup.toml -D scope=release -D jobs=$(RELEASE_JOBS)
-	python3 scripts/wakeup_report.py $(CORNER) "make release-check at $$(git rev-parse --short HEAD), $$(date -u +%F)"
-	/usr/bin/python3 scripts/plot_wakeup.py $(CORNER)
+	@run="make release-check at $$(git rev-parse --short HEAD), $$(date -u +%F)"; status=0; \
+	signoff run signoff/switches.toml -D scope=release -D jobs=$(RELEASE_JOBS) || status=1; \
+	python3 scripts/switches_report.py $(CORNER) "$$run" && /usr/bin/python3 scripts/plot_switches.py $(CORNER) || status=1; \
+	signoff run signoff/wakeup.toml -D scope=release -D jobs=$(RELEASE_JOBS) || status=1; \
+	python3 scripts/wakeup_report.py $(CORNER) "$$run" && /usr/bin/python3 scripts/plot_wakeup.py $(CORNER) || status=1; \
+	[ $$status -eq 0 ] || { echo "release-check: a part failed, see above" >&2; exit 1; }
 
 signoff: $(LIB)
 	signoff run signoff/opgate$(if $(filter plain,$(VIEW)),,_$(VIEW)).toml

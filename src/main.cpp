@@ -235,6 +235,8 @@ int main(int argc, char** argv) {
           if (entry["miss"].get<bool>())
             opgate::ngspice::progress(std::string("miss: ") + figure + " of " + entry["label"].get<std::string>() + " is " +
                                       std::to_string(entry["error_pct"].get<double>()) + "% off, past the paper's average");
+      std::cerr << "opgate: cluster.r1_error_pct of the transients' r1 worst at " << result["worst_r1"]["label"].get<std::string>() << "\n";
+      std::printf("r1_error_pct = %.6g\n", result["worst_r1"]["error_pct"].get<double>());
       std::printf("twu_mean_error_pct = %.6g\n", result["twu"]["mean_error_pct"].get<double>());
       std::printf("ewu_mean_error_pct = %.6g\n", result["ewu"]["mean_error_pct"].get<double>());
       return 0;

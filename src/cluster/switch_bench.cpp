@@ -17,6 +17,16 @@ namespace opgate::cluster {
 
 using nlohmann::json;
 
+namespace {
+
+// ngspice's messages come a line each; a failed point is named on one line
+std::string one_line(std::string text) {
+  for (size_t at = text.find('\n'); at != std::string::npos; at = text.find('\n', at)) text.replace(at, 1, "; ");
+  return text;
+}
+
+}  // namespace
+
 std::vector<std::string> switch_vectors(const std::string& scope) {
   if (scope == "ci") return {"a=0xA5,b=0x3C"};
   if (scope == "release") return fixed_vectors;
@@ -67,7 +77,7 @@ json switch_bench(const Context& context, const std::filesystem::path& switch_li
     try {
       runs[task] = run_switched(context, netlist, evaluations[v], parsed[v], groups[task / parsed.size()]);
     } catch (const ngspice::SimulationError& error) {
-      failures[task] = error.what();
+      failures[task] = one_line(error.what());
     }
   });
 

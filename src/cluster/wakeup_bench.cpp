@@ -22,6 +22,16 @@ using nlohmann::json;
 
 namespace {
 
+// ngspice's messages come a line each; a failed point is named on one line
+std::string one_line(std::string text) {
+  for (size_t at = text.find('\n'); at != std::string::npos; at = text.find('\n', at)) text.replace(at, 1, "; ");
+  return text;
+}
+
+}  // namespace
+
+namespace {
+
 json entry_json(const ErrorEntry& entry, double paper_pct) {
   return {{"label", entry.label}, {"model", entry.model}, {"measured", entry.measured}, {"error_pct", 100 * entry.error()},
           {"miss", 100 * entry.error() > paper_pct}};
@@ -75,7 +85,7 @@ json wakeup_bench(const Context& context, const std::filesystem::path& switch_li
     try {
       operating[task] = run_switched(context, netlist, evaluations[v], parsed[v], groups[task / parsed.size()]);
     } catch (const ngspice::SimulationError& error) {
-      operating_failures[task] = error.what();
+      operating_failures[task] = one_line(error.what());
     }
   });
 
@@ -134,11 +144,12 @@ json wakeup_bench(const Context& context, const std::filesystem::path& switch_li
     try {
       runs[k] = run_wakeup(context, netlist, evaluations[entry.vector], parsed[entry.vector], entry.sw, entry.direct_r1, entry.form);
     } catch (const ngspice::SimulationError& error) {
-      failures[k] = error.what();
+      failures[k] = one_line(error.what());
     }
   });
 
   std::vector<ErrorEntry> twu, ewu;
+  std::vector<R1Point> r1;
   for (size_t k = 0; k < cases.size(); ++k) {
     const auto& entry = cases[k];
     const std::string label = entry.sw.label() + ", " + vector_text(parsed[entry.vector]);
@@ -161,6 +172,7 @@ json wakeup_bench(const Context& context, const std::filesystem::path& switch_li
       continue;
     }
     const auto& run = runs[k];
+    r1.push_back({label, entry.model.r1, entry.direct_r1, vdd - entry.model.r1, vdd - entry.direct_r1});
     twu.push_back({label, entry.form.twu, run.twu});
     ewu.push_back({label, entry.form.ewu, run.ewu});
     row.update({{"twu", run.twu},
@@ -202,6 +214,8 @@ json wakeup_bench(const Context& context, const std::filesystem::path& switch_li
     json twu_rows = json::array(), ewu_rows = json::array();
     for (const auto& entry : twu) twu_rows.push_back(entry_json(entry, paper_twu_error_pct));
     for (const auto& entry : ewu) ewu_rows.push_back(entry_json(entry, paper_ewu_error_pct));
+    const auto worst = worst_of(r1, &R1Point::r1_error);
+    out["worst_r1"] = {{"label", r1[worst.index].label}, {"error_pct", 100 * worst.error}};
     out["twu"] = {{"mean_error_pct", 100 * mean_error(twu)}, {"entries", twu_rows}};
     out["ewu"] = {{"mean_error_pct", 100 * mean_error(ewu)}, {"entries", ewu_rows}};
   }

@@ -72,4 +72,19 @@ The model's drop is Rlin times the leakage. The switch's resistance at a VSD of 
 
 ## Results
 
-RESULTS
+The figures below come from `make release-check` at faab4f6 (all 16 switches, the three fixed vectors, tt, plain view), whose report is `reports/switches_tt.md`. The CI scope is the two switches pfet_01v8 W = 4 um and pfet_01v8_hvt W = 1.5 um at a = 0xA5, b = 0x3C.
+
+| device | Rlin at W = 0.5 / 1.5 / 4 / 12 um (ohm) | Rlin W (kohm um) | worst r1 error | drop error, least to worst | worst move |
+|---|---|---|---|---|---|
+| pfet_01v8 | 8101 / 2522 / 907.4 / 293.4 | 4.05 to 3.52 | 1.2e-5% | 1.7% to 10.8% (W = 4, a = b = 0x00) | 0.92% |
+| pfet_01v8_hvt | 9490 / 2961 / 1071 / 349.7 | 4.75 to 4.20 | 1.8e-5% | 5.2% to 12.3% (W = 4, a = 0xA5, b = 0x3C) | 0.66% |
+| pfet_01v8_lvt | 9181 / 3058 / 1097 / 352.9 | 4.59 to 4.23 | 1.1e-5% | 1.9% to 9.5% (W = 4, a = b = 0x00) | 0.81% |
+| pfet_g5v0d10v5 | 32007 / 10714 / 4008 / 1312 | 16.0 to 15.7 | 7.5e-5% | 6.1% to 13.5% (W = 4, a = 0xA5, b = 0x3C) | 0.31% |
+
+The paper's Table I gives Rlin W of 1.39 to 1.61 kohm um for its 65 nm pfet at L = 0.06 um, VSG = 1 V and 100 C, about a third of our 1.8 V devices at L = 0.15 um.
+
+- r1 (`cluster.r1_error_pct`): worst 7.5e-5% (pfet_g5v0d10v5 W = 0.5 um, a = b = 0xFF) over the 40 points that ran, against the 2% bound. In the CI scope it is 5.2e-6%.
+- The drop (`cluster.drop_error_pct`, stretch, 10%): worst 13.5% (pfet_g5v0d10v5 W = 4 um, a = 0xA5, b = 0x3C), and 8 of the 40 points are past 10%. In the CI scope it is 10.4% (pfet_01v8 W = 4 um). Every modelled drop is above the operating point's, as the section above explains.
+- The drop moved by 0.92% at most between the two tolerances, at pfet_01v8 W = 4 um with a = b = 0x00, so no point was refused for its move. Four points moved by more than 0.7%.
+- Eight points failed: the decks of pfet_01v8_hvt and pfet_g5v0d10v5 at a = b = 0x00. In each, an operating point failed dynamic gmin stepping, and ngspice went on to true gmin stepping (hvt, completed) or to source stepping and a transient op (g5v0d10v5), both of which the stepping rule fails. Probes of single widths of pfet_01v8_hvt at a = b = 0x00 failed the same way with the smooth clamp at W = 0.5 um and at W = 12 um, and with the knee 40 mV lower at W = 12 um. A probe with a 1 S clamp was stopped unfinished. These points stand in `signoff/pending` as `weak:switches:release_a00`.
+- Cost: one deck per device type and vector loads in 12 to 27 s. Per width, with its reload and both operating points, a deck took 40 to 65 s at a = 0xA5, b = 0x3C, 109 to 161 s at a = b = 0xFF and 279 to 334 s at a = b = 0x00. The CI scope's two decks took 50 s and 125 s on two workers.
