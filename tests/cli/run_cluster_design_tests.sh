@@ -200,6 +200,30 @@ else
     pass "switches in $(elapsed "$start") s: $verdict"
 fi
 
+# the wakeup of adder4 behind the same switches, its r1 decks from the bench above through the cache
+start=$EPOCHREALTIME
+result=$dir/build/cluster/plain/$corner/adder4_wakeup.json
+if ! "$opgate" --root "$dir" bench wakeup --corner "$corner" --netlist "$netlist" --top adder4 --vector "$vector" \
+        --scope ci --jobs 2 > "$dir/wakeup.out" 2> "$dir/wakeup.err"; then
+    fail wakeup "$(tail -n 3 "$dir/wakeup.err" | tr '\n' ' ')"
+elif ! grep -qE '^twu_mean_error_pct = [0-9.e+-]+$' "$dir/wakeup.out" || ! grep -qE '^ewu_mean_error_pct = [0-9.e+-]+$' "$dir/wakeup.out"; then
+    fail wakeup "no twu_mean_error_pct and ewu_mean_error_pct lines: $(head -c 200 "$dir/wakeup.out")"
+elif ! verdict=$(python3 - "$result" << 'PY'
+import json, sys
+result = json.load(open(sys.argv[1]))
+said = []
+for point in result["points"]:
+    if "failed" in point or not 0 < point["t50"] < point["t99"] or not point["end_rail"] > 0.99 * point["direct_r1"]:
+        sys.exit(f"{point['switch']}: {point.get('failed', 'times or end rail out of order')}")
+    said.append(f"{point['switch']} Twu {point['twu'] * 1e12:.1f} ps, model {point['model_twu'] * 1e12:.1f} ps")
+print(", ".join(said))
+PY
+    ); then
+    fail wakeup "$verdict"
+else
+    pass "wakeup in $(elapsed "$start") s: $verdict"
+fi
+
 # a switch list that the kit cannot simulate is refused before any deck runs
 switch_list_fails() {
     local name=$1 expect=$2 list=$3
@@ -225,6 +249,8 @@ switch_list_fails switches_zero_width "not a positive size" \
 dir=$(scratch bad_switches)
 bad switches_volts "bench switches takes no --volts" \
     bench switches --corner "$corner" --netlist "$netlist" --top adder4 --vector "$vector" --volts 0.9
+bad wakeup_volts "bench wakeup takes no --volts" \
+    bench wakeup --corner "$corner" --netlist "$netlist" --top adder4 --vector "$vector" --volts 0.9
 
 echo "run_cluster_design_tests: $failures failed"
 (( failures == 0 ))

@@ -42,7 +42,7 @@ bclamp vdd rail i = 1000 * ((1.79 - v(rail)) > 1e-3 ? (1.79 - v(rail)) - 0.5e-3 
 
 Above the knee the clamp carries no current and adds no conductance, so it is not part of the circuit at the answer. The bench refuses an answer at or below the knee. A first version with a sharp knee (`max(0, 1.79 - v(rail))`) converged for a = 0xA5, b = 0x3C but failed dynamic gmin stepping for a = b = 0x00 in the first release run, at three of the four device types.
 
-The tolerances. The specification asks for reltol 1e-9 and vntol 1e-12, then ten times tighter. Dynamic gmin stepping of the mult8 cluster failed at reltol 1e-9 even on the ideal rail, and behind the switch it failed or did not finish at 1e-6. At 1e-4 and 1e-5 both ops complete and the drop moves by 0.08%. The node tolerance at 1e-4 is far wider than the drop, so the move between the two tolerances is what shows that the answer has settled. The spread of the drop over the probes that converged is 0.7% (383.08 to 385.91 nV for the same switch and vector), which is small beside the 10% stretch bound on the drop and far inside the 2% bound on r1. This stands in `signoff/pending` as `weak:switches:tolerance`.
+The tolerances. The specification asks for reltol 1e-9 and vntol 1e-12, then ten times tighter. Dynamic gmin stepping of the mult8 cluster failed at reltol 1e-9 even on the ideal rail, and behind the switch it failed or did not finish at 1e-6. At 1e-4 and 1e-5 both ops complete, and over the 40 points of the release run the drop moved by 0.92% at most. The node tolerance at 1e-4 is far wider than the drop, so the move between the two tolerances is what shows that the answer has settled, and a move that close to the 1% rule says the drop is known to about 1%. The spread of the drop over the probes of one switch and vector that converged is 0.7% (383.08 to 385.91 nV), which is small beside the 10% stretch bound on the drop and far inside the 2% bound on r1. This stands in `signoff/pending` as `weak:switches:tolerance`.
 
 ## Probes
 
