@@ -189,6 +189,12 @@ std::map<std::string, std::string> deck_fields(const Context& context, const std
           {"vdd", format_number(context.corner.vdd)}};
 }
 
+std::string format_any(double value) {
+  char text[40];
+  std::snprintf(text, sizeof text, "%.9g", value);
+  return text;
+}
+
 std::string format_number(double value) {
   if (!std::isfinite(value)) throw std::runtime_error("a deck value is not a finite number");
   char text[40];

@@ -64,6 +64,9 @@ std::string with_option(const std::string& options, const std::string& name, con
 
 std::string format_number(double value);
 
+// As format_number, but nan and inf print too, for messages about bad values
+std::string format_any(double value);
+
 // The shortest text from 9 digits up that reads back as exactly this value. For a sweep step,
 // where ngspice adds the step 36 times and nine digits put a point off its grid voltage.
 std::string format_exact(double value);

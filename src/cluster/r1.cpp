@@ -9,22 +9,11 @@
 
 namespace opgate::cluster {
 
-namespace {
-
-// for messages, where a value may be nan
-std::string text(double value) {
-  char out[32];
-  std::snprintf(out, sizeof out, "%.9g", value);
-  return out;
-}
-
-}  // namespace
-
 SteadyState steady_state(const std::function<double(double)>& profile, double rlin, double vdd, double vsleep) {
   if (!(rlin > 0) || !std::isfinite(rlin))
-    throw std::invalid_argument("r1: the switch resistance " + text(rlin) + " ohm is not a positive number");
+    throw std::invalid_argument("r1: the switch resistance " + format_any(rlin) + " ohm is not a positive number");
   if (!(vsleep < vdd) || !std::isfinite(vdd))
-    throw std::invalid_argument("r1: Vsleep " + text(vsleep) + " V is not below Vdd " + text(vdd) + " V");
+    throw std::invalid_argument("r1: Vsleep " + format_any(vsleep) + " V is not below Vdd " + format_any(vdd) + " V");
 
   // In terms of the drop d = vdd - VV, which near vdd keeps digits that VV would lose
   auto balance = [&](double drop) { return drop / rlin - profile(vdd - drop); };
@@ -62,7 +51,7 @@ bool ToleranceMove::held() const { return move < tolerance_move_limit; }
 
 ToleranceMove tolerance_move(double looser_drop, double tighter_drop) {
   if (!(looser_drop > 0) || !(tighter_drop > 0))
-    throw std::runtime_error("the drop Vdd - r1 is not positive (" + text(looser_drop) + " V, then " + text(tighter_drop) +
+    throw std::runtime_error("the drop Vdd - r1 is not positive (" + format_any(looser_drop) + " V, then " + format_any(tighter_drop) +
                              " V at the tighter tolerance)");
   return {tighter_drop, std::abs(tighter_drop - looser_drop) / tighter_drop};
 }

@@ -17,15 +17,6 @@ namespace opgate::cluster {
 
 using nlohmann::json;
 
-namespace {
-
-// ngspice's messages come a line each; a failed point is named on one line
-std::string one_line(std::string text) {
-  for (size_t at = text.find('\n'); at != std::string::npos; at = text.find('\n', at)) text.replace(at, 1, "; ");
-  return text;
-}
-
-}  // namespace
 
 std::vector<std::string> switch_vectors(const std::string& scope) {
   if (scope == "ci") return {"a=0xA5,b=0x3C"};
@@ -46,64 +37,35 @@ json switch_bench(const Context& context, const std::filesystem::path& switch_li
   const auto table = switches::characterise(context, list.all, jobs);
   write_results(switches::results_file(context), switches::to_results(context, table));
 
-  // netlist, census and profile of each vector
+  // netlist, census and profile of each vector, then one deck per device type and vector
   const Netlist netlist = read_mapped(netlist_file, top, context.catalog, context.kit.cell_prefix);
   const auto results = read_cell_results(context.results_folder(), netlist);
-  std::vector<std::map<std::string, std::uint64_t>> parsed;
-  std::vector<Evaluation> evaluations;
-  std::vector<std::vector<CensusRow>> censuses;
-  for (const auto& text : vectors) {
-    parsed.push_back(parse_vector(text, netlist));
-    evaluations.push_back(evaluate(netlist, context.catalog, parsed.back()));
-    censuses.push_back(census(netlist, evaluations.back(), context.catalog));
-  }
-
-  // one deck per device type and vector, its widths stepped inside
-  std::vector<std::vector<switches::Switch>> groups;
-  for (const auto& sw : chosen) {
-    auto group = groups.begin();
-    for (; group != groups.end(); ++group)
-      if (group->front().device == sw.device && group->front().length == sw.length) break;
-    if (group == groups.end())
-      groups.push_back({sw});
-    else
-      group->push_back(sw);
-  }
-  // A deck that fails is named with each of its switches, and the others still run.
-  std::vector<SwitchedRun> runs(groups.size() * parsed.size());
-  std::vector<std::string> failures(runs.size());
-  in_parallel(runs.size(), jobs, [&](size_t task) {
-    const size_t v = task % parsed.size();
-    try {
-      runs[task] = run_switched(context, netlist, evaluations[v], parsed[v], groups[task / parsed.size()]);
-    } catch (const ngspice::SimulationError& error) {
-      failures[task] = one_line(error.what());
-    }
-  });
+  const auto cases = vector_cases(context, netlist, vectors);
+  const auto operating = operating_points(context, netlist, cases, chosen, jobs);
 
   // model against the operating point
   std::vector<R1Point> compared;
   json points = json::array(), failed = json::array(), decks = json::array();
-  for (size_t task = 0; task < runs.size(); ++task) {
-    const auto& run = runs[task];
-    const size_t v = task % parsed.size();
-    auto profile = [&](double volts) { return summed_current(censuses[v], results, volts, vdd); };
-    if (!failures[task].empty()) {
-      for (const auto& sw : groups[task / parsed.size()]) {
+  for (size_t task = 0; task < operating.runs.size(); ++task) {
+    const auto& run = operating.runs[task];
+    const auto& entry = cases[task % cases.size()];
+    auto profile = [&](double volts) { return summed_current(entry.census, results, volts, vdd); };
+    if (!operating.failures[task].empty()) {
+      for (const auto& sw : operating.groups[task / cases.size()]) {
         const auto model = steady_state(profile, switches::find(table, sw).rlin, vdd);
-        const std::string label = sw.label() + ", " + vector_text(parsed[v]);
-        failed.push_back(label + ": the operating point deck of its device type failed: " + failures[task]);
+        const std::string label = sw.label() + ", " + vector_text(entry.vector);
+        failed.push_back(label + ": the operating point deck of its device type failed: " + operating.failures[task]);
         points.push_back({{"switch", sw.label()},
                           {"device", sw.device},
                           {"width", sw.width},
                           {"length", sw.length},
-                          {"vector", vector_text(parsed[v])},
+                          {"vector", vector_text(entry.vector)},
                           {"rlin", switches::find(table, sw).rlin},
                           {"profile_at_vdd", profile(vdd)},
                           {"model_r1", model.r1},
                           {"model_drop", model.drop},
                           {"failed", true},
-                          {"failure", failures[task]}});
+                          {"failure", operating.failures[task]}});
       }
       continue;
     }

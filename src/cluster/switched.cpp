@@ -4,6 +4,7 @@
 
 #include "cluster/direct.h"
 #include "deck.h"
+#include "parallel.h"
 #include "simulate.h"
 
 namespace opgate::cluster {
@@ -98,6 +99,54 @@ SwitchedRun run_switched(const Context& context, const Netlist& netlist, const E
     run.points.push_back(point);
   }
   return run;
+}
+
+std::string one_line(std::string text) {
+  for (size_t at = text.find('\n'); at != std::string::npos; at = text.find('\n', at)) text.replace(at, 1, "; ");
+  return text;
+}
+
+std::vector<std::vector<switches::Switch>> by_device(const std::vector<switches::Switch>& switches) {
+  std::vector<std::vector<switches::Switch>> groups;
+  for (const auto& sw : switches) {
+    auto group = groups.begin();
+    for (; group != groups.end(); ++group)
+      if (group->front().device == sw.device && group->front().length == sw.length) break;
+    if (group == groups.end())
+      groups.push_back({sw});
+    else
+      group->push_back(sw);
+  }
+  return groups;
+}
+
+std::vector<VectorCase> vector_cases(const Context& context, const Netlist& netlist, const std::vector<std::string>& vectors) {
+  std::vector<VectorCase> out;
+  for (const auto& text : vectors) {
+    VectorCase entry;
+    entry.vector = parse_vector(text, netlist);
+    entry.evaluation = evaluate(netlist, context.catalog, entry.vector);
+    entry.census = census(netlist, entry.evaluation, context.catalog);
+    out.push_back(std::move(entry));
+  }
+  return out;
+}
+
+OperatingPoints operating_points(const Context& context, const Netlist& netlist, const std::vector<VectorCase>& cases,
+                                 const std::vector<switches::Switch>& switches, int jobs) {
+  OperatingPoints out;
+  out.groups = by_device(switches);
+  out.runs.resize(out.groups.size() * cases.size());
+  out.failures.resize(out.runs.size());
+  in_parallel(out.runs.size(), jobs, [&](size_t task) {
+    const auto& entry = cases[task % cases.size()];
+    try {
+      out.runs[task] = run_switched(context, netlist, entry.evaluation, entry.vector, out.groups[task / cases.size()]);
+    } catch (const ngspice::SimulationError& error) {
+      out.failures[task] = one_line(error.what());
+    }
+  });
+  return out;
 }
 
 }  // namespace opgate::cluster

@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "cluster/census.h"
 #include "cluster/netlist.h"
 #include "cluster/r1.h"
 #include "context.h"
@@ -52,5 +53,30 @@ std::string switched_deck(const Context& context, const Netlist& netlist, const 
 // returned as it is, for the caller to name.
 SwitchedRun run_switched(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
                          const std::map<std::string, std::uint64_t>& vector, const std::vector<switches::Switch>& switches);
+
+// A message of several ngspice lines on one line, the lines joined by "; "
+std::string one_line(std::string text);
+
+// The switches grouped by device type and length, each group in the order of its first switch
+std::vector<std::vector<switches::Switch>> by_device(const std::vector<switches::Switch>& switches);
+
+// One input vector of a mapped netlist with its logic evaluation and census
+struct VectorCase {
+  std::map<std::string, std::uint64_t> vector;
+  Evaluation evaluation;
+  std::vector<CensusRow> census;
+};
+std::vector<VectorCase> vector_cases(const Context& context, const Netlist& netlist, const std::vector<std::string>& vectors);
+
+// The operating points of every device group behind every vector, run k being group k / cases
+// and vector k % cases. A deck that fails leaves its message, on one line, in failures[k] and
+// the others still run.
+struct OperatingPoints {
+  std::vector<std::vector<switches::Switch>> groups;
+  std::vector<SwitchedRun> runs;
+  std::vector<std::string> failures;
+};
+OperatingPoints operating_points(const Context& context, const Netlist& netlist, const std::vector<VectorCase>& cases,
+                                 const std::vector<switches::Switch>& switches, int jobs);
 
 }  // namespace opgate::cluster

@@ -5,16 +5,11 @@
 #include <cstdio>
 #include <stdexcept>
 
+#include "context.h"
+
 namespace opgate::cluster {
 
 namespace {
-
-// format_number throws for nan and inf, and these messages must print them
-std::string text(double value) {
-  char buffer[40];
-  std::snprintf(buffer, sizeof buffer, "%.9g", value);
-  return buffer;
-}
 
 void check(const Waveform& wave) {
   if (wave.time.size() != wave.values.size())
@@ -23,11 +18,11 @@ void check(const Waveform& wave) {
   if (wave.time.size() < 2) throw std::invalid_argument(wave.name + ": " + std::to_string(wave.time.size()) + " samples, fewer than 2");
   for (size_t k = 0; k < wave.time.size(); ++k) {
     if (!std::isfinite(wave.time[k]) || !std::isfinite(wave.values[k]))
-      throw std::invalid_argument(wave.name + ": sample " + std::to_string(k) + " is not finite (" + text(wave.time[k]) + " s, " +
-                                  text(wave.values[k]) + " " + wave.unit + ")");
+      throw std::invalid_argument(wave.name + ": sample " + std::to_string(k) + " is not finite (" + format_any(wave.time[k]) + " s, " +
+                                  format_any(wave.values[k]) + " " + wave.unit + ")");
     if (k > 0 && !(wave.time[k] > wave.time[k - 1]))
-      throw std::invalid_argument(wave.name + ": time does not ascend at sample " + std::to_string(k) + " (" + text(wave.time[k - 1]) +
-                                  " s, then " + text(wave.time[k]) + " s)");
+      throw std::invalid_argument(wave.name + ": time does not ascend at sample " + std::to_string(k) + " (" + format_any(wave.time[k - 1]) +
+                                  " s, then " + format_any(wave.time[k]) + " s)");
   }
 }
 
@@ -43,11 +38,11 @@ double value_at(const Waveform& wave, double at) {
 // sense is +1 for a rising crossing and -1 for a falling one
 double crossing(const Waveform& wave, double level, double after, double sense) {
   check(wave);
-  if (!std::isfinite(level)) throw std::invalid_argument(wave.name + ": the level " + text(level) + " is not finite");
-  const std::string target = text(level) + " " + wave.unit;
-  const std::string since = std::isfinite(after) ? " after " + text(after) + " s" : "";
+  if (!std::isfinite(level)) throw std::invalid_argument(wave.name + ": the level " + format_any(level) + " is not finite");
+  const std::string target = format_any(level) + " " + wave.unit;
+  const std::string since = std::isfinite(after) ? " after " + format_any(after) + " s" : "";
   if (after > wave.time.back() || std::isnan(after))
-    throw std::invalid_argument(wave.name + ": no samples after " + text(after) + " s, where it ends at " + text(wave.time.back()) + " s");
+    throw std::invalid_argument(wave.name + ": no samples after " + format_any(after) + " s, where it ends at " + format_any(wave.time.back()) + " s");
 
   // the start, at `after` or the first sample
   size_t next = static_cast<size_t>(std::lower_bound(wave.time.begin(), wave.time.end(), after) - wave.time.begin());
@@ -56,7 +51,7 @@ double crossing(const Waveform& wave, double level, double after, double sense) 
   double last_value = between ? value_at(wave, after) : wave.values[next];
   if (!between) ++next;
   if (sense * last_value >= sense * level)
-    throw std::runtime_error(wave.name + " is already at " + text(last_value) + " " + wave.unit + " at " + text(last_time) +
+    throw std::runtime_error(wave.name + " is already at " + format_any(last_value) + " " + wave.unit + " at " + format_any(last_time) +
                              " s, at or past the level " + target);
 
   for (size_t k = next; k < wave.time.size(); ++k) {
@@ -67,22 +62,22 @@ double crossing(const Waveform& wave, double level, double after, double sense) 
     last_value = value;
   }
   throw std::runtime_error(wave.name + " never " + (sense > 0 ? "rises" : "falls") + " to " + target + since + ", ending at " +
-                           text(wave.values.back()) + " " + wave.unit + " at " + text(wave.time.back()) + " s");
+                           format_any(wave.values.back()) + " " + wave.unit + " at " + format_any(wave.time.back()) + " s");
 }
 
 }  // namespace
 
 ClosedForm closed_form(double rwu, double cl, double r1, double vsleep, double vdd) {
-  if (!(rwu > 0) || !std::isfinite(rwu)) throw std::invalid_argument("wakeup: Rwu " + text(rwu) + " ohm is not positive");
-  if (!(cl > 0) || !std::isfinite(cl)) throw std::invalid_argument("wakeup: CL " + text(cl) + " F is not positive");
-  if (!(vsleep >= 0)) throw std::invalid_argument("wakeup: Vsleep " + text(vsleep) + " V is below 0");
+  if (!(rwu > 0) || !std::isfinite(rwu)) throw std::invalid_argument("wakeup: Rwu " + format_any(rwu) + " ohm is not positive");
+  if (!(cl > 0) || !std::isfinite(cl)) throw std::invalid_argument("wakeup: CL " + format_any(cl) + " F is not positive");
+  if (!(vsleep >= 0)) throw std::invalid_argument("wakeup: Vsleep " + format_any(vsleep) + " V is below 0");
   if (!(r1 > vsleep && r1 < vdd) || !std::isfinite(vdd))
-    throw std::invalid_argument("wakeup: r1 " + text(r1) + " V is not in (Vsleep, Vdd) = (" + text(vsleep) + ", " + text(vdd) + ") V");
+    throw std::invalid_argument("wakeup: r1 " + format_any(r1) + " V is not in (Vsleep, Vdd) = (" + format_any(vsleep) + ", " + format_any(vdd) + ") V");
 
   // the log is not positive once Vsleep reaches 0.99 r1, and Twu would be zero or negative
   const double level = 0.99 * r1;
   if (!(vsleep < level))
-    throw std::invalid_argument("wakeup: Vsleep " + text(vsleep) + " V is at or above 0.99 r1 = " + text(level) +
+    throw std::invalid_argument("wakeup: Vsleep " + format_any(vsleep) + " V is at or above 0.99 r1 = " + format_any(level) +
                                 " V, so the rail starts already awake");
 
   const double tau = rwu * cl;
@@ -97,7 +92,7 @@ ClosedForm closed_form(double rwu, double cl, double r1, double vsleep, double v
 }
 
 double modelled_rail(const ClosedForm& form, double t) {
-  if (!(t >= 0)) throw std::invalid_argument("wakeup: the modelled rail starts at the wake edge, not at " + text(t) + " s");
+  if (!(t >= 0)) throw std::invalid_argument("wakeup: the modelled rail starts at the wake edge, not at " + format_any(t) + " s");
   return form.r1 + (form.vsleep - form.r1) * std::exp(-t / form.tau);
 }
 
@@ -107,12 +102,12 @@ double falling_crossing(const Waveform& wave, double level, double after) { retu
 
 double energy(const Waveform& current, double vdd, double from, double to) {
   check(current);
-  if (!std::isfinite(vdd)) throw std::invalid_argument(current.name + ": Vdd " + text(vdd) + " V is not finite");
+  if (!std::isfinite(vdd)) throw std::invalid_argument(current.name + ": Vdd " + format_any(vdd) + " V is not finite");
   if (!(to > from))
-    throw std::invalid_argument(current.name + ": the energy interval [" + text(from) + ", " + text(to) + "] s is empty or reversed");
+    throw std::invalid_argument(current.name + ": the energy interval [" + format_any(from) + ", " + format_any(to) + "] s is empty or reversed");
   if (from < current.time.front() || to > current.time.back())
-    throw std::invalid_argument(current.name + ": the energy interval [" + text(from) + ", " + text(to) + "] s is outside the samples [" +
-                                text(current.time.front()) + ", " + text(current.time.back()) + "] s");
+    throw std::invalid_argument(current.name + ": the energy interval [" + format_any(from) + ", " + format_any(to) + "] s is outside the samples [" +
+                                format_any(current.time.front()) + ", " + format_any(current.time.back()) + "] s");
 
   // the ends, then every sample strictly between them
   double last_time = from, last_value = value_at(current, from);
@@ -129,7 +124,7 @@ double energy(const Waveform& current, double vdd, double from, double to) {
 
 Peak peak(const Waveform& wave, double from, double to) {
   check(wave);
-  if (!(to >= from)) throw std::invalid_argument(wave.name + ": the peak interval [" + text(from) + ", " + text(to) + "] s is reversed");
+  if (!(to >= from)) throw std::invalid_argument(wave.name + ": the peak interval [" + format_any(from) + ", " + format_any(to) + "] s is reversed");
   bool found = false;
   Peak best;
   for (size_t k = 0; k < wave.time.size(); ++k) {
@@ -137,7 +132,7 @@ Peak peak(const Waveform& wave, double from, double to) {
     if (!found || wave.values[k] > best.value) best = {wave.values[k], wave.time[k]};
     found = true;
   }
-  if (!found) throw std::invalid_argument(wave.name + ": no sample in [" + text(from) + ", " + text(to) + "] s to take the peak of");
+  if (!found) throw std::invalid_argument(wave.name + ": no sample in [" + format_any(from) + ", " + format_any(to) + "] s to take the peak of");
   return best;
 }
 
@@ -148,8 +143,8 @@ double mean_error(const std::vector<ErrorEntry>& entries) {
   double sum = 0;
   for (const auto& entry : entries) {
     if (!(entry.measured > 0) || !std::isfinite(entry.measured))
-      throw std::invalid_argument(entry.label + ": the measured value " + text(entry.measured) + " is not positive");
-    if (!std::isfinite(entry.model)) throw std::invalid_argument(entry.label + ": the model value " + text(entry.model) + " is not finite");
+      throw std::invalid_argument(entry.label + ": the measured value " + format_any(entry.measured) + " is not positive");
+    if (!std::isfinite(entry.model)) throw std::invalid_argument(entry.label + ": the model value " + format_any(entry.model) + " is not finite");
     sum += entry.error();
   }
   return sum / entries.size();

@@ -20,15 +20,6 @@ namespace opgate::cluster {
 
 using nlohmann::json;
 
-namespace {
-
-// ngspice's messages come a line each; a failed point is named on one line
-std::string one_line(std::string text) {
-  for (size_t at = text.find('\n'); at != std::string::npos; at = text.find('\n', at)) text.replace(at, 1, "; ");
-  return text;
-}
-
-}  // namespace
 
 namespace {
 
@@ -58,36 +49,10 @@ json wakeup_bench(const Context& context, const std::filesystem::path& switch_li
     if (std::find(used.begin(), used.end(), instance.cell) == used.end()) used.push_back(instance.cell);
   const auto kit = read_kit_pin_capacitance(kit_liberty(context.kit, context.corner), used, context.catalog, context.kit.cell_prefix);
   const auto load = load_capacitance(netlist, context.catalog, results, kit);
-  std::vector<std::map<std::string, std::uint64_t>> parsed;
-  std::vector<Evaluation> evaluations;
-  std::vector<std::vector<CensusRow>> censuses;
-  for (const auto& text : vectors) {
-    parsed.push_back(parse_vector(text, netlist));
-    evaluations.push_back(evaluate(netlist, context.catalog, parsed.back()));
-    censuses.push_back(census(netlist, evaluations.back(), context.catalog));
-  }
+  const auto vector_runs = vector_cases(context, netlist, vectors);
 
   // the direct r1 of each switch and vector, one deck per device type as the switch bench runs it
-  std::vector<std::vector<switches::Switch>> groups;
-  for (const auto& sw : chosen) {
-    auto group = groups.begin();
-    for (; group != groups.end(); ++group)
-      if (group->front().device == sw.device && group->front().length == sw.length) break;
-    if (group == groups.end())
-      groups.push_back({sw});
-    else
-      group->push_back(sw);
-  }
-  std::vector<SwitchedRun> operating(groups.size() * parsed.size());
-  std::vector<std::string> operating_failures(operating.size());
-  in_parallel(operating.size(), jobs, [&](size_t task) {
-    const size_t v = task % parsed.size();
-    try {
-      operating[task] = run_switched(context, netlist, evaluations[v], parsed[v], groups[task / parsed.size()]);
-    } catch (const ngspice::SimulationError& error) {
-      operating_failures[task] = one_line(error.what());
-    }
-  });
+  const auto operating = operating_points(context, netlist, vector_runs, chosen, jobs);
 
   // the closed form of each switch and vector
   struct Case {
@@ -100,9 +65,9 @@ json wakeup_bench(const Context& context, const std::filesystem::path& switch_li
   };
   std::vector<Case> cases;
   json failed = json::array(), points = json::array();
-  for (size_t task = 0; task < operating.size(); ++task) {
-    const size_t v = task % parsed.size();
-    auto profile = [&](double volts) { return summed_current(censuses[v], results, volts, vdd); };
+  for (size_t task = 0; task < operating.runs.size(); ++task) {
+    const size_t v = task % vector_runs.size();
+    auto profile = [&](double volts) { return summed_current(vector_runs[v].census, results, volts, vdd); };
     // without a direct r1 there is no level to time the wakeup to
     auto without_r1 = [&](const switches::Switch& sw, const std::string& message) {
       const double rlin = switches::find(table, sw).rlin;
@@ -110,18 +75,18 @@ json wakeup_bench(const Context& context, const std::filesystem::path& switch_li
       const auto form = closed_form(rlin, load.ours, model.r1, vsleep, vdd);
       failed.push_back(message);
       points.push_back({{"switch", sw.label()}, {"device", sw.device}, {"width", sw.width}, {"length", sw.length},
-                        {"vector", vector_text(parsed[v])}, {"rlin", rlin}, {"cl", load.ours}, {"model_r1", model.r1},
+                        {"vector", vector_text(vector_runs[v].vector)}, {"rlin", rlin}, {"cl", load.ours}, {"model_r1", model.r1},
                         {"tau", form.tau}, {"model_twu", form.twu}, {"model_ewu", form.ewu}, {"failed", message}});
     };
-    if (!operating_failures[task].empty()) {
-      for (const auto& sw : groups[task / parsed.size()])
-        without_r1(sw, sw.label() + ", " + vector_text(parsed[v]) + ": no direct r1, because the operating point deck failed: " +
-                           operating_failures[task]);
+    if (!operating.failures[task].empty()) {
+      for (const auto& sw : operating.groups[task / vector_runs.size()])
+        without_r1(sw, sw.label() + ", " + vector_text(vector_runs[v].vector) + ": no direct r1, because the operating point deck failed: " +
+                           operating.failures[task]);
       continue;
     }
-    for (const auto& point : operating[task].points) {
+    for (const auto& point : operating.runs[task].points) {
       if (!point.move.held()) {
-        without_r1(point.sw, point.sw.label() + ", " + vector_text(parsed[v]) + ": no direct r1, because its drop moved by " +
+        without_r1(point.sw, point.sw.label() + ", " + vector_text(vector_runs[v].vector) + ": no direct r1, because its drop moved by " +
                                  std::to_string(100 * point.move.move) + "% between the two tolerances");
         continue;
       }
@@ -142,7 +107,8 @@ json wakeup_bench(const Context& context, const std::filesystem::path& switch_li
   in_parallel(cases.size(), jobs, [&](size_t k) {
     const auto& entry = cases[k];
     try {
-      runs[k] = run_wakeup(context, netlist, evaluations[entry.vector], parsed[entry.vector], entry.sw, entry.direct_r1, entry.form);
+      runs[k] = run_wakeup(context, netlist, vector_runs[entry.vector].evaluation, vector_runs[entry.vector].vector, entry.sw, entry.direct_r1,
+                           entry.form);
     } catch (const ngspice::SimulationError& error) {
       failures[k] = one_line(error.what());
     }
@@ -152,12 +118,12 @@ json wakeup_bench(const Context& context, const std::filesystem::path& switch_li
   std::vector<R1Point> r1;
   for (size_t k = 0; k < cases.size(); ++k) {
     const auto& entry = cases[k];
-    const std::string label = entry.sw.label() + ", " + vector_text(parsed[entry.vector]);
+    const std::string label = entry.sw.label() + ", " + vector_text(vector_runs[entry.vector].vector);
     json row{{"switch", entry.sw.label()},
              {"device", entry.sw.device},
              {"width", entry.sw.width},
              {"length", entry.sw.length},
-             {"vector", vector_text(parsed[entry.vector])},
+             {"vector", vector_text(vector_runs[entry.vector].vector)},
              {"rlin", entry.rlin},
              {"cl", load.ours},
              {"model_r1", entry.model.r1},

@@ -6,6 +6,7 @@
 #include <nlohmann/json.hpp>
 
 #include "catalog.h"
+#include "context.h"
 #include "cluster/netlist.h"
 
 namespace opgate::test {
@@ -16,6 +17,12 @@ inline const std::string kit_prefix = "sky130_fd_sc_hd__";
 inline const Catalog& catalog() {
   static const Catalog catalog = read_catalog(std::filesystem::path(OPGATE_SOURCE_DIR) / "cells" / "catalog.toml");
   return catalog;
+}
+
+// The tt corner of the project, its kit and catalog checked
+inline const Context& tt_context() {
+  static const Context context = make_context(OPGATE_SOURCE_DIR, "sky130hd", "tt");
+  return context;
 }
 
 // The committed mapping of mult8 (tests/cases/cluster/README.md)

@@ -46,26 +46,6 @@ inline std::string read_text(const std::string& path) {
   return text.str();
 }
 
-// Batch ngspice on a deck of tests/cases/second_simulation, with @PDK_ROOT@ and each
-// @NAME@ of fields filled in; what it prints.
-inline std::string batch_output(const std::string& deck_name, const std::map<std::string, std::string>& fields = {}) {
-  const char* root = std::getenv("PDK_ROOT");
-  const std::string folder = std::string(OPGATE_TEST_CASES) + "/second_simulation";
-  std::string deck = std::regex_replace(read_text(folder + "/" + deck_name), std::regex("@PDK_ROOT@"), root ? root : "/opt/pdk");
-  for (const auto& [name, value] : fields) deck = std::regex_replace(deck, std::regex("@" + name + "@"), value);
-  const std::string rendered = ::testing::TempDir() + deck_name;
-  std::ofstream(rendered) << deck;
-
-  const std::string command = "cd " + folder + " && ngspice -b " + rendered + " 2>&1";
-  FILE* pipe = popen(command.c_str(), "r");
-  if (!pipe) throw std::runtime_error("cannot start ngspice");
-  std::string output;
-  char buffer[4096];
-  while (fgets(buffer, sizeof buffer, pipe)) output += buffer;
-  if (pclose(pipe) != 0 || output.find("rror") != std::string::npos) throw std::runtime_error("batch ngspice failed:\n" + output);
-  return output;
-}
-
 // Batch ngspice on a deck's whole text, run in tests/cases/second_simulation for its .spiceinit
 inline std::string batch_text_output(const std::string& deck, const std::string& name) {
   const std::string rendered = ::testing::TempDir() + name;
@@ -78,6 +58,16 @@ inline std::string batch_text_output(const std::string& deck, const std::string&
   while (fgets(buffer, sizeof buffer, pipe)) output += buffer;
   if (pclose(pipe) != 0 || output.find("rror") != std::string::npos) throw std::runtime_error("batch ngspice failed:\n" + output);
   return output;
+}
+
+// Batch ngspice on a deck of tests/cases/second_simulation, with @PDK_ROOT@ and each
+// @NAME@ of fields filled in; what it prints.
+inline std::string batch_output(const std::string& deck_name, const std::map<std::string, std::string>& fields = {}) {
+  const char* root = std::getenv("PDK_ROOT");
+  const std::string folder = std::string(OPGATE_TEST_CASES) + "/second_simulation";
+  std::string deck = std::regex_replace(read_text(folder + "/" + deck_name), std::regex("@PDK_ROOT@"), root ? root : "/opt/pdk");
+  for (const auto& [name, value] : fields) deck = std::regex_replace(deck, std::regex("@" + name + "@"), value);
+  return batch_text_output(deck, deck_name);
 }
 
 // A value that batch ngspice printed as "name = value"

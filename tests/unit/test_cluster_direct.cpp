@@ -19,10 +19,7 @@ using namespace opgate::cluster;
 
 namespace {
 
-const Context& tt() {
-  static const auto context = make_context(OPGATE_SOURCE_DIR, "sky130hd", "tt");
-  return context;
-}
+const Context& tt() { return test::tt_context(); }
 
 // Two chained fa_1: x0 adds a[0], b[0] and 0, x1 adds a[1], 1 and x0's carry, with its SUM left open
 Netlist pair() {

@@ -19,10 +19,7 @@ using namespace opgate::cluster;
 
 namespace {
 
-const Context& tt() {
-  static const auto context = make_context(OPGATE_SOURCE_DIR, "sky130hd", "tt");
-  return context;
-}
+const Context& tt() { return test::tt_context(); }
 
 const switches::Switch pfet_w4{"sky130_fd_pr__pfet_01v8", 0.15, 4};
 
