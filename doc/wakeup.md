@@ -51,4 +51,22 @@ r1 is the modelled root of [switches.md](switches.md), and CL is the sum of our 
 
 The means are 19.1% for Twu (paper 21.1%) and 18.0% for Ewu (paper 17.1%), so the Ewu row is missed. The model's Twu is short because the switch starts in saturation, where its resistance is well above Rlin. The model's Ewu is high because the transient drew less charge from `vdd` by t99 (2.07 pC and 1.75 pC) than CL times 0.99 r1 (2.23 pC). We have not split that charge further. Input pins whose cell ramps with them see little gate bias, which would make the charge over swing of a pin a poor measure of what the rail delivers, but this has not been measured.
 
-RELEASE
+## Results of the release scope
+
+`make release-check` at 6102ab5 ran the 16 switches with the three fixed vectors (report `reports/wakeup_tt.md`). The 8 points of pfet_01v8_hvt and pfet_g5v0d10v5 at a = b = 0x00 have no direct r1, because their operating point decks failed ([switches.md](switches.md)), so they have no transient either. Over the other 40:
+
+| figure | mean | worst | paper's average | misses |
+|---|---|---|---|---|
+| Twu | 17.1% | 47.6% (pfet_01v8 W = 12 um, a = 0xA5, b = 0x3C) | 21.1% | 10, all at W = 12 um or W = 4 um |
+| Ewu | 20.5% | 31.8% (pfet_01v8 W = 0.5 um, a = b = 0x00) | 17.1% | 27 |
+
+Every modelled Twu is shorter than the transient's and every modelled Ewu is larger. The Twu error grows with the width. We take it to be the switch's saturation phase at the start of wakeup, which Rwu = Rlin leaves out and which weighs more when the whole wakeup is short, but we have not measured the phases apart. The misses stand in `signoff/pending` under `weak:wakeup:`, one row each with its error.
+
+| switch | peak inrush (the same within 1% for every vector) |
+|---|---|
+| pfet_01v8 W = 0.5 / 1.5 / 4 / 12 um | 0.119 / 0.367 / 0.998 / 3.02 mA |
+| pfet_01v8_hvt | 0.093 / 0.302 / 0.828 / 2.41 mA |
+| pfet_01v8_lvt | 0.140 / 0.449 / 1.23 / 3.69 mA |
+| pfet_g5v0d10v5 | 0.056 / 0.160 / 0.398 / 1.27 mA |
+
+Each peak falls at 1.02 ns, the end of SLEEP's edge. A transient took 36 to 80 s with its load (47 s on average), on one worker each.
