@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture found ten faults (F1 to F10), a second reading of the plan (issue 6) added more cases, and a trial of the first landing as a new user, with bad input and interruption (issue 8), added six more (R8.1 to R8.6). A second such trial on a clean clone (issue 16, part 3) added R16.1 to R16.7. V1 to V5 come from the review of the netlist-views change. W1 to W5 come from the review of the CI-scope and Release 2 change. Each is listed with its fix and with the test or run that covers it. Where the part is not built yet, the entry names the part that will cover it.
+The design review of the architecture found ten faults (F1 to F10), a second reading of the plan (issue 6) added more cases, and a trial of the first landing as a new user, with bad input and interruption (issue 8), added six more (R8.1 to R8.6). A second such trial on a clean clone (issue 16, part 3) added R16.1 to R16.7. V1 to V5 come from the review of the netlist-views change. W1 to W5 come from the review of the CI-scope and Release 2 change. S1 to S3 are changes to the plan that the switch and wakeup step made, each after a probe. Each is listed with its fix and with the test or run that covers it. Where the part is not built yet, the entry names the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The design review of the architecture found ten faults (F1 to F10), a second rea
      - Vdd - r1 is microvolts, so the r1 bound cannot see a factor-2 error
      - high
      - The drop is reported against the operating point, the baseline holds the drop, and a test compares it with Rlin I(Vdd).
-     - Not built yet: the cluster and the baseline.
+     - Built for the drop: ``opgate bench switches`` reports the drop against the cluster's operating point (stretch row r1_drop; 10.4% in the CI scope, 13.5% worst in the release run at faab4f6, see doc/switches.md), and ``SwitchedR1.DropAgainstHandRlinTimesLeakage`` compares the modelled drop with Rlin times the census-weighted state currents at Vdd within 1%. The baseline and the switch-length fault are not built (``unbuilt:regress``, ``unbuilt:faults:switch_length``).
    * - F5
      - A baseline drift after a model change has no cause to name
      - high
@@ -41,7 +41,7 @@ The design review of the architecture found ten faults (F1 to F10), a second rea
      - Primary inputs driven from sources outside the switch hide part of CL
      - medium
      - Static inputs are tied to the virtual rail or ground in the cluster runs.
-     - The direct leakage deck ties every constant and primary input bit to the rail or ground (``tests/unit/test_cluster_direct.cpp`` checks the ties in a two-instance deck), and CL counts tied pins. Built and run: ``make cluster`` on 2026-12-21 ran mult8 with the ties for the three fixed vectors (doc/cluster.md, ``reports/cluster_tt.md``). The wakeup transients are not built.
+     - The direct leakage deck ties every constant and primary input bit to the rail or ground (``tests/unit/test_cluster_direct.cpp`` checks the ties in a two-instance deck), and CL counts tied pins. Built and run: ``make cluster`` on 2026-12-21 ran mult8 with the ties for the three fixed vectors (doc/cluster.md, ``reports/cluster_tt.md``). The r1 and wakeup decks use the same ties (``decks/cluster_r1.sp``, ``decks/wakeup.sp``), and ``opgate bench wakeup`` ran them for the three fixed vectors in the release run at 6102ab5 (doc/wakeup.md), where every modelled Ewu came out above the transient's, a = b = 0xFF included.
    * - F7
      - Degraded nets multiply leakage far past the cluster bound
      - medium
@@ -182,3 +182,18 @@ The design review of the architecture found ten faults (F1 to F10), a second rea
      - medium
      - mult8 is mapped once on the tt library, and every corner, view and variant runs that netlist.
      - Not built yet: other corners and the manifest come with the regression (``unbuilt:regress``, ``unbuilt:corners:*``).
+   * - S1
+     - A cold operating point of the cluster behind the switch does not converge at the planned reltol 1e-9
+     - high
+     - The r1 op runs at reltol 1e-4 and vntol 1e-12, then at 1e-5 and 1e-13, and the drop must move by less than 1% between them. Dynamic gmin stepping failed at reltol 1e-9 even on the ideal rail, and at 1e-6 behind the switch.
+     - The probes of doc/switches.md; ``R1.ToleranceRuleAtOnePercent``; the release run at faab4f6, where the drop moved by 0.92% at most. Open as ``weak:switches:tolerance``.
+   * - S2
+     - Gmin stepping pulls a rail held only by the switch down to where the cells do not converge
+     - high
+     - A B-source clamp holds the rail up below Vdd - 10 mV while gmin stepping runs, with a quadratic knee so that its slope has no step, and an answer at or below the knee is refused. A sharp knee failed at a = b = 0x00.
+     - ``SwitchedR1.DeckHoldsTheSwitchAndItsSteps``; ``SecondSimulation.SwitchedDropAgainstBatch``. The decks of pfet_01v8_hvt and pfet_g5v0d10v5 at a = b = 0x00 still fail (``weak:switches:release_a00``), and the clamp stands as ``weak:switches:clamp``.
+   * - S3
+     - signoff accepts ``no_liberty`` only beside a binding [[spec]] row, and both locked rows of the wakeup part are stretch rows
+     - medium
+     - ``signoff/wakeup.toml`` adds the binding row wakeup_r1: the r1 that the closed form uses, against the operating point that the transients settle to, held to the specification's 2% for r1.
+     - ``signoff run signoff/wakeup.toml`` in CI; the release run at 6102ab5 gave no value, because 8 points failed.
