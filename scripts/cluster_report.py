@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 import report_input
-from report_input import fail, library_set, need, need_list, need_numbers, netlists_of, read, view_argument
+from report_input import fail, library_set, need, need_list, need_numbers, netlists_of, read, view_argument, write_report
 
 report_input.program = "cluster_report"
 report_input.command = "make cluster"
@@ -167,10 +167,7 @@ def main():
               "The plot is drawn by scripts/plot_cluster.py, one panel per vector. The shaded band lies below the "
               "domain floor.", ""]
 
-    out = root / "reports" / f"cluster_{name_set}.md"
-    out.parent.mkdir(exist_ok=True)
-    out.write_text("\n".join(lines))
-    print(f"cluster_report: wrote {out.relative_to(root)}")
+    write_report(root, f"cluster_{name_set}.md", lines)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 import report_input
-from report_input import fail, library_set, need, netlists_of, read, view_argument
+from report_input import fail, library_set, need, netlists_of, read, view_argument, write_report
 
 report_input.program = "kit_report"
 report_input.command = "make lib"
@@ -136,10 +136,7 @@ def main():
     lines += ["## Failures of the split", ""]
     lines += [f"- {failure}" for failure in failures] or ["None: every state's parts add up to its rail current within 5%."]
     lines.append("")
-    out = root / "reports" / f"kit_leakage_{name_set}.md"
-    out.parent.mkdir(exist_ok=True)
-    out.write_text("\n".join(lines))
-    print(f"kit_report: wrote {out.relative_to(root)}")
+    write_report(root, f"kit_leakage_{name_set}.md", lines)
     if failures:
         sys.exit(f"kit_report: {len(failures)} states whose mechanism parts miss their rail current")
 

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 import report_input
-from report_input import fail, library_set, need, netlists_of, read, view_argument
+from report_input import fail, library_set, need, netlists_of, read, view_argument, write_report
 
 report_input.program = "leakage_report"
 report_input.command = "make lib"
@@ -61,10 +61,7 @@ def main():
         lines += ["## Library", "", f"Median |error| against the kit over the {len(errors)} states of the written library: "
                   f"{statistics.median(errors):.1f}%.", ""]
     lines += ["Cells left out: " + (", ".join(f"{item['cell']} ({item['reason']})" for item in left) or "none") + ".", ""]
-    out = root / "reports" / f"leakage_{name_set}.md"
-    out.parent.mkdir(exist_ok=True)
-    out.write_text("\n".join(lines))
-    print(f"leakage_report: wrote {out.relative_to(root)}")
+    write_report(root, f"leakage_{name_set}.md", lines)
 
 
 if __name__ == "__main__":

@@ -124,3 +124,12 @@ def library_set(corner, view):
 
 def netlists_of(view):
     return "the kit's SPICE netlists" if view == "plain" else "our own C-only extraction of the kit's layout"
+
+
+def write_report(root, name, lines):
+    """reports/NAME from the lines, and a line on stdout that names it"""
+    out = root / "reports" / name
+    out.parent.mkdir(exist_ok=True)
+    out.write_text("\n".join(lines))
+    print(f"{program}: wrote {out.relative_to(root)}")
+    return out

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 import report_input
-from report_input import fail, library_set, need, need_list, need_numbers, read, view_argument
+from report_input import fail, library_set, need, need_list, need_numbers, read, view_argument, write_report
 
 report_input.program = "switches_report"
 
@@ -292,10 +292,7 @@ def main():
                  f"{sum(deck['run_seconds'] for deck in decks):.1f} | | {sum(len(deck['gmin_stepped']) for deck in decks)} |")
     lines.append("")
 
-    out = root / "reports" / f"switches_{name_set}.md"
-    out.parent.mkdir(exist_ok=True)
-    out.write_text("\n".join(lines))
-    print(f"switches_report: wrote {out.relative_to(root)}")
+    write_report(root, f"switches_{name_set}.md", lines)
 
 
 if __name__ == "__main__":

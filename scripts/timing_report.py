@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 import report_input
-from report_input import fail, library_set, need, need_list, netlists_of, read, view_argument
+from report_input import fail, library_set, need, need_list, netlists_of, read, view_argument, write_report
 
 report_input.program = "timing_report"
 report_input.command = "make lib"
@@ -211,10 +211,7 @@ def main():
     lines += [f"| all | {totals[0]} | {totals[1]} | {totals[2]} | {totals[3]} | {totals[4]:.1f} | {totals[5]} | {totals[6]} | "
               f"{totals[7]:.1f} | {totals[8]:.1f} |", ""]
 
-    out = root / "reports" / f"kit_timing_{name_set}.md"
-    out.parent.mkdir(exist_ok=True)
-    out.write_text("\n".join(lines))
-    print(f"timing_report: wrote {out.relative_to(root)}")
+    write_report(root, f"kit_timing_{name_set}.md", lines)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 import report_input
-from report_input import fail, library_set, need, read
+from report_input import fail, library_set, need, read, write_report
 
 report_input.program = "views_report"
 report_input.command = "make lib VIEW=plain and make lib VIEW=extracted"
@@ -166,10 +166,7 @@ def main():
               f"![Delay error against load, one arc in both views](views_{corner}.png)", "",
               "The plot is drawn by scripts/plot_views.py.", ""]
 
-    out = root / "reports" / f"views_{corner}.md"
-    out.parent.mkdir(exist_ok=True)
-    out.write_text("\n".join(lines))
-    print(f"views_report: wrote {out.relative_to(root)}")
+    write_report(root, f"views_{corner}.md", lines)
 
 
 if __name__ == "__main__":

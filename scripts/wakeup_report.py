@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 import report_input
-from report_input import fail, library_set, need, need_list, need_numbers, read, view_argument
+from report_input import fail, library_set, need, need_list, need_numbers, read, view_argument, write_report
 
 report_input.program = "wakeup_report"
 
@@ -293,10 +293,7 @@ def main():
         lines.append(f"{len(data['failed'])} of {len(points)} points failed and are listed above.")
     lines.append("")
 
-    out = root / "reports" / f"wakeup_{name_set}.md"
-    out.parent.mkdir(exist_ok=True)
-    out.write_text("\n".join(lines))
-    print(f"wakeup_report: wrote {out.relative_to(root)}")
+    write_report(root, f"wakeup_{name_set}.md", lines)
 
 
 if __name__ == "__main__":

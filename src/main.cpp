@@ -208,65 +208,57 @@ int main(int argc, char** argv) {
       return 0;
     }
 
-    if (*bench && bench_name == "wakeup") {
-      if (!header_file.empty()) throw std::runtime_error("bench wakeup takes no --header; its decks load the product's model section");
-      if (bench_volts->count()) throw std::runtime_error("bench wakeup takes no --volts; the rail is simulated, not swept");
-      if (bench_netlist->count() != bench_top->count()) throw std::runtime_error("bench wakeup takes --netlist and --top together");
+
+    if (*bench && (bench_name == "switches" || bench_name == "wakeup")) {
+      const std::string said = "bench " + bench_name;
+      if (!header_file.empty()) throw std::runtime_error(said + " takes no --header; its decks load the product's model section");
+      if (bench_volts->count()) throw std::runtime_error(said + " takes no --volts; the rail is solved and simulated, not swept");
+      if (bench_netlist->count() != bench_top->count()) throw std::runtime_error(said + " takes --netlist and --top together");
       const bool own = bench_netlist->count() > 0;
-      if (own && vectors.empty()) throw std::runtime_error("bench wakeup --netlist " + netlist_file + " needs at least one --vector");
+      if (own && vectors.empty()) throw std::runtime_error(said + " --netlist " + netlist_file + " needs at least one --vector");
       const fs::path netlist = own ? fs::path(netlist_file) : context.root / "build" / "mult8" / "mult8.json";
       if (!own) top = "mult8";
       if (vectors.empty()) vectors = opgate::cluster::switch_vectors(scope);
 
-      auto result = opgate::cluster::wakeup_bench(context, context.root / "designs" / "switches.toml", netlist, top, scope, vectors, bench_jobs);
-      opgate::write_results(context.cluster_folder() / (top + "_wakeup.json"), result);
+      const fs::path switch_list = context.root / "designs" / "switches.toml";
+      const auto result = bench_name == "switches"
+                              ? opgate::cluster::switch_bench(context, switch_list, netlist, top, scope, vectors, bench_jobs)
+                              : opgate::cluster::wakeup_bench(context, switch_list, netlist, top, scope, vectors, bench_jobs);
+      opgate::write_results(context.cluster_folder() / (top + "_" + bench_name + ".json"), result);
       for (const auto& failure : result["failed"]) opgate::ngspice::progress("failed point: " + failure.get<std::string>());
-      if (!result["failed"].empty()) throw std::runtime_error("bench wakeup: " + std::to_string(result["failed"].size()) + " failed points, listed above");
-      for (const auto& row : result["points"]) {
-        char said[240];
-        std::snprintf(said, sizeof said, "%s, %s: Twu model %.4g ns, transient %.4g ns; Ewu model %.4g pJ, transient %.4g pJ; inrush %.4g mA",
-                      row["switch"].get<std::string>().c_str(), row["vector"].get<std::string>().c_str(), 1e9 * row["model_twu"].get<double>(),
-                      1e9 * row["twu"].get<double>(), 1e12 * row["model_ewu"].get<double>(), 1e12 * row["ewu"].get<double>(),
-                      1e3 * row["inrush_peak"].get<double>());
-        opgate::ngspice::progress(said);
-      }
-      for (const char* figure : {"twu", "ewu"})
-        for (const auto& entry : result[figure]["entries"])
-          if (entry["miss"].get<bool>())
-            opgate::ngspice::progress(std::string("miss: ") + figure + " of " + entry["label"].get<std::string>() + " is " +
-                                      std::to_string(entry["error_pct"].get<double>()) + "% off, past the paper's average");
-      std::cerr << "opgate: cluster.r1_error_pct of the transients' r1 worst at " << result["worst_r1"]["label"].get<std::string>() << "\n";
-      std::printf("r1_error_pct = %.6g\n", result["worst_r1"]["error_pct"].get<double>());
-      std::printf("twu_mean_error_pct = %.6g\n", result["twu"]["mean_error_pct"].get<double>());
-      std::printf("ewu_mean_error_pct = %.6g\n", result["ewu"]["mean_error_pct"].get<double>());
-      return 0;
-    }
+      if (!result["failed"].empty()) throw std::runtime_error(said + ": " + std::to_string(result["failed"].size()) + " failed points, listed above");
 
-    if (*bench && bench_name == "switches") {
-      if (!header_file.empty()) throw std::runtime_error("bench switches takes no --header; its decks load the product's model section");
-      if (bench_volts->count()) throw std::runtime_error("bench switches takes no --volts; r1 is solved, not swept");
-      if (bench_netlist->count() != bench_top->count()) throw std::runtime_error("bench switches takes --netlist and --top together");
-      const bool own = bench_netlist->count() > 0;
-      if (own && vectors.empty()) throw std::runtime_error("bench switches --netlist " + netlist_file + " needs at least one --vector");
-      const fs::path netlist = own ? fs::path(netlist_file) : context.root / "build" / "mult8" / "mult8.json";
-      if (!own) top = "mult8";
-      if (vectors.empty()) vectors = opgate::cluster::switch_vectors(scope);
-
-      auto result = opgate::cluster::switch_bench(context, context.root / "designs" / "switches.toml", netlist, top, scope, vectors, bench_jobs);
-      opgate::write_results(context.cluster_folder() / (top + "_switches.json"), result);
-      for (const auto& failure : result["failed"]) opgate::ngspice::progress("failed point: " + failure.get<std::string>());
-      if (!result["failed"].empty()) throw std::runtime_error("bench switches: " + std::to_string(result["failed"].size()) + " failed points, listed above");
-      for (const auto& row : result["points"]) {
-        char said[240];
-        std::snprintf(said, sizeof said, "%s, %s: r1 model %.9f V, direct %.9f V; drop model %.5g uV, direct %.5g uV",
-                      row["switch"].get<std::string>().c_str(), row["vector"].get<std::string>().c_str(), row["model_r1"].get<double>(),
-                      row["direct_r1"].get<double>(), 1e6 * row["model_drop"].get<double>(), 1e6 * row["direct_drop"].get<double>());
-        opgate::ngspice::progress(said);
+      if (bench_name == "switches") {
+        for (const auto& row : result["points"]) {
+          char line[240];
+          std::snprintf(line, sizeof line, "%s, %s: r1 model %.9f V, direct %.9f V; drop model %.5g uV, direct %.5g uV",
+                        row["switch"].get<std::string>().c_str(), row["vector"].get<std::string>().c_str(), row["model_r1"].get<double>(),
+                        row["direct_r1"].get<double>(), 1e6 * row["model_drop"].get<double>(), 1e6 * row["direct_drop"].get<double>());
+          opgate::ngspice::progress(line);
+        }
+        std::cerr << "opgate: cluster.r1_error_pct worst at " << result["worst_r1"]["label"].get<std::string>() << "\n";
+        std::cerr << "opgate: cluster.drop_error_pct worst at " << result["worst_drop"]["label"].get<std::string>() << "\n";
+        std::printf("r1_error_pct = %.6g\n", result["worst_r1"]["error_pct"].get<double>());
+        std::printf("drop_error_pct = %.6g\n", result["worst_drop"]["error_pct"].get<double>());
+      } else {
+        for (const auto& row : result["points"]) {
+          char line[240];
+          std::snprintf(line, sizeof line, "%s, %s: Twu model %.4g ns, transient %.4g ns; Ewu model %.4g pJ, transient %.4g pJ; inrush %.4g mA",
+                        row["switch"].get<std::string>().c_str(), row["vector"].get<std::string>().c_str(), 1e9 * row["model_twu"].get<double>(),
+                        1e9 * row["twu"].get<double>(), 1e12 * row["model_ewu"].get<double>(), 1e12 * row["ewu"].get<double>(),
+                        1e3 * row["inrush_peak"].get<double>());
+          opgate::ngspice::progress(line);
+        }
+        for (const char* figure : {"twu", "ewu"})
+          for (const auto& entry : result[figure]["entries"])
+            if (entry["miss"].get<bool>())
+              opgate::ngspice::progress(std::string("miss: ") + figure + " of " + entry["label"].get<std::string>() + " is " +
+                                        std::to_string(entry["error_pct"].get<double>()) + "% off, past the paper's average");
+        std::cerr << "opgate: cluster.r1_error_pct of the transients' r1 worst at " << result["worst_r1"]["label"].get<std::string>() << "\n";
+        std::printf("r1_error_pct = %.6g\n", result["worst_r1"]["error_pct"].get<double>());
+        std::printf("twu_mean_error_pct = %.6g\n", result["twu"]["mean_error_pct"].get<double>());
+        std::printf("ewu_mean_error_pct = %.6g\n", result["ewu"]["mean_error_pct"].get<double>());
       }
-      std::cerr << "opgate: cluster.r1_error_pct worst at " << result["worst_r1"]["label"].get<std::string>() << "\n";
-      std::cerr << "opgate: cluster.drop_error_pct worst at " << result["worst_drop"]["label"].get<std::string>() << "\n";
-      std::printf("r1_error_pct = %.6g\n", result["worst_r1"]["error_pct"].get<double>());
-      std::printf("drop_error_pct = %.6g\n", result["worst_drop"]["error_pct"].get<double>());
       return 0;
     }
 

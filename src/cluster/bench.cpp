@@ -66,11 +66,7 @@ json cluster_leakage(const Context& context, const std::filesystem::path& netlis
   const double tolerance = level_tolerance(context.corner.temp);
 
   // load capacitance, ours and the kit's
-  std::vector<std::string> used;
-  for (const auto& instance : netlist.instances)
-    if (std::find(used.begin(), used.end(), instance.cell) == used.end()) used.push_back(instance.cell);
-  const auto kit = read_kit_pin_capacitance(kit_liberty(context.kit, context.corner), used, context.catalog, context.kit.cell_prefix);
-  const auto load = load_capacitance(netlist, context.catalog, results, kit);
+  const auto load = cluster_load(context, netlist, results);
   json pins = json::array();
   for (const auto& pin : load.pins)
     pins.push_back({{"cell", pin.cell}, {"pin", pin.pin}, {"instances", pin.instances}, {"ours", pin.ours}, {"kit", pin.kit}});

@@ -1,5 +1,7 @@
 #include "cluster/census.h"
 
+#include <algorithm>
+
 #include <cmath>
 #include <optional>
 #include <stdexcept>
@@ -156,6 +158,14 @@ LoadCapacitance load_capacitance(const Netlist& netlist, const Catalog& catalog,
     }
   }
   return load;
+}
+
+LoadCapacitance cluster_load(const Context& context, const Netlist& netlist, const std::map<std::string, json>& results) {
+  std::vector<std::string> used;
+  for (const auto& instance : netlist.instances)
+    if (std::find(used.begin(), used.end(), instance.cell) == used.end()) used.push_back(instance.cell);
+  const auto kit = read_kit_pin_capacitance(kit_liberty(context.kit, context.corner), used, context.catalog, context.kit.cell_prefix);
+  return load_capacitance(netlist, context.catalog, results, kit);
 }
 
 }  // namespace opgate::cluster

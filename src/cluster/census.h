@@ -9,6 +9,7 @@
 
 #include "catalog.h"
 #include "cluster/netlist.h"
+#include "context.h"
 
 namespace opgate::cluster {
 
@@ -60,5 +61,9 @@ std::map<std::string, std::map<std::string, double>> read_kit_pin_capacitance(co
 LoadCapacitance load_capacitance(const Netlist& netlist, const Catalog& catalog,
                                  const std::map<std::string, nlohmann::json>& results,
                                  const std::map<std::string, std::map<std::string, double>>& kit);
+
+// The load capacitance of the netlist with the kit's pin capacitance beside ours, read from the
+// kit Liberty of the context's corner for the cells that the netlist uses
+LoadCapacitance cluster_load(const Context& context, const Netlist& netlist, const std::map<std::string, nlohmann::json>& results);
 
 }  // namespace opgate::cluster

@@ -38,11 +38,7 @@ void print_summary(const Context& context, const std::filesystem::path& netlist_
   std::vector<std::map<std::string, std::uint64_t>> parsed;
   for (const auto& text : vectors) parsed.push_back(parse_vector(text, netlist));
   const auto results = read_cell_results(context.results_folder(), netlist);
-  std::set<std::string> used;
-  for (const auto& instance : netlist.instances) used.insert(instance.cell);
-  const auto kit = read_kit_pin_capacitance(kit_liberty(context.kit, context.corner), {used.begin(), used.end()},
-                                            context.catalog, context.kit.cell_prefix);
-  const LoadCapacitance load = load_capacitance(netlist, context.catalog, results, kit);
+  const LoadCapacitance load = cluster_load(context, netlist, results);
   const double vdd = context.corner.vdd;
 
   out << "cluster " << top << " at " << context.corner.name << ", " << context.view << " view: " << netlist.instances.size() << " instances from "

@@ -18,6 +18,18 @@ namespace opgate::cluster {
 using nlohmann::json;
 
 
+json bench_header(const Context& context, const std::filesystem::path& netlist_file, const std::string& top, const std::string& scope) {
+  return {{"top", top},
+          {"netlist", netlist_file.string()},
+          {"corner", context.corner.name},
+          {"view", context.view},
+          {"scope", scope},
+          {"vdd", context.corner.vdd},
+          {"temp", context.corner.temp},
+          {"vsleep", 0.0},
+          {"options", context.options}};
+}
+
 std::vector<std::string> switch_vectors(const std::string& scope) {
   if (scope == "ci") return {"a=0xA5,b=0x3C"};
   if (scope == "release") return fixed_vectors;
@@ -110,20 +122,12 @@ json switch_bench(const Context& context, const std::filesystem::path& switch_li
     }
   }
 
-  json out{{"top", top},
-           {"netlist", netlist_file.string()},
-           {"corner", context.corner.name},
-           {"view", context.view},
-           {"scope", scope},
-           {"vdd", vdd},
-           {"temp", context.corner.temp},
-           {"vsleep", 0.0},
-           {"options", context.options},
-           {"tolerances", {{"looser", r1_tolerance(context.options).looser}, {"tighter", r1_tolerance(context.options).tighter}}},
+  json out = bench_header(context, netlist_file, top, scope);
+  out.update({{"tolerances", {{"looser", r1_tolerance(context.options).looser}, {"tighter", r1_tolerance(context.options).tighter}}},
            {"tolerance_move_limit_pct", 100 * tolerance_move_limit},
            {"points", points},
            {"decks", decks},
-           {"failed", failed}};
+           {"failed", failed}});
   if (!compared.empty()) {
     const auto r1 = worst_of(compared, &R1Point::r1_error);
     const auto drop = worst_of(compared, &R1Point::drop_error);

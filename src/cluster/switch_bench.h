@@ -10,6 +10,11 @@
 
 namespace opgate::cluster {
 
+// The fields that open the switch and wakeup results: what ran, on which netlist, corner, view
+// and scope, and with which options
+nlohmann::json bench_header(const Context& context, const std::filesystem::path& netlist_file, const std::string& top,
+                            const std::string& scope);
+
 // The vectors of the switch and wakeup runs: the CI sample or the three fixed vectors
 std::vector<std::string> switch_vectors(const std::string& scope);
 

@@ -8,6 +8,7 @@
 #include "cluster/census.h"
 #include "cluster/direct.h"
 #include "cluster/r1.h"
+#include "cluster/switch_bench.h"
 #include "cluster/switched.h"
 #include "cluster/wake_run.h"
 #include "cluster/wakeup.h"
@@ -39,16 +40,13 @@ json wakeup_bench(const Context& context, const std::filesystem::path& switch_li
   const auto list = switches::read_switches(switch_list);
   const auto chosen = switches::in_scope(list, scope);
   switches::check_bins(context, list.all);
-  const auto table = switches::characterise(context, chosen, jobs);
+  // the whole list, as the switch bench runs it, so that its decks come from the cache
+  const auto table = switches::characterise(context, list.all, jobs);
 
   // netlist, census, profile and CL
   const Netlist netlist = read_mapped(netlist_file, top, context.catalog, context.kit.cell_prefix);
   const auto results = read_cell_results(context.results_folder(), netlist);
-  std::vector<std::string> used;
-  for (const auto& instance : netlist.instances)
-    if (std::find(used.begin(), used.end(), instance.cell) == used.end()) used.push_back(instance.cell);
-  const auto kit = read_kit_pin_capacitance(kit_liberty(context.kit, context.corner), used, context.catalog, context.kit.cell_prefix);
-  const auto load = load_capacitance(netlist, context.catalog, results, kit);
+  const auto load = cluster_load(context, netlist, results);
   const auto vector_runs = vector_cases(context, netlist, vectors);
 
   // the direct r1 of each switch and vector, one deck per device type as the switch bench runs it
@@ -160,22 +158,14 @@ json wakeup_bench(const Context& context, const std::filesystem::path& switch_li
     points.push_back(row);
   }
 
-  json out{{"top", top},
-           {"netlist", netlist_file.string()},
-           {"corner", context.corner.name},
-           {"view", context.view},
-           {"scope", scope},
-           {"vdd", vdd},
-           {"temp", context.corner.temp},
-           {"vsleep", vsleep},
-           {"options", context.options},
-           {"cl", {{"ours", load.ours}, {"kit", load.kit}}},
+  json out = bench_header(context, netlist_file, top, scope);
+  out.update({{"cl", {{"ours", load.ours}, {"kit", load.kit}}},
            {"sleep_edge", {{"start", sleep_edge_start}, {"fall", sleep_edge}}},
            {"steps_per_tau", steps_per_tau},
            {"paper_twu_error_pct", paper_twu_error_pct},
            {"paper_ewu_error_pct", paper_ewu_error_pct},
            {"points", points},
-           {"failed", failed}};
+           {"failed", failed}});
   if (!twu.empty()) {
     json twu_rows = json::array(), ewu_rows = json::array();
     for (const auto& entry : twu) twu_rows.push_back(entry_json(entry, paper_twu_error_pct));

@@ -229,7 +229,7 @@ dir=$(scratch missing_bench)
 rm "$dir/$input"
 broken missing_bench "mult8_switches.json is missing; run build/cmake/opgate bench switches --corner tt first"
 
-# garbled: a value edited by hand, checksum left as it was
+# garbled: a value changed in place, checksum left as it was
 dir=$(scratch garbled)
 sed -i '0,/"model_drop": /s/"model_drop": [0-9.e-]*/"model_drop": 1.5e-06/' "$dir/$input"
 broken garbled "refused results .*mult8_switches.json: it fails its checksum"

@@ -231,7 +231,7 @@ dir=$(scratch missing)
 rm "$dir/$input"
 broken missing "mult8_wakeup.json is missing; run build/cmake/opgate bench wakeup --corner tt first"
 
-# garbled: a value edited by hand, checksum left as it was
+# garbled: a value changed in place, checksum left as it was
 dir=$(scratch garbled)
 sed -i '0,/"ewu": /s/"ewu": [0-9.e-]*/"ewu": 3.1e-12/' "$dir/$input"
 broken garbled "refused results .*mult8_wakeup.json: it fails its checksum"

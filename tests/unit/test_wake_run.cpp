@@ -40,8 +40,7 @@ const Case& ci_case() {
 
     const auto results = read_cell_results(std::filesystem::path(OPGATE_SOURCE_DIR) / "build" / "char" / "plain" / "tt", test::mult8());
     const auto rows = census(test::mult8(), made.evaluation, test::catalog());
-    const auto kit = read_kit_pin_capacitance(kit_liberty(tt().kit, tt().corner), {"fa_1"}, test::catalog(), tt().kit.cell_prefix);
-    const double cl = load_capacitance(test::mult8(), test::catalog(), results, kit).ours;
+    const double cl = cluster_load(tt(), test::mult8(), results).ours;
     const double rlin = switches::characterise(tt(), {pfet_w4}).front().rlin;
     auto profile = [&](double volts) { return summed_current(rows, results, volts, 1.8); };
     made.form = closed_form(rlin, cl, steady_state(profile, rlin, 1.8).r1, 0, 1.8);
