@@ -12,6 +12,7 @@
 #include "cluster/summary.h"
 #include "cluster/switch_bench.h"
 #include "cluster/wakeup_bench.h"
+#include "paths/bench.h"
 #include "context.h"
 #include "extract/extract.h"
 #include "files.h"
@@ -61,7 +62,7 @@ int main(int argc, char** argv) {
 
   auto* bench = app.add_subcommand("bench", "figures for signoff's [[spec]] rows, as name = value");
   std::string bench_name;
-  bench->add_option("name", bench_name)->required()->check(CLI::IsMember({"leakage", "cluster", "switches", "wakeup"}));
+  bench->add_option("name", bench_name)->required()->check(CLI::IsMember({"leakage", "cluster", "switches", "wakeup", "paths"}));
   bench->add_option("--corner", corner)->capture_default_str();
   add_view(bench);
   bench->add_option("--header", header_file, "leakage: model header to use in fresh runs (signoff's $SIGNOFF_HEADER)");
@@ -75,6 +76,8 @@ int main(int argc, char** argv) {
   auto* bench_top = bench->add_option("--top", top, "cluster: top module of the netlist (default mult8)");
   auto* bench_vectors = bench->add_option("--vector", vectors, "cluster: input values, e.g. a=0xA5,b=0x3C; may be repeated (default the three fixed vectors)");
   auto* bench_volts = bench->add_option("--volts", volts_text, "cluster: rail voltages in place of the 44 unseen points, e.g. 0.9,1.35");
+  std::string pairs_file;
+  auto* bench_pairs = bench->add_option("--pairs", pairs_file, "paths: vector pairs file (default designs/mult8/paths.toml)");
 
   auto* check = app.add_subcommand("check-leakage", "every Liberty leakage_power value against a fresh operating point");
   check->add_option("corner", corner)->required();
@@ -181,6 +184,8 @@ int main(int argc, char** argv) {
       return 0;
     }
 
+    if (*bench && bench_name != "paths" && bench_pairs->count()) throw std::runtime_error("bench " + bench_name + " takes no --pairs");
+
     if (*bench && bench_name == "cluster") {
       if (!header_file.empty()) throw std::runtime_error("bench cluster takes no --header; its direct runs load the product's model section");
       if (bench_netlist->count() != bench_top->count()) throw std::runtime_error("bench cluster takes --netlist and --top together");
@@ -208,6 +213,37 @@ int main(int argc, char** argv) {
       return 0;
     }
 
+
+    if (*bench && bench_name == "paths") {
+      for (const auto* option : {bench_vectors, bench_volts})
+        if (option->count()) throw std::runtime_error("bench paths takes no " + option->get_name() + "; its vectors are the pairs file's");
+      if (!header_file.empty()) throw std::runtime_error("bench paths takes no --header; its transients load the product's model section");
+      if (bench_netlist->count() != bench_top->count()) throw std::runtime_error("bench paths takes --netlist and --top together");
+      const bool own = bench_netlist->count() > 0;
+      if (own && !bench_pairs->count()) throw std::runtime_error("bench paths --netlist " + netlist_file + " needs --pairs");
+      const fs::path netlist = own ? fs::path(netlist_file) : context.root / "build" / "mult8" / "mult8.json";
+      if (!own) top = "mult8";
+      const fs::path pairs = bench_pairs->count() ? fs::path(pairs_file) : context.root / "designs" / "mult8" / "paths.toml";
+
+      const auto result = opgate::paths::paths_bench(context, pairs, netlist, top, bench_jobs);
+      opgate::write_results(context.cluster_folder() / (top + "_paths.json"), result);
+      for (const auto& pair : result["pairs"]) {
+        if (!pair.contains("edges")) continue;
+        for (const auto& edge : pair["edges"]) {
+          char line[240];
+          std::snprintf(line, sizeof line, "pair %s, %s edge: %zu stages, OpenSTA %.4g ns, transient %.4g ns, error %.3g%%",
+                        pair["name"].get<std::string>().c_str(), edge["edge"].get<std::string>().c_str(), pair["stages"].size(),
+                        1e9 * edge["sta"].get<double>(), 1e9 * edge["spice"].get<double>(), edge["error_pct"].get<double>());
+          opgate::ngspice::progress(line);
+        }
+      }
+      for (const auto& failure : result["failed"]) opgate::ngspice::progress("failed pair: " + failure.get<std::string>());
+      if (!result["failed"].empty()) throw std::runtime_error("bench paths: " + std::to_string(result["failed"].size()) + " failed pairs, listed above");
+      std::cerr << "opgate: paths.worst_error_pct at " << result["worst"]["label"].get<std::string>() << "; worst stage "
+                << result["worst_stage"]["label"].get<std::string>() << ", " << result["worst_stage"]["error_pct"].get<double>() << "%\n";
+      std::printf("worst_error_pct = %.6g\n", result["worst"]["error_pct"].get<double>());
+      return 0;
+    }
 
     if (*bench && (bench_name == "switches" || bench_name == "wakeup")) {
       const std::string said = "bench " + bench_name;

@@ -146,6 +146,8 @@ if {$total == 0} {
 
 set mapped_v [file join $work mapped.v]
 set mapped_json [file join $work mapped.json]
+# public instance names, so that the JSON and the Verilog name each instance alike (OpenSTA reads the Verilog)
+run rename -enumerate -pattern g% t:*
 run write_verilog -noattr $mapped_v
 
 # ties as 1'b0 and 1'b1

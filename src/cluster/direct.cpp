@@ -22,8 +22,6 @@ std::string lower(std::string text) {
   return text;
 }
 
-std::string net_node(int bit) { return "n" + std::to_string(bit); }
-
 // Levels of the primary input bits as the vector sets them
 std::map<int, bool> input_levels(const Netlist& netlist, const std::map<std::string, std::uint64_t>& vector) {
   std::map<int, bool> out;
@@ -51,7 +49,7 @@ struct Wiring {
 };
 
 Wiring wire(const Context& context, const Instance& instance, size_t index, const std::map<int, bool>& inputs,
-            const Evaluation& evaluation) {
+            const Evaluation& evaluation, bool tie_inputs = true) {
   const Cell& cell = context.cell(instance.cell);
   std::map<std::string, bool> input_values;
   Wiring wiring;
@@ -68,7 +66,7 @@ Wiring wire(const Context& context, const Instance& instance, size_t index, cons
       input_values[pin.name] = level;
       // Constants and primary inputs are tied to the rail or ground, so their gate and
       // junction currents are drawn from the rail source as in the cell decks.
-      if (net.constant() || inputs.count(net.bit))
+      if (net.constant() || (tie_inputs && inputs.count(net.bit)))
         wiring.nodes.push_back(level ? "rail" : "vss");
       else
         wiring.nodes.push_back(net_node(net.bit));
@@ -149,6 +147,8 @@ double node_volts(const DirectPoint& point, const std::string& node) {
 
 }  // namespace
 
+std::string net_node(int bit) { return "n" + std::to_string(bit); }
+
 std::string vector_text(const std::map<std::string, std::uint64_t>& vector) {
   std::string out;
   for (const auto& [port, value] : vector) {
@@ -185,13 +185,13 @@ std::vector<Node> cluster_nodes(const Context& context, const Netlist& netlist, 
 }
 
 std::string instance_lines(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
-                           const std::map<std::string, std::uint64_t>& vector) {
+                           const std::map<std::string, std::uint64_t>& vector, bool tie_inputs) {
   const auto inputs = input_levels(netlist, vector);
   std::string instances;
   for (size_t k = 0; k < netlist.instances.size(); ++k) {
     const auto& instance = netlist.instances[k];
     instances += "x" + std::to_string(k);
-    for (const auto& node : wire(context, instance, k, inputs, evaluation).nodes) instances += " " + node;
+    for (const auto& node : wire(context, instance, k, inputs, evaluation, tie_inputs).nodes) instances += " " + node;
     instances += " " + context.kit_cell(context.cell(instance.cell).name) + "\n";
   }
   return instances;

@@ -64,9 +64,13 @@ std::vector<Node> cluster_nodes(const Context& context, const Netlist& netlist, 
                                 const std::map<std::string, std::uint64_t>& vector);
 
 // The instance lines of the cluster: power pins on node rail, ground pins on vss, nets on n<bit>,
-// and primary inputs and constants tied to rail or vss by their level
+// constants tied to rail or vss by their level, and primary inputs tied the same way or, without
+// tie_inputs, left on their nets n<bit> for sources of the deck's own
 std::string instance_lines(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
-                           const std::map<std::string, std::uint64_t>& vector);
+                           const std::map<std::string, std::uint64_t>& vector, bool tie_inputs = true);
+
+// "n<bit>", the deck node of a net
+std::string net_node(int bit);
 
 // The catalog cells of the netlist, once each in name order, for the deck's netlist lines
 std::vector<std::string> netlist_cells(const Context& context, const Netlist& netlist);

@@ -17,6 +17,7 @@
 #include "context.h"
 #include "deck.h"
 #include "files.h"
+#include "program.h"
 
 namespace opgate::extract {
 
@@ -114,41 +115,6 @@ std::string describe(const Fet& fet) {
     text << " " << key << "=" << (found == fet.parameters.end() ? std::string("?") : format_number(found->second));
   }
   return text.str();
-}
-
-fs::path find_program(const std::string& program) {
-  if (program.find('/') != std::string::npos) return ::access(program.c_str(), X_OK) == 0 ? fs::path(program) : fs::path();
-  const char* path = std::getenv("PATH");
-  std::istringstream folders(path ? path : "");
-  for (std::string folder; std::getline(folders, folder, ':');) {
-    const auto candidate = fs::path(folder.empty() ? "." : folder) / program;
-    if (::access(candidate.c_str(), X_OK) == 0 && fs::is_regular_file(candidate)) return candidate;
-  }
-  return {};
-}
-
-// Runs a program with stdin from /dev/null and stdout and stderr into log; returns its status
-int run(const std::vector<std::string>& arguments, const fs::path& folder, const fs::path& log,
-        const std::vector<std::pair<std::string, std::string>>& environment) {
-  const pid_t child = ::fork();
-  if (child < 0) throw std::runtime_error("cannot fork for " + arguments[0]);
-  if (child == 0) {
-    const int input = ::open("/dev/null", O_RDONLY);
-    const int output = ::open(log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    if (input < 0 || output < 0 || ::dup2(input, 0) < 0 || ::dup2(output, 1) < 0 || ::dup2(output, 2) < 0 || ::chdir(folder.c_str()) != 0)
-      ::_exit(126);
-    for (const auto& [name, value] : environment) ::setenv(name.c_str(), value.c_str(), 1);
-    std::vector<char*> argv;
-    for (const auto& argument : arguments) argv.push_back(const_cast<char*>(argument.c_str()));
-    argv.push_back(nullptr);
-    ::execv(argv[0], argv.data());
-    ::_exit(127);
-  }
-  int status = 0;
-  while (::waitpid(child, &status, 0) < 0)
-    if (errno != EINTR) throw std::runtime_error("cannot wait for " + arguments[0]);
-  if (WIFEXITED(status)) return WEXITSTATUS(status);
-  return 128 + (WIFSIGNALED(status) ? WTERMSIG(status) : 0);
 }
 
 // Lines of magic's log after the script started that mean the cell was not read or
@@ -310,14 +276,14 @@ Result extract_cell(const Inputs& inputs, const fs::path& folder, const fs::path
   fs::copy_file(inputs.mag, copy);
 
   const auto version_log = folder / "magic_version.log";
-  if (run({magic.string(), "--version"}, folder, version_log, {}) != 0)
+  if (run_program({magic.string(), "--version"}, folder, version_log, {}) != 0)
     throw std::runtime_error(cell + ": '" + magic.string() + " --version' failed, see " + version_log.string());
   const auto version_words = words_of(read_text(version_log, cell));
   if (version_words.size() != 1) throw std::runtime_error(cell + ": cannot read the magic version from " + version_log.string());
   result.magic_version = version_words[0];
 
   const auto log = folder / "magic.log";
-  const int status = run({magic.string(), "-dnull", "-noconsole", "-rcfile", fs::absolute(inputs.magicrc).string(),
+  const int status = run_program({magic.string(), "-dnull", "-noconsole", "-rcfile", fs::absolute(inputs.magicrc).string(),
                           fs::absolute(inputs.script).string()},
                          folder, log, {{"OPGATE_EXTRACT_CELL", inputs.subckt}, {"OPGATE_EXTRACT_FOLDER", fs::absolute(folder).string()}});
   const auto log_text = read_text(log, cell);

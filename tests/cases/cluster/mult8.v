@@ -29,781 +29,781 @@ module mult8(a, b, p);
   wire [7:0] \rows[5].partial ;
   wire [7:0] \rows[6].partial ;
   wire [7:0] \rows[7].partial ;
-  sky130_fd_sc_hd__fa_1 _000_ (
-    .A(a[3]),
-    .B(b[4]),
-    .CIN(1'b0),
-    .COUT(\rows[4].partial [3])
-  );
-  sky130_fd_sc_hd__fa_1 _001_ (
-    .A(b[4]),
-    .B(a[0]),
-    .CIN(1'b0),
-    .COUT(\rows[4].partial [0])
-  );
-  sky130_fd_sc_hd__fa_1 _002_ (
-    .A(b[4]),
-    .B(a[2]),
-    .CIN(1'b0),
-    .COUT(\rows[4].partial [2])
-  );
-  sky130_fd_sc_hd__fa_1 _003_ (
-    .A(a[0]),
-    .B(b[5]),
-    .CIN(1'b0),
-    .COUT(\rows[5].partial [0])
-  );
-  sky130_fd_sc_hd__fa_1 _004_ (
-    .A(b[2]),
-    .B(a[6]),
-    .CIN(1'b0),
-    .COUT(\rows[2].partial [6])
-  );
-  sky130_fd_sc_hd__fa_1 _005_ (
-    .A(a[1]),
-    .B(b[1]),
-    .CIN(1'b0),
-    .COUT(\rows[1].partial [1])
-  );
-  sky130_fd_sc_hd__fa_1 _006_ (
-    .A(b[4]),
-    .B(a[1]),
-    .CIN(1'b0),
-    .COUT(\rows[4].partial [1])
-  );
-  sky130_fd_sc_hd__fa_1 _007_ (
-    .A(a[3]),
-    .B(b[7]),
-    .CIN(1'b0),
-    .COUT(\rows[7].partial [3])
-  );
-  sky130_fd_sc_hd__fa_1 _008_ (
-    .A(a[5]),
-    .B(b[2]),
-    .CIN(1'b0),
-    .COUT(\rows[2].partial [5])
-  );
-  sky130_fd_sc_hd__fa_1 _009_ (
-    .A(a[6]),
-    .B(b[3]),
-    .CIN(1'b0),
-    .COUT(\rows[3].partial [6])
-  );
-  sky130_fd_sc_hd__fa_1 _010_ (
-    .A(a[3]),
-    .B(b[3]),
-    .CIN(1'b0),
-    .COUT(\rows[3].partial [3])
-  );
-  sky130_fd_sc_hd__fa_1 _011_ (
-    .A(a[4]),
-    .B(b[1]),
-    .CIN(1'b0),
-    .COUT(\rows[1].partial [4])
-  );
-  sky130_fd_sc_hd__fa_1 _012_ (
-    .A(a[5]),
-    .B(b[3]),
-    .CIN(1'b0),
-    .COUT(\rows[3].partial [5])
-  );
-  sky130_fd_sc_hd__fa_1 _013_ (
-    .A(a[0]),
-    .B(b[7]),
-    .CIN(1'b0),
-    .COUT(\rows[7].partial [0])
-  );
-  sky130_fd_sc_hd__fa_1 _014_ (
-    .A(b[4]),
-    .B(a[5]),
-    .CIN(1'b0),
-    .COUT(\rows[4].partial [5])
-  );
-  sky130_fd_sc_hd__fa_1 _015_ (
-    .A(b[3]),
-    .B(a[4]),
-    .CIN(1'b0),
-    .COUT(\rows[3].partial [4])
-  );
-  sky130_fd_sc_hd__fa_1 _016_ (
-    .A(a[3]),
-    .B(b[5]),
-    .CIN(1'b0),
-    .COUT(\rows[5].partial [3])
-  );
-  sky130_fd_sc_hd__fa_1 _017_ (
-    .A(a[2]),
-    .B(b[3]),
-    .CIN(1'b0),
-    .COUT(\rows[3].partial [2])
-  );
-  sky130_fd_sc_hd__fa_1 _018_ (
-    .A(a[3]),
-    .B(b[2]),
-    .CIN(1'b0),
-    .COUT(\rows[2].partial [3])
-  );
-  sky130_fd_sc_hd__fa_1 _019_ (
-    .A(b[5]),
-    .B(a[7]),
-    .CIN(1'b0),
-    .COUT(\rows[5].partial [7])
-  );
-  sky130_fd_sc_hd__fa_1 _020_ (
-    .A(a[1]),
-    .B(b[3]),
-    .CIN(1'b0),
-    .COUT(\rows[3].partial [1])
-  );
-  sky130_fd_sc_hd__fa_1 _021_ (
-    .A(a[0]),
-    .B(b[3]),
-    .CIN(1'b0),
-    .COUT(\rows[3].partial [0])
-  );
-  sky130_fd_sc_hd__fa_1 _022_ (
-    .A(b[5]),
-    .B(a[5]),
-    .CIN(1'b0),
-    .COUT(\rows[5].partial [5])
-  );
-  sky130_fd_sc_hd__fa_1 _023_ (
-    .A(b[5]),
-    .B(a[1]),
-    .CIN(1'b0),
-    .COUT(\rows[5].partial [1])
-  );
-  sky130_fd_sc_hd__fa_1 _024_ (
-    .A(a[3]),
-    .B(b[1]),
-    .CIN(1'b0),
-    .COUT(\rows[1].partial [3])
-  );
-  sky130_fd_sc_hd__fa_1 _025_ (
-    .A(a[0]),
-    .B(b[6]),
-    .CIN(1'b0),
-    .COUT(\rows[6].partial [0])
-  );
-  sky130_fd_sc_hd__fa_1 _026_ (
-    .A(b[2]),
-    .B(a[4]),
-    .CIN(1'b0),
-    .COUT(\rows[2].partial [4])
-  );
-  sky130_fd_sc_hd__fa_1 _027_ (
-    .A(a[5]),
-    .B(b[7]),
-    .CIN(1'b0),
-    .COUT(\rows[7].partial [5])
-  );
-  sky130_fd_sc_hd__fa_1 _028_ (
-    .A(b[4]),
-    .B(a[4]),
-    .CIN(1'b0),
-    .COUT(\rows[4].partial [4])
-  );
-  sky130_fd_sc_hd__fa_1 _029_ (
-    .A(a[6]),
-    .B(b[6]),
-    .CIN(1'b0),
-    .COUT(\rows[6].partial [6])
-  );
-  sky130_fd_sc_hd__fa_1 _030_ (
-    .A(a[2]),
-    .B(b[2]),
-    .CIN(1'b0),
-    .COUT(\rows[2].partial [2])
-  );
-  sky130_fd_sc_hd__fa_1 _031_ (
-    .A(a[6]),
-    .B(b[7]),
-    .CIN(1'b0),
-    .COUT(\rows[7].partial [6])
-  );
-  sky130_fd_sc_hd__fa_1 _032_ (
-    .A(a[1]),
-    .B(b[2]),
-    .CIN(1'b0),
-    .COUT(\rows[2].partial [1])
-  );
-  sky130_fd_sc_hd__fa_1 _033_ (
-    .A(b[7]),
-    .B(a[4]),
-    .CIN(1'b0),
-    .COUT(\rows[7].partial [4])
-  );
-  sky130_fd_sc_hd__fa_1 _034_ (
-    .A(a[5]),
-    .B(b[0]),
-    .CIN(1'b0),
-    .COUT(\acc[0] [5])
-  );
-  sky130_fd_sc_hd__fa_1 _035_ (
-    .A(a[0]),
-    .B(b[2]),
-    .CIN(1'b0),
-    .COUT(\rows[2].partial [0])
-  );
-  sky130_fd_sc_hd__fa_1 _036_ (
-    .A(b[4]),
-    .B(a[6]),
-    .CIN(1'b0),
-    .COUT(\rows[4].partial [6])
-  );
-  sky130_fd_sc_hd__fa_1 _037_ (
-    .A(b[5]),
-    .B(a[4]),
-    .CIN(1'b0),
-    .COUT(\rows[5].partial [4])
-  );
-  sky130_fd_sc_hd__fa_1 _038_ (
-    .A(a[6]),
-    .B(b[1]),
-    .CIN(1'b0),
-    .COUT(\rows[1].partial [6])
-  );
-  sky130_fd_sc_hd__fa_1 _039_ (
-    .A(b[7]),
-    .B(a[7]),
-    .CIN(1'b0),
-    .COUT(\rows[7].partial [7])
-  );
-  sky130_fd_sc_hd__fa_1 _040_ (
-    .A(a[5]),
-    .B(b[1]),
-    .CIN(1'b0),
-    .COUT(\rows[1].partial [5])
-  );
-  sky130_fd_sc_hd__fa_1 _041_ (
-    .A(b[5]),
-    .B(a[6]),
-    .CIN(1'b0),
-    .COUT(\rows[5].partial [6])
-  );
-  sky130_fd_sc_hd__fa_1 _042_ (
-    .A(a[1]),
-    .B(b[7]),
-    .CIN(1'b0),
-    .COUT(\rows[7].partial [1])
-  );
-  sky130_fd_sc_hd__fa_1 _043_ (
-    .A(a[2]),
-    .B(b[5]),
-    .CIN(1'b0),
-    .COUT(\rows[5].partial [2])
-  );
-  sky130_fd_sc_hd__fa_1 _044_ (
-    .A(a[3]),
-    .B(b[6]),
-    .CIN(1'b0),
-    .COUT(\rows[6].partial [3])
-  );
-  sky130_fd_sc_hd__fa_1 _045_ (
-    .A(a[2]),
-    .B(b[1]),
-    .CIN(1'b0),
-    .COUT(\rows[1].partial [2])
-  );
-  sky130_fd_sc_hd__fa_1 _046_ (
-    .A(b[1]),
-    .B(a[7]),
-    .CIN(1'b0),
-    .COUT(\rows[1].partial [7])
-  );
-  sky130_fd_sc_hd__fa_1 _047_ (
-    .A(a[4]),
-    .B(b[6]),
-    .CIN(1'b0),
-    .COUT(\rows[6].partial [4])
-  );
-  sky130_fd_sc_hd__fa_1 _048_ (
-    .A(a[2]),
-    .B(b[6]),
-    .CIN(1'b0),
-    .COUT(\rows[6].partial [2])
-  );
-  sky130_fd_sc_hd__fa_1 _049_ (
-    .A(a[0]),
-    .B(b[1]),
-    .CIN(1'b0),
-    .COUT(\rows[1].partial [0])
-  );
-  sky130_fd_sc_hd__fa_1 _050_ (
-    .A(a[1]),
-    .B(b[0]),
-    .CIN(1'b0),
-    .COUT(\acc[0] [1])
-  );
-  sky130_fd_sc_hd__fa_1 _051_ (
-    .A(b[0]),
-    .B(a[7]),
-    .CIN(1'b0),
-    .COUT(\acc[0] [7])
-  );
-  sky130_fd_sc_hd__fa_1 _052_ (
-    .A(a[3]),
-    .B(b[0]),
-    .CIN(1'b0),
-    .COUT(\acc[0] [3])
-  );
-  sky130_fd_sc_hd__fa_1 _053_ (
-    .A(b[6]),
-    .B(a[7]),
-    .CIN(1'b0),
-    .COUT(\rows[6].partial [7])
-  );
-  sky130_fd_sc_hd__fa_1 _054_ (
-    .A(a[6]),
-    .B(b[0]),
-    .CIN(1'b0),
-    .COUT(\acc[0] [6])
-  );
-  sky130_fd_sc_hd__fa_1 _055_ (
-    .A(b[2]),
-    .B(a[7]),
-    .CIN(1'b0),
-    .COUT(\rows[2].partial [7])
-  );
-  sky130_fd_sc_hd__fa_1 _056_ (
-    .A(b[3]),
-    .B(a[7]),
-    .CIN(1'b0),
-    .COUT(\rows[3].partial [7])
-  );
-  sky130_fd_sc_hd__fa_1 _057_ (
-    .A(a[2]),
-    .B(b[7]),
-    .CIN(1'b0),
-    .COUT(\rows[7].partial [2])
-  );
-  sky130_fd_sc_hd__fa_1 _058_ (
-    .A(a[1]),
-    .B(b[6]),
-    .CIN(1'b0),
-    .COUT(\rows[6].partial [1])
-  );
-  sky130_fd_sc_hd__fa_1 _059_ (
-    .A(a[2]),
-    .B(b[0]),
-    .CIN(1'b0),
-    .COUT(\acc[0] [2])
-  );
-  sky130_fd_sc_hd__fa_1 _060_ (
-    .A(a[4]),
-    .B(b[0]),
-    .CIN(1'b0),
-    .COUT(\acc[0] [4])
-  );
-  sky130_fd_sc_hd__fa_1 _061_ (
-    .A(b[4]),
-    .B(a[7]),
-    .CIN(1'b0),
-    .COUT(\rows[4].partial [7])
-  );
-  sky130_fd_sc_hd__fa_1 _062_ (
-    .A(a[5]),
-    .B(b[6]),
-    .CIN(1'b0),
-    .COUT(\rows[6].partial [5])
-  );
-  sky130_fd_sc_hd__fa_1 _063_ (
+  sky130_fd_sc_hd__fa_1 g0 (
     .A(a[0]),
     .B(b[0]),
     .CIN(1'b0),
     .COUT(p[0])
   );
-  sky130_fd_sc_hd__fa_1 _064_ (
-    .A(\rows[7].partial [6]),
-    .B(\acc[6] [7]),
-    .CIN(\carry[7] [6]),
-    .COUT(\carry[7] [7]),
-    .SUM(p[13])
+  sky130_fd_sc_hd__fa_1 g1 (
+    .A(b[4]),
+    .B(a[6]),
+    .CIN(1'b0),
+    .COUT(\rows[4].partial [6])
   );
-  sky130_fd_sc_hd__fa_1 _065_ (
-    .A(\rows[2].partial [5]),
-    .B(\acc[1] [6]),
-    .CIN(\carry[2] [5]),
-    .COUT(\carry[2] [6]),
-    .SUM(\acc[2] [5])
+  sky130_fd_sc_hd__fa_1 g10 (
+    .A(a[2]),
+    .B(b[2]),
+    .CIN(1'b0),
+    .COUT(\rows[2].partial [2])
   );
-  sky130_fd_sc_hd__fa_1 _066_ (
-    .A(\rows[7].partial [1]),
-    .B(\acc[6] [2]),
-    .CIN(\carry[7] [1]),
-    .COUT(\carry[7] [2]),
-    .SUM(p[8])
-  );
-  sky130_fd_sc_hd__fa_1 _067_ (
+  sky130_fd_sc_hd__fa_1 g100 (
     .A(\rows[3].partial [5]),
     .B(\acc[2] [6]),
     .CIN(\carry[3] [5]),
     .COUT(\carry[3] [6]),
     .SUM(\acc[3] [5])
   );
-  sky130_fd_sc_hd__fa_1 _068_ (
-    .A(\rows[6].partial [5]),
-    .B(\acc[5] [6]),
-    .CIN(\carry[6] [5]),
-    .COUT(\carry[6] [6]),
-    .SUM(\acc[6] [5])
+  sky130_fd_sc_hd__fa_1 g101 (
+    .A(\rows[7].partial [1]),
+    .B(\acc[6] [2]),
+    .CIN(\carry[7] [1]),
+    .COUT(\carry[7] [2]),
+    .SUM(p[8])
   );
-  sky130_fd_sc_hd__fa_1 _069_ (
-    .A(\rows[3].partial [1]),
-    .B(\acc[2] [2]),
-    .CIN(\carry[3] [1]),
-    .COUT(\carry[3] [2]),
-    .SUM(\acc[3] [1])
+  sky130_fd_sc_hd__fa_1 g102 (
+    .A(\rows[2].partial [5]),
+    .B(\acc[1] [6]),
+    .CIN(\carry[2] [5]),
+    .COUT(\carry[2] [6]),
+    .SUM(\acc[2] [5])
   );
-  sky130_fd_sc_hd__fa_1 _070_ (
-    .A(\rows[4].partial [2]),
-    .B(\acc[3] [3]),
-    .CIN(\carry[4] [2]),
-    .COUT(\carry[4] [3]),
-    .SUM(\acc[4] [2])
+  sky130_fd_sc_hd__fa_1 g103 (
+    .A(\rows[7].partial [6]),
+    .B(\acc[6] [7]),
+    .CIN(\carry[7] [6]),
+    .COUT(\carry[7] [7]),
+    .SUM(p[13])
   );
-  sky130_fd_sc_hd__fa_1 _071_ (
-    .A(\rows[7].partial [5]),
-    .B(\acc[6] [6]),
-    .CIN(\carry[7] [5]),
-    .COUT(\carry[7] [6]),
-    .SUM(p[12])
-  );
-  sky130_fd_sc_hd__fa_1 _072_ (
-    .A(\rows[4].partial [6]),
-    .B(\acc[3] [7]),
-    .CIN(\carry[4] [6]),
-    .COUT(\carry[4] [7]),
-    .SUM(\acc[4] [6])
-  );
-  sky130_fd_sc_hd__fa_1 _073_ (
-    .A(\rows[2].partial [1]),
-    .B(\acc[1] [2]),
-    .CIN(\carry[2] [1]),
-    .COUT(\carry[2] [2]),
-    .SUM(\acc[2] [1])
-  );
-  sky130_fd_sc_hd__fa_1 _074_ (
-    .A(\rows[5].partial [1]),
-    .B(\acc[4] [2]),
-    .CIN(\carry[5] [1]),
-    .COUT(\carry[5] [2]),
-    .SUM(\acc[5] [1])
-  );
-  sky130_fd_sc_hd__fa_1 _075_ (
-    .A(\rows[1].partial [4]),
-    .B(\acc[0] [5]),
-    .CIN(\carry[1] [4]),
-    .COUT(\carry[1] [5]),
-    .SUM(\acc[1] [4])
-  );
-  sky130_fd_sc_hd__fa_1 _076_ (
-    .A(\rows[7].partial [2]),
-    .B(\acc[6] [3]),
-    .CIN(\carry[7] [2]),
-    .COUT(\carry[7] [3]),
-    .SUM(p[9])
-  );
-  sky130_fd_sc_hd__fa_1 _077_ (
-    .A(\rows[7].partial [3]),
-    .B(\acc[6] [4]),
-    .CIN(\carry[7] [3]),
-    .COUT(\carry[7] [4]),
-    .SUM(p[10])
-  );
-  sky130_fd_sc_hd__fa_1 _078_ (
-    .A(\rows[3].partial [2]),
-    .B(\acc[2] [3]),
-    .CIN(\carry[3] [2]),
-    .COUT(\carry[3] [3]),
-    .SUM(\acc[3] [2])
-  );
-  sky130_fd_sc_hd__fa_1 _079_ (
-    .A(\rows[4].partial [3]),
-    .B(\acc[3] [4]),
-    .CIN(\carry[4] [3]),
-    .COUT(\carry[4] [4]),
-    .SUM(\acc[4] [3])
-  );
-  sky130_fd_sc_hd__fa_1 _080_ (
-    .A(\rows[7].partial [7]),
-    .B(\acc[6] [8]),
-    .CIN(\carry[7] [7]),
-    .COUT(p[15]),
-    .SUM(p[14])
-  );
-  sky130_fd_sc_hd__fa_1 _081_ (
-    .A(\rows[2].partial [2]),
-    .B(\acc[1] [3]),
-    .CIN(\carry[2] [2]),
-    .COUT(\carry[2] [3]),
-    .SUM(\acc[2] [2])
-  );
-  sky130_fd_sc_hd__fa_1 _082_ (
-    .A(\rows[6].partial [3]),
-    .B(\acc[5] [4]),
-    .CIN(\carry[6] [3]),
-    .COUT(\carry[6] [4]),
-    .SUM(\acc[6] [3])
-  );
-  sky130_fd_sc_hd__fa_1 _083_ (
-    .A(\rows[3].partial [4]),
-    .B(\acc[2] [5]),
-    .CIN(\carry[3] [4]),
-    .COUT(\carry[3] [5]),
-    .SUM(\acc[3] [4])
-  );
-  sky130_fd_sc_hd__fa_1 _084_ (
-    .A(\rows[3].partial [3]),
-    .B(\acc[2] [4]),
-    .CIN(\carry[3] [3]),
-    .COUT(\carry[3] [4]),
-    .SUM(\acc[3] [3])
-  );
-  sky130_fd_sc_hd__fa_1 _085_ (
-    .A(\rows[5].partial [7]),
-    .B(\acc[4] [8]),
-    .CIN(\carry[5] [7]),
-    .COUT(\acc[5] [8]),
-    .SUM(\acc[5] [7])
-  );
-  sky130_fd_sc_hd__fa_1 _086_ (
-    .A(\rows[1].partial [6]),
-    .B(\acc[0] [7]),
-    .CIN(\carry[1] [6]),
-    .COUT(\carry[1] [7]),
-    .SUM(\acc[1] [6])
-  );
-  sky130_fd_sc_hd__fa_1 _087_ (
-    .A(\rows[7].partial [4]),
-    .B(\acc[6] [5]),
-    .CIN(\carry[7] [4]),
-    .COUT(\carry[7] [5]),
-    .SUM(p[11])
-  );
-  sky130_fd_sc_hd__fa_1 _088_ (
-    .A(\rows[1].partial [2]),
-    .B(\acc[0] [3]),
-    .CIN(\carry[1] [2]),
-    .COUT(\carry[1] [3]),
-    .SUM(\acc[1] [2])
-  );
-  sky130_fd_sc_hd__fa_1 _089_ (
-    .A(\rows[6].partial [1]),
-    .B(\acc[5] [2]),
-    .CIN(\carry[6] [1]),
-    .COUT(\carry[6] [2]),
-    .SUM(\acc[6] [1])
-  );
-  sky130_fd_sc_hd__fa_1 _090_ (
-    .A(\rows[2].partial [4]),
-    .B(\acc[1] [5]),
-    .CIN(\carry[2] [4]),
-    .COUT(\carry[2] [5]),
-    .SUM(\acc[2] [4])
-  );
-  sky130_fd_sc_hd__fa_1 _091_ (
-    .A(\rows[2].partial [3]),
-    .B(\acc[1] [4]),
-    .CIN(\carry[2] [3]),
-    .COUT(\carry[2] [4]),
-    .SUM(\acc[2] [3])
-  );
-  sky130_fd_sc_hd__fa_1 _092_ (
-    .A(\rows[5].partial [2]),
-    .B(\acc[4] [3]),
-    .CIN(\carry[5] [2]),
-    .COUT(\carry[5] [3]),
-    .SUM(\acc[5] [2])
-  );
-  sky130_fd_sc_hd__fa_1 _093_ (
-    .A(\rows[3].partial [7]),
-    .B(\acc[2] [8]),
-    .CIN(\carry[3] [7]),
-    .COUT(\acc[3] [8]),
-    .SUM(\acc[3] [7])
-  );
-  sky130_fd_sc_hd__fa_1 _094_ (
-    .A(\rows[6].partial [7]),
-    .B(\acc[5] [8]),
-    .CIN(\carry[6] [7]),
-    .COUT(\acc[6] [8]),
-    .SUM(\acc[6] [7])
-  );
-  sky130_fd_sc_hd__fa_1 _095_ (
-    .A(\rows[1].partial [1]),
-    .B(\acc[0] [2]),
-    .CIN(\carry[1] [1]),
-    .COUT(\carry[1] [2]),
-    .SUM(\acc[1] [1])
-  );
-  sky130_fd_sc_hd__fa_1 _096_ (
-    .A(\rows[6].partial [6]),
-    .B(\acc[5] [7]),
-    .CIN(\carry[6] [6]),
-    .COUT(\carry[6] [7]),
-    .SUM(\acc[6] [6])
-  );
-  sky130_fd_sc_hd__fa_1 _097_ (
-    .A(\rows[4].partial [5]),
-    .B(\acc[3] [6]),
-    .CIN(\carry[4] [5]),
-    .COUT(\carry[4] [6]),
-    .SUM(\acc[4] [5])
-  );
-  sky130_fd_sc_hd__fa_1 _098_ (
-    .A(\rows[1].partial [5]),
-    .B(\acc[0] [6]),
-    .CIN(\carry[1] [5]),
-    .COUT(\carry[1] [6]),
-    .SUM(\acc[1] [5])
-  );
-  sky130_fd_sc_hd__fa_1 _099_ (
-    .A(\rows[5].partial [4]),
-    .B(\acc[4] [5]),
-    .CIN(\carry[5] [4]),
-    .COUT(\carry[5] [5]),
-    .SUM(\acc[5] [4])
-  );
-  sky130_fd_sc_hd__fa_1 _100_ (
-    .A(\rows[2].partial [6]),
-    .B(\acc[1] [7]),
-    .CIN(\carry[2] [6]),
-    .COUT(\carry[2] [7]),
-    .SUM(\acc[2] [6])
-  );
-  sky130_fd_sc_hd__fa_1 _101_ (
-    .A(\rows[4].partial [1]),
-    .B(\acc[3] [2]),
-    .CIN(\carry[4] [1]),
-    .COUT(\carry[4] [2]),
-    .SUM(\acc[4] [1])
-  );
-  sky130_fd_sc_hd__fa_1 _102_ (
-    .A(\rows[5].partial [5]),
-    .B(\acc[4] [6]),
-    .CIN(\carry[5] [5]),
-    .COUT(\carry[5] [6]),
-    .SUM(\acc[5] [5])
-  );
-  sky130_fd_sc_hd__fa_1 _103_ (
-    .A(\rows[3].partial [6]),
-    .B(\acc[2] [7]),
-    .CIN(\carry[3] [6]),
-    .COUT(\carry[3] [7]),
-    .SUM(\acc[3] [6])
-  );
-  sky130_fd_sc_hd__fa_1 _104_ (
-    .A(\rows[2].partial [7]),
-    .B(\acc[1] [8]),
-    .CIN(\carry[2] [7]),
-    .COUT(\acc[2] [8]),
-    .SUM(\acc[2] [7])
-  );
-  sky130_fd_sc_hd__fa_1 _105_ (
-    .A(\rows[4].partial [4]),
-    .B(\acc[3] [5]),
-    .CIN(\carry[4] [4]),
-    .COUT(\carry[4] [5]),
-    .SUM(\acc[4] [4])
-  );
-  sky130_fd_sc_hd__fa_1 _106_ (
-    .A(\rows[4].partial [7]),
-    .B(\acc[3] [8]),
-    .CIN(\carry[4] [7]),
-    .COUT(\acc[4] [8]),
-    .SUM(\acc[4] [7])
-  );
-  sky130_fd_sc_hd__fa_1 _107_ (
-    .A(\rows[6].partial [4]),
-    .B(\acc[5] [5]),
-    .CIN(\carry[6] [4]),
-    .COUT(\carry[6] [5]),
-    .SUM(\acc[6] [4])
-  );
-  sky130_fd_sc_hd__fa_1 _108_ (
-    .A(\rows[1].partial [3]),
-    .B(\acc[0] [4]),
-    .CIN(\carry[1] [3]),
-    .COUT(\carry[1] [4]),
-    .SUM(\acc[1] [3])
-  );
-  sky130_fd_sc_hd__fa_1 _109_ (
-    .A(\rows[6].partial [2]),
-    .B(\acc[5] [3]),
-    .CIN(\carry[6] [2]),
-    .COUT(\carry[6] [3]),
-    .SUM(\acc[6] [2])
-  );
-  sky130_fd_sc_hd__fa_1 _110_ (
-    .A(\rows[5].partial [3]),
-    .B(\acc[4] [4]),
-    .CIN(\carry[5] [3]),
-    .COUT(\carry[5] [4]),
-    .SUM(\acc[5] [3])
-  );
-  sky130_fd_sc_hd__fa_1 _111_ (
-    .A(\rows[5].partial [6]),
-    .B(\acc[4] [7]),
-    .CIN(\carry[5] [6]),
-    .COUT(\carry[5] [7]),
-    .SUM(\acc[5] [6])
-  );
-  sky130_fd_sc_hd__fa_1 _112_ (
-    .A(\rows[4].partial [0]),
-    .B(\acc[3] [1]),
+  sky130_fd_sc_hd__fa_1 g104 (
+    .A(b[7]),
+    .B(a[7]),
     .CIN(1'b0),
-    .COUT(\carry[4] [1]),
-    .SUM(p[4])
+    .COUT(\rows[7].partial [7])
   );
-  sky130_fd_sc_hd__fa_1 _113_ (
-    .A(\rows[5].partial [0]),
-    .B(\acc[4] [1]),
+  sky130_fd_sc_hd__fa_1 g105 (
+    .A(a[3]),
+    .B(b[0]),
     .CIN(1'b0),
-    .COUT(\carry[5] [1]),
-    .SUM(p[5])
+    .COUT(\acc[0] [3])
   );
-  sky130_fd_sc_hd__fa_1 _114_ (
-    .A(\rows[1].partial [7]),
-    .B(\carry[1] [7]),
+  sky130_fd_sc_hd__fa_1 g106 (
+    .A(a[2]),
+    .B(b[5]),
     .CIN(1'b0),
-    .COUT(\acc[1] [8]),
-    .SUM(\acc[1] [7])
+    .COUT(\rows[5].partial [2])
   );
-  sky130_fd_sc_hd__fa_1 _115_ (
-    .A(\rows[2].partial [0]),
-    .B(\acc[1] [1]),
-    .CIN(1'b0),
-    .COUT(\carry[2] [1]),
-    .SUM(p[2])
-  );
-  sky130_fd_sc_hd__fa_1 _116_ (
-    .A(\rows[1].partial [0]),
-    .B(\acc[0] [1]),
-    .CIN(1'b0),
-    .COUT(\carry[1] [1]),
-    .SUM(p[1])
-  );
-  sky130_fd_sc_hd__fa_1 _117_ (
-    .A(\rows[7].partial [0]),
-    .B(\acc[6] [1]),
-    .CIN(1'b0),
-    .COUT(\carry[7] [1]),
-    .SUM(p[7])
-  );
-  sky130_fd_sc_hd__fa_1 _118_ (
+  sky130_fd_sc_hd__fa_1 g107 (
     .A(\rows[6].partial [0]),
     .B(\acc[5] [1]),
     .CIN(1'b0),
     .COUT(\carry[6] [1]),
     .SUM(p[6])
   );
-  sky130_fd_sc_hd__fa_1 _119_ (
+  sky130_fd_sc_hd__fa_1 g108 (
+    .A(a[3]),
+    .B(b[6]),
+    .CIN(1'b0),
+    .COUT(\rows[6].partial [3])
+  );
+  sky130_fd_sc_hd__fa_1 g109 (
+    .A(a[4]),
+    .B(b[6]),
+    .CIN(1'b0),
+    .COUT(\rows[6].partial [4])
+  );
+  sky130_fd_sc_hd__fa_1 g11 (
+    .A(b[4]),
+    .B(a[4]),
+    .CIN(1'b0),
+    .COUT(\rows[4].partial [4])
+  );
+  sky130_fd_sc_hd__fa_1 g110 (
+    .A(a[2]),
+    .B(b[1]),
+    .CIN(1'b0),
+    .COUT(\rows[1].partial [2])
+  );
+  sky130_fd_sc_hd__fa_1 g111 (
     .A(\rows[3].partial [0]),
     .B(\acc[2] [1]),
     .CIN(1'b0),
     .COUT(\carry[3] [1]),
     .SUM(p[3])
+  );
+  sky130_fd_sc_hd__fa_1 g112 (
+    .A(a[0]),
+    .B(b[1]),
+    .CIN(1'b0),
+    .COUT(\rows[1].partial [0])
+  );
+  sky130_fd_sc_hd__fa_1 g113 (
+    .A(a[1]),
+    .B(b[0]),
+    .CIN(1'b0),
+    .COUT(\acc[0] [1])
+  );
+  sky130_fd_sc_hd__fa_1 g114 (
+    .A(b[0]),
+    .B(a[7]),
+    .CIN(1'b0),
+    .COUT(\acc[0] [7])
+  );
+  sky130_fd_sc_hd__fa_1 g115 (
+    .A(b[5]),
+    .B(a[6]),
+    .CIN(1'b0),
+    .COUT(\rows[5].partial [6])
+  );
+  sky130_fd_sc_hd__fa_1 g116 (
+    .A(b[6]),
+    .B(a[7]),
+    .CIN(1'b0),
+    .COUT(\rows[6].partial [7])
+  );
+  sky130_fd_sc_hd__fa_1 g117 (
+    .A(b[2]),
+    .B(a[7]),
+    .CIN(1'b0),
+    .COUT(\rows[2].partial [7])
+  );
+  sky130_fd_sc_hd__fa_1 g118 (
+    .A(a[2]),
+    .B(b[7]),
+    .CIN(1'b0),
+    .COUT(\rows[7].partial [2])
+  );
+  sky130_fd_sc_hd__fa_1 g119 (
+    .A(a[1]),
+    .B(b[6]),
+    .CIN(1'b0),
+    .COUT(\rows[6].partial [1])
+  );
+  sky130_fd_sc_hd__fa_1 g12 (
+    .A(b[4]),
+    .B(a[7]),
+    .CIN(1'b0),
+    .COUT(\rows[4].partial [7])
+  );
+  sky130_fd_sc_hd__fa_1 g13 (
+    .A(b[2]),
+    .B(a[4]),
+    .CIN(1'b0),
+    .COUT(\rows[2].partial [4])
+  );
+  sky130_fd_sc_hd__fa_1 g14 (
+    .A(a[0]),
+    .B(b[6]),
+    .CIN(1'b0),
+    .COUT(\rows[6].partial [0])
+  );
+  sky130_fd_sc_hd__fa_1 g15 (
+    .A(b[5]),
+    .B(a[4]),
+    .CIN(1'b0),
+    .COUT(\rows[5].partial [4])
+  );
+  sky130_fd_sc_hd__fa_1 g16 (
+    .A(a[3]),
+    .B(b[1]),
+    .CIN(1'b0),
+    .COUT(\rows[1].partial [3])
+  );
+  sky130_fd_sc_hd__fa_1 g17 (
+    .A(\rows[1].partial [0]),
+    .B(\acc[0] [1]),
+    .CIN(1'b0),
+    .COUT(\carry[1] [1]),
+    .SUM(p[1])
+  );
+  sky130_fd_sc_hd__fa_1 g18 (
+    .A(b[5]),
+    .B(a[1]),
+    .CIN(1'b0),
+    .COUT(\rows[5].partial [1])
+  );
+  sky130_fd_sc_hd__fa_1 g19 (
+    .A(b[5]),
+    .B(a[5]),
+    .CIN(1'b0),
+    .COUT(\rows[5].partial [5])
+  );
+  sky130_fd_sc_hd__fa_1 g2 (
+    .A(b[1]),
+    .B(a[7]),
+    .CIN(1'b0),
+    .COUT(\rows[1].partial [7])
+  );
+  sky130_fd_sc_hd__fa_1 g20 (
+    .A(\rows[2].partial [0]),
+    .B(\acc[1] [1]),
+    .CIN(1'b0),
+    .COUT(\carry[2] [1]),
+    .SUM(p[2])
+  );
+  sky130_fd_sc_hd__fa_1 g21 (
+    .A(\rows[1].partial [7]),
+    .B(\carry[1] [7]),
+    .CIN(1'b0),
+    .COUT(\acc[1] [8]),
+    .SUM(\acc[1] [7])
+  );
+  sky130_fd_sc_hd__fa_1 g22 (
+    .A(a[0]),
+    .B(b[3]),
+    .CIN(1'b0),
+    .COUT(\rows[3].partial [0])
+  );
+  sky130_fd_sc_hd__fa_1 g23 (
+    .A(a[1]),
+    .B(b[3]),
+    .CIN(1'b0),
+    .COUT(\rows[3].partial [1])
+  );
+  sky130_fd_sc_hd__fa_1 g24 (
+    .A(a[3]),
+    .B(b[2]),
+    .CIN(1'b0),
+    .COUT(\rows[2].partial [3])
+  );
+  sky130_fd_sc_hd__fa_1 g25 (
+    .A(a[3]),
+    .B(b[5]),
+    .CIN(1'b0),
+    .COUT(\rows[5].partial [3])
+  );
+  sky130_fd_sc_hd__fa_1 g26 (
+    .A(a[4]),
+    .B(b[0]),
+    .CIN(1'b0),
+    .COUT(\acc[0] [4])
+  );
+  sky130_fd_sc_hd__fa_1 g27 (
+    .A(b[3]),
+    .B(a[4]),
+    .CIN(1'b0),
+    .COUT(\rows[3].partial [4])
+  );
+  sky130_fd_sc_hd__fa_1 g28 (
+    .A(b[4]),
+    .B(a[5]),
+    .CIN(1'b0),
+    .COUT(\rows[4].partial [5])
+  );
+  sky130_fd_sc_hd__fa_1 g29 (
+    .A(a[5]),
+    .B(b[3]),
+    .CIN(1'b0),
+    .COUT(\rows[3].partial [5])
+  );
+  sky130_fd_sc_hd__fa_1 g3 (
+    .A(\rows[7].partial [0]),
+    .B(\acc[6] [1]),
+    .CIN(1'b0),
+    .COUT(\carry[7] [1]),
+    .SUM(p[7])
+  );
+  sky130_fd_sc_hd__fa_1 g30 (
+    .A(a[4]),
+    .B(b[1]),
+    .CIN(1'b0),
+    .COUT(\rows[1].partial [4])
+  );
+  sky130_fd_sc_hd__fa_1 g31 (
+    .A(\rows[5].partial [0]),
+    .B(\acc[4] [1]),
+    .CIN(1'b0),
+    .COUT(\carry[5] [1]),
+    .SUM(p[5])
+  );
+  sky130_fd_sc_hd__fa_1 g32 (
+    .A(a[3]),
+    .B(b[3]),
+    .CIN(1'b0),
+    .COUT(\rows[3].partial [3])
+  );
+  sky130_fd_sc_hd__fa_1 g33 (
+    .A(a[6]),
+    .B(b[3]),
+    .CIN(1'b0),
+    .COUT(\rows[3].partial [6])
+  );
+  sky130_fd_sc_hd__fa_1 g34 (
+    .A(a[5]),
+    .B(b[1]),
+    .CIN(1'b0),
+    .COUT(\rows[1].partial [5])
+  );
+  sky130_fd_sc_hd__fa_1 g35 (
+    .A(a[5]),
+    .B(b[2]),
+    .CIN(1'b0),
+    .COUT(\rows[2].partial [5])
+  );
+  sky130_fd_sc_hd__fa_1 g36 (
+    .A(a[5]),
+    .B(b[7]),
+    .CIN(1'b0),
+    .COUT(\rows[7].partial [5])
+  );
+  sky130_fd_sc_hd__fa_1 g37 (
+    .A(a[3]),
+    .B(b[7]),
+    .CIN(1'b0),
+    .COUT(\rows[7].partial [3])
+  );
+  sky130_fd_sc_hd__fa_1 g38 (
+    .A(b[4]),
+    .B(a[1]),
+    .CIN(1'b0),
+    .COUT(\rows[4].partial [1])
+  );
+  sky130_fd_sc_hd__fa_1 g39 (
+    .A(a[1]),
+    .B(b[1]),
+    .CIN(1'b0),
+    .COUT(\rows[1].partial [1])
+  );
+  sky130_fd_sc_hd__fa_1 g4 (
+    .A(a[5]),
+    .B(b[0]),
+    .CIN(1'b0),
+    .COUT(\acc[0] [5])
+  );
+  sky130_fd_sc_hd__fa_1 g40 (
+    .A(a[6]),
+    .B(b[7]),
+    .CIN(1'b0),
+    .COUT(\rows[7].partial [6])
+  );
+  sky130_fd_sc_hd__fa_1 g41 (
+    .A(b[2]),
+    .B(a[6]),
+    .CIN(1'b0),
+    .COUT(\rows[2].partial [6])
+  );
+  sky130_fd_sc_hd__fa_1 g42 (
+    .A(a[2]),
+    .B(b[0]),
+    .CIN(1'b0),
+    .COUT(\acc[0] [2])
+  );
+  sky130_fd_sc_hd__fa_1 g43 (
+    .A(a[1]),
+    .B(b[7]),
+    .CIN(1'b0),
+    .COUT(\rows[7].partial [1])
+  );
+  sky130_fd_sc_hd__fa_1 g44 (
+    .A(a[0]),
+    .B(b[5]),
+    .CIN(1'b0),
+    .COUT(\rows[5].partial [0])
+  );
+  sky130_fd_sc_hd__fa_1 g45 (
+    .A(b[5]),
+    .B(a[7]),
+    .CIN(1'b0),
+    .COUT(\rows[5].partial [7])
+  );
+  sky130_fd_sc_hd__fa_1 g46 (
+    .A(b[4]),
+    .B(a[2]),
+    .CIN(1'b0),
+    .COUT(\rows[4].partial [2])
+  );
+  sky130_fd_sc_hd__fa_1 g47 (
+    .A(a[0]),
+    .B(b[7]),
+    .CIN(1'b0),
+    .COUT(\rows[7].partial [0])
+  );
+  sky130_fd_sc_hd__fa_1 g48 (
+    .A(a[6]),
+    .B(b[6]),
+    .CIN(1'b0),
+    .COUT(\rows[6].partial [6])
+  );
+  sky130_fd_sc_hd__fa_1 g49 (
+    .A(a[2]),
+    .B(b[3]),
+    .CIN(1'b0),
+    .COUT(\rows[3].partial [2])
+  );
+  sky130_fd_sc_hd__fa_1 g5 (
+    .A(b[7]),
+    .B(a[4]),
+    .CIN(1'b0),
+    .COUT(\rows[7].partial [4])
+  );
+  sky130_fd_sc_hd__fa_1 g50 (
+    .A(a[6]),
+    .B(b[0]),
+    .CIN(1'b0),
+    .COUT(\acc[0] [6])
+  );
+  sky130_fd_sc_hd__fa_1 g51 (
+    .A(a[5]),
+    .B(b[6]),
+    .CIN(1'b0),
+    .COUT(\rows[6].partial [5])
+  );
+  sky130_fd_sc_hd__fa_1 g52 (
+    .A(b[4]),
+    .B(a[0]),
+    .CIN(1'b0),
+    .COUT(\rows[4].partial [0])
+  );
+  sky130_fd_sc_hd__fa_1 g53 (
+    .A(\rows[4].partial [0]),
+    .B(\acc[3] [1]),
+    .CIN(1'b0),
+    .COUT(\carry[4] [1]),
+    .SUM(p[4])
+  );
+  sky130_fd_sc_hd__fa_1 g54 (
+    .A(a[3]),
+    .B(b[4]),
+    .CIN(1'b0),
+    .COUT(\rows[4].partial [3])
+  );
+  sky130_fd_sc_hd__fa_1 g55 (
+    .A(a[0]),
+    .B(b[2]),
+    .CIN(1'b0),
+    .COUT(\rows[2].partial [0])
+  );
+  sky130_fd_sc_hd__fa_1 g56 (
+    .A(\rows[5].partial [6]),
+    .B(\acc[4] [7]),
+    .CIN(\carry[5] [6]),
+    .COUT(\carry[5] [7]),
+    .SUM(\acc[5] [6])
+  );
+  sky130_fd_sc_hd__fa_1 g57 (
+    .A(\rows[5].partial [3]),
+    .B(\acc[4] [4]),
+    .CIN(\carry[5] [3]),
+    .COUT(\carry[5] [4]),
+    .SUM(\acc[5] [3])
+  );
+  sky130_fd_sc_hd__fa_1 g58 (
+    .A(\rows[6].partial [2]),
+    .B(\acc[5] [3]),
+    .CIN(\carry[6] [2]),
+    .COUT(\carry[6] [3]),
+    .SUM(\acc[6] [2])
+  );
+  sky130_fd_sc_hd__fa_1 g59 (
+    .A(\rows[1].partial [3]),
+    .B(\acc[0] [4]),
+    .CIN(\carry[1] [3]),
+    .COUT(\carry[1] [4]),
+    .SUM(\acc[1] [3])
+  );
+  sky130_fd_sc_hd__fa_1 g6 (
+    .A(a[6]),
+    .B(b[1]),
+    .CIN(1'b0),
+    .COUT(\rows[1].partial [6])
+  );
+  sky130_fd_sc_hd__fa_1 g60 (
+    .A(\rows[6].partial [4]),
+    .B(\acc[5] [5]),
+    .CIN(\carry[6] [4]),
+    .COUT(\carry[6] [5]),
+    .SUM(\acc[6] [4])
+  );
+  sky130_fd_sc_hd__fa_1 g61 (
+    .A(\rows[4].partial [7]),
+    .B(\acc[3] [8]),
+    .CIN(\carry[4] [7]),
+    .COUT(\acc[4] [8]),
+    .SUM(\acc[4] [7])
+  );
+  sky130_fd_sc_hd__fa_1 g62 (
+    .A(\rows[4].partial [4]),
+    .B(\acc[3] [5]),
+    .CIN(\carry[4] [4]),
+    .COUT(\carry[4] [5]),
+    .SUM(\acc[4] [4])
+  );
+  sky130_fd_sc_hd__fa_1 g63 (
+    .A(\rows[2].partial [7]),
+    .B(\acc[1] [8]),
+    .CIN(\carry[2] [7]),
+    .COUT(\acc[2] [8]),
+    .SUM(\acc[2] [7])
+  );
+  sky130_fd_sc_hd__fa_1 g64 (
+    .A(\rows[3].partial [6]),
+    .B(\acc[2] [7]),
+    .CIN(\carry[3] [6]),
+    .COUT(\carry[3] [7]),
+    .SUM(\acc[3] [6])
+  );
+  sky130_fd_sc_hd__fa_1 g65 (
+    .A(\rows[5].partial [5]),
+    .B(\acc[4] [6]),
+    .CIN(\carry[5] [5]),
+    .COUT(\carry[5] [6]),
+    .SUM(\acc[5] [5])
+  );
+  sky130_fd_sc_hd__fa_1 g66 (
+    .A(\rows[4].partial [1]),
+    .B(\acc[3] [2]),
+    .CIN(\carry[4] [1]),
+    .COUT(\carry[4] [2]),
+    .SUM(\acc[4] [1])
+  );
+  sky130_fd_sc_hd__fa_1 g67 (
+    .A(\rows[2].partial [6]),
+    .B(\acc[1] [7]),
+    .CIN(\carry[2] [6]),
+    .COUT(\carry[2] [7]),
+    .SUM(\acc[2] [6])
+  );
+  sky130_fd_sc_hd__fa_1 g68 (
+    .A(\rows[5].partial [4]),
+    .B(\acc[4] [5]),
+    .CIN(\carry[5] [4]),
+    .COUT(\carry[5] [5]),
+    .SUM(\acc[5] [4])
+  );
+  sky130_fd_sc_hd__fa_1 g69 (
+    .A(\rows[1].partial [5]),
+    .B(\acc[0] [6]),
+    .CIN(\carry[1] [5]),
+    .COUT(\carry[1] [6]),
+    .SUM(\acc[1] [5])
+  );
+  sky130_fd_sc_hd__fa_1 g7 (
+    .A(a[2]),
+    .B(b[6]),
+    .CIN(1'b0),
+    .COUT(\rows[6].partial [2])
+  );
+  sky130_fd_sc_hd__fa_1 g70 (
+    .A(\rows[4].partial [5]),
+    .B(\acc[3] [6]),
+    .CIN(\carry[4] [5]),
+    .COUT(\carry[4] [6]),
+    .SUM(\acc[4] [5])
+  );
+  sky130_fd_sc_hd__fa_1 g71 (
+    .A(\rows[6].partial [6]),
+    .B(\acc[5] [7]),
+    .CIN(\carry[6] [6]),
+    .COUT(\carry[6] [7]),
+    .SUM(\acc[6] [6])
+  );
+  sky130_fd_sc_hd__fa_1 g72 (
+    .A(\rows[1].partial [1]),
+    .B(\acc[0] [2]),
+    .CIN(\carry[1] [1]),
+    .COUT(\carry[1] [2]),
+    .SUM(\acc[1] [1])
+  );
+  sky130_fd_sc_hd__fa_1 g73 (
+    .A(\rows[6].partial [7]),
+    .B(\acc[5] [8]),
+    .CIN(\carry[6] [7]),
+    .COUT(\acc[6] [8]),
+    .SUM(\acc[6] [7])
+  );
+  sky130_fd_sc_hd__fa_1 g74 (
+    .A(\rows[3].partial [7]),
+    .B(\acc[2] [8]),
+    .CIN(\carry[3] [7]),
+    .COUT(\acc[3] [8]),
+    .SUM(\acc[3] [7])
+  );
+  sky130_fd_sc_hd__fa_1 g75 (
+    .A(\rows[5].partial [2]),
+    .B(\acc[4] [3]),
+    .CIN(\carry[5] [2]),
+    .COUT(\carry[5] [3]),
+    .SUM(\acc[5] [2])
+  );
+  sky130_fd_sc_hd__fa_1 g76 (
+    .A(\rows[2].partial [3]),
+    .B(\acc[1] [4]),
+    .CIN(\carry[2] [3]),
+    .COUT(\carry[2] [4]),
+    .SUM(\acc[2] [3])
+  );
+  sky130_fd_sc_hd__fa_1 g77 (
+    .A(\rows[2].partial [4]),
+    .B(\acc[1] [5]),
+    .CIN(\carry[2] [4]),
+    .COUT(\carry[2] [5]),
+    .SUM(\acc[2] [4])
+  );
+  sky130_fd_sc_hd__fa_1 g78 (
+    .A(\rows[6].partial [1]),
+    .B(\acc[5] [2]),
+    .CIN(\carry[6] [1]),
+    .COUT(\carry[6] [2]),
+    .SUM(\acc[6] [1])
+  );
+  sky130_fd_sc_hd__fa_1 g79 (
+    .A(\rows[1].partial [2]),
+    .B(\acc[0] [3]),
+    .CIN(\carry[1] [2]),
+    .COUT(\carry[1] [3]),
+    .SUM(\acc[1] [2])
+  );
+  sky130_fd_sc_hd__fa_1 g8 (
+    .A(a[1]),
+    .B(b[2]),
+    .CIN(1'b0),
+    .COUT(\rows[2].partial [1])
+  );
+  sky130_fd_sc_hd__fa_1 g80 (
+    .A(\rows[7].partial [4]),
+    .B(\acc[6] [5]),
+    .CIN(\carry[7] [4]),
+    .COUT(\carry[7] [5]),
+    .SUM(p[11])
+  );
+  sky130_fd_sc_hd__fa_1 g81 (
+    .A(\rows[1].partial [6]),
+    .B(\acc[0] [7]),
+    .CIN(\carry[1] [6]),
+    .COUT(\carry[1] [7]),
+    .SUM(\acc[1] [6])
+  );
+  sky130_fd_sc_hd__fa_1 g82 (
+    .A(\rows[5].partial [7]),
+    .B(\acc[4] [8]),
+    .CIN(\carry[5] [7]),
+    .COUT(\acc[5] [8]),
+    .SUM(\acc[5] [7])
+  );
+  sky130_fd_sc_hd__fa_1 g83 (
+    .A(\rows[3].partial [3]),
+    .B(\acc[2] [4]),
+    .CIN(\carry[3] [3]),
+    .COUT(\carry[3] [4]),
+    .SUM(\acc[3] [3])
+  );
+  sky130_fd_sc_hd__fa_1 g84 (
+    .A(\rows[3].partial [4]),
+    .B(\acc[2] [5]),
+    .CIN(\carry[3] [4]),
+    .COUT(\carry[3] [5]),
+    .SUM(\acc[3] [4])
+  );
+  sky130_fd_sc_hd__fa_1 g85 (
+    .A(\rows[6].partial [3]),
+    .B(\acc[5] [4]),
+    .CIN(\carry[6] [3]),
+    .COUT(\carry[6] [4]),
+    .SUM(\acc[6] [3])
+  );
+  sky130_fd_sc_hd__fa_1 g86 (
+    .A(\rows[2].partial [2]),
+    .B(\acc[1] [3]),
+    .CIN(\carry[2] [2]),
+    .COUT(\carry[2] [3]),
+    .SUM(\acc[2] [2])
+  );
+  sky130_fd_sc_hd__fa_1 g87 (
+    .A(\rows[7].partial [7]),
+    .B(\acc[6] [8]),
+    .CIN(\carry[7] [7]),
+    .COUT(p[15]),
+    .SUM(p[14])
+  );
+  sky130_fd_sc_hd__fa_1 g88 (
+    .A(\rows[4].partial [3]),
+    .B(\acc[3] [4]),
+    .CIN(\carry[4] [3]),
+    .COUT(\carry[4] [4]),
+    .SUM(\acc[4] [3])
+  );
+  sky130_fd_sc_hd__fa_1 g89 (
+    .A(\rows[3].partial [2]),
+    .B(\acc[2] [3]),
+    .CIN(\carry[3] [2]),
+    .COUT(\carry[3] [3]),
+    .SUM(\acc[3] [2])
+  );
+  sky130_fd_sc_hd__fa_1 g9 (
+    .A(b[3]),
+    .B(a[7]),
+    .CIN(1'b0),
+    .COUT(\rows[3].partial [7])
+  );
+  sky130_fd_sc_hd__fa_1 g90 (
+    .A(\rows[7].partial [3]),
+    .B(\acc[6] [4]),
+    .CIN(\carry[7] [3]),
+    .COUT(\carry[7] [4]),
+    .SUM(p[10])
+  );
+  sky130_fd_sc_hd__fa_1 g91 (
+    .A(\rows[7].partial [2]),
+    .B(\acc[6] [3]),
+    .CIN(\carry[7] [2]),
+    .COUT(\carry[7] [3]),
+    .SUM(p[9])
+  );
+  sky130_fd_sc_hd__fa_1 g92 (
+    .A(\rows[1].partial [4]),
+    .B(\acc[0] [5]),
+    .CIN(\carry[1] [4]),
+    .COUT(\carry[1] [5]),
+    .SUM(\acc[1] [4])
+  );
+  sky130_fd_sc_hd__fa_1 g93 (
+    .A(\rows[5].partial [1]),
+    .B(\acc[4] [2]),
+    .CIN(\carry[5] [1]),
+    .COUT(\carry[5] [2]),
+    .SUM(\acc[5] [1])
+  );
+  sky130_fd_sc_hd__fa_1 g94 (
+    .A(\rows[2].partial [1]),
+    .B(\acc[1] [2]),
+    .CIN(\carry[2] [1]),
+    .COUT(\carry[2] [2]),
+    .SUM(\acc[2] [1])
+  );
+  sky130_fd_sc_hd__fa_1 g95 (
+    .A(\rows[4].partial [6]),
+    .B(\acc[3] [7]),
+    .CIN(\carry[4] [6]),
+    .COUT(\carry[4] [7]),
+    .SUM(\acc[4] [6])
+  );
+  sky130_fd_sc_hd__fa_1 g96 (
+    .A(\rows[7].partial [5]),
+    .B(\acc[6] [6]),
+    .CIN(\carry[7] [5]),
+    .COUT(\carry[7] [6]),
+    .SUM(p[12])
+  );
+  sky130_fd_sc_hd__fa_1 g97 (
+    .A(\rows[4].partial [2]),
+    .B(\acc[3] [3]),
+    .CIN(\carry[4] [2]),
+    .COUT(\carry[4] [3]),
+    .SUM(\acc[4] [2])
+  );
+  sky130_fd_sc_hd__fa_1 g98 (
+    .A(\rows[3].partial [1]),
+    .B(\acc[2] [2]),
+    .CIN(\carry[3] [1]),
+    .COUT(\carry[3] [2]),
+    .SUM(\acc[3] [1])
+  );
+  sky130_fd_sc_hd__fa_1 g99 (
+    .A(\rows[6].partial [5]),
+    .B(\acc[5] [6]),
+    .CIN(\carry[6] [5]),
+    .COUT(\carry[6] [6]),
+    .SUM(\acc[6] [5])
   );
   assign { \carry[6] [8], \carry[6] [0] } = { \acc[6] [8], 1'b0 };
   assign { \carry[5] [8], \carry[5] [0] } = { \acc[5] [8], 1'b0 };

@@ -1,0 +1,173 @@
+#include "paths/transient.h"
+
+#include <algorithm>
+#include <cmath>
+#include <set>
+#include <stdexcept>
+
+#include "cluster/direct.h"
+#include "deck.h"
+#include "simulate.h"
+#include "timing/nldm.h"
+
+namespace opgate::paths {
+
+namespace {
+
+const std::vector<double>& voltage(const ngspice::Analysis& analysis, const std::string& node, const std::string& label) {
+  for (const auto& name : {node, "v(" + node + ")", "V(" + node + ")"})
+    if (auto found = analysis.vectors.find(name); found != analysis.vectors.end()) return found->second;
+  throw ngspice::SimulationError(label + ": the transient has no voltage of " + node);
+}
+
+// every side input of the path that is a net, with the stage pin it reaches
+struct SideNet {
+  int bit;
+  bool level;
+  std::string pin;
+};
+
+std::vector<SideNet> side_nets(const cluster::Netlist& netlist, const Sensitised& path) {
+  std::vector<SideNet> out;
+  for (const auto& stage : path.stages)
+    for (const auto& [pin, level] : stage.side) {
+      const auto& net = netlist.instances[stage.instance].pins.at(pin);
+      if (!net.constant()) out.push_back({net.bit, level, stage.name + "/" + pin});
+    }
+  return out;
+}
+
+}  // namespace
+
+double path_stop(const Sensitised& path, double ramp) {
+  return ramp_start + ramp + std::max(path_floor, stage_allowance * static_cast<double>(path.stages.size()));
+}
+
+std::string path_deck(const Context& context, const cluster::Netlist& netlist, const Sensitised& path, double ramp, double load,
+                      double step_divisor) {
+  if (!(step_divisor >= 1)) throw std::invalid_argument("a path step divisor below 1 would loosen the step limit");
+  if (!(ramp > 0) || !(load >= 0)) throw std::invalid_argument("pair " + path.pair.name + ": ramp or load is not positive");
+  const double vdd = context.corner.vdd;
+  const auto evaluation = cluster::evaluate(netlist, context.catalog, path.first);
+
+  // every primary input bit from its own source, the toggling one from vin
+  std::string sources;
+  for (const auto& [port, nets] : netlist.inputs)
+    for (std::size_t k = 0; k < nets.size(); ++k) {
+      if (nets[k].constant()) continue;
+      const std::string node = cluster::net_node(nets[k].bit);
+      if (nets[k].bit == path.input) {
+        sources += "vin " + node + " 0 pwl(" + timing::ramp_points(vdd, ramp_start, ramp, path.input_rises) + ")\n";
+      } else {
+        const bool level = (path.first.at(port) >> k) & 1;
+        sources += "v" + node + " " + node + " 0 " + (level ? format_number(vdd) : std::string("0")) + "\n";
+      }
+    }
+  sources.pop_back();
+
+  // the input, each stage's output and every side input
+  std::vector<int> saved{path.input};
+  for (const auto& stage : path.stages) saved.push_back(stage.to);
+  for (const auto& side : side_nets(netlist, path)) saved.push_back(side.bit);
+  std::set<int> once;
+  std::string saves;
+  int count = 0;
+  for (int bit : saved)
+    if (once.insert(bit).second) saves += (count++ % 10 == 0 ? std::string(count > 1 ? "\n" : "") + ".save" : "") + " v(" + cluster::net_node(bit) + ")";
+
+  const double step = path_step / step_divisor;
+  auto fields = deck_fields(context, netlist.top, context.options, cluster::netlist_cells(context, netlist));
+  fields.erase("cell");
+  fields.insert({{"pair", path.pair.name},
+                 {"top", netlist.top},
+                 {"toggle", path.pair.toggle.text()},
+                 {"output", path.pair.output.text()},
+                 {"vector", path.pair.first},
+                 {"chgtol", format_number(timing::transient_chgtol)},
+                 {"sources", sources},
+                 {"instances", cluster::instance_lines(context, netlist, evaluation, path.first, false)},
+                 {"output_node", cluster::net_node(path.output)},
+                 {"load", format_number(load)},
+                 {"saves", saves},
+                 {"step", format_number(step)},
+                 {"stop", format_number(path_stop(path, ramp))},
+                 {"back_points", timing::ramp_points(vdd, ramp_start, ramp, !path.input_rises)}});
+  return render_file(context.deck("path.sp"), fields);
+}
+
+std::vector<double> half_rail_crossings(const std::vector<double>& time, const std::vector<std::vector<double>>& waves,
+                                        const std::vector<bool>& rises, double vdd, double from, double to) {
+  if (waves.size() != rises.size() || waves.empty()) throw std::invalid_argument("one direction per waveform is needed");
+  std::vector<double> out;
+  for (std::size_t k = 0; k < waves.size(); ++k) {
+    const std::string what = k == 0 ? "the input" : "stage " + std::to_string(k);
+    const auto forward = timing::crossings(time, waves[k], vdd / 2, rises[k], from, to);
+    const auto back = timing::crossings(time, waves[k], vdd / 2, !rises[k], from, to);
+    if (forward.size() != 1 || !back.empty())
+      throw std::runtime_error(what + (rises[k] ? " rising" : " falling") + " crosses half the rail " + std::to_string(forward.size()) +
+                               " times forward and " + std::to_string(back.size()) + " back");
+    if (!out.empty() && forward.front() < out.back())
+      throw std::runtime_error(what + " crosses half the rail before the stage that drives it");
+    out.push_back(forward.front());
+  }
+  return out;
+}
+
+PathRun run_path(const Context& context, const cluster::Netlist& netlist, const Sensitised& path, double ramp, double load,
+                 double step_divisor) {
+  const std::string label = netlist.top + " path " + path.pair.name;
+  const double vdd = context.corner.vdd;
+  PathRun run;
+  run.ramp = ramp;
+  run.stop = path_stop(path, ramp);
+  run.step = path_step / step_divisor;
+  auto simulated = simulate(path_deck(context, netlist, path, ramp, load, step_divisor), context.cache, context.root, label);
+  run.key = simulated.key;
+  run.from_cache = simulated.from_cache;
+  run.outcome = simulated.outcome.without_vectors();
+
+  const auto sides = side_nets(netlist, path);
+  for (int e = 0; e < 2; ++e) {
+    const bool second = e == 1;
+    const std::string where = label + ", " + edge_names[e] + " edge";
+    const auto& analysis = simulated.outcome.analysis("tran", e);
+    const auto& time = voltage(analysis, "time", where);
+    if (time.empty() || std::abs(time.back() - run.stop) > 1e-3 * run.stop)
+      throw ngspice::SimulationError(where + ": the transient did not reach its stop time");
+
+    std::vector<std::vector<double>> waves{voltage(analysis, cluster::net_node(path.input), where)};
+    std::vector<bool> rises{path.input_rises != second};
+    for (const auto& stage : path.stages) {
+      waves.push_back(voltage(analysis, cluster::net_node(stage.to), where));
+      rises.push_back(stage.rises != second);
+    }
+    // each path net at its level before the ramp and at the end
+    for (std::size_t k = 0; k < waves.size(); ++k) {
+      for (const auto& [at, level] : {std::pair<double, bool>{ramp_start, !rises[k]}, std::pair<double, bool>{run.stop, rises[k]}}) {
+        const double value = timing::value_at(time, waves[k], std::min(at, time.back()));
+        if (std::abs(value - (level ? vdd : 0)) > settled_share * vdd)
+          throw ngspice::SimulationError(where + ": " + (k == 0 ? std::string("the input") : path.stages[k - 1].name + "/" + path.stages[k - 1].output) +
+                                         " is at " + format_number(value) + " V at " + format_number(at) + " s, not settled");
+      }
+    }
+    EdgeRun edge;
+    try {
+      edge.crossings = half_rail_crossings(time, waves, rises, vdd, ramp_start, run.stop);
+    } catch (const std::runtime_error& error) {
+      throw ngspice::SimulationError(where + ": " + error.what());
+    }
+    for (std::size_t k = 1; k < edge.crossings.size(); ++k) edge.stages.push_back(edge.crossings[k] - edge.crossings[k - 1]);
+    edge.delay = edge.crossings.back() - edge.crossings.front();
+    for (const auto& side : sides) {
+      const auto& wave = voltage(analysis, cluster::net_node(side.bit), where);
+      for (double value : wave) {
+        const double offset = std::abs(value - (side.level ? vdd : 0));
+        if (offset > edge.side.volts) edge.side = {offset, side.pin};
+      }
+    }
+    run.edges.push_back(edge);
+  }
+  return run;
+}
+
+}  // namespace opgate::paths
