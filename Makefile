@@ -29,11 +29,12 @@ EXTRACTED := $(CELLS:%=build/extract/%.spice)
 CLUSTER := build/cluster/$(VIEW)/$(CORNER)/mult8_leakage.json
 # the header switches do not depend on the cell view
 SWITCHES := build/char/$(CORNER)/switches.json
+PATHS := build/cluster/$(VIEW)/$(CORNER)/mult8_paths.json
 MADE_BY := made by: make lib CORNER=$(CORNER)$(if $(filter plain,$(VIEW)),, VIEW=$(VIEW)) (opgate characterise, opgate timing, then opgate liberty); do not edit
 
 export TMPDIR := /tmp
 
-.PHONY: release-check all binary extract extracted-tests lib sample report kit-report timing-report views-report cluster-report switches-report wakeup-report report-tests fault-copy-test map cluster switches test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
+.PHONY: release-check all binary extract extracted-tests lib sample report kit-report timing-report views-report cluster-report switches-report wakeup-report paths paths-report report-tests fault-copy-test map cluster switches test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
 all: lib
 
 binary: $(OPGATE)
@@ -112,6 +113,7 @@ report-tests:
 	bash tests/reports/run_cluster_report_tests.sh
 	bash tests/reports/run_switches_report_tests.sh
 	bash tests/reports/run_wakeup_report_tests.sh
+	bash tests/reports/run_paths_report_tests.sh
 	bash tests/pending/run_pending_tests.sh
 
 # a copy of the built tree in another folder, as signoff makes for a fault, compiles one unit
@@ -157,6 +159,17 @@ $(CLUSTER): $(OPGATE) $(MULT8) $(CHAR) decks/cluster_leakage.sp decks/cluster_re
 switches: $(SWITCHES)
 $(SWITCHES): $(OPGATE) designs/switches.toml decks/switch_iv.sp
 	$(OPGATE) switches $(CORNER) --jobs $(JOBS)
+
+# the timed paths of designs/mult8/paths.toml, OpenSTA on the view's library against the transients
+paths: $(PATHS)
+$(PATHS): $(OPGATE) $(MULT8) $(LIB) decks/path.sp sta/path.tcl designs/mult8/paths.toml
+	$(OPGATE) bench paths --corner $(CORNER) --view $(VIEW) --jobs $(JOBS)
+
+# both views side by side, each bench made by a make of its own view
+paths-report: $(MULT8)
+	+$(MAKE) --no-print-directory paths VIEW=plain
+	+$(MAKE) --no-print-directory paths VIEW=extracted
+	python3 scripts/paths_report.py $(CORNER) "make paths-report at $$(git rev-parse --short HEAD), $$(date -u +%F)"
 
 cluster-report: $(CLUSTER)
 	python3 scripts/cluster_report.py $(CORNER) "$(RUN)" $(VIEW)
@@ -205,7 +218,8 @@ test:
 	+@MAKE="$(MAKE)" bash tests/run_parts.sh "$(TEST_TOOLS)" $(TEST_PARTS)
 
 # The release scope of the parts built so far, which CI does not run: every switch of
-# designs/switches.toml behind mult8 for the three fixed vectors, r1 and then wakeup, each with its report
+# designs/switches.toml behind mult8 for the three fixed vectors, r1 and then wakeup, and the timed
+# paths on the extracted view beside the plain one, each with its report
 RELEASE_JOBS ?= 6
 # Every part runs and writes its report even when an earlier one fails; the check fails at the end.
 release-check: $(OPGATE) $(MULT8) $(CHAR)
@@ -214,6 +228,8 @@ release-check: $(OPGATE) $(MULT8) $(CHAR)
 	python3 scripts/switches_report.py $(CORNER) "$$run" && /usr/bin/python3 scripts/plot_switches.py $(CORNER) || status=1; \
 	signoff run signoff/wakeup.toml -D scope=release -D jobs=$(RELEASE_JOBS) || status=1; \
 	python3 scripts/wakeup_report.py $(CORNER) "$$run" && /usr/bin/python3 scripts/plot_wakeup.py $(CORNER) || status=1; \
+	$(MAKE) --no-print-directory paths VIEW=plain JOBS=$(RELEASE_JOBS) && $(MAKE) --no-print-directory paths VIEW=extracted JOBS=$(RELEASE_JOBS) && \
+	  python3 scripts/paths_report.py $(CORNER) "$$run" || status=1; \
 	[ $$status -eq 0 ] || { echo "release-check: a part failed, see above" >&2; exit 1; }
 
 signoff: $(LIB)

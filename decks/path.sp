@@ -5,7 +5,7 @@
 .option klu
 .temp {temp}
 
-* a fixed rail and no switch; every primary input from an ideal source at the first vector
+* a fixed rail and no switch; the toggling input from vin, every other input tied to rail or vss at its first-vector level
 vrail rail 0 {vdd}
 vgnd vss 0 0
 {sources}

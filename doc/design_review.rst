@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture found ten faults (F1 to F10), a second reading of the plan (issue 6) added more cases, and a trial of the first landing as a new user, with bad input and interruption (issue 8), added six more (R8.1 to R8.6). A second such trial on a clean clone (issue 16, part 3) added R16.1 to R16.7. V1 to V5 come from the review of the netlist-views change. W1 to W5 come from the review of the CI-scope and Release 2 change. S1 to S3 are changes to the plan that the switch and wakeup step made, each after a probe. Each is listed with its fix and with the test or run that covers it. Where the part is not built yet, the entry names the part that will cover it.
+The design review of the architecture found ten faults (F1 to F10), a second reading of the plan (issue 6) added more cases, and a trial of the first landing as a new user, with bad input and interruption (issue 8), added six more (R8.1 to R8.6). A second such trial on a clean clone (issue 16, part 3) added R16.1 to R16.7. V1 to V5 come from the review of the netlist-views change. W1 to W5 come from the review of the CI-scope and Release 2 change. S1 to S3 are changes to the plan that the switch and wakeup step made, each after a probe, and P1 to P3 those of the timed-path step. Each is listed with its fix and with the test or run that covers it. Where the part is not built yet, the entry names the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The design review of the architecture found ten faults (F1 to F10), a second rea
      - Case analysis on primary inputs alone times both senses of non-unate stages
      - high
      - Case analysis on every still net, through-pins on the toggling nets, one timing group per side state.
-     - The tables are built: ``opgate timing`` writes one timing group per sensitising side state with its ``when`` and the sense that state gives (18 for fa_1, 6 for mux2i_2). ``tests/unit/test_timing_arcs.cpp`` enumerates the arcs of fa_1, mux2i_2, xnor2_1 and nor3b_4 against their functions, and signoff's arcs check re-simulates every group at its own side state. The case analysis and the timed paths come with the cluster.
+     - ``opgate timing`` writes one timing group per sensitising side state with its ``when`` (18 for fa_1, 6 for mux2i_2), and ``tests/unit/test_timing_arcs.cpp`` enumerates them. ``opgate bench paths`` gives ``sta/path.tcl`` a ``set_case_analysis`` for every net the pair holds still and a ``-rise_through`` or ``-fall_through`` for every path pin. ``StaStage.AgainstLibertyTableAndReportDcalc`` holds one stage's delay to the table of its own ``when`` and edge and to ``report_dcalc``, and ``signoff run signoff/paths.toml`` holds the three pairs to 10% (doc/paths.md).
    * - F4
      - Vdd - r1 is microvolts, so the r1 bound cannot see a factor-2 error
      - high
@@ -197,3 +197,18 @@ The design review of the architecture found ten faults (F1 to F10), a second rea
      - medium
      - ``signoff/wakeup.toml`` adds the binding row wakeup_r1: the r1 that the closed form uses, against the operating point that the transients settle to, held to the specification's 2% for r1.
      - ``signoff run signoff/wakeup.toml`` in CI; the release run at 6102ab5 gave no value, because 8 points failed.
+   * - P1
+     - The longest paths that logic evaluation sensitises (20 stages in mult8) have side inputs that hold still in logic while two inputs of their driver toggle and cancel, and in the transient of one such pair stage 5 crossed half the rail twice forward and once back
+     - high
+     - ``sensitise()`` refuses a pair when an instance in the fan-in of a side input has two or more toggling inputs. The long pair is one of the longest that pass, 16 stages, from the exhaustive search of ``doc/probes/paths/search.py``. The bench reports the largest side-input excursion of each edge.
+     - ``Sensitise.SideInputThatMayGlitchFails`` on the 20-stage pair; the side excursions in ``reports/paths_tt.md``. Refused pairs are not timed (``weak:paths:glitch_rule``).
+   * - P2
+     - Static inputs on sources of their own stopped the extracted-view path transient at the ramp's end ("Timestep too small", on the branch of a static input's source), with and without KLU
+     - medium
+     - The still inputs are tied to rail or vss at their first-vector level, as in the cluster decks, and only the toggling input has a source.
+     - The extracted run of ``opgate bench paths --view extracted`` in ``reports/paths_tt.md``.
+   * - P3
+     - The mapping's JSON named instances ``$abc$...`` while its Verilog named them ``_000_``, so OpenSTA could not be given the pins of a path found in the JSON
+     - medium
+     - ``designs/map/map.tcl`` renames every instance to ``g<N>`` before writing both files, and ``sta/path.tcl`` fails on a port or pin that the linked netlist does not have.
+     - ``StaRun.PinMissingFromVerilogFails`` (one instance renamed in the Verilog), and the design test of adder4's paths on a fresh mapping.

@@ -72,17 +72,29 @@ foreach line $lines {
     }
 }
 
+# every name of the pair file must be one port or pin of the linked netlist
+proc one {kind name} {
+    if {$kind eq "port"} {
+        set found [get_ports -quiet $name]
+    } else {
+        set found [get_pins -quiet $name]
+    }
+    if {[llength $found] != 1} {
+        fail "$::env(TOP) has no $kind $name, so the mapped JSON and Verilog do not match"
+    }
+    return $found
+}
+
 set_cmd_units -time ns -capacitance pF
 foreach entry $cases {
     lassign $entry kind name value
-    if {$kind eq "port"} {
-        set_case_analysis $value [get_ports $name]
-    } else {
-        set_case_analysis $value [get_pins $name]
-    }
+    set_case_analysis $value [one $kind $name]
 }
-set_input_transition $slew [get_ports [lindex $from 0]]
-set_load $load [get_ports $to]
+set_input_transition $slew [one port [lindex $from 0]]
+set_load $load [one port $to]
+foreach step $through {
+    one pin [lindex $step 0]
+}
 
 proc flip {sense} {
     return [expr {$sense eq "rise" ? "fall" : "rise"}]

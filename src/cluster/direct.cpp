@@ -49,7 +49,7 @@ struct Wiring {
 };
 
 Wiring wire(const Context& context, const Instance& instance, size_t index, const std::map<int, bool>& inputs,
-            const Evaluation& evaluation, bool tie_inputs = true) {
+            const Evaluation& evaluation, const std::set<int>& driven = {}) {
   const Cell& cell = context.cell(instance.cell);
   std::map<std::string, bool> input_values;
   Wiring wiring;
@@ -66,7 +66,7 @@ Wiring wire(const Context& context, const Instance& instance, size_t index, cons
       input_values[pin.name] = level;
       // Constants and primary inputs are tied to the rail or ground, so their gate and
       // junction currents are drawn from the rail source as in the cell decks.
-      if (net.constant() || (tie_inputs && inputs.count(net.bit)))
+      if (net.constant() || (inputs.count(net.bit) && !driven.count(net.bit)))
         wiring.nodes.push_back(level ? "rail" : "vss");
       else
         wiring.nodes.push_back(net_node(net.bit));
@@ -185,13 +185,13 @@ std::vector<Node> cluster_nodes(const Context& context, const Netlist& netlist, 
 }
 
 std::string instance_lines(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
-                           const std::map<std::string, std::uint64_t>& vector, bool tie_inputs) {
+                           const std::map<std::string, std::uint64_t>& vector, const std::set<int>& driven) {
   const auto inputs = input_levels(netlist, vector);
   std::string instances;
   for (size_t k = 0; k < netlist.instances.size(); ++k) {
     const auto& instance = netlist.instances[k];
     instances += "x" + std::to_string(k);
-    for (const auto& node : wire(context, instance, k, inputs, evaluation, tie_inputs).nodes) instances += " " + node;
+    for (const auto& node : wire(context, instance, k, inputs, evaluation, driven).nodes) instances += " " + node;
     instances += " " + context.kit_cell(context.cell(instance.cell).name) + "\n";
   }
   return instances;

@@ -3,6 +3,7 @@
 #include <cstdint>
 #include <map>
 #include <optional>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -64,10 +65,10 @@ std::vector<Node> cluster_nodes(const Context& context, const Netlist& netlist, 
                                 const std::map<std::string, std::uint64_t>& vector);
 
 // The instance lines of the cluster: power pins on node rail, ground pins on vss, nets on n<bit>,
-// constants tied to rail or vss by their level, and primary inputs tied the same way or, without
-// tie_inputs, left on their nets n<bit> for sources of the deck's own
+// and constants and primary inputs tied to rail or vss by their level, except the input bits of
+// driven, which stay on their nets n<bit> for a source of the deck's own
 std::string instance_lines(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
-                           const std::map<std::string, std::uint64_t>& vector, bool tie_inputs = true);
+                           const std::map<std::string, std::uint64_t>& vector, const std::set<int>& driven = {});
 
 // "n<bit>", the deck node of a net
 std::string net_node(int bit);

@@ -38,6 +38,8 @@ std::size_t worst_error(const std::vector<PathError>& entries) {
 json paths_bench(const Context& context, const fs::path& pairs_file, const fs::path& netlist_file, const std::string& top, int jobs) {
   const auto pairs = read_pairs(pairs_file);
   const auto netlist = cluster::read_mapped(netlist_file, top, context.catalog, context.kit.cell_prefix);
+  std::vector<Sensitised> paths;
+  for (const auto& pair : pairs) paths.push_back(sensitise(netlist, context.catalog, pair));
   auto verilog = netlist_file;
   verilog.replace_extension(".v");
   if (!fs::is_regular_file(verilog)) throw std::runtime_error("no mapped Verilog " + verilog.string() + " beside " + netlist_file.string());
@@ -48,15 +50,13 @@ json paths_bench(const Context& context, const fs::path& pairs_file, const fs::p
     throw std::runtime_error(liberty.string() + ": the delay thresholds are not 50%, which the transient measures");
   const double ramp = input_slew / (thresholds.slew_high - thresholds.slew_low);
 
-  // every pair sensitised and timed by OpenSTA before any transient
-  std::vector<Sensitised> paths;
+  // every pair timed by OpenSTA before any transient
   std::vector<std::map<std::string, StaPath>> timed;
   const auto sta_folder = context.cluster_folder() / (top + "_paths");
-  for (const auto& pair : pairs) {
-    paths.push_back(sensitise(netlist, context.catalog, pair));
-    const auto reports = run_sta(context.root, liberty, verilog, top, paths.back(), input_slew, output_load, sta_folder);
+  for (const auto& path : paths) {
+    const auto reports = run_sta(context.root, liberty, verilog, top, path, input_slew, output_load, sta_folder);
     std::map<std::string, StaPath> edges;
-    for (int e = 0; e < 2; ++e) edges[edge_names[e]] = sta_path(reports.at(edge_names[e]), paths.back(), e == 1);
+    for (int e = 0; e < 2; ++e) edges[edge_names[e]] = sta_path(reports.at(edge_names[e]), path, e == 1);
     timed.push_back(edges);
   }
 

@@ -20,19 +20,24 @@ const std::vector<double>& voltage(const ngspice::Analysis& analysis, const std:
   throw ngspice::SimulationError(label + ": the transient has no voltage of " + node);
 }
 
-// every side input of the path that is a net, with the stage pin it reaches
+// a side input on a net of the deck, with its level and the stage pin it reaches
 struct SideNet {
   int bit;
   bool level;
   std::string pin;
 };
 
+// primary inputs are tied to rail or vss, so only nets driven by cells are side nets
 std::vector<SideNet> side_nets(const cluster::Netlist& netlist, const Sensitised& path) {
+  std::set<int> tied;
+  for (const auto& [port, nets] : netlist.inputs)
+    for (const auto& net : nets)
+      if (!net.constant()) tied.insert(net.bit);
   std::vector<SideNet> out;
   for (const auto& stage : path.stages)
     for (const auto& [pin, level] : stage.side) {
       const auto& net = netlist.instances[stage.instance].pins.at(pin);
-      if (!net.constant()) out.push_back({net.bit, level, stage.name + "/" + pin});
+      if (!net.constant() && !tied.count(net.bit)) out.push_back({net.bit, level, stage.name + "/" + pin});
     }
   return out;
 }
@@ -50,20 +55,11 @@ std::string path_deck(const Context& context, const cluster::Netlist& netlist, c
   const double vdd = context.corner.vdd;
   const auto evaluation = cluster::evaluate(netlist, context.catalog, path.first);
 
-  // every primary input bit from its own source, the toggling one from vin
-  std::string sources;
-  for (const auto& [port, nets] : netlist.inputs)
-    for (std::size_t k = 0; k < nets.size(); ++k) {
-      if (nets[k].constant()) continue;
-      const std::string node = cluster::net_node(nets[k].bit);
-      if (nets[k].bit == path.input) {
-        sources += "vin " + node + " 0 pwl(" + timing::ramp_points(vdd, ramp_start, ramp, path.input_rises) + ")\n";
-      } else {
-        const bool level = (path.first.at(port) >> k) & 1;
-        sources += "v" + node + " " + node + " 0 " + (level ? format_number(vdd) : std::string("0")) + "\n";
-      }
-    }
-  sources.pop_back();
+  // The still inputs are tied to rail or vss as in the cluster decks. A source of their own would
+  // add a branch current that must converge to abstol, and in the extracted view the capacitive
+  // current of a static input's source stopped the transient at the ramp's end.
+  const std::string sources =
+      "vin " + cluster::net_node(path.input) + " 0 pwl(" + timing::ramp_points(vdd, ramp_start, ramp, path.input_rises) + ")";
 
   // the input, each stage's output and every side input
   std::vector<int> saved{path.input};
@@ -85,7 +81,7 @@ std::string path_deck(const Context& context, const cluster::Netlist& netlist, c
                  {"vector", path.pair.first},
                  {"chgtol", format_number(timing::transient_chgtol)},
                  {"sources", sources},
-                 {"instances", cluster::instance_lines(context, netlist, evaluation, path.first, false)},
+                 {"instances", cluster::instance_lines(context, netlist, evaluation, path.first, {path.input})},
                  {"output_node", cluster::net_node(path.output)},
                  {"load", format_number(load)},
                  {"saves", saves},

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# adder4 as a user's own design: make map, opgate bench cluster and opgate cluster --volts, and their bad inputs
+# adder4 as a user's own design: make map, opgate bench cluster, switches, wakeup and paths, opgate cluster --volts, and their bad inputs
 set -u -o pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
@@ -224,6 +224,35 @@ else
     pass "wakeup in $(elapsed "$start") s: $verdict"
 fi
 
+# a timed path of adder4 on the written library, to the scalar output cout
+start=$EPOCHREALTIME
+result=$dir/build/cluster/plain/$corner/adder4_paths.json
+mkdir -p "$dir/build/lib/$corner"
+cp "$root/$liberty" "$dir/build/lib/$corner/"
+ln -sfn "$root/sta" "$dir/sta"
+pairs=$root/tests/cases/paths/adder4_paths.toml
+if ! "$opgate" --root "$dir" bench paths --corner "$corner" --netlist "$netlist" --top adder4 --pairs "$pairs" \
+        > "$dir/paths.out" 2> "$dir/paths.err"; then
+    fail paths "$(tail -n 3 "$dir/paths.err" | tr '\n' ' ')"
+elif ! grep -qE '^worst_error_pct = [0-9.e+-]+$' "$dir/paths.out"; then
+    fail paths "no worst_error_pct line: $(head -c 200 "$dir/paths.out")"
+elif ! verdict=$(python3 - "$result" << 'PY'
+import json, sys
+result = json.load(open(sys.argv[1]))
+pair = result["pairs"][0]
+if pair["output"] != "cout" or len(pair["edges"]) != 2 or not pair["stages"]:
+    sys.exit(f"pair {pair['name']}: output {pair['output']}, {len(pair.get('edges', []))} edges")
+said = [f"{len(pair['stages'])} stages"]
+for edge in pair["edges"]:
+    said.append(f"{edge['edge']} OpenSTA {edge['sta'] * 1e12:.1f} ps, transient {edge['spice'] * 1e12:.1f} ps")
+print(", ".join(said))
+PY
+    ); then
+    fail paths "$verdict"
+else
+    pass "paths in $(elapsed "$start") s: $verdict"
+fi
+
 # a switch list that the kit cannot simulate is refused before any deck runs
 switch_list_fails() {
     local name=$1 expect=$2 list=$3
@@ -251,6 +280,17 @@ bad switches_volts "bench switches takes no --volts" \
     bench switches --corner "$corner" --netlist "$netlist" --top adder4 --vector "$vector" --volts 0.9
 bad wakeup_volts "bench wakeup takes no --volts" \
     bench wakeup --corner "$corner" --netlist "$netlist" --top adder4 --vector "$vector" --volts 0.9
+
+dir=$(scratch bad_paths)
+bad paths_vector "bench paths takes no --vector" \
+    bench paths --corner "$corner" --netlist "$netlist" --top adder4 --pairs "$pairs" --vector "$vector"
+bad paths_no_pairs "bench paths --netlist $netlist needs --pairs" \
+    bench paths --corner "$corner" --netlist "$netlist" --top adder4
+printf '[[pair]]\nname = "stuck"\nfirst = "a=0x0,b=0x0,sub=0"\ntoggle = "a[3]"\noutput = "y[0]"\n' > "$dir/stuck.toml"
+bad paths_not_reached "pair stuck: toggling a[3] does not reach y[0]" \
+    bench paths --corner "$corner" --netlist "$netlist" --top adder4 --pairs "$dir/stuck.toml"
+bad cluster_pairs "bench cluster takes no --pairs" \
+    bench cluster --corner "$corner" --netlist "$netlist" --top adder4 --vector "$vector" --pairs "$pairs"
 
 echo "run_cluster_design_tests: $failures failed"
 (( failures == 0 ))

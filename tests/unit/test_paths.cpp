@@ -308,3 +308,18 @@ TEST(SecondSimulation, ShortPathAgainstSingleCell) {
     EXPECT_NEAR(run.edges[e].delay / batch, 1.0, 0.005) << edge_names[e] << " edge: bench " << run.edges[e].delay << " s, single cell " << batch << " s";
   }
 }
+
+// a Verilog whose instance names differ from the JSON's, as a mapping written before the rename gave
+TEST(StaRun, PinMissingFromVerilogFails) {
+  const auto& mid = mid_path();
+  auto verilog = test::read_text((test::cluster_cases / "mult8.v").string());
+  const std::string name = " " + mid.stages[1].name + " (";
+  const auto at = verilog.find(name);
+  ASSERT_NE(at, std::string::npos);
+  verilog.replace(at, name.size(), " renamed (");
+  const auto file = write_temp("renamed.v", verilog);
+  const auto error = test::error_of([&] {
+    run_sta(OPGATE_SOURCE_DIR, tt_liberty, file, "mult8", mid, input_slew, output_load, fs::path(::testing::TempDir()) / "paths_renamed");
+  });
+  EXPECT_NE(error.find("mult8 has no pin " + mid.stages[1].name + "/"), std::string::npos) << error;
+}

@@ -40,7 +40,7 @@ It first checks that ngspice, magic, yosys, sta and the sky130A kit are there, a
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of the machine image. `signoff run signoff/opgate.toml` re-simulates the written library and judges the figures that `opgate bench leakage` prints against the locked limits in `signoff/opgate.limits.toml`. `signoff run signoff/opgate_extracted.toml` does the same for the extracted library under `parasitics = "c"`, with the same locked limits and the 10% reference median. `signoff run signoff/cluster.toml` judges what `opgate bench cluster` prints against `signoff/cluster.limits.toml`. `signoff run signoff/switches.toml` judges r1 and its drop from `opgate bench switches` against `signoff/switches.limits.toml`, and `signoff run signoff/wakeup.toml` the wakeup time and energy of `opgate bench wakeup` against `signoff/wakeup.limits.toml`. `make release-check` runs both with `-D scope=release`, all 16 switches and the three fixed vectors. The limits files are locked, one for each part of the specification (cluster, switches, wakeup, paths and regress besides the library), and a configuration comes with its part. Each configuration carries the scope in its name (`cluster-ci`, and `-D scope=release` at a release). Only a last line of `SIGNOFF PASS` is signed off. Items not built yet or not met are listed in `signoff/pending`, which CI prints. `scripts/check_pending.py` fails CI when a row there names an accuracy check (signoff's `arcs` and `reference`, and the rows leakage_fit, kit_leakage_median, cluster_leakage, r1, timed_paths and baseline_drift), because such a gate must pass, or its cell, arc or corner must be left out under `left_out:`.
+The project needs `signoff`, the sign-off command of the machine image. `signoff run signoff/opgate.toml` re-simulates the written library and judges the figures that `opgate bench leakage` prints against the locked limits in `signoff/opgate.limits.toml`. `signoff run signoff/opgate_extracted.toml` does the same for the extracted library under `parasitics = "c"`, with the same locked limits and the 10% reference median. `signoff run signoff/cluster.toml` judges what `opgate bench cluster` prints against `signoff/cluster.limits.toml`. `signoff run signoff/switches.toml` judges r1 and its drop from `opgate bench switches` against `signoff/switches.limits.toml`, and `signoff run signoff/wakeup.toml` the wakeup time and energy of `opgate bench wakeup` against `signoff/wakeup.limits.toml`. `make release-check` runs both with `-D scope=release`, all 16 switches and the three fixed vectors. `signoff run signoff/paths.toml` judges the worst path delay error of `opgate bench paths` against `signoff/paths.limits.toml`. The limits files are locked, one for each part of the specification (cluster, switches, wakeup, paths and regress besides the library), and a configuration comes with its part. Each configuration carries the scope in its name (`cluster-ci`, and `-D scope=release` at a release). Only a last line of `SIGNOFF PASS` is signed off. Items not built yet or not met are listed in `signoff/pending`, which CI prints. `scripts/check_pending.py` fails CI when a row there names an accuracy check (signoff's `arcs` and `reference`, and the rows leakage_fit, kit_leakage_median, cluster_leakage, r1, timed_paths and baseline_drift), because such a gate must pass, or its cell, arc or corner must be left out under `left_out:`.
 
 ## Commands
 
@@ -57,7 +57,9 @@ The project needs `signoff`, the sign-off command of the machine image. `signoff
 | `opgate bench switches [--netlist F --top T --vector V...] [--scope ci\|release] [--jobs N]` | the switch table of every listed switch, then for each switch of the scope and each vector the modelled r1 and the cluster's operating point behind the switch at two tolerances, printing `r1_error_pct` and `drop_error_pct`; the CI scope is pfet_01v8 W = 4 um and pfet_01v8_hvt W = 1.5 um at a = 0xA5, b = 0x3C (see [doc/switches.md](doc/switches.md)) |
 | `opgate bench wakeup [--netlist F --top T --vector V...] [--scope ci\|release] [--jobs N]` | for each switch of the scope and each vector, a transient of the discharged cluster as SLEEP falls, with Twu, Ewu and the peak inrush current, against the closed form; prints `twu_mean_error_pct` and `ewu_mean_error_pct` (see [doc/wakeup.md](doc/wakeup.md)) |
 | `make wakeup-report` | `reports/wakeup_tt.md` and its plot: Twu and Ewu per switch and vector, the two error histograms beside the paper's averages, the misses, and VV(t) of one transient against the modelled exponential |
-| `make release-check [RELEASE_JOBS=6]` | `signoff run signoff/switches.toml` and `signoff/wakeup.toml` with `-D scope=release`, each followed by its report; the other parts have no release scope yet |
+| `opgate bench paths [--netlist F --top T --pairs P] [--jobs N]`, `make paths` | for each vector pair of `designs/mult8/paths.toml` (or P), the one sensitised path from the toggling input to the named output, timed by OpenSTA with `sta/path.tcl` on the view's Liberty and by a transient of the whole cluster, both edges, stage by stage; prints `worst_error_pct` (see [doc/paths.md](doc/paths.md)) |
+| `make paths-report` | `reports/paths_tt.md`: each pair's stages with their OpenSTA and transient delays in both views, the path errors, side-input excursions and the cost of each transient |
+| `make release-check [RELEASE_JOBS=6]` | `signoff run signoff/switches.toml` and `signoff/wakeup.toml` with `-D scope=release`, each followed by its report, then the timed paths of both views and their report; the other parts have no release scope yet |
 | `opgate check-leakage CORNER` | every `leakage_power` of the written Liberty against a fresh operating point |
 | `make report`, `make kit-report`, `make timing-report` | `reports/leakage_tt.md`, `reports/kit_leakage_tt.md` and `reports/kit_timing_tt.md`, each kit report with its histogram, from the library set and the results of the cells that `left_out.json` names |
 | `make views-report` | `reports/views_tt.md` and its plot: capacitance, delay and slew errors, leakage per state and the mult8 CL in both views (see [doc/views.md](doc/views.md)) |
@@ -67,7 +69,7 @@ Every command that runs or reads cell results takes `--view plain` (the default,
 
 A cell is named by its short name (`fa_1`) or the kit's full one (`sky130_fd_sc_hd__fa_1`). Before anything runs, the catalog is checked against the kit netlist's `.subckt` ports (names and order), and every function against the cell's input pins. A command that fails, or is stopped by SIGTERM or SIGINT, leaves the outputs of the previous run as they were, and its ngspice worker ends with it.
 
-Every results file that a later step reads holds the SHA-256 of its own bytes in the member `content_sha256`, taken with those 64 digits written as zeros. These are `build/char/VIEW/CORNER/CELL.json` and `CELL.timing.json`, the JSON files of the library set, `build/char/CORNER/switches.json` and the bench results `build/cluster/VIEW/CORNER/mult8_leakage.json` and `mult8_switches.json`. Every reader, opgate and the report scripts alike, refuses a file that fails its checksum or cannot be parsed, names it, and renames it to `NAME.refused`, for example:
+Every results file that a later step reads holds the SHA-256 of its own bytes in the member `content_sha256`, taken with those 64 digits written as zeros. These are `build/char/VIEW/CORNER/CELL.json` and `CELL.timing.json`, the JSON files of the library set, `build/char/CORNER/switches.json` and the bench results `build/cluster/VIEW/CORNER/mult8_leakage.json`, `mult8_switches.json`, `mult8_wakeup.json` and `mult8_paths.json`. Every reader, opgate and the report scripts alike, refuses a file that fails its checksum or cannot be parsed, names it, and renames it to `NAME.refused`, for example:
 
 ```
 opgate: refused results build/char/plain/tt/fa_1.timing.json: it fails its checksum (edited or cut short). It was moved to fa_1.timing.json.refused; run make lib to make it again
