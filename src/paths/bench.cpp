@@ -1,5 +1,6 @@
 #include "paths/bench.h"
 
+#include <algorithm>
 #include <cmath>
 #include <limits>
 #include <stdexcept>
@@ -64,7 +65,8 @@ json paths_bench(const Context& context, const fs::path& pairs_file, const fs::p
   std::vector<std::string> failures(paths.size());
   in_parallel(paths.size(), jobs, [&](std::size_t k) {
     try {
-      runs[k] = run_path(context, netlist, paths[k], ramp, output_load);
+      const double slower = std::max(timed[k].at(edge_names[0]).delay, timed[k].at(edge_names[1]).delay);
+      runs[k] = run_path(context, netlist, paths[k], ramp, output_load, path_window(slower));
     } catch (const ngspice::SimulationError& error) {
       failures[k] = cluster::one_line(error.what());
     } catch (const std::runtime_error& error) {

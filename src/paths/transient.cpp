@@ -44,14 +44,16 @@ std::vector<SideNet> side_nets(const cluster::Netlist& netlist, const Sensitised
 
 }  // namespace
 
-double path_stop(const Sensitised& path, double ramp) {
-  return ramp_start + ramp + std::max(path_floor, stage_allowance * static_cast<double>(path.stages.size()));
+double path_window(double sta_delay) {
+  if (!(sta_delay > 0)) throw std::invalid_argument("OpenSTA's path delay " + format_any(sta_delay) + " s is not positive");
+  return std::max(path_floor, window_multiple * sta_delay);
 }
 
 std::string path_deck(const Context& context, const cluster::Netlist& netlist, const Sensitised& path, double ramp, double load,
-                      double step_divisor) {
+                      double window, double step_divisor) {
   if (!(step_divisor >= 1)) throw std::invalid_argument("a path step divisor below 1 would loosen the step limit");
-  if (!(ramp > 0) || !(load >= 0)) throw std::invalid_argument("pair " + path.pair.name + ": ramp or load is not positive");
+  if (!(ramp > 0) || !(load >= 0) || !(window > 0))
+    throw std::invalid_argument("pair " + path.pair.name + ": ramp, load or window is not positive");
   const double vdd = context.corner.vdd;
   const auto evaluation = cluster::evaluate(netlist, context.catalog, path.first);
 
@@ -86,7 +88,7 @@ std::string path_deck(const Context& context, const cluster::Netlist& netlist, c
                  {"load", format_number(load)},
                  {"saves", saves},
                  {"step", format_number(step)},
-                 {"stop", format_number(path_stop(path, ramp))},
+                 {"stop", format_number(ramp_start + ramp + window)},
                  {"back_points", timing::ramp_points(vdd, ramp_start, ramp, !path.input_rises)}});
   return render_file(context.deck("path.sp"), fields);
 }
@@ -110,14 +112,14 @@ std::vector<double> half_rail_crossings(const std::vector<double>& time, const s
 }
 
 PathRun run_path(const Context& context, const cluster::Netlist& netlist, const Sensitised& path, double ramp, double load,
-                 double step_divisor) {
+                 double window, double step_divisor) {
   const std::string label = netlist.top + " path " + path.pair.name;
   const double vdd = context.corner.vdd;
   PathRun run;
   run.ramp = ramp;
-  run.stop = path_stop(path, ramp);
+  run.stop = ramp_start + ramp + window;
   run.step = path_step / step_divisor;
-  auto simulated = simulate(path_deck(context, netlist, path, ramp, load, step_divisor), context.cache, context.root, label);
+  auto simulated = simulate(path_deck(context, netlist, path, ramp, load, window, step_divisor), context.cache, context.root, label);
   run.key = simulated.key;
   run.from_cache = simulated.from_cache;
   run.outcome = simulated.outcome.without_vectors();

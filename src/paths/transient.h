@@ -15,9 +15,13 @@ namespace opgate::paths {
 inline constexpr double ramp_start = 0.05e-9;  // s
 // the step limit of the path transients
 inline constexpr double path_step = 10e-12;  // s
-// each stage is given this long to switch, and no edge less than path_floor
-inline constexpr double stage_allowance = 0.5e-9;  // s
-inline constexpr double path_floor = 2e-9;         // s
+// After the ramp each edge runs for twice OpenSTA's slower edge, and at least path_floor. A
+// transient more than twice as slow as OpenSTA then fails as not settled instead of giving a delay.
+inline constexpr double window_multiple = 2;
+inline constexpr double path_floor = 2e-9;  // s
+
+// The time each transient runs after the ramp ends, from OpenSTA's slower edge
+double path_window(double sta_delay);
 // a path net must sit within this share of the swing of its level at the ramp's start and at the end
 inline constexpr double settled_share = 0.01;
 
@@ -64,6 +68,6 @@ struct PathRun {
 // naming the pair for a failed run, a transient cut short, or a path net that does not settle
 // or does not cross as the evaluation says.
 PathRun run_path(const Context& context, const cluster::Netlist& netlist, const Sensitised& path, double ramp, double load,
-                 double step_divisor = 1);
+                 double window, double step_divisor = 1);
 
 }  // namespace opgate::paths

@@ -285,7 +285,8 @@ TEST(SecondSimulation, ShortPathAgainstSingleCell) {
   const auto& stage = path.stages[0];
   const Context& context = test::tt_context();
   const double ramp = input_slew / 0.6;
-  const auto run = run_path(context, test::mult8(), path, ramp, output_load);
+  // OpenSTA gives 268 ps for the slower edge, so the bench's window is the 2 ns floor
+  const auto run = run_path(context, test::mult8(), path, ramp, output_load, path_window(0.268e-9));
 
   for (int e = 0; e < 2; ++e) {
     const bool rises = path.input_rises != (e == 1);
@@ -322,4 +323,10 @@ TEST(StaRun, PinMissingFromVerilogFails) {
     run_sta(OPGATE_SOURCE_DIR, tt_liberty, file, "mult8", mid, input_slew, output_load, fs::path(::testing::TempDir()) / "paths_renamed");
   });
   EXPECT_NE(error.find("mult8 has no pin " + mid.stages[1].name + "/"), std::string::npos) << error;
+}
+
+TEST(PathWindow, TwiceOpenStaAndTheFloor) {
+  EXPECT_DOUBLE_EQ(path_window(0.268e-9), path_floor);
+  EXPECT_DOUBLE_EQ(path_window(4.45e-9), 8.9e-9);
+  EXPECT_NE(test::error_of([] { path_window(0); }).find("is not positive"), std::string::npos);
 }
