@@ -297,8 +297,8 @@ def main():
     # side inputs
     lines += ["## Side inputs", "",
               "Each row is the largest offset of any side input of the path from its still level during the edge, "
-              "with the stage pin it reaches. A pin of none means that no side input moved from its level, as when "
-              "every side input is driven straight by an ideal source.", "",
+              "with the stage pin it reaches. Primary inputs and constants are tied to the rail or ground in the transient, "
+              "so only side inputs driven by cells are watched. A pin of none means that the path has no such side input.", "",
               "| pair | view | edge | excursion mV | pin |", "|---|---|---|---|---|"]
     for k, pair in enumerate(plain["pairs"]):
         for view in views:
@@ -314,8 +314,8 @@ def main():
 
     # cost
     lines += ["## Cost", "",
-              "One transient per pair and view runs both edges. Load and run seconds are what the ngspice worker "
-              "measured.", "",
+              "One deck per pair and view runs both edges, as two transients. Load and run seconds are what the ngspice "
+              "worker measured.", "",
               "| pair | view | run s | load s | step ps | stop ns | from cache |", "|---|---|---|---|---|---|---|"]
     for k, pair in enumerate(plain["pairs"]):
         for view in views:

@@ -54,18 +54,18 @@ The figure is `paths.worst_error_pct`, the largest |STA - ngspice| / ngspice ove
 
 ## Results
 
-Run `make paths-report`, which runs the bench in both views and writes `reports/paths_tt.md`. In the run of 2026-12-21 at a6cc6cf (`opgate bench paths --jobs 3`, plain view):
+`make paths-report` runs the bench in both views and writes `reports/paths_tt.md` with every stage. The runs of 2026-12-21 at 83fb5d3 (`opgate bench paths --jobs 3`, then with `--view extracted`) gave:
 
-| pair | edge | OpenSTA | transient | error |
-|---|---|---|---|---|
-| short | b[0] rising | 149.4 ps | 149.9 ps | 0.36% |
-| short | b[0] falling | 267.9 ps | 269.4 ps | 0.55% |
-| mid | b[1] rising | 926.8 ps | 923.5 ps | 0.35% |
-| mid | b[1] falling | 2.743 ns | 2.719 ns | 0.91% |
-| long | b[0] rising | 1.817 ns | 1.818 ns | 0.09% |
-| long | b[0] falling | 4.446 ns | 4.393 ns | 1.20% |
+| pair | edge | plain OpenSTA | plain transient | error | extracted OpenSTA | extracted transient | error |
+|---|---|---|---|---|---|---|---|
+| short | b[0] rising | 149.4 ps | 149.9 ps | 0.36% | 202.3 ps | 202.9 ps | 0.32% |
+| short | b[0] falling | 267.9 ps | 269.4 ps | 0.55% | 406.7 ps | 408.4 ps | 0.42% |
+| mid | b[1] rising | 926.8 ps | 923.5 ps | 0.35% | 1.501 ns | 1.504 ns | 0.15% |
+| mid | b[1] falling | 2.743 ns | 2.719 ns | 0.91% | 4.208 ns | 4.169 ns | 0.93% |
+| long | b[0] rising | 1.817 ns | 1.818 ns | 0.09% | 3.035 ns | 3.076 ns | 1.31% |
+| long | b[0] falling | 4.446 ns | 4.393 ns | 1.20% | 7.187 ns | 7.117 ns | 0.98% |
 
-The worst stage was stage 14 of the long pair on the falling edge (g3 B to COUT), 2.7% off. The transients took 95, 147 and 243 s on one core each.
+The worst stage was stage 14 of the long pair on the falling edge in the plain view (g3 B to COUT, 2.7%), and stage 1 of the mid pair on the rising edge in the extracted view (g2 A to COUT, 3.0%). Side inputs moved by 27 mV at most in the plain view and 43 mV in the extracted view. The transients took 79 to 230 s of run time in the plain view and 90 to 350 s in the extracted view, each on one core.
 
 ## Checks
 
@@ -76,7 +76,7 @@ The worst stage was stage 14 of the long pair on the falling edge (g3 B to COUT)
 | `StaReport.*` | the committed report `tests/cases/paths/long_report.txt`, a garbled row, no path, a report cut short, and an edge read the wrong way |
 | `StageDelays.*` | 50% crossings of hand waveforms rising and falling, a stage that never crosses, a glitch, a stage that crosses before its driver |
 | `WorstError.BothOrders` | the worst pick in both orders, and ties |
-| `SecondSimulation.ShortPathAgainstSingleCell` | the short pair's delay on both edges against one fa_1 in batch ngspice with the same ramp, side levels and load (0.02% apart at a6cc6cf) |
+| `SecondSimulation.ShortPathAgainstSingleCell` | the short pair's delay on both edges against one fa_1 in batch ngspice with the same ramp, side levels and load, within 0.5% (0.02% apart when first run) |
 | `run_cluster_design_tests.sh` | adder4's carry from b[0] to the scalar output cout, and the refusals of the command line |
 
 ## Limits
