@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 import report_input
-from report_input import VIEWS, fail, need, need_list, need_numbers, netlists_of, read, write_report
+from report_input import VIEWS, fail, need, need_failed, need_list, need_numbers, netlists_of, read, write_report
 
 report_input.program = "paths_report"
 
@@ -157,12 +157,7 @@ def read_bench(root, corner, view):
     if len(set(names)) != len(names):
         fail(f"{where} names a pair twice")
 
-    listed = data["failed"]
-    if not isinstance(listed, list) or any(not isinstance(text, str) for text in listed):
-        fail(f"{where} failed is not a list of strings")
-    marked = sum(1 for pair in pairs if "failed" in pair)
-    if marked != len(listed):
-        fail(f"{where} failed does not match the pairs: {len(listed)} listed, {marked} marked failed")
+    need_failed(data, pairs, where, "pairs")
 
     # worst edge and worst stage found again, in file order
     edges, stages = [], []

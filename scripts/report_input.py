@@ -79,6 +79,17 @@ def need_numbers(entry, keys, where):
     return entry
 
 
+def need_failed(data, entries, where, noun):
+    """The results' failed list must be strings, one for each entry marked failed."""
+    listed = data["failed"]
+    if not isinstance(listed, list) or any(not isinstance(text, str) for text in listed):
+        fail(f"{where} failed is not a list of strings")
+    marked = sum(1 for entry in entries if "failed" in entry)
+    if marked != len(listed):
+        fail(f"{where} failed does not match the {noun}: {len(listed)} listed, {marked} marked failed")
+    return listed
+
+
 VIEWS = ("plain", "extracted")
 
 

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 import report_input
-from report_input import fail, library_set, need, need_list, need_numbers, read, view_argument, write_report
+from report_input import fail, library_set, need, need_failed, need_list, need_numbers, read, view_argument, write_report
 
 report_input.program = "switches_report"
 
@@ -137,12 +137,7 @@ def read_bench(path, corner, view, table):
             if not close(point[key], 100 * abs(point[model] - point[direct]) / point[direct]):
                 fail(f"{where} gives {label} a {key} that its {model} and {direct} do not give")
 
-    listed = data["failed"]
-    if not isinstance(listed, list) or any(not isinstance(text, str) for text in listed):
-        fail(f"{where} failed is not a list of strings")
-    marked = sum(1 for point in points if point.get("failed"))
-    if marked != len(listed):
-        fail(f"{where} failed does not match the points: {len(listed)} listed, {marked} marked failed")
+    need_failed(data, points, where, "points")
 
     # The worst of each figure is found again here, the first of equal errors, as the bench picks it.
     passed = [point for point in points if not point.get("failed")]

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 import report_input
-from report_input import fail, library_set, need, need_list, need_numbers, read, view_argument, write_report
+from report_input import fail, library_set, need, need_failed, need_list, need_numbers, read, view_argument, write_report
 
 report_input.program = "wakeup_report"
 
@@ -92,12 +92,7 @@ def read_bench(path, corner, view):
         if not close(point["twu"], point["t99"] - point["t50"]):
             fail(f"{where} gives {label} a twu that is not its t99 less its t50")
 
-    listed = data["failed"]
-    if not isinstance(listed, list) or any(not isinstance(text, str) for text in listed):
-        fail(f"{where} failed is not a list of strings")
-    marked = sum(1 for point in points if "failed" in point)
-    if marked != len(listed):
-        fail(f"{where} failed does not match the points: {len(listed)} listed, {marked} marked failed")
+    need_failed(data, points, where, "points")
 
     # The entries must be the passed points in order, and the mean and misses are found again here.
     passed = [point for point in points if "failed" not in point]

@@ -22,34 +22,8 @@ foreach path [list $liberty $netlist] {
 }
 
 # read and link
-# OpenSTA links an unknown cell as a black box with only a warning, so every
-# message written while reading and linking is kept and scanned.
-set log [file join /tmp link.[pid].log]
-log_begin $log
-set status [catch {
-    read_liberty $liberty
-    read_verilog $netlist
-    link_design $top
-} message]
-log_end
-
-set handle [open $log r]
-set lines [split [read $handle] "\n"]
-close $handle
-file delete -force $log
-
-if {$status} {
-    fail "reading or linking $top failed: $message"
-}
-set complaints {}
-foreach line $lines {
-    if {[regexp -nocase {^\s*(warning|error)\M} $line]} {
-        lappend complaints $line
-    }
-}
-if {[llength $complaints] > 0} {
-    fail "warning or error lines while linking $top: [llength $complaints]\n[join $complaints \n]"
-}
+source [file join [file dirname [file normalize [info script]]] read_design.tcl]
+read_design $liberty $netlist $top
 
 # census
 set census [dict create]

@@ -51,26 +51,8 @@ if {$slew eq "" || $load eq "" || $from eq "" || $to eq "" || [llength $through]
 }
 
 # read and link; any warning fails, as an unknown cell would link as a black box
-set log [file join /tmp path.[pid].log]
-log_begin $log
-set status [catch {
-    read_liberty $env(LIBERTY)
-    read_verilog $env(NETLIST)
-    link_design $env(TOP)
-} message]
-log_end
-set handle [open $log r]
-set lines [split [read $handle] "\n"]
-close $handle
-file delete -force $log
-if {$status} {
-    fail "reading or linking $env(TOP) failed: $message"
-}
-foreach line $lines {
-    if {[regexp -nocase {^\s*(warning|error)\M} $line]} {
-        fail "while linking: $line"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] read_design.tcl]
+read_design $env(LIBERTY) $env(NETLIST) $env(TOP)
 
 # every name of the pair file must be one port or pin of the linked netlist
 proc one {kind name} {
