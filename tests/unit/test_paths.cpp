@@ -63,7 +63,7 @@ std::string write_temp(const std::string& name, const std::string& text) {
 
 // two_cells: the adder's SUM is x[0]^x[1]^x[2]; y[1] = !(s ? 1 : SUM). From x = 0, s = 0, x[0]
 // toggles SUM and y[1]; x[1], x[2] and s hold still, and the adder's COUT is left open.
-TEST(Sensitise, CaseListAgainstHandEvaluation) {
+TEST(Sensitise, CaseListAgainstWorkedLogic) {
   const auto path = sensitise(two_cells(), test::catalog(), pair("p", "x=0,s=0", "x[0]", "y[1]"));
   std::vector<std::string> still;
   for (const auto& net : path.still) still.push_back(std::string(net.port ? "port " : "pin ") + net.driver + " " + (net.level ? "1" : "0"));

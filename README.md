@@ -24,7 +24,7 @@ It ends with one line that names the library, the cells written and each cell le
 make lib: build/lib/tt/opgate_tt.lib, 2 cells written (fa_1, mux2i_2), 4 left out (a2111oi_1: failed states and kit leakage median above 40%; ebufn_4: kit leakage median above 40%; nor3b_4: kit leakage median above 40%; xnor2_1: kit leakage median above 40%)
 ```
 
-Make runs `JOBS` workers at once (2 unless given), so `make lib JOBS=8` uses eight cores without `-j`. Each step prints a line on stderr as it starts and as it ends, with its wall time and the pid of its ngspice worker. In the CI run at commit 3061daa on 2026-12-21 (`.ci/run` on a clean clone with an empty HOME, pinned to two cores), the binary took 51 s to compile from the fresh clone and the unit tests 89 s, in the CI run at 11e8fde 76 s and 95 s, and in the CI run at 3db9b98, which adds the switch and wakeup code, 91 s (43 units) and 126 s (`weak:build:compile_time`). That whole run took 2673 s: make test 1434 s, the cluster sign-off 966 s, the library 77 s, the extracted library 10 s, the switches 137 s and the wakeup transients 44 s. fa_1's NLDM tables took 187 s of wall time there, and 352 s in the CI run at e4cff22, which adds the check at the centre of every grid cell (mux2i_2 41 s and 116 s).
+Make runs `JOBS` workers at once (2 unless given), so `make lib JOBS=8` uses eight cores without `-j`. Each step prints a line on stderr as it starts and as it ends, with its wall time and the pid of its ngspice worker. In the CI run at commit 3061daa on 2026-12-21 (`.ci/run` on a clean clone with an empty HOME, pinned to two cores), the binary took 51 s to compile from the fresh clone and the unit tests 89 s, in the CI run at 11e8fde 76 s and 95 s, and in the CI run at 3db9b98, which adds the switch and wakeup code, 91 s (43 units) and 126 s (`weak:build:compile_time`). That whole run took 2673 s: make test 1434 s, the cluster sign-off 966 s, the library 77 s, the extracted library 10 s, the switches 137 s and the wakeup transients 44 s. The CI run at a6cc6cf, which adds the timed paths, took 2649 s: the binary 83 s (48 units), the unit tests 217 s (the short path's transient 86 s of it, which the paths sign-off then reads from the cache), make test 1330 s, the cluster sign-off 920 s, the library 70 s, the extracted library 9 s, the timed paths 241 s, the switches 42 s and the wakeup transients 32 s. fa_1's NLDM tables took 187 s of wall time there, and 352 s in the CI run at e4cff22, which adds the check at the centre of every grid cell (mux2i_2 41 s and 116 s).
 
 The binary is built with Ninja at `-Og -g1`, because its own time is spent in parsing and bookkeeping while ngspice does the work. Objects go through ccache, whose folder is `build/ccache` in the tree, with paths taken relative to the tree and the build folder left out of the hash. A copy of the built tree in another folder, which signoff makes for each fault, therefore compiles only the units that differ, and the progress line of the build says how many units were compiled and how many came from ccache.
 

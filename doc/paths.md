@@ -71,7 +71,7 @@ The worst stage was stage 14 of the long pair on the falling edge in the plain v
 
 | check | what it holds |
 |---|---|
-| `Sensitise.CaseListAgainstHandEvaluation` | the still nets, stages and pair file of two_cells against its logic worked out by reading the netlist |
+| `Sensitise.CaseListAgainstWorkedLogic` | the still nets, stages and pair file of two_cells against its logic worked out by reading the netlist |
 | `Sensitise.InputThatDoesNotReachFails`, `ReconvergentPathsFail`, `SideInputThatMayGlitchFails` | the three refusals |
 | `StaReport.*` | the committed report `tests/cases/paths/long_report.txt`, a garbled row, no path, a report cut short, and an edge read the wrong way |
 | `StageDelays.*` | 50% crossings of hand waveforms rising and falling, a stage that never crosses, a glitch, a stage that crosses before its driver |
