@@ -93,6 +93,12 @@ std::string path_deck(const Context& context, const cluster::Netlist& netlist, c
   return render_file(context.deck("path.sp"), fields);
 }
 
+void check_settled(const std::vector<double>& time, const std::vector<double>& wave, bool high, double vdd, double at) {
+  const double value = timing::value_at(time, wave, std::min(at, time.back()));
+  if (std::abs(value - (high ? vdd : 0)) > settled_share * vdd)
+    throw std::runtime_error("is at " + format_number(value) + " V at " + format_number(at) + " s, not settled " + (high ? "high" : "low"));
+}
+
 std::vector<double> half_rail_crossings(const std::vector<double>& time, const std::vector<std::vector<double>>& waves,
                                         const std::vector<bool>& rises, double vdd, double from, double to) {
   if (waves.size() != rises.size() || waves.empty()) throw std::invalid_argument("one direction per waveform is needed");
@@ -141,11 +147,12 @@ PathRun run_path(const Context& context, const cluster::Netlist& netlist, const 
     }
     // each path net at its level before the ramp and at the end
     for (std::size_t k = 0; k < waves.size(); ++k) {
-      for (const auto& [at, level] : {std::pair<double, bool>{ramp_start, !rises[k]}, std::pair<double, bool>{run.stop, rises[k]}}) {
-        const double value = timing::value_at(time, waves[k], std::min(at, time.back()));
-        if (std::abs(value - (level ? vdd : 0)) > settled_share * vdd)
-          throw ngspice::SimulationError(where + ": " + (k == 0 ? std::string("the input") : path.stages[k - 1].name + "/" + path.stages[k - 1].output) +
-                                         " is at " + format_number(value) + " V at " + format_number(at) + " s, not settled");
+      const std::string net = k == 0 ? std::string("the input") : path.stages[k - 1].name + "/" + path.stages[k - 1].output;
+      try {
+        check_settled(time, waves[k], !rises[k], vdd, ramp_start);
+        check_settled(time, waves[k], rises[k], vdd, run.stop);
+      } catch (const std::runtime_error& error) {
+        throw ngspice::SimulationError(where + ": " + net + " " + error.what());
       }
     }
     EdgeRun edge;

@@ -34,6 +34,10 @@ std::string path_deck(const Context& context, const cluster::Netlist& netlist, c
 // The stop time of both transients
 double path_stop(const Sensitised& path, double ramp);
 
+// Throws when the wave at time at (or its last point, if earlier) is more than settled_share of
+// the rail from vdd (high) or 0 V
+void check_settled(const std::vector<double>& time, const std::vector<double>& wave, bool high, double vdd, double at);
+
 // Times at which the input and each stage's output cross half the rail on one edge. waves holds
 // the input first, then each stage's output in path order; rises the direction of each on this
 // edge. Each must cross exactly once in its direction and never back within [from, to], and no

@@ -330,3 +330,14 @@ TEST(PathWindow, TwiceOpenStaAndTheFloor) {
   EXPECT_DOUBLE_EQ(path_window(4.45e-9), 8.9e-9);
   EXPECT_NE(test::error_of([] { path_window(0); }).find("is not positive"), std::string::npos);
 }
+
+// 1% of 1.8 V is 18 mV
+TEST(StageDelays, SettledWithinOnePercent) {
+  const std::vector<double> time{0, 1e-9};
+  EXPECT_EQ(test::error_of([&] { check_settled(time, {0.0179, 0.0179}, false, 1.8, 0.5e-9); }), "no error");
+  EXPECT_NE(test::error_of([&] { check_settled(time, {0.0181, 0.0181}, false, 1.8, 0.5e-9); }).find("not settled low"), std::string::npos);
+  EXPECT_EQ(test::error_of([&] { check_settled(time, {1.7821, 1.7821}, true, 1.8, 0.5e-9); }), "no error");
+  EXPECT_NE(test::error_of([&] { check_settled(time, {1.7819, 1.7819}, true, 1.8, 0.5e-9); }).find("not settled high"), std::string::npos);
+  // past the last point, the last value stands
+  EXPECT_NE(test::error_of([&] { check_settled(time, {1.8, 0.5}, true, 1.8, 2e-9); }).find("at 2e-09 s"), std::string::npos);
+}
