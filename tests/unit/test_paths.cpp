@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <regex>
@@ -340,4 +341,23 @@ TEST(StageDelays, SettledWithinOnePercent) {
   EXPECT_NE(test::error_of([&] { check_settled(time, {1.7819, 1.7819}, true, 1.8, 0.5e-9); }).find("not settled high"), std::string::npos);
   // past the last point, the last value stands
   EXPECT_NE(test::error_of([&] { check_settled(time, {1.8, 0.5}, true, 1.8, 2e-9); }).find("at 2e-09 s"), std::string::npos);
+}
+
+// The mid pair at the bench's step limit and at half of it, with the bench's window from OpenSTA
+TEST(PathDeck, HalvedStepLimit) {
+  const auto& mid = mid_path();
+  const auto reports = run_sta(OPGATE_SOURCE_DIR, tt_liberty, test::cluster_cases / "mult8.v", "mult8", mid, input_slew, output_load,
+                               fs::path(::testing::TempDir()) / "paths_halved");
+  const double slower = std::max(sta_path(reports.at("first"), mid, false).delay, sta_path(reports.at("second"), mid, true).delay);
+  const double ramp = input_slew / 0.6;
+  const auto run = run_path(test::tt_context(), test::mult8(), mid, ramp, output_load, path_window(slower));
+  const auto halved = run_path(test::tt_context(), test::mult8(), mid, ramp, output_load, path_window(slower), 2);
+  EXPECT_NEAR(halved.step / run.step, 0.5, 1e-12);
+  for (int e = 0; e < 2; ++e) {
+    EXPECT_LT(std::abs(halved.edges[e].delay / run.edges[e].delay - 1), 0.005)
+        << edge_names[e] << " edge: " << run.edges[e].delay << " s, halved step " << halved.edges[e].delay << " s";
+    for (std::size_t s = 0; s < mid.stages.size(); ++s)
+      EXPECT_LT(std::abs(halved.edges[e].stages[s] - run.edges[e].stages[s]), 1e-12)
+          << edge_names[e] << " edge, stage " << s + 1 << ": " << run.edges[e].stages[s] << " s, halved step " << halved.edges[e].stages[s] << " s";
+  }
 }
