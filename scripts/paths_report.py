@@ -19,7 +19,7 @@ BENCH_KEYS = ("top", "netlist", "verilog", "liberty", "pairs_file", "corner", "v
 BENCH_NUMBERS = ("vdd", "temp", "input_slew", "ramp", "load")
 PAIR_KEYS = ("name", "about", "first", "second", "toggle", "output", "input_rises", "still_nets", "toggling_nets",
              "other_outputs", "stages")
-STAGE_KEYS = ("instance", "cell", "input", "output", "when", "sense", "rises")
+STAGE_KEYS = ("instance", "cell", "input", "output", "when", "sense", "rises_first_edge")
 EDGE_KEYS = ("edge", "input_rises", "sta", "spice", "error_pct", "side_excursion", "stages")
 EDGE_NUMBERS = ("sta", "spice", "error_pct")
 EDGE_STAGE_NUMBERS = ("sta", "spice", "error_pct", "input_slew", "load", "output_slew", "spice_crossing")
@@ -97,7 +97,7 @@ def check_pair(pair, n, where):
     for s, stage in enumerate(stages, 1):
         need(stage, STAGE_KEYS, f"{at} stage {s}")
         need_text(stage, ("instance", "cell", "input", "output", "when", "sense"), f"{at} stage {s}")
-        need_flags(stage, ("rises",), f"{at} stage {s}")
+        need_flags(stage, ("rises_first_edge",), f"{at} stage {s}")
 
     # a pair whose transient failed has a message and nothing measured
     if "failed" in pair:

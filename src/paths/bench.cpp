@@ -81,7 +81,7 @@ json paths_bench(const Context& context, const fs::path& pairs_file, const fs::p
     json stage_rows = json::array();
     for (const auto& stage : path.stages)
       stage_rows.push_back({{"instance", stage.name}, {"cell", stage.cell}, {"input", stage.input}, {"output", stage.output},
-                            {"when", stage.when}, {"sense", stage.positive ? "positive_unate" : "negative_unate"}, {"rises", stage.rises}});
+                            {"when", stage.when}, {"sense", stage.positive ? "positive_unate" : "negative_unate"}, {"rises_first_edge", stage.rises}});
     json row{{"name", path.pair.name},
              {"about", path.pair.about},
              {"first", cluster::vector_text(path.first)},

@@ -110,8 +110,8 @@ std::vector<double> half_rail_crossings(const std::vector<double>& time, const s
     if (forward.size() != 1 || !back.empty())
       throw std::runtime_error(what + (rises[k] ? " rising" : " falling") + " crosses half the rail " + std::to_string(forward.size()) +
                                " times forward and " + std::to_string(back.size()) + " back");
-    if (!out.empty() && forward.front() < out.back())
-      throw std::runtime_error(what + " crosses half the rail before the stage that drives it");
+    if (!out.empty() && !(forward.front() > out.back()))
+      throw std::runtime_error(what + " crosses half the rail no later than the stage that drives it");
     out.push_back(forward.front());
   }
   return out;

@@ -40,8 +40,9 @@ void check_settled(const std::vector<double>& time, const std::vector<double>& w
 
 // Times at which the input and each stage's output cross half the rail on one edge. waves holds
 // the input first, then each stage's output in path order; rises the direction of each on this
-// edge. Each must cross exactly once in its direction and never back within [from, to], and no
-// stage before the one it follows. Throws naming the stage (0 for the input) otherwise.
+// edge. Each must cross exactly once in its direction and never back within [from, to], and each
+// stage after the one it follows, so that every delay is positive. Throws naming the stage (0 for
+// the input) otherwise.
 std::vector<double> half_rail_crossings(const std::vector<double>& time, const std::vector<std::vector<double>>& waves,
                                         const std::vector<bool>& rises, double vdd, double from, double to);
 

@@ -218,7 +218,11 @@ TEST(StageDelays, StageThatNeverCrossesFails) {
             std::string::npos);
   // a stage that crosses before its driver
   const std::vector<double> early{1.8, 0, 0, 0};
-  EXPECT_NE(test::error_of([&] { half_rail_crossings(time, {input, early}, {true, false}, 1.8, 0, 1e-9); }).find("before the stage that drives it"),
+  EXPECT_NE(test::error_of([&] { half_rail_crossings(time, {input, early}, {true, false}, 1.8, 0, 1e-9); }).find("no later than the stage that drives it"),
+            std::string::npos);
+  // a stage that crosses at the very time of its driver would give a zero delay
+  const std::vector<double> same{1.8, 1.8, 0, 0};
+  EXPECT_NE(test::error_of([&] { half_rail_crossings(time, {input, same}, {true, false}, 1.8, 0, 1e-9); }).find("no later than"),
             std::string::npos);
 }
 
