@@ -69,6 +69,14 @@ std::string stamped_results(const json& results) {
   return text;
 }
 
+std::string read_text_file(const fs::path& path) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw std::runtime_error("cannot read " + path.string());
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
 void write_results(const fs::path& path, const json& results) { replace_file(path, stamped_results(results)); }
 
 json read_results(const fs::path& path, const std::string& remedy) {

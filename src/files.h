@@ -12,6 +12,9 @@ namespace opgate {
 // or interrupted write leaves the old one. Throws naming the file it could not write.
 void replace_file(const std::filesystem::path& path, const std::string& text);
 
+// The whole text of a file. Throws naming the file when it cannot be read.
+std::string read_text_file(const std::filesystem::path& path);
+
 struct ResultsError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };

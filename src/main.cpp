@@ -186,17 +186,22 @@ int main(int argc, char** argv) {
 
     if (*bench && bench_name != "paths" && bench_pairs->count()) throw std::runtime_error("bench " + bench_name + " takes no --pairs");
 
+    // a bench's netlist: --netlist with --top, or mult8 as make map writes it
+    auto bench_netlist_file = [&](const std::string& said) {
+      if (bench_netlist->count() != bench_top->count()) throw std::runtime_error(said + " takes --netlist and --top together");
+      if (bench_netlist->count()) return fs::path(netlist_file);
+      top = "mult8";
+      return context.root / "build" / "mult8" / "mult8.json";
+    };
+
     if (*bench && bench_name == "cluster") {
       if (!header_file.empty()) throw std::runtime_error("bench cluster takes no --header; its direct runs load the product's model section");
-      if (bench_netlist->count() != bench_top->count()) throw std::runtime_error("bench cluster takes --netlist and --top together");
-      const bool own = bench_netlist->count() > 0;
-      if (own && vectors.empty()) throw std::runtime_error("bench cluster --netlist " + netlist_file + " needs at least one --vector");
+      const fs::path netlist = bench_netlist_file("bench cluster");
+      if (bench_netlist->count() && vectors.empty()) throw std::runtime_error("bench cluster --netlist " + netlist_file + " needs at least one --vector");
 
       // mult8 and its fixed vectors at the unseen points unless told otherwise
       const bool given = bench_volts->count() > 0;
       const auto rails = given ? opgate::cluster::parse_volts(volts_text, context.corner.vdd) : opgate::unseen_points(context.corner.vdd);
-      const fs::path netlist = own ? fs::path(netlist_file) : context.root / "build" / "mult8" / "mult8.json";
-      if (!own) top = "mult8";
       if (vectors.empty()) vectors = opgate::cluster::fixed_vectors;
 
       auto result = opgate::cluster::cluster_leakage(context, netlist, top, vectors, rails, bench_jobs);
@@ -218,11 +223,8 @@ int main(int argc, char** argv) {
       for (const auto* option : {bench_vectors, bench_volts})
         if (option->count()) throw std::runtime_error("bench paths takes no " + option->get_name() + "; its vectors are the pairs file's");
       if (!header_file.empty()) throw std::runtime_error("bench paths takes no --header; its transients load the product's model section");
-      if (bench_netlist->count() != bench_top->count()) throw std::runtime_error("bench paths takes --netlist and --top together");
-      const bool own = bench_netlist->count() > 0;
-      if (own && !bench_pairs->count()) throw std::runtime_error("bench paths --netlist " + netlist_file + " needs --pairs");
-      const fs::path netlist = own ? fs::path(netlist_file) : context.root / "build" / "mult8" / "mult8.json";
-      if (!own) top = "mult8";
+      const fs::path netlist = bench_netlist_file("bench paths");
+      if (bench_netlist->count() && !bench_pairs->count()) throw std::runtime_error("bench paths --netlist " + netlist_file + " needs --pairs");
       const fs::path pairs = bench_pairs->count() ? fs::path(pairs_file) : context.root / "designs" / "mult8" / "paths.toml";
 
       const auto result = opgate::paths::paths_bench(context, pairs, netlist, top, bench_jobs);
@@ -249,11 +251,8 @@ int main(int argc, char** argv) {
       const std::string said = "bench " + bench_name;
       if (!header_file.empty()) throw std::runtime_error(said + " takes no --header; its decks load the product's model section");
       if (bench_volts->count()) throw std::runtime_error(said + " takes no --volts; the rail is solved and simulated, not swept");
-      if (bench_netlist->count() != bench_top->count()) throw std::runtime_error(said + " takes --netlist and --top together");
-      const bool own = bench_netlist->count() > 0;
-      if (own && vectors.empty()) throw std::runtime_error(said + " --netlist " + netlist_file + " needs at least one --vector");
-      const fs::path netlist = own ? fs::path(netlist_file) : context.root / "build" / "mult8" / "mult8.json";
-      if (!own) top = "mult8";
+      const fs::path netlist = bench_netlist_file(said);
+      if (bench_netlist->count() && vectors.empty()) throw std::runtime_error(said + " --netlist " + netlist_file + " needs at least one --vector");
       if (vectors.empty()) vectors = opgate::cluster::switch_vectors(scope);
 
       const fs::path switch_list = context.root / "designs" / "switches.toml";

@@ -31,11 +31,11 @@ std::string lower(std::string text) {
 }
 
 std::string read_text(const fs::path& path, const std::string& cell) {
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw std::runtime_error(cell + ": cannot read " + path.string());
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
+  try {
+    return read_text_file(path);
+  } catch (const std::runtime_error& error) {
+    throw std::runtime_error(cell + ": " + error.what());
+  }
 }
 
 std::vector<std::string> words_of(const std::string& line) {

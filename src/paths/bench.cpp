@@ -36,6 +36,17 @@ std::size_t worst_error(const std::vector<PathError>& entries) {
   return worst;
 }
 
+double input_ramp(const fs::path& liberty) {
+  const auto thresholds = timing::header_thresholds(read_liberty_header(liberty));
+  if (thresholds.input != 0.5 || thresholds.output != 0.5)
+    throw std::runtime_error(liberty.string() + ": the delay thresholds are not 50%, which the transient measures");
+  return input_slew / (thresholds.slew_high - thresholds.slew_low);
+}
+
+double transient_window(const std::map<std::string, StaPath>& edges) {
+  return path_window(std::max(edges.at(edge_names[0]).delay, edges.at(edge_names[1]).delay));
+}
+
 json paths_bench(const Context& context, const fs::path& pairs_file, const fs::path& netlist_file, const std::string& top, int jobs) {
   const auto pairs = read_pairs(pairs_file);
   const auto netlist = cluster::read_mapped(netlist_file, top, context.catalog, context.kit.cell_prefix);
@@ -46,10 +57,7 @@ json paths_bench(const Context& context, const fs::path& pairs_file, const fs::p
   if (!fs::is_regular_file(verilog)) throw std::runtime_error("no mapped Verilog " + verilog.string() + " beside " + netlist_file.string());
   const auto liberty = context.merged_library();
   if (!fs::is_regular_file(liberty)) throw std::runtime_error("no merged Liberty " + liberty.string() + "; run make lib");
-  const auto thresholds = timing::header_thresholds(read_liberty_header(liberty));
-  if (thresholds.input != 0.5 || thresholds.output != 0.5)
-    throw std::runtime_error(liberty.string() + ": the delay thresholds are not 50%, which the transient measures");
-  const double ramp = input_slew / (thresholds.slew_high - thresholds.slew_low);
+  const double ramp = input_ramp(liberty);
 
   // every pair timed by OpenSTA before any transient
   std::vector<std::map<std::string, StaPath>> timed;
@@ -65,10 +73,7 @@ json paths_bench(const Context& context, const fs::path& pairs_file, const fs::p
   std::vector<std::string> failures(paths.size());
   in_parallel(paths.size(), jobs, [&](std::size_t k) {
     try {
-      const double slower = std::max(timed[k].at(edge_names[0]).delay, timed[k].at(edge_names[1]).delay);
-      runs[k] = run_path(context, netlist, paths[k], ramp, output_load, path_window(slower));
-    } catch (const ngspice::SimulationError& error) {
-      failures[k] = cluster::one_line(error.what());
+      runs[k] = run_path(context, netlist, paths[k], ramp, output_load, transient_window(timed[k]));
     } catch (const std::runtime_error& error) {
       failures[k] = cluster::one_line(error.what());
     }

@@ -1,12 +1,14 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <string>
 #include <vector>
 
 #include <nlohmann/json_fwd.hpp>
 
 #include "context.h"
+#include "paths/sta.h"
 
 namespace opgate::paths {
 
@@ -14,6 +16,13 @@ namespace opgate::paths {
 // and the load on the named output (set_load)
 inline constexpr double input_slew = 0.1e-9;  // s
 inline constexpr double output_load = 5e-15;  // F
+
+// The toggling input's 0 to 100% ramp for input_slew, from the slew thresholds of the Liberty.
+// Throws for a Liberty whose delay thresholds are not 50%, which the transient measures.
+double input_ramp(const std::filesystem::path& liberty);
+
+// The transient's window after the ramp, from OpenSTA's slower edge of a pair (path_window)
+double transient_window(const std::map<std::string, StaPath>& edges);
 
 // A delay from OpenSTA against the transient's
 struct PathError {

@@ -131,6 +131,7 @@ Sensitised sensitise(const cluster::Netlist& netlist, const Catalog& catalog, co
   // the toggling graph, by the net each arc drives
   std::map<int, std::vector<Arc>> into;
   std::map<int, StillNet> still;
+  std::map<int, std::size_t> driven_by;  // net -> instance
   for (const auto& [port, nets] : netlist.inputs)
     for (std::size_t k = 0; k < nets.size(); ++k)
       if (!nets[k].constant() && !toggling.count(nets[k].bit))
@@ -142,6 +143,7 @@ Sensitised sensitise(const cluster::Netlist& netlist, const Catalog& catalog, co
       auto driven = instance.pins.find(output->name);
       if (driven == instance.pins.end()) continue;
       const int to = driven->second.bit;
+      driven_by[to] = i;
       if (!toggling.count(to)) {
         still[to] = {to, before.nets.at(to), false, instance.name + "/" + output->name};
         continue;
@@ -205,11 +207,6 @@ Sensitised sensitise(const cluster::Netlist& netlist, const Catalog& catalog, co
   // Every side input must hold still without a glitch: its driver has no toggling input, or one
   // that its state masks and that is itself clean. A driver whose toggling inputs cancel (two or
   // more) may glitch, and the transient then crosses half the rail where logic sees none.
-  std::map<int, int> driven_by;  // net -> instance
-  for (std::size_t i = 0; i < netlist.instances.size(); ++i)
-    for (const auto* output : catalog.cell(netlist.instances[i].cell).outputs())
-      if (auto pin = netlist.instances[i].pins.find(output->name); pin != netlist.instances[i].pins.end())
-        driven_by[pin->second.bit] = static_cast<int>(i);
   std::map<int, std::string> verdict;  // net -> "" when clean, else the instance that may glitch
   std::function<std::string(int)> glitch = [&](int bit) -> std::string {
     if (auto known = verdict.find(bit); known != verdict.end()) return known->second;

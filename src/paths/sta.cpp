@@ -1,7 +1,6 @@
 #include "paths/sta.h"
 
 #include <cmath>
-#include <fstream>
 #include <regex>
 #include <sstream>
 #include <stdexcept>
@@ -208,11 +207,9 @@ std::map<std::string, ReportPath> run_sta(const fs::path& root, const fs::path& 
                                   {"NETLIST", fs::absolute(verilog).string()},
                                   {"TOP", top},
                                   {"PAIR", pair.string()}});
-  std::ifstream in(log);
-  std::stringstream text;
-  text << in.rdbuf();
-  if (status != 0) throw std::runtime_error(label + ": sta/path.tcl exited with " + std::to_string(status) + ":\n" + text.str());
-  return parse_sta_report(text.str(), log.string());
+  const std::string text = read_text_file(log);
+  if (status != 0) throw std::runtime_error(label + ": sta/path.tcl exited with " + std::to_string(status) + ":\n" + text);
+  return parse_sta_report(text, log.string());
 }
 
 }  // namespace opgate::paths

@@ -8,6 +8,17 @@ fail() { echo "FAIL $1: $2"; failures=$((failures + 1)); }
 # An input edited on purpose gets its checksum again, so the check under test is the one that fails.
 stamp() { python3 "$root/tests/stamp_results.py" "$@"; }
 
+# Runs the Python statements given on the object (data) of a results file, then stamps it again.
+edit() {
+    python3 - "$1" "$2" <<'PY'
+import json, sys
+data = json.load(open(sys.argv[1]))
+exec(sys.argv[2])
+json.dump(data, open(sys.argv[1], "w"), indent=1)
+PY
+    stamp "$1"
+}
+
 # A broken input must fail before any report is written.
 broken() {
     local name=$1 expect=$2

@@ -24,17 +24,6 @@ scratch() {
 
 run() { python3 "$1/scripts/paths_report.py" tt "test run" > "$1/out" 2> "$1/err"; }
 
-# Runs the Python statements given on the object (data) of a results file, then stamps it again.
-edit() {
-    python3 - "$1" "$2" <<'PY'
-import json, sys
-data = json.load(open(sys.argv[1]))
-exec(sys.argv[2])
-json.dump(data, open(sys.argv[1], "w"), indent=1)
-PY
-    stamp "$1"
-}
-
 # stage errors, path delays and the worst edge and stage again after an edit, as the bench works them out
 retally='
 edges, stages = [], []

@@ -24,17 +24,6 @@ scratch() {
 
 run() { python3 "$1/scripts/switches_report.py" tt "test run" ${2:-} > "$1/out" 2> "$1/err"; }
 
-# Runs the Python statements given on the object (data) of a results file, then stamps it again.
-edit() {
-    python3 - "$1" "$2" <<'PY'
-import json, sys
-data = json.load(open(sys.argv[1]))
-exec(sys.argv[2])
-json.dump(data, open(sys.argv[1], "w"), indent=1)
-PY
-    stamp "$1"
-}
-
 # errors and worst points again after an edit, as the bench works them out
 retally='
 passed = [point for point in data["points"] if not point.get("failed")]

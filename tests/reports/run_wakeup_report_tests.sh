@@ -25,17 +25,6 @@ scratch() {
 run() { python3 "$1/scripts/wakeup_report.py" tt "test run" ${2:-} > "$1/out" 2> "$1/err"; }
 run_plot() { /usr/bin/python3 "$1/scripts/plot_wakeup.py" tt > "$1/out" 2> "$1/err"; }
 
-# Runs the Python statements given on the object (data) of a results file, then stamps it again.
-edit() {
-    python3 - "$1" "$2" <<'PY'
-import json, sys
-data = json.load(open(sys.argv[1]))
-exec(sys.argv[2])
-json.dump(data, open(sys.argv[1], "w"), indent=1)
-PY
-    stamp "$1"
-}
-
 # errors, entries and means again after an edit, as the bench works them out
 retally='
 passed = [point for point in data["points"] if "failed" not in point]

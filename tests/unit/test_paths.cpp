@@ -289,7 +289,7 @@ TEST(SecondSimulation, ShortPathAgainstSingleCell) {
   ASSERT_EQ(path.stages.size(), 1u);
   const auto& stage = path.stages[0];
   const Context& context = test::tt_context();
-  const double ramp = input_slew / 0.6;
+  const double ramp = input_ramp(tt_liberty);
   // OpenSTA gives 268 ps for the slower edge, so the bench's window is the 2 ns floor
   const auto run = run_path(context, test::mult8(), path, ramp, output_load, path_window(0.268e-9));
 
@@ -352,10 +352,10 @@ TEST(PathDeck, HalvedStepLimit) {
   const auto& mid = mid_path();
   const auto reports = run_sta(OPGATE_SOURCE_DIR, tt_liberty, test::cluster_cases / "mult8.v", "mult8", mid, input_slew, output_load,
                                fs::path(::testing::TempDir()) / "paths_halved");
-  const double slower = std::max(sta_path(reports.at("first"), mid, false).delay, sta_path(reports.at("second"), mid, true).delay);
-  const double ramp = input_slew / 0.6;
-  const auto run = run_path(test::tt_context(), test::mult8(), mid, ramp, output_load, path_window(slower));
-  const auto halved = run_path(test::tt_context(), test::mult8(), mid, ramp, output_load, path_window(slower), 2);
+  const double window = transient_window({{"first", sta_path(reports.at("first"), mid, false)}, {"second", sta_path(reports.at("second"), mid, true)}});
+  const double ramp = input_ramp(tt_liberty);
+  const auto run = run_path(test::tt_context(), test::mult8(), mid, ramp, output_load, window);
+  const auto halved = run_path(test::tt_context(), test::mult8(), mid, ramp, output_load, window, 2);
   EXPECT_NEAR(halved.step / run.step, 0.5, 1e-12);
   for (int e = 0; e < 2; ++e) {
     EXPECT_LT(std::abs(halved.edges[e].delay / run.edges[e].delay - 1), 0.005)
