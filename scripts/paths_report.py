@@ -295,16 +295,16 @@ def main():
               "with the stage pin it reaches. Primary inputs and constants are tied to the rail or ground in the transient, "
               "so only side inputs driven by cells are watched. A pin of none means that the path has no such side input.", "",
               "| pair | view | edge | excursion mV | pin |", "|---|---|---|---|---|"]
-    for k, pair in enumerate(plain["pairs"]):
-        for view in views:
-            entry = results[view]["pairs"][k]
-            if "failed" in entry:
-                lines.append(f"| {pair['name']} | {view} | | failed | |")
-                continue
-            for edge in entry["edges"]:
-                side = edge["side_excursion"]
-                lines.append(f"| {pair['name']} | {view} | {edge['edge']} | {side['volts'] * 1e3:.1f} | "
-                             f"{side['pin'] or 'none'} |")
+    # each pair in both views, in the plain file's order
+    pair_views = [(pair["name"], view, results[view]["pairs"][k]) for k, pair in enumerate(plain["pairs"]) for view in views]
+    for name, view, entry in pair_views:
+        if "failed" in entry:
+            lines.append(f"| {name} | {view} | | failed | |")
+            continue
+        for edge in entry["edges"]:
+            side = edge["side_excursion"]
+            lines.append(f"| {name} | {view} | {edge['edge']} | {side['volts'] * 1e3:.1f} | "
+                         f"{side['pin'] or 'none'} |")
     lines.append("")
 
     # cost
@@ -312,16 +312,14 @@ def main():
               "One deck per pair and view runs both edges, as two transients. Load and run seconds are what the ngspice "
               "worker measured.", "",
               "| pair | view | run s | load s | step ps | stop ns | from cache |", "|---|---|---|---|---|---|---|"]
-    for k, pair in enumerate(plain["pairs"]):
-        for view in views:
-            entry = results[view]["pairs"][k]
-            if "failed" in entry:
-                lines.append(f"| {pair['name']} | {view} | failed | | | | |")
-                continue
-            transient = entry["transient"]
-            lines.append(f"| {pair['name']} | {view} | {transient['run_seconds']:.1f} | {transient['load_seconds']:.1f} | "
-                         f"{transient['step'] * 1e12:.1f} | {transient['stop'] * 1e9:.3f} | "
-                         f"{'yes' if transient['from_cache'] else 'no'} |")
+    for name, view, entry in pair_views:
+        if "failed" in entry:
+            lines.append(f"| {name} | {view} | failed | | | | |")
+            continue
+        transient = entry["transient"]
+        lines.append(f"| {name} | {view} | {transient['run_seconds']:.1f} | {transient['load_seconds']:.1f} | "
+                     f"{transient['step'] * 1e12:.1f} | {transient['stop'] * 1e9:.3f} | "
+                     f"{'yes' if transient['from_cache'] else 'no'} |")
     lines.append("")
 
     # failed pairs
