@@ -3,9 +3,12 @@
 #include <openssl/evp.h>
 
 #include <cctype>
+#include <cmath>
+#include <cstdlib>
 #include <fstream>
 #include <set>
 #include <sstream>
+#include <utility>
 #include <vector>
 
 namespace opgate {
@@ -173,6 +176,20 @@ std::string sha256_hex(const std::string& data) {
 
 std::string cache_key(const std::string& expanded_text, const std::string& simulator_version) {
   return sha256_hex(expanded_text + "\n* simulator " + simulator_version + "\n");
+}
+
+double spice_number(const std::string& text) {
+  const char* start = text.c_str();
+  char* end = nullptr;
+  const double value = std::strtod(start, &end);
+  if (end == start || !std::isfinite(value)) throw std::runtime_error("not a number: '" + text + "'");
+  std::string suffix(end);
+  for (auto& c : suffix) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  static const std::vector<std::pair<std::string, double>> scales = {
+      {"", 1}, {"t", 1e12}, {"g", 1e9}, {"meg", 1e6}, {"k", 1e3}, {"m", 1e-3}, {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}, {"a", 1e-18}};
+  for (const auto& [name, scale] : scales)
+    if (suffix == name) return value * scale;
+  throw std::runtime_error("not a number: '" + text + "'");
 }
 
 }  // namespace opgate

@@ -35,4 +35,7 @@ std::string cache_key(const std::string& expanded_text, const std::string& simul
 
 std::string sha256_hex(const std::string& data);
 
+// "650000u" -> 0.65, "0.00188f" -> 1.88e-18, "1meg" -> 1e6; throws for anything else
+double spice_number(const std::string& text);
+
 }  // namespace opgate

@@ -7,20 +7,20 @@
 #include <CLI/CLI.hpp>
 #include <nlohmann/json.hpp>
 
-#include "characterise.h"
+#include "leakage/characterise.h"
 #include "cluster/bench.h"
 #include "cluster/summary.h"
-#include "cluster/switch_bench.h"
-#include "cluster/wakeup_bench.h"
+#include "wakeup/switch_bench.h"
+#include "wakeup/wakeup_bench.h"
 #include "paths/bench.h"
 #include "context.h"
 #include "extract/extract.h"
 #include "files.h"
-#include "leakage.h"
-#include "library.h"
+#include "leakage/leakage.h"
+#include "leakage/library.h"
 #include "ngspice/session.h"
-#include "replay.h"
-#include "switches/switches.h"
+#include "leakage/replay.h"
+#include "wakeup/switches.h"
 #include "timing/nldm.h"
 
 namespace fs = std::filesystem;

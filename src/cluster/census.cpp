@@ -8,10 +8,10 @@
 
 #include <nlohmann/json.hpp>
 
-#include "fit.h"
+#include "leakage/fit.h"
 #include "kit.h"
 #include "liberty/parser.h"
-#include "library.h"
+#include "leakage/library.h"
 
 namespace opgate::cluster {
 

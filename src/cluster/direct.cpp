@@ -9,7 +9,7 @@
 #include <stdexcept>
 
 #include "deck.h"
-#include "leakage.h"
+#include "leakage/leakage.h"
 #include "logic.h"
 #include "simulate.h"
 

@@ -148,19 +148,6 @@ double Fet::parameter(const std::string& key) const {
   return found->second;
 }
 
-double spice_number(const std::string& text) {
-  const char* start = text.c_str();
-  char* end = nullptr;
-  const double value = std::strtod(start, &end);
-  if (end == start || !std::isfinite(value)) throw std::runtime_error("not a number: '" + text + "'");
-  const auto suffix = lower(std::string(end));
-  static const std::vector<std::pair<std::string, double>> scales = {
-      {"", 1}, {"t", 1e12}, {"g", 1e9}, {"meg", 1e6}, {"k", 1e3}, {"m", 1e-3}, {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}, {"a", 1e-18}};
-  for (const auto& [name, scale] : scales)
-    if (suffix == name) return value * scale;
-  throw std::runtime_error("not a number: '" + text + "'");
-}
-
 Body read_body(const std::string& text, const std::string& cell) {
   Body body;
   std::istringstream in(text);

@@ -27,9 +27,6 @@ struct Body {
   std::vector<Capacitor> capacitors;
 };
 
-// "650000u" -> 0.65, "0.00188f" -> 1.88e-18; throws for anything else
-double spice_number(const std::string& text);
-
 // The extracted body as ext2spice writes it: comments, X lines of sky130_fd_pr FETs and C
 // lines. Any other line throws, naming the cell and the line.
 Body read_body(const std::string& text, const std::string& cell);

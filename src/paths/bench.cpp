@@ -9,7 +9,7 @@
 
 #include "cluster/direct.h"
 #include "cluster/netlist.h"
-#include "cluster/switched.h"
+#include "wakeup/switched.h"
 #include "kit.h"
 #include "parallel.h"
 #include "paths/sensitise.h"

@@ -13,7 +13,7 @@
 #include "catalog.h"
 #include "context.h"
 #include "kit.h"
-#include "replay.h"
+#include "leakage/replay.h"
 
 namespace fs = std::filesystem;
 using namespace opgate;

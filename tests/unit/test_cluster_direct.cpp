@@ -11,7 +11,7 @@
 #include "cluster/census.h"
 #include "cluster/direct.h"
 #include "cluster_support.h"
-#include "leakage.h"
+#include "leakage/leakage.h"
 #include "context.h"
 
 using namespace opgate;

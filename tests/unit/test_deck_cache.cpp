@@ -541,3 +541,14 @@ TEST_F(DeckFiles, TwoProcessesOneSimulation) {
   std::sort(said.begin(), said.end());
   EXPECT_EQ(said, "cs") << "s: simulated, c: from cache, e: error";
 }
+
+TEST(SpiceNumber, Suffixes) {
+  EXPECT_DOUBLE_EQ(spice_number("650000u"), 0.65);
+  EXPECT_DOUBLE_EQ(spice_number("1e+06u"), 1.0);
+  EXPECT_DOUBLE_EQ(spice_number("0.00188f"), 1.88e-18);
+  EXPECT_DOUBLE_EQ(spice_number("2MEG"), 2e6);
+  EXPECT_DOUBLE_EQ(spice_number("3m"), 3e-3);
+  EXPECT_THROW(spice_number("0.15x"), std::runtime_error);
+  EXPECT_THROW(spice_number(""), std::runtime_error);
+  EXPECT_THROW(spice_number("inf"), std::runtime_error);
+}

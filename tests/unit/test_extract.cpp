@@ -149,11 +149,7 @@ TEST(ExtractGeometry, PinCapacitanceToGroundNearHandEstimate) {
   EXPECT_LT(std::max(extracted / estimate, estimate / extracted), 1.5) << "B to VNB " << extracted * 1e18 << " aF";
 }
 
-TEST(ExtractNumbers, SpiceSuffixes) {
-  EXPECT_DOUBLE_EQ(extract::spice_number("650000u"), 0.65);
-  EXPECT_DOUBLE_EQ(extract::spice_number("1e+06u"), 1.0);
-  EXPECT_DOUBLE_EQ(extract::spice_number("0.00188f"), 1.88e-18);
-  EXPECT_THROW(extract::spice_number("0.15x"), std::runtime_error);
+TEST(ExtractBody, OtherLineRefused) {
   EXPECT_THROW(extract::read_body("X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\nR0 a b 5\n", "xnor2_1"), std::runtime_error);
 }
 

@@ -1,4 +1,4 @@
-#include "fit.h"
+#include "leakage/fit.h"
 
 #include <gtest/gtest.h>
 

@@ -3,7 +3,7 @@
 #include <stdexcept>
 #include <vector>
 
-#include "capacitance.h"
+#include "leakage/capacitance.h"
 
 using opgate::integrate;
 

@@ -11,7 +11,7 @@
 #include <nlohmann/json.hpp>
 
 #include "catalog.h"
-#include "kit_compare.h"
+#include "leakage/kit_compare.h"
 
 using namespace opgate;
 using nlohmann::json;

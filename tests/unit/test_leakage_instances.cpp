@@ -7,7 +7,7 @@
 #include <vector>
 
 #include "context.h"
-#include "leakage.h"
+#include "leakage/leakage.h"
 
 using namespace opgate;
 

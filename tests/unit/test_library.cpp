@@ -9,7 +9,7 @@
 
 #include "files.h"
 #include "kit.h"
-#include "library.h"
+#include "leakage/library.h"
 #include "support.h"
 
 namespace fs = std::filesystem;

@@ -5,7 +5,7 @@
 #include <filesystem>
 #include <string>
 
-#include "mechanism.h"
+#include "leakage/mechanism.h"
 
 namespace fs = std::filesystem;
 using namespace opgate;

@@ -2,7 +2,7 @@
 
 #include <cmath>
 
-#include "cluster/r1.h"
+#include "wakeup/r1.h"
 #include "support.h"
 
 using opgate::cluster::R1Point;

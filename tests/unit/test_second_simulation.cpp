@@ -7,7 +7,7 @@
 #include <nlohmann/json.hpp>
 
 #include "files.h"
-#include "fit.h"
+#include "leakage/fit.h"
 #include "support.h"
 
 using opgate::test::batch_output;

@@ -8,7 +8,7 @@
 
 #include <nlohmann/json.hpp>
 
-#include "leakage.h"
+#include "leakage/leakage.h"
 #include "ngspice/session.h"
 #include "stepping_decks.h"
 

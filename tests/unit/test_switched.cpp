@@ -9,12 +9,12 @@
 #include <nlohmann/json.hpp>
 
 #include "cluster/census.h"
-#include "cluster/r1.h"
-#include "cluster/switched.h"
+#include "wakeup/r1.h"
+#include "wakeup/switched.h"
 #include "cluster_support.h"
 #include "context.h"
 #include "support.h"
-#include "switches/switches.h"
+#include "wakeup/switches.h"
 
 using namespace opgate;
 using namespace opgate::cluster;

@@ -13,7 +13,7 @@
 #include "context.h"
 #include "files.h"
 #include "support.h"
-#include "switches/switches.h"
+#include "wakeup/switches.h"
 
 using namespace opgate;
 using namespace opgate::switches;

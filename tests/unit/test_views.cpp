@@ -11,8 +11,8 @@
 #include "context.h"
 #include "deck.h"
 #include "files.h"
-#include "leakage.h"
-#include "mechanism.h"
+#include "leakage/leakage.h"
+#include "leakage/mechanism.h"
 #include "ngspice/session.h"
 #include "support.h"
 

@@ -4,15 +4,15 @@
 #include <string>
 
 #include "cluster/census.h"
-#include "cluster/r1.h"
-#include "cluster/switched.h"
-#include "cluster/wake_run.h"
-#include "cluster/wakeup.h"
+#include "wakeup/r1.h"
+#include "wakeup/switched.h"
+#include "wakeup/wake_run.h"
+#include "wakeup/wakeup.h"
 #include "cluster_support.h"
 #include "context.h"
 #include "kit.h"
 #include "support.h"
-#include "switches/switches.h"
+#include "wakeup/switches.h"
 
 using namespace opgate;
 using namespace opgate::cluster;

@@ -3,7 +3,7 @@
 #include <cmath>
 #include <limits>
 
-#include "cluster/wakeup.h"
+#include "wakeup/wakeup.h"
 #include "support.h"
 
 using opgate::cluster::closed_form;

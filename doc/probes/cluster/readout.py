@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Sums the current into every transistor terminal above half the rail from the BSIM4 values
-that a deck.py --devices deck printed, with the terminal split of src/mechanism.cpp.
+that a deck.py --devices deck printed, with the terminal split of src/leakage/mechanism.cpp.
 
 usage: readout.py DECK.sp OUTPUT RAIL_VOLTS
 """

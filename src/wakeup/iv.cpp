@@ -2,10 +2,10 @@
 #include <stdexcept>
 
 #include "deck.h"
-#include "leakage.h"
+#include "leakage/leakage.h"
 #include "parallel.h"
 #include "simulate.h"
-#include "switches/switches.h"
+#include "wakeup/switches.h"
 
 namespace opgate::switches {
 

@@ -7,10 +7,10 @@
 
 #include "cluster/census.h"
 #include "cluster/netlist.h"
-#include "cluster/r1.h"
+#include "wakeup/r1.h"
 #include "context.h"
 #include "ngspice/session.h"
-#include "switches/switches.h"
+#include "wakeup/switches.h"
 
 namespace opgate::cluster {
 

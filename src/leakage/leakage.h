@@ -5,7 +5,7 @@
 #include <vector>
 
 #include "context.h"
-#include "fit.h"
+#include "leakage/fit.h"
 #include "ngspice/session.h"
 
 namespace opgate {

@@ -1,4 +1,4 @@
-#include "kit_compare.h"
+#include "leakage/kit_compare.h"
 
 #include <cmath>
 #include <stdexcept>

@@ -1,4 +1,4 @@
-#include "cluster/r1.h"
+#include "wakeup/r1.h"
 
 #include <cmath>
 #include <cstdio>

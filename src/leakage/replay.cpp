@@ -1,4 +1,4 @@
-#include "replay.h"
+#include "leakage/replay.h"
 
 #include <cmath>
 #include <cstdio>
@@ -8,7 +8,7 @@
 
 #include "deck.h"
 #include "figures.h"
-#include "leakage.h"
+#include "leakage/leakage.h"
 #include "liberty/parser.h"
 #include "simulate.h"
 

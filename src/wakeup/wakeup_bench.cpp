@@ -1,4 +1,4 @@
-#include "cluster/wakeup_bench.h"
+#include "wakeup/wakeup_bench.h"
 
 #include <algorithm>
 #include <stdexcept>
@@ -7,15 +7,15 @@
 
 #include "cluster/census.h"
 #include "cluster/direct.h"
-#include "cluster/r1.h"
-#include "cluster/switch_bench.h"
-#include "cluster/switched.h"
-#include "cluster/wake_run.h"
-#include "cluster/wakeup.h"
+#include "wakeup/r1.h"
+#include "wakeup/switch_bench.h"
+#include "wakeup/switched.h"
+#include "wakeup/wake_run.h"
+#include "wakeup/wakeup.h"
 #include "files.h"
 #include "kit.h"
 #include "parallel.h"
-#include "switches/switches.h"
+#include "wakeup/switches.h"
 
 namespace opgate::cluster {
 

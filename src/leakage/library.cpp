@@ -1,4 +1,4 @@
-#include "library.h"
+#include "leakage/library.h"
 
 #include <signal.h>
 #include <unistd.h>
@@ -17,7 +17,7 @@
 #include "liberty/parser.h"
 #include "liberty/writer.h"
 #include "ngspice/session.h"
-#include "replay.h"
+#include "leakage/replay.h"
 #include "timing/centres.h"
 #include "timing/kit_timing.h"
 

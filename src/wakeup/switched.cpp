@@ -1,4 +1,4 @@
-#include "cluster/switched.h"
+#include "wakeup/switched.h"
 
 #include <stdexcept>
 

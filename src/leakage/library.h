@@ -9,7 +9,7 @@
 
 #include "context.h"
 #include "files.h"
-#include "kit_compare.h"
+#include "leakage/kit_compare.h"
 
 namespace opgate {
 

@@ -1,4 +1,4 @@
-#include "mechanism.h"
+#include "leakage/mechanism.h"
 
 #include <cmath>
 #include <fstream>
@@ -9,7 +9,7 @@
 #include <nlohmann/json.hpp>
 
 #include "deck.h"
-#include "leakage.h"
+#include "leakage/leakage.h"
 #include "simulate.h"
 
 namespace opgate {

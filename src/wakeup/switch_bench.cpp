@@ -1,4 +1,4 @@
-#include "cluster/switch_bench.h"
+#include "wakeup/switch_bench.h"
 
 #include <stdexcept>
 
@@ -7,11 +7,11 @@
 #include "cluster/bench.h"
 #include "cluster/census.h"
 #include "cluster/direct.h"
-#include "cluster/r1.h"
-#include "cluster/switched.h"
+#include "wakeup/r1.h"
+#include "wakeup/switched.h"
 #include "files.h"
 #include "parallel.h"
-#include "switches/switches.h"
+#include "wakeup/switches.h"
 
 namespace opgate::cluster {
 

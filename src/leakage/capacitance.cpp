@@ -1,11 +1,11 @@
-#include "capacitance.h"
+#include "leakage/capacitance.h"
 
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
 #include "deck.h"
-#include "leakage.h"
+#include "leakage/leakage.h"
 #include "logic.h"
 #include "simulate.h"
 

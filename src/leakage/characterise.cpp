@@ -1,13 +1,13 @@
-#include "characterise.h"
+#include "leakage/characterise.h"
 
 #include <cmath>
 
 #include <nlohmann/json.hpp>
 
-#include "capacitance.h"
+#include "leakage/capacitance.h"
 #include "figures.h"
-#include "leakage.h"
-#include "mechanism.h"
+#include "leakage/leakage.h"
+#include "leakage/mechanism.h"
 
 namespace opgate {
 

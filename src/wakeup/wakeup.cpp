@@ -1,4 +1,4 @@
-#include "cluster/wakeup.h"
+#include "wakeup/wakeup.h"
 
 #include <algorithm>
 #include <cmath>

@@ -6,10 +6,10 @@
 #include <vector>
 
 #include "cluster/netlist.h"
-#include "cluster/wakeup.h"
+#include "wakeup/wakeup.h"
 #include "context.h"
 #include "ngspice/session.h"
-#include "switches/switches.h"
+#include "wakeup/switches.h"
 
 namespace opgate::cluster {
 

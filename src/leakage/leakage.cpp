@@ -1,4 +1,4 @@
-#include "leakage.h"
+#include "leakage/leakage.h"
 
 #include <cmath>
 #include <random>

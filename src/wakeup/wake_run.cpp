@@ -1,10 +1,10 @@
-#include "cluster/wake_run.h"
+#include "wakeup/wake_run.h"
 
 #include <stdexcept>
 
 #include "cluster/direct.h"
 #include "deck.h"
-#include "leakage.h"
+#include "leakage/leakage.h"
 #include "simulate.h"
 
 namespace opgate::cluster {

@@ -1,4 +1,4 @@
-#include "switches/switches.h"
+#include "wakeup/switches.h"
 
 #include <algorithm>
 #include <cctype>
@@ -12,7 +12,6 @@
 #include <toml++/toml.hpp>
 
 #include "deck.h"
-#include "extract/extract.h"
 #include "files.h"
 
 namespace opgate::switches {
@@ -201,7 +200,7 @@ Section read_section(const Context& context, const std::set<std::string>& wanted
       if (open.empty()) throw std::runtime_error(".ends without .subckt in the model section: " + line.substr(0, 80));
       open.pop_back();
     } else if ((head == ".option" || head == ".options") && !value_of(tokens, "scale").empty()) {
-      scales.insert(extract::spice_number(value_of(tokens, "scale")));
+      scales.insert(spice_number(value_of(tokens, "scale")));
     } else if (head[0] == 'm' && wanted.count(inside) && section.devices[inside].family.empty() && tokens.size() > 5) {
       section.devices[inside].family = tokens[5];
     } else if (head == ".model" && tokens.size() > 2 && tokens[1].find('.') != std::string::npos) {
@@ -214,8 +213,8 @@ Section read_section(const Context& context, const std::set<std::string>& wanted
       if (std::find(limits.begin(), limits.end(), std::string()) != limits.end()) continue;
       Bin bin;
       try {
-        bin = {extract::spice_number(limits[0]), extract::spice_number(limits[1]), extract::spice_number(limits[2]),
-               extract::spice_number(limits[3])};
+        bin = {spice_number(limits[0]), spice_number(limits[1]), spice_number(limits[2]),
+               spice_number(limits[3])};
       } catch (const std::exception& error) {
         throw std::runtime_error("model " + name + " in the " + context.corner.process + " section: a bin limit we cannot read (" + error.what() + ")");
       }
