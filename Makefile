@@ -10,6 +10,10 @@ JOBS ?= 2
 # ci or release, the scope of signoff's [vars]
 SCOPE ?= ci
 MAKEFLAGS += -j$(JOBS)
+# Every ngspice worker of every process that this make starts, ctest's included, takes one of
+# JOBS slots in build/workers, so the whole run holds at most JOBS workers at once.
+export OPGATE_WORKER_LIMIT := $(JOBS)
+export OPGATE_WORKER_SLOTS := $(CURDIR)/build/workers
 OPGATE := build/cmake/opgate
 ifeq ($(filter $(VIEW),plain extracted),)
 $(error VIEW=$(VIEW) is not a netlist view (plain or extracted))
