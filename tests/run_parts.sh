@@ -9,7 +9,18 @@ shift
 
 passed=0
 failed=()
+laps=()
+# wall time of each part, printed before the closing line
+timed() {
+    local name=$1 start=$SECONDS status
+    shift
+    "$@"
+    status=$?
+    laps+=("$name $((SECONDS - start)) s")
+    return $status
+}
 finish() {
+    (( ${#laps[@]} )) && echo "make test: part times: $(IFS=,; echo "${laps[*]}" | sed 's/,/, /g')"
     (( ${#failed[@]} )) && echo "make test: FAILED in ${failed[*]}"
     echo "test: $passed passed, ${#failed[@]} failed"
     (( ${#failed[@]} == 0 ))
@@ -29,14 +40,14 @@ if (( ${#missing[@]} )); then
 fi
 
 # The other parts read the library, so a failed make lib stops here.
-if ! $make --no-print-directory lib; then
+if ! timed lib $make --no-print-directory lib; then
     failed=(lib)
     finish
 fi
 passed=1
 
 for part in "$@"; do
-    if $make --no-print-directory "$part"; then
+    if timed "$part" $make --no-print-directory "$part"; then
         passed=$((passed + 1))
     else
         failed+=("$part")
