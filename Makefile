@@ -193,11 +193,16 @@ wakeup-report:
 check-leakage: $(LIB)
 	$(OPGATE) check-leakage $(CORNER) --view $(VIEW)
 
+# ctest starts the slow tests first when it has their costs, so on a fresh build it is given those
+# of tests/unit/CTestCostData.txt (seconds, from make test at eee3068); it keeps its own after that.
+# Tests named Release* are the release scope's and run in make release-check.
 unit-tests: $(OPGATE) $(LIB) $(EXTRACTED)
 	@start=$$(date +%s); rm -f build/cmake/ccache_stats.log; \
 	env -u MAKEFLAGS -u MFLAGS cmake --build build/cmake --target opgate_tests -j$(JOBS) >> build/cmake.log || { tail -40 build/cmake.log; exit 1; }; \
 	echo "opgate: unit tests built in $$(( $$(date +%s) - start )) s, $(COMPILED)" >&2
-	cd build/cmake && ctest --output-on-failure -j$(JOBS)
+	@mkdir -p build/cmake/Testing/Temporary
+	@[ -f build/cmake/Testing/Temporary/CTestCostData.txt ] || cp tests/unit/CTestCostData.txt build/cmake/Testing/Temporary/
+	cd build/cmake && ctest --output-on-failure -j$(JOBS) -E '^Release'
 
 map-tests: $(PLAIN_LIB)
 	LIBERTY=$(PLAIN_LIB) bash tests/map/run_map_tests.sh

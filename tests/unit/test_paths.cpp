@@ -347,21 +347,28 @@ TEST(StageDelays, SettledWithinOnePercent) {
   EXPECT_NE(test::error_of([&] { check_settled(time, {1.8, 0.5}, true, 1.8, 2e-9); }).find("at 2e-09 s"), std::string::npos);
 }
 
-// The mid pair at the bench's step limit and at half of it, with the bench's window from OpenSTA
-TEST(PathDeck, HalvedStepLimit) {
-  const auto& mid = mid_path();
-  const auto reports = run_sta(OPGATE_SOURCE_DIR, tt_liberty, test::cluster_cases / "mult8.v", "mult8", mid, input_slew, output_load,
+// A pair at the bench's step limit and at half of it, with the bench's window from OpenSTA
+void expect_step_halving_holds(const Sensitised& path) {
+  const auto reports = run_sta(OPGATE_SOURCE_DIR, tt_liberty, test::cluster_cases / "mult8.v", "mult8", path, input_slew, output_load,
                                fs::path(::testing::TempDir()) / "paths_halved");
-  const double window = transient_window({{"first", sta_path(reports.at("first"), mid, false)}, {"second", sta_path(reports.at("second"), mid, true)}});
+  const double window = transient_window({{"first", sta_path(reports.at("first"), path, false)}, {"second", sta_path(reports.at("second"), path, true)}});
   const double ramp = input_ramp(tt_liberty);
-  const auto run = run_path(test::tt_context(), test::mult8(), mid, ramp, output_load, window);
-  const auto halved = run_path(test::tt_context(), test::mult8(), mid, ramp, output_load, window, 2);
+  const auto run = run_path(test::tt_context(), test::mult8(), path, ramp, output_load, window);
+  const auto halved = run_path(test::tt_context(), test::mult8(), path, ramp, output_load, window, 2);
   EXPECT_NEAR(halved.step / run.step, 0.5, 1e-12);
   for (int e = 0; e < 2; ++e) {
     EXPECT_LT(std::abs(halved.edges[e].delay / run.edges[e].delay - 1), 0.005)
         << edge_names[e] << " edge: " << run.edges[e].delay << " s, halved step " << halved.edges[e].delay << " s";
-    for (std::size_t s = 0; s < mid.stages.size(); ++s)
+    for (std::size_t s = 0; s < path.stages.size(); ++s)
       EXPECT_LT(std::abs(halved.edges[e].stages[s] - run.edges[e].stages[s]), 1e-12)
           << edge_names[e] << " edge, stage " << s + 1 << ": " << run.edges[e].stages[s] << " s, halved step " << halved.edges[e].stages[s] << " s";
   }
 }
+
+// CI holds the step limit on the short pair, whose transient at the bench's step the paths bench
+// and SecondSimulation.ShortPathAgainstSingleCell share through the cache.
+TEST(PathDeck, HalvedStepLimit) { expect_step_halving_holds(short_path()); }
+
+// The mid pair, 8 stages, at both steps took 319 s of the unit tests in the CI run at eee3068, so
+// make release-check runs it and CI does not.
+TEST(ReleasePathDeck, HalvedStepLimitMidPair) { expect_step_halving_holds(mid_path()); }
