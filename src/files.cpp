@@ -1,6 +1,10 @@
 #include "files.h"
 
+#include <fcntl.h>
 #include <unistd.h>
+
+#include <cerrno>
+#include <cstring>
 
 #include <fstream>
 #include <sstream>
@@ -17,19 +21,34 @@ namespace fs = std::filesystem;
 using nlohmann::json;
 
 void replace_file(const fs::path& path, const std::string& text) {
-  fs::create_directories(path.parent_path());
+  std::error_code made;
+  fs::create_directories(path.parent_path(), made);
+  if (made) throw std::runtime_error("cannot make folder " + path.parent_path().string() + ": " + made.message());
   auto temporary = path;
   temporary += ".tmp." + std::to_string(::getpid());
-  {
-    std::ofstream out(temporary);
-    out << text;
-    out.close();
-    if (!out) {
-      fs::remove(temporary);
-      throw std::runtime_error("cannot write " + temporary.string());
-    }
+
+  // POSIX calls rather than a stream, so the message can give errno's reason
+  const int file = ::open(temporary.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0666);
+  if (file < 0) throw std::runtime_error("cannot write " + temporary.string() + ": " + std::strerror(errno));
+  int failure = 0;
+  for (size_t done = 0; done < text.size() && !failure;) {
+    const ssize_t written = ::write(file, text.data() + done, text.size() - done);
+    if (written > 0) done += static_cast<size_t>(written);
+    else if (written == 0) failure = EIO;
+    else if (errno != EINTR) failure = errno;
   }
-  fs::rename(temporary, path);
+  if (::close(file) != 0 && !failure) failure = errno;
+  if (failure) {
+    fs::remove(temporary, made);
+    throw std::runtime_error("cannot write " + temporary.string() + ": " + std::strerror(failure));
+  }
+
+  std::error_code renamed;
+  fs::rename(temporary, path, renamed);
+  if (renamed) {
+    fs::remove(temporary, made);
+    throw std::runtime_error("cannot rename " + temporary.string() + " to " + path.filename().string() + ": " + renamed.message());
+  }
 }
 
 namespace {

@@ -9,7 +9,8 @@
 namespace opgate {
 
 // Writes beside the target and renames, so a reader never sees half a file and a failed
-// or interrupted write leaves the old one. Throws naming the file it could not write.
+// or interrupted write leaves the old one. Throws naming the file it could not write and the
+// system's reason (Permission denied, No space left on device).
 void replace_file(const std::filesystem::path& path, const std::string& text);
 
 // The whole text of a file. Throws naming the file when it cannot be read.

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include <unistd.h>
+
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -85,4 +87,29 @@ TEST(ResultsFile, MissingFileNamesTheCommand) {
 TEST(ResultsFile, NestedChecksumIsNotWritten) {
   EXPECT_THROW(opgate::stamped_results({{"inner", {{"content_sha256", "x"}}}}), std::invalid_argument);
   EXPECT_THROW(opgate::stamped_results(json::array()), std::invalid_argument);
+}
+
+// A file that cannot be written is named with the system's reason, and the old one stays.
+TEST(ResultsFile, UnwritableNamesTheReason) {
+  const auto folder = scratch("unwritable");
+  const auto path = folder / "mult8_wakeup.json";
+  opgate::write_results(path, sample);
+  const std::string old = read_text(path.string());
+
+  const auto temporary = folder / ("mult8_wakeup.json.tmp." + std::to_string(::getpid()));
+  fs::create_directories(temporary);
+  EXPECT_EQ(error_of([&] { opgate::write_results(path, {{"cell", "mux2i_2"}}); }), "cannot write " + temporary.string() + ": Is a directory");
+  EXPECT_EQ(read_text(path.string()), old);
+  fs::remove(temporary);
+
+  // the target a folder: the rename fails, and the temporary is removed
+  fs::create_directories(folder / "taken.json" / "inside");
+  EXPECT_EQ(error_of([&] { opgate::write_results(folder / "taken.json", sample); }),
+            "cannot rename " + (folder / "taken.json.tmp.").string() + std::to_string(::getpid()) + " to taken.json: Is a directory");
+  EXPECT_FALSE(fs::exists(folder / ("taken.json.tmp." + std::to_string(::getpid()))));
+
+  // a file in place of the folder
+  std::ofstream(folder / "plain") << "text";
+  EXPECT_EQ(error_of([&] { opgate::write_results(folder / "plain" / "tt" / "fa_1.json", sample); }),
+            "cannot make folder " + (folder / "plain" / "tt").string() + ": Not a directory");
 }
