@@ -1,8 +1,10 @@
+#include <algorithm>
 #include <chrono>
 #include <csignal>
 #include <cstdio>
 #include <fstream>
 #include <iostream>
+#include <map>
 
 #include <CLI/CLI.hpp>
 #include <nlohmann/json.hpp>
@@ -24,6 +26,69 @@
 #include "timing/nldm.h"
 
 namespace fs = std::filesystem;
+
+namespace {
+
+// The options each bench takes besides --corner and --view, and why it refuses the others. A
+// reason keyed "" stands for every option the bench does not take and has no reason of its own.
+struct BenchOptions {
+  std::string bench;
+  std::vector<std::string> takes;
+  std::map<std::string, std::string> reasons;
+};
+
+const std::vector<BenchOptions> bench_options = {
+    {"leakage", {"--header"}, {{"", "it judges the written library alone"}}},
+    {"cluster",
+     {"--netlist", "--top", "--vector", "--volts", "--scope", "--jobs"},
+     {{"--header", "its direct runs load the product's model section"}, {"--pairs", "its vectors are given by --vector"}}},
+    {"switches",
+     {"--netlist", "--top", "--vector", "--scope", "--jobs"},
+     {{"--header", "its decks load the product's model section"},
+      {"--volts", "the rail is solved and simulated, not swept"},
+      {"--pairs", "its vectors are given by --vector"}}},
+    {"wakeup",
+     {"--netlist", "--top", "--vector", "--scope", "--jobs"},
+     {{"--header", "its decks load the product's model section"},
+      {"--volts", "the rail is solved and simulated, not swept"},
+      {"--pairs", "its vectors are given by --vector"}}},
+    {"paths",
+     {"--netlist", "--top", "--pairs", "--jobs"},
+     {{"--header", "its transients load the product's model section"},
+      {"--vector", "its vectors are the pairs file's"},
+      {"--volts", "its transients run at Vdd"},
+      {"--scope", "the paths have one scope"}}},
+};
+
+const BenchOptions& options_of(const std::string& bench) {
+  for (const auto& row : bench_options)
+    if (row.bench == bench) return row;
+  throw std::logic_error("bench " + bench + " has no row in the option table");
+}
+
+// Throws for the first given option that the bench does not take
+void check_bench_options(const std::string& bench, const std::vector<const CLI::Option*>& options) {
+  const auto& row = options_of(bench);
+  for (const auto* option : options) {
+    const std::string name = option->get_name();
+    if (!option->count() || std::find(row.takes.begin(), row.takes.end(), name) != row.takes.end()) continue;
+    auto reason = row.reasons.find(name);
+    if (reason == row.reasons.end()) reason = row.reasons.find("");
+    throw std::runtime_error("bench " + bench + " takes no " + name + (reason == row.reasons.end() ? "" : "; " + reason->second));
+  }
+}
+
+std::string bench_help() {
+  std::string text = "Options of each bench besides --corner and --view:\n";
+  for (const auto& row : bench_options) {
+    text += "  " + row.bench + std::string(9 - row.bench.size(), ' ');
+    for (const auto& option : row.takes) text += " " + option;
+    text += "\n";
+  }
+  return text;
+}
+
+}  // namespace
 
 int main(int argc, char** argv) {
   CLI::App app{"opgate: leakage characterisation and wakeup bench for power-gated sky130 logic"};
@@ -62,22 +127,28 @@ int main(int argc, char** argv) {
 
   auto* bench = app.add_subcommand("bench", "figures for signoff's [[spec]] rows, as name = value");
   std::string bench_name;
-  bench->add_option("name", bench_name)->required()->check(CLI::IsMember({"leakage", "cluster", "switches", "wakeup", "paths"}));
+  std::vector<std::string> bench_names;
+  for (const auto& row : bench_options) bench_names.push_back(row.bench);
+  bench->add_option("name", bench_name)->required()->check(CLI::IsMember(bench_names));
   bench->add_option("--corner", corner)->capture_default_str();
   add_view(bench);
-  bench->add_option("--header", header_file, "leakage: model header to use in fresh runs (signoff's $SIGNOFF_HEADER)");
+  auto* bench_header_option = bench->add_option("--header", header_file, "model header to use in fresh runs (signoff's $SIGNOFF_HEADER)");
   std::string scope = "ci";
-  bench->add_option("--scope", scope, "cluster, switches and wakeup: ci or release (signoff's $scope)")
-      ->capture_default_str()
-      ->check(CLI::IsMember({"ci", "release"}));
+  auto* bench_scope_option = bench->add_option("--scope", scope, "ci or release (signoff's $scope)")
+                          ->capture_default_str()
+                          ->check(CLI::IsMember({"ci", "release"}));
   int bench_jobs = 1;
-  bench->add_option("--jobs", bench_jobs, "cluster, switches and wakeup: ngspice workers at once")->capture_default_str()->check(CLI::Range(1, 64));
-  auto* bench_netlist = bench->add_option("--netlist", netlist_file, "cluster: Yosys JSON of make map (default build/mult8/mult8.json)");
-  auto* bench_top = bench->add_option("--top", top, "cluster: top module of the netlist (default mult8)");
-  auto* bench_vectors = bench->add_option("--vector", vectors, "cluster: input values, e.g. a=0xA5,b=0x3C; may be repeated (default the three fixed vectors)");
-  auto* bench_volts = bench->add_option("--volts", volts_text, "cluster: rail voltages in place of the 44 unseen points, e.g. 0.9,1.35");
+  auto* bench_jobs_option =
+      bench->add_option("--jobs", bench_jobs, "ngspice workers at once")->capture_default_str()->check(CLI::Range(1, 64));
+  auto* bench_netlist = bench->add_option("--netlist", netlist_file, "Yosys JSON of make map (default build/mult8/mult8.json)");
+  auto* bench_top = bench->add_option("--top", top, "top module of the netlist (default mult8)");
+  auto* bench_vectors = bench->add_option("--vector", vectors,
+                                          "input values, e.g. a=0xA5,b=0x3C; may be repeated (default the three fixed vectors, "
+                                          "or a=0xA5,b=0x3C for switches and wakeup at scope ci)");
+  auto* bench_volts = bench->add_option("--volts", volts_text, "rail voltages in place of the 44 unseen points, e.g. 0.9,1.35");
   std::string pairs_file;
-  auto* bench_pairs = bench->add_option("--pairs", pairs_file, "paths: vector pairs file (default designs/mult8/paths.toml)");
+  auto* bench_pairs = bench->add_option("--pairs", pairs_file, "vector pairs file (default designs/mult8/paths.toml)");
+  bench->footer(bench_help());
 
   auto* check = app.add_subcommand("check-leakage", "every Liberty leakage_power value against a fresh operating point");
   check->add_option("corner", corner)->required();
@@ -111,6 +182,10 @@ int main(int argc, char** argv) {
   opgate::ngspice::forward_signals();
 
   try {
+    if (*bench)
+      check_bench_options(bench_name, {bench_header_option, bench_scope_option, bench_jobs_option, bench_netlist, bench_top, bench_vectors,
+                                       bench_volts, bench_pairs});
+
     // needs only the kit, so it runs before the catalog and corner are read
     if (*extract) {
       const auto kit_files = opgate::kit_by_name(kit);
@@ -184,18 +259,25 @@ int main(int argc, char** argv) {
       return 0;
     }
 
-    if (*bench && bench_name != "paths" && bench_pairs->count()) throw std::runtime_error("bench " + bench_name + " takes no --pairs");
-
     // a bench's netlist: --netlist with --top, or mult8 as make map writes it
     auto bench_netlist_file = [&](const std::string& said) {
       if (bench_netlist->count() != bench_top->count()) throw std::runtime_error(said + " takes --netlist and --top together");
       if (bench_netlist->count()) return fs::path(netlist_file);
       top = "mult8";
-      return context.root / "build" / "mult8" / "mult8.json";
+      const auto mapped = context.root / "build" / "mult8" / "mult8.json";
+      const std::string remedy =
+          std::string("; run make map, or give ") + (bench_name == "paths" ? "--netlist, --top and --pairs" : "--netlist and --top");
+      if (!fs::is_regular_file(mapped)) throw std::runtime_error("cannot read mapped netlist " + mapped.string() + remedy);
+
+      // OpenSTA reads the mapped Verilog that make map writes beside the JSON
+      auto verilog = mapped;
+      verilog.replace_extension(".v");
+      if (bench_name == "paths" && !fs::is_regular_file(verilog))
+        throw std::runtime_error("cannot read mapped Verilog " + verilog.string() + remedy);
+      return mapped;
     };
 
     if (*bench && bench_name == "cluster") {
-      if (!header_file.empty()) throw std::runtime_error("bench cluster takes no --header; its direct runs load the product's model section");
       const fs::path netlist = bench_netlist_file("bench cluster");
       if (bench_netlist->count() && vectors.empty()) throw std::runtime_error("bench cluster --netlist " + netlist_file + " needs at least one --vector");
 
@@ -220,9 +302,6 @@ int main(int argc, char** argv) {
 
 
     if (*bench && bench_name == "paths") {
-      for (const auto* option : {bench_vectors, bench_volts})
-        if (option->count()) throw std::runtime_error("bench paths takes no " + option->get_name() + "; its vectors are the pairs file's");
-      if (!header_file.empty()) throw std::runtime_error("bench paths takes no --header; its transients load the product's model section");
       const fs::path netlist = bench_netlist_file("bench paths");
       if (bench_netlist->count() && !bench_pairs->count()) throw std::runtime_error("bench paths --netlist " + netlist_file + " needs --pairs");
       const fs::path pairs = bench_pairs->count() ? fs::path(pairs_file) : context.root / "designs" / "mult8" / "paths.toml";
@@ -249,8 +328,6 @@ int main(int argc, char** argv) {
 
     if (*bench && (bench_name == "switches" || bench_name == "wakeup")) {
       const std::string said = "bench " + bench_name;
-      if (!header_file.empty()) throw std::runtime_error(said + " takes no --header; its decks load the product's model section");
-      if (bench_volts->count()) throw std::runtime_error(said + " takes no --volts; the rail is solved and simulated, not swept");
       const fs::path netlist = bench_netlist_file(said);
       if (bench_netlist->count() && vectors.empty()) throw std::runtime_error(said + " --netlist " + netlist_file + " needs at least one --vector");
       if (vectors.empty()) vectors = opgate::cluster::switch_vectors(scope);
@@ -298,8 +375,6 @@ int main(int argc, char** argv) {
     }
 
     if (*bench) {
-      for (const auto* option : {bench_netlist, bench_top, bench_vectors, bench_volts})
-        if (option->count()) throw std::runtime_error("bench leakage takes no " + option->get_name());
       auto figures = opgate::leakage_figures(context, context.merged_library(), header_file);
       for (const auto& [name, value] : figures) std::printf("%s = %.6g\n", name.c_str(), value);
       return 0;
@@ -322,11 +397,12 @@ int main(int argc, char** argv) {
     if (*switches) {
       namespace sw = opgate::switches;
       const auto start = std::chrono::steady_clock::now();
-      const auto list = sw::in_scope(sw::read_switches(context.root / "designs" / "switches.toml"), switch_scope);
-      sw::check_bins(context, list);
-      const auto characterised = sw::characterise(context, list, switch_jobs);
+      // every listed switch is checked, whatever the scope, as the benches check them
+      const auto listed = sw::read_switches(context.root / "designs" / "switches.toml");
+      sw::check_bins(context, listed.all);
+      const auto characterised = sw::characterise(context, sw::in_scope(listed, switch_scope), switch_jobs);
       opgate::ngspice::check_interrupted();
-      opgate::write_results(sw::results_file(context), sw::to_results(context, characterised));
+      opgate::write_results(sw::results_file(context), sw::to_results(context, switch_scope, characterised));
       for (const auto& entry : characterised)
         std::printf("%-24s Rlin %10.5g ohm   Ioff %10.4g A\n", entry.sw.label().c_str(), entry.rlin, entry.ioff);
       char said[80];

@@ -40,19 +40,17 @@ json switch_bench(const Context& context, const std::filesystem::path& switch_li
                   const std::string& top, const std::string& scope, const std::vector<std::string>& vectors, int jobs) {
   const double vdd = context.corner.vdd;
 
-  // every listed switch is checked against the bins before any deck runs
+  // every input is read and checked before any deck runs: the switches against the bins, then
+  // the netlist, its cell results and each vector's census
   const auto list = switches::read_switches(switch_list);
   const auto chosen = switches::in_scope(list, scope);
   switches::check_bins(context, list.all);
-
-  // the switch table, which is cheap, for every listed switch
-  const auto table = switches::characterise(context, list.all, jobs);
-  write_results(switches::results_file(context), switches::to_results(context, table));
-
-  // netlist, census and profile of each vector, then one deck per device type and vector
   const Netlist netlist = read_mapped(netlist_file, top, context.catalog, context.kit.cell_prefix);
   const auto results = read_cell_results(context.results_folder(), netlist);
   const auto cases = vector_cases(context, netlist, vectors);
+
+  // the switch table, which is cheap, for every listed switch, then one deck per device type and vector
+  const auto table = switches::characterise(context, list.all, jobs);
   const auto operating = operating_points(context, netlist, cases, chosen, jobs);
 
   // model against the operating point
@@ -121,6 +119,9 @@ json switch_bench(const Context& context, const std::filesystem::path& switch_li
       points.push_back(row);
     }
   }
+
+  // the table goes out once every deck has run, so a run stopped on the way leaves the old one
+  write_results(switches::results_file(context), switches::to_results(context, "release", table));
 
   json out = bench_header(context, netlist_file, top, scope);
   out.update({{"tolerances", {{"looser", r1_tolerance(context.options).looser}, {"tighter", r1_tolerance(context.options).tighter}}},

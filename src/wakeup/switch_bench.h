@@ -19,10 +19,11 @@ nlohmann::json bench_header(const Context& context, const std::filesystem::path&
 std::vector<std::string> switch_vectors(const std::string& scope);
 
 // The switches of the scope behind mult8 (or another mapped netlist): the switch table of every
-// listed switch, written to build/char/CORNER/switches.json, then for each switch of the scope
-// and each vector the modelled r1 and the operating point at two tolerances, as
-// build/cluster/VIEW/CORNER/TOP_switches.json holds it. Throws naming every point whose drop
-// moved by 1% or more between the tolerances.
+// listed switch, then for each switch of the scope and each vector the modelled r1 and the
+// operating point at two tolerances, as build/cluster/VIEW/CORNER/TOP_switches.json holds it.
+// The switch list, netlist and vectors are checked before any deck runs, and the table is
+// written to build/char/CORNER/switches.json, scope release, after the last deck. A point whose
+// drop moved by 1% or more between the tolerances is listed under failed.
 nlohmann::json switch_bench(const Context& context, const std::filesystem::path& switch_list, const std::filesystem::path& netlist_file,
                             const std::string& top, const std::string& scope, const std::vector<std::string>& vectors, int jobs);
 

@@ -324,7 +324,8 @@ size_t rlin_points(const Curve& on, double vdd) { return fit_through_origin(on, 
 
 fs::path results_file(const Context& context) { return context.root / "build" / "char" / context.corner.name / "switches.json"; }
 
-json to_results(const Context& context, const std::vector<Characterised>& switches) {
+json to_results(const Context& context, const std::string& scope, const std::vector<Characterised>& switches) {
+  if (scope != "ci" && scope != "release") throw std::invalid_argument("switch table of scope '" + scope + "', neither ci nor release");
   json list = json::array();
   for (const auto& entry : switches)
     list.push_back({{"device", entry.sw.device},
@@ -344,6 +345,7 @@ json to_results(const Context& context, const std::vector<Characterised>& switch
           {"temp", context.corner.temp},
           {"options", context.options},
           {"source", "designs/switches.toml"},
+          {"scope", scope},
           {"switches", list}};
 }
 

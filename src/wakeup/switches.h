@@ -69,7 +69,10 @@ std::string iv_deck(const Context& context, const std::vector<Switch>& switches)
 std::vector<Characterised> characterise(const Context& context, const std::vector<Switch>& switches, int jobs = 1);
 
 std::filesystem::path results_file(const Context& context);  // build/char/CORNER/switches.json
-nlohmann::json to_results(const Context& context, const std::vector<Characterised>& switches);
+
+// The scope, ci or release, says which switches the table holds; the benches write every
+// listed switch as release. Any other scope throws.
+nlohmann::json to_results(const Context& context, const std::string& scope, const std::vector<Characterised>& switches);
 
 // build/char/CORNER/switches.json, its checksum checked; throws when it is missing
 std::vector<Characterised> read_characterised(const std::filesystem::path& file);

@@ -287,6 +287,164 @@ else
     pass header_not_text
 fi
 
+# Switch lists, the scope of the switch table, and bench options and inputs
+
+# the scratch build folder without the cache's lock files, which a lookup may leave
+build_digest() { (cd "$1/build" && find . -type f ! -path './cache/locks/*' -print0 | sort -z | xargs -0 sha256sum); }
+
+# every listed switch is checked at either scope, also one outside [scope.ci]
+switch_list_refused() {
+    local name=$1 expect=$2 edit=$3
+    local dir wrong="" scope before
+    dir=$(scratch "$name" results)
+    mkdir -p "$dir/designs"
+    cp "$root/designs/switches.toml" "$dir/designs/"
+    eval "$edit"
+    if cmp -s "$root/designs/switches.toml" "$dir/designs/switches.toml"; then
+        echo "run_cli_tests: $name: the switch list copy was not edited" >&2
+        exit 2
+    fi
+    for scope in ci release; do
+        before=$(build_digest "$dir")
+        if "$opgate" --root "$dir" switches "$corner" --scope "$scope" > /dev/null 2> "$dir/$scope.err"; then
+            wrong+="--scope $scope: exit 0; "
+        elif ! grep -qF -- "$expect" "$dir/$scope.err"; then
+            wrong+="--scope $scope: $(head -c 200 "$dir/$scope.err"); "
+        elif grep -q 'worker' "$dir/$scope.err" || [[ $(build_digest "$dir") != "$before" ]]; then
+            wrong+="--scope $scope: a deck ran or an output changed; "
+        fi
+    done
+    if [[ -n $wrong ]]; then fail "$name" "$wrong"; else pass "$name"; fi
+}
+switch_list_refused switches_unlisted_nokit "defines no device sky130_fd_pr__nokit" \
+    'printf "[[device]]\nname = \"sky130_fd_pr__nokit\"\nlength = 0.15\nwidths = [4]\n" >> "$dir/designs/switches.toml"'
+switch_list_refused switches_length_without_bin "switch pfet_01v8_lvt W=0.5 L=0.01: no bin of" \
+    'sed -i "s/^length = 0.35$/length = 0.01/" "$dir/designs/switches.toml"'
+
+# the switch table says which scope it holds; the CI scope is two switches
+dir=$(scratch switches_scope none)
+mkdir -p "$dir/designs"
+cp "$root/designs/switches.toml" "$dir/designs/"
+table=$dir/build/char/$corner/switches.json
+if ! "$opgate" --root "$dir" switches "$corner" --scope ci --jobs 2 > /dev/null 2> "$dir/run.err"; then
+    fail switches_scope_recorded "$(tail -n 2 "$dir/run.err" | tr '\n' ' ')"
+elif ! grep -qx ' "scope": "ci",' "$table"; then
+    fail switches_scope_recorded "switches.json has no scope ci: $(grep -m 1 '"scope"' "$table")"
+elif [[ $(grep -c '"label":' "$table") -ne 2 ]]; then
+    fail switches_scope_recorded "switches.json holds $(grep -c '"label":' "$table") switches, not 2"
+else
+    pass switches_scope_recorded
+fi
+
+# bench --help lists the options of each bench; a bench refuses every other option by name and
+# lets each of its own through to the next check, the view here
+dir=$(scratch bench_options none)
+"$opgate" bench --help > "$dir/help.out" 2>&1
+declare -A value=([--header]=nokit.spice [--scope]=release [--jobs]=2 [--netlist]=nokit.json [--top]=nokit [--vector]=a=1
+    [--volts]=0.9 [--pairs]=nokit.toml)
+wrong=""
+for name in leakage cluster switches wakeup paths; do
+    listed=$(sed -n "s/^  $name  *\(--.*\)$/\1/p" "$dir/help.out")
+    if [[ -z $listed ]]; then
+        wrong+="bench --help lists no options of $name; "
+        continue
+    fi
+    for option in "${!value[@]}"; do
+        "$opgate" --root "$dir" bench "$name" "$option" "${value[$option]}" --view nokit > /dev/null 2> "$dir/option.err"
+        if [[ " $listed " == *" $option "* ]]; then
+            grep -qF "view nokit is not a netlist view" "$dir/option.err" || wrong+="$name $option: $(head -c 120 "$dir/option.err"); "
+        elif ! grep -qF "bench $name takes no $option" "$dir/option.err"; then
+            wrong+="$name $option: $(head -c 120 "$dir/option.err"); "
+        fi
+    done
+done
+"$opgate" --root "$dir" bench paths --scope release > /dev/null 2> "$dir/paths.err"
+if [[ -n $wrong ]]; then
+    fail bench_option_table "$wrong"
+elif ! grep -qxF "opgate: bench paths takes no --scope; the paths have one scope" "$dir/paths.err"; then
+    fail bench_option_table "bench paths --scope: $(head -c 200 "$dir/paths.err")"
+elif [[ -n $(files_under "$dir/build") ]]; then
+    fail bench_option_table "files written: $(files_under "$dir/build" | head -3 | tr '\n' ' ')"
+else
+    pass bench_option_table
+fi
+
+# A bench input that fails late in the old order: each refused before any deck, with the
+# previous switch table and every other output as they were
+bench_input_refused() {
+    local name=$1 expect=$2
+    shift 2
+    local dir before
+    dir=$(scratch "$name" results)
+    mkdir -p "$dir/designs/mult8" "$dir/build/char/$corner"
+    cp "$root/designs/switches.toml" "$dir/designs/"
+    cp "$root/designs/mult8/paths.toml" "$dir/designs/mult8/"
+    cp "$root/tests/cases/switches_report/build/char/$corner/switches.json" "$dir/build/char/$corner/"
+    if [[ $name != *no_mapping ]]; then
+        mkdir -p "$dir/build/mult8"
+        cp "$root/tests/cases/cluster/mult8.json" "$dir/build/mult8/"
+        head -c 3000 "$root/tests/cases/cluster/mult8.json" > "$dir/garbled.json"
+    fi
+    before=$(build_digest "$dir")
+    if "$opgate" --root "$dir" bench "$@" > "$dir/run.out" 2> "$dir/run.err"; then
+        fail "$name" "exit 0"
+    elif ! grep -qF -- "$expect" "$dir/run.err"; then
+        fail "$name" "message does not say '$expect': $(head -c 200 "$dir/run.err")"
+    elif grep -q 'worker\|from cache' "$dir/run.err"; then
+        fail "$name" "a deck ran: $(grep -m 1 'worker\|from cache' "$dir/run.err")"
+    elif [[ $(build_digest "$dir") != "$before" ]]; then
+        fail "$name" "outputs under build changed"
+    else
+        pass "$name"
+    fi
+}
+for bench in switches wakeup; do
+    bench_input_refused "bench_${bench}_garbled_netlist" "mapped netlist $work/bench_${bench}_garbled_netlist/garbled.json is not valid JSON" \
+        "$bench" --netlist "$work/bench_${bench}_garbled_netlist/garbled.json" --top mult8 --vector a=0xA5,b=0x3C
+    bench_input_refused "bench_${bench}_extra_port" "vector names nokit, which is not an input of mult8" \
+        "$bench" --vector a=0xA5,b=0x3C,nokit=1
+done
+for bench in cluster switches wakeup; do
+    bench_input_refused "bench_${bench}_no_mapping" \
+        "cannot read mapped netlist $work/bench_${bench}_no_mapping/build/mult8/mult8.json; run make map, or give --netlist and --top" "$bench"
+done
+bench_input_refused bench_paths_no_mapping \
+    "cannot read mapped netlist $work/bench_paths_no_mapping/build/mult8/mult8.json; run make map, or give --netlist, --top and --pairs" paths
+bench_input_refused bench_paths_no_verilog \
+    "cannot read mapped Verilog $work/bench_paths_no_verilog/build/mult8/mult8.v; run make map, or give --netlist, --top and --pairs" paths
+
+# A read-only results folder of a bench, as a user other than root: the write fails with its
+# reason and the previous result stays. The second run takes its decks from the cache.
+dir=$(scratch bench_read_only results)
+cp "$opgate" "$dir/opgate"
+cp "$root/tests/cases/cluster/two_cells.json" "$dir/"
+two_cells=(--root "$dir" bench cluster --netlist "$dir/two_cells.json" --top two_cells --vector x=5,s=0 --volts 0.9)
+results=$dir/build/cluster/plain/$corner
+"$dir/opgate" "${two_cells[@]}" > /dev/null 2> "$dir/first.err"
+if [[ ! -s $results/two_cells_leakage.json ]]; then
+    fail bench_read_only_results "the first run wrote no two_cells_leakage.json: $(tail -n 2 "$dir/first.err" | tr '\n' ' ')"
+else
+    if (( $(id -u) == 0 )); then
+        chmod 755 "$work"
+        chown -R nobody: "$dir"
+        as_user() { setpriv --reuid=nobody --regid=nogroup --clear-groups -- "$@"; }
+    else
+        as_user() { "$@"; }
+    fi
+    chmod a-w "$results"
+    before=$(digest "$results")
+    if as_user "$dir/opgate" "${two_cells[@]}" > /dev/null 2> "$dir/locked.err"; then
+        fail bench_read_only_results "exit 0 with build/cluster/plain/$corner read-only"
+    elif ! grep -qE "cannot write $results/two_cells_leakage\.json\.tmp\.[0-9]+: Permission denied$" "$dir/locked.err"; then
+        fail bench_read_only_results "message does not give the file and the reason: $(tail -n 1 "$dir/locked.err")"
+    elif [[ $(digest "$results") != "$before" ]]; then
+        fail bench_read_only_results "the previous result changed"
+    else
+        pass bench_read_only_results
+    fi
+    chmod u+w "$results"
+fi
+
 # SIGTERM: the worker ends with its parent, and no entry or deck of the run is left
 dir=$(scratch signal none)
 "$opgate" --root "$dir" characterise "$corner" mux2i_2 > /dev/null 2> "$dir/run.err" &

@@ -175,15 +175,18 @@ dir=$(scratch switches)
 mkdir -p "$dir/designs"
 cp "$root/designs/switches.toml" "$dir/designs/"
 result=$dir/build/cluster/plain/$corner/adder4_switches.json
+table=$dir/build/char/$corner/switches.json
 start=$EPOCHREALTIME
 if ! "$opgate" --root "$dir" bench switches --corner "$corner" --netlist "$netlist" --top adder4 --vector "$vector" \
         --scope ci --jobs 2 > "$dir/switches.out" 2> "$dir/switches.err"; then
     fail switches "$(tail -n 3 "$dir/switches.err" | tr '\n' ' ')"
 elif ! grep -qE '^r1_error_pct = [0-9.e+-]+$' "$dir/switches.out" || ! grep -qE '^drop_error_pct = [0-9.e+-]+$' "$dir/switches.out"; then
     fail switches "no r1_error_pct and drop_error_pct lines: $(head -c 200 "$dir/switches.out")"
-elif ! verdict=$(python3 - "$result" << 'PY'
+elif ! verdict=$(python3 - "$result" "$table" << 'PY'
 import json, sys
-result = json.load(open(sys.argv[1]))
+result, table = json.load(open(sys.argv[1])), json.load(open(sys.argv[2]))
+if table.get("scope") != "release" or len(table["switches"]) != 16:
+    sys.exit(f"the switch table of the bench has scope {table.get('scope')} and {len(table['switches'])} switches, not release and 16")
 points = result["points"]
 if result["scope"] != "ci" or sorted(point["switch"] for point in points) != ["pfet_01v8 W=4", "pfet_01v8_hvt W=1.5"]:
     sys.exit(f"scope {result['scope']} ran {[point['switch'] for point in points]}")

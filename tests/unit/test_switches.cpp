@@ -267,7 +267,8 @@ TEST(SwitchRun, ResultsFileRoundTrip) {
   const fs::path file = fs::path(::testing::TempDir()) / ("switches_" + std::to_string(::getpid()) + ".json");
   EXPECT_NE(error_of([&] { read_characterised(file); }).find("make switches"), std::string::npos);
 
-  write_results(file, to_results(context, pfet_01v8()));
+  write_results(file, to_results(context, "release", pfet_01v8()));
+  EXPECT_EQ(read_results(file).at("scope"), "release");
   const auto back = read_characterised(file);
   fs::remove(file);
   ASSERT_EQ(back.size(), 4u);
@@ -275,4 +276,13 @@ TEST(SwitchRun, ResultsFileRoundTrip) {
   EXPECT_EQ(sw.rlin, find(pfet_01v8(), sw.sw).rlin);
   EXPECT_EQ(sw.on.isd, find(pfet_01v8(), sw.sw).on.isd);
   EXPECT_NE(error_of([&] { find(back, {"sky130_fd_pr__pfet_01v8_hvt", 0.15, 4}); }).find("pfet_01v8_hvt W=4"), std::string::npos);
+}
+
+// The table says which switches it holds; a scope other than ci or release is refused.
+TEST(SwitchRun, ResultsFileRecordsItsScope) {
+  const Context context = fresh_context("switch_scope");
+  EXPECT_EQ(to_results(context, "ci", {}).at("scope"), "ci");
+  EXPECT_EQ(to_results(context, "release", {}).at("scope"), "release");
+  for (const std::string scope : {"nokit", "", "CI"})
+    EXPECT_NE(error_of([&] { to_results(context, scope, {}); }).find("neither ci nor release"), std::string::npos) << scope;
 }
