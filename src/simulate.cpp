@@ -30,4 +30,12 @@ Simulated simulate(const std::string& deck_text, const Cache& cache, const fs::p
   return simulated;
 }
 
+const std::vector<double>& source_current(const ngspice::Analysis& analysis, const std::string& source) {
+  for (const auto& name : {"i(" + source + ")", source + "#branch"}) {
+    auto found = analysis.vectors.find(name);
+    if (found != analysis.vectors.end()) return found->second;
+  }
+  throw ngspice::SimulationError("analysis '" + analysis.command + "' has no current of " + source);
+}
+
 }  // namespace opgate

@@ -22,4 +22,8 @@ struct Simulated {
 Simulated simulate(const std::string& deck_text, const Cache& cache, const std::filesystem::path& base,
                    const std::string& label = "");
 
+// The current of a voltage source (or B-source) in an analysis, as i(NAME) or NAME#branch;
+// throws naming the source when the analysis has neither
+const std::vector<double>& source_current(const ngspice::Analysis& analysis, const std::string& source);
+
 }  // namespace opgate

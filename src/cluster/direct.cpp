@@ -9,7 +9,6 @@
 #include <stdexcept>
 
 #include "deck.h"
-#include "leakage/leakage.h"
 #include "logic.h"
 #include "simulate.h"
 

@@ -122,14 +122,6 @@ std::string sweep_deck(const Context& context, const Cell& cell, const std::stri
   return render_file(context.deck("leakage_sweep.sp"), fields);
 }
 
-const std::vector<double>& source_current(const ngspice::Analysis& analysis, const std::string& source) {
-  for (const auto& name : {"i(" + source + ")", source + "#branch"}) {
-    auto found = analysis.vectors.find(name);
-    if (found != analysis.vectors.end()) return found->second;
-  }
-  throw ngspice::SimulationError("analysis '" + analysis.command + "' has no current of " + source);
-}
-
 Reading read_probe(const ngspice::Analysis& analysis, const Probe& probe, size_t point) {
   auto at = [&](const std::string& source) {
     const auto& values = source_current(analysis, source);

@@ -77,9 +77,6 @@ std::string sweep_deck(const Context& context, const Cell& cell, const std::stri
 // kept_holds: a sweep whose kept holds this one takes, so the gmin comparison sees the same instance
 Sweep run_sweep(const Context& context, const Cell& cell, const std::string& options, const Sweep* kept_holds = nullptr);
 
-// Current vector of a voltage source, under either name ngspice may give it.
-const std::vector<double>& source_current(const ngspice::Analysis& analysis, const std::string& source);
-
 // VPWR, VPB and held-output currents of one instance at one point of an analysis
 struct Reading {
   double vpwr = 0, vpb = 0, z = 0;

@@ -2,7 +2,6 @@
 #include <stdexcept>
 
 #include "deck.h"
-#include "leakage/leakage.h"
 #include "parallel.h"
 #include "simulate.h"
 #include "wakeup/switches.h"

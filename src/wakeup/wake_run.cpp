@@ -4,7 +4,6 @@
 
 #include "cluster/direct.h"
 #include "deck.h"
-#include "leakage/leakage.h"
 #include "simulate.h"
 
 namespace opgate::cluster {

@@ -8,8 +8,8 @@
 
 #include <nlohmann/json.hpp>
 
-#include "leakage/leakage.h"
 #include "ngspice/session.h"
+#include "simulate.h"
 #include "stepping_decks.h"
 
 using namespace opgate;
