@@ -18,6 +18,9 @@ OPGATE := build/cmake/opgate
 ifeq ($(filter $(VIEW),plain extracted),)
 $(error VIEW=$(VIEW) is not a netlist view (plain or extracted))
 endif
+ifneq ($(words $(filter ci release,$(SCOPE))) $(words $(SCOPE)),1 1)
+$(error SCOPE=$(SCOPE) is not a scope (ci or release))
+endif
 RESULTS := build/char/$(VIEW)/$(CORNER)
 CHAR := $(CELLS:%=$(RESULTS)/%.json)
 TIMED := $(CELLS:%=$(RESULTS)/%.timing.json)
@@ -33,12 +36,14 @@ EXTRACTED := $(CELLS:%=build/extract/%.spice)
 CLUSTER := build/cluster/$(VIEW)/$(CORNER)/mult8_leakage.json
 # the header switches do not depend on the cell view
 SWITCHES := build/char/$(CORNER)/switches.json
+R1 := build/cluster/$(VIEW)/$(CORNER)/mult8_switches.json
+WAKEUP := build/cluster/$(VIEW)/$(CORNER)/mult8_wakeup.json
 PATHS := build/cluster/$(VIEW)/$(CORNER)/mult8_paths.json
 MADE_BY := made by: make lib CORNER=$(CORNER)$(if $(filter plain,$(VIEW)),, VIEW=$(VIEW)) (opgate characterise, opgate timing, then opgate liberty); do not edit
 
 export TMPDIR := /tmp
 
-.PHONY: release-check all binary extract extracted-tests lib sample report kit-report timing-report views-report cluster-report switches-report wakeup-report paths paths-report report-tests fault-copy-test map cluster switches test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
+.PHONY: release-check all binary extract extracted-tests lib sample report kit-report timing-report views-report cluster-report switches-report wakeup-report paths paths-report report-tests fault-copy-test map cluster switches r1 wakeup test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
 all: lib
 
 binary: $(OPGATE)
@@ -118,6 +123,7 @@ report-tests:
 	bash tests/reports/run_switches_report_tests.sh
 	bash tests/reports/run_wakeup_report_tests.sh
 	bash tests/reports/run_paths_report_tests.sh
+	bash tests/reports/run_make_scope_tests.sh
 	bash tests/pending/run_pending_tests.sh
 
 # a copy of the built tree in another folder, as signoff makes for a fault, compiles one unit
@@ -153,16 +159,44 @@ $(MULT8): $(PLAIN_LIB) designs/mult8/mult8.v designs/map/map.tcl $(wildcard desi
 	LIBERTY=$(PLAIN_LIB) DESIGN=designs/mult8/mult8.v TOP=mult8 OUT_V=build/mult8/mult8.v \
 	  OUT_JSON=$@ yosys -q -c designs/map/map.tcl
 
+# Each bench result records the scope it ran at, and make goes by timestamps, so each result
+# depends on a stamp beside it. The stamp is touched when the recorded scope does not serve SCOPE,
+# which makes the result out of date, and otherwise set back to the result's own time. A result
+# that is missing or cannot be read serves no scope, and one without a scope member reads as none.
+RECORDED_SCOPE := python3 -c 'import json, sys; print(json.load(open(sys.argv[1])).get("scope", ""))'
+STAMP_RESULT = $(@:.scope=.json)
+STAMP_RECIPE = @mkdir -p $(@D); recorded=$$($(RECORDED_SCOPE) $(STAMP_RESULT) 2> /dev/null) || recorded=unread; \
+  case " $(SERVES) " in *" $${recorded:-none} "*) touch -r $(STAMP_RESULT) $@ ;; *) touch $@ ;; esac
+
+# A bench result serves its own scope only. The switch table of the release scope holds the CI
+# switches too, and so does a table from before the scope was recorded, so those serve CI.
+$(CLUSTER:.json=.scope) $(R1:.json=.scope) $(WAKEUP:.json=.scope): SERVES = $(SCOPE)
+$(SWITCHES:.json=.scope): SERVES = $(if $(filter ci,$(SCOPE)),ci release none,release)
+$(CLUSTER:.json=.scope) $(R1:.json=.scope) $(WAKEUP:.json=.scope) $(SWITCHES:.json=.scope): FORCE
+	$(STAMP_RECIPE)
+
 # census, summed profile, direct DC run and replay of each fixed vector of mult8; CI runs the
 # same bench through signoff run signoff/cluster.toml
 cluster: $(CLUSTER)
-$(CLUSTER): $(OPGATE) $(MULT8) $(CHAR) decks/cluster_leakage.sp decks/cluster_replay.sp
+$(CLUSTER): $(OPGATE) $(MULT8) $(CHAR) decks/cluster_leakage.sp decks/cluster_replay.sp $(CLUSTER:.json=.scope)
 	$(OPGATE) bench cluster --corner $(CORNER) --view $(VIEW) --scope $(SCOPE) --jobs $(JOBS)
 
-# on and off curves, Rlin and Ioff of every switch of designs/switches.toml, one deck per device type
+# on and off curves, Rlin and Ioff of the switches of designs/switches.toml in the scope, one deck
+# per device type
 switches: $(SWITCHES)
-$(SWITCHES): $(OPGATE) designs/switches.toml decks/switch_iv.sp
-	$(OPGATE) switches $(CORNER) --jobs $(JOBS)
+$(SWITCHES): $(OPGATE) designs/switches.toml decks/switch_iv.sp $(SWITCHES:.json=.scope)
+	$(OPGATE) switches $(CORNER) --scope $(SCOPE) --jobs $(JOBS)
+
+# r1 and the drop behind each switch of the scope, for each vector of the scope. The bench
+# writes the switch table of every switch again, from the cache.
+r1: $(R1)
+$(R1): $(OPGATE) $(MULT8) $(CHAR) $(SWITCHES) decks/cluster_r1.sp $(R1:.json=.scope)
+	$(OPGATE) bench switches --corner $(CORNER) --view $(VIEW) --scope $(SCOPE) --jobs $(JOBS)
+
+# the wakeup transients of the same switches and vectors, with the r1 operating points they settle to
+wakeup: $(WAKEUP)
+$(WAKEUP): $(OPGATE) $(MULT8) $(CHAR) designs/switches.toml decks/switch_iv.sp decks/cluster_r1.sp decks/wakeup.sp $(WAKEUP:.json=.scope)
+	$(OPGATE) bench wakeup --corner $(CORNER) --view $(VIEW) --scope $(SCOPE) --jobs $(JOBS)
 
 # the timed paths of designs/mult8/paths.toml, OpenSTA on the view's library against the transients
 paths: $(PATHS)
@@ -175,19 +209,20 @@ paths-report: $(MULT8)
 	+$(MAKE) --no-print-directory paths VIEW=extracted
 	python3 scripts/paths_report.py $(CORNER) "make paths-report at $$(git rev-parse --short HEAD), $$(date -u +%F)"
 
+# A report of a bench with a scope goes to reports/ from a release-scope result and to build/reports/
+# from a CI-scope one, so a CI run never replaces a committed report. It names the bench's target.
+BENCH_RUN = make $(1) CORNER=$(CORNER)$(if $(filter plain,$(VIEW)),, VIEW=$(VIEW)) SCOPE=$(SCOPE) at $$(git rev-parse --short HEAD), $$(date -u +%F)
+
 cluster-report: $(CLUSTER)
-	python3 scripts/cluster_report.py $(CORNER) "$(RUN)" $(VIEW)
+	python3 scripts/cluster_report.py $(CORNER) "$(call BENCH_RUN,cluster)" $(VIEW)
 	/usr/bin/python3 scripts/plot_cluster.py $(CORNER) $(VIEW)
 
-# Make has no rule for the r1 bench, so the report reads both files as they are and stops,
-# naming the command to run, when one is missing.
-switches-report:
-	python3 scripts/switches_report.py $(CORNER) "opgate bench switches --corner $(CORNER)$(if $(filter plain,$(VIEW)),, --view $(VIEW)) at $$(git rev-parse --short HEAD), $$(date -u +%F)" $(VIEW)
+switches-report: $(R1)
+	python3 scripts/switches_report.py $(CORNER) "$(call BENCH_RUN,r1)" $(VIEW)
 	/usr/bin/python3 scripts/plot_switches.py $(CORNER) $(VIEW)
 
-# the same for the wakeup bench
-wakeup-report:
-	python3 scripts/wakeup_report.py $(CORNER) "opgate bench wakeup --corner $(CORNER)$(if $(filter plain,$(VIEW)),, --view $(VIEW)) at $$(git rev-parse --short HEAD), $$(date -u +%F)" $(VIEW)
+wakeup-report: $(WAKEUP)
+	python3 scripts/wakeup_report.py $(CORNER) "$(call BENCH_RUN,wakeup)" $(VIEW)
 	/usr/bin/python3 scripts/plot_wakeup.py $(CORNER) $(VIEW)
 
 check-leakage: $(LIB)
@@ -240,6 +275,6 @@ signoff: $(LIB)
 	signoff run signoff/opgate$(if $(filter plain,$(VIEW)),,_$(VIEW)).toml
 
 clean:
-	rm -rf build/extract build/char build/lib build/adder4 build/mult8 build/cluster build/signoff
+	rm -rf build/extract build/char build/lib build/adder4 build/mult8 build/cluster build/signoff build/reports
 
 FORCE:
