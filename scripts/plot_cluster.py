@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Summed model and direct leakage of each cluster vector against the rail voltage, from build/cluster/CORNER/mult8_leakage.json."""
+"""Summed model and direct leakage of each cluster vector against the rail voltage, from build/cluster/VIEW/CORNER/mult8_leakage.json."""
 
 import sys
 from pathlib import Path
@@ -7,7 +7,7 @@ from pathlib import Path
 import matplotlib
 
 import report_input
-from report_input import library_set, read, view_argument
+from report_input import bench_scope, library_set, read, report_folder, view_argument, written
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -23,6 +23,7 @@ def main():
     report_input.program = "plot_cluster"
     report_input.command = "make cluster"
     data = read(path)
+    scope = bench_scope(data, path.name)
     vectors = data.get("vectors")
     if not vectors:
         sys.exit(f"plot_cluster: {path} has no vectors")
@@ -59,10 +60,9 @@ def main():
     panels[0][0].set_ylabel("leakage nA")
     figure.suptitle(f"Summed model against the direct DC run of {data.get('top', 'the cluster')} at {corner}")
     figure.tight_layout()
-    out = root / "reports" / f"cluster_{library_set(corner, view)}.png"
-    out.parent.mkdir(exist_ok=True)
+    out = report_folder(root, scope) / f"cluster_{library_set(corner, view)}.png"
     figure.savefig(out, dpi=100, metadata={"Software": None})
-    print(f"plot_cluster: wrote {out.relative_to(root)}")
+    written(root, out, scope)
 
 
 if __name__ == "__main__":

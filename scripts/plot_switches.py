@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""On-state ISD against VSD of the four switch types at W = 4 um with their Rlin lines, from build/char/CORNER/switches.json."""
+"""On-state ISD against VSD of the four switch types at W = 4 um with their Rlin lines, from build/char/CORNER/switches.json,
+beside the switches report of the bench's scope."""
 
 import sys
 from pathlib import Path
@@ -7,7 +8,7 @@ from pathlib import Path
 import matplotlib
 
 import report_input
-from report_input import fail, library_set, need, read, view_argument
+from report_input import bench_scope, fail, library_set, need, read, report_folder, view_argument, written
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -23,10 +24,14 @@ def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
     report_input.program = "plot_switches"
     view = view_argument(2)
-    report_input.command = f"make switches CORNER={corner}"
+    report_input.command = f"make r1 CORNER={corner}" + ("" if view == "plain" else f" VIEW={view}")
     root = Path(__file__).resolve().parent.parent
     path = root / "build" / "char" / corner / "switches.json"
     data = read(path)
+
+    # The plot goes where the report of the r1 bench goes.
+    bench = root / "build" / "cluster" / view / corner / "mult8_switches.json"
+    scope = bench_scope(read(bench), bench.name)
     need(data, ("vdd", "switches"), path.name)
     vdd = data["vdd"]
 
@@ -61,10 +66,9 @@ def main():
     panels[1].legend(fontsize=7)
     figure.suptitle(f"On-state current of the header switches at W = {WIDTH} um, VSG = {vdd:g} V, {corner}")
     figure.tight_layout()
-    out = root / "reports" / f"switches_{library_set(corner, view)}.png"
-    out.parent.mkdir(exist_ok=True)
+    out = report_folder(root, scope) / f"switches_{library_set(corner, view)}.png"
     figure.savefig(out, dpi=100, metadata={"Software": None})
-    print(f"plot_switches: wrote {out.relative_to(root)}")
+    written(root, out, scope)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from pathlib import Path
 import matplotlib
 
 import report_input
-from report_input import fail, library_set, need, need_list, need_numbers, read, view_argument
+from report_input import bench_scope, fail, library_set, need, need_list, need_numbers, read, report_folder, view_argument, written
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -21,11 +21,12 @@ def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
     report_input.program = "plot_wakeup"
     view = view_argument(2)
-    report_input.command = f"build/cmake/opgate bench wakeup --corner {corner}" + ("" if view == "plain" else f" --view {view}")
+    report_input.command = f"make wakeup CORNER={corner}" + ("" if view == "plain" else f" VIEW={view}")
     root = Path(__file__).resolve().parent.parent
     path = root / "build" / "cluster" / view / corner / "mult8_wakeup.json"
     data = read(path)
     where = path.name
+    scope = bench_scope(data, where)
     need(data, ("top", "vsleep", "paper_twu_error_pct", "paper_ewu_error_pct", "points"), where)
     need_numbers(data, ("vsleep", "paper_twu_error_pct", "paper_ewu_error_pct"), where)
     vsleep = data["vsleep"]
@@ -89,10 +90,9 @@ def main():
 
     figure.suptitle(f"Wakeup of {data['top']} at {corner}{'' if view == 'plain' else f', {view} view'}")
     figure.tight_layout()
-    out = root / "reports" / f"wakeup_{library_set(corner, view)}.png"
-    out.parent.mkdir(exist_ok=True)
+    out = report_folder(root, scope) / f"wakeup_{library_set(corner, view)}.png"
     figure.savefig(out, dpi=100, metadata={"Software": None})
-    print(f"plot_wakeup: wrote {out.relative_to(root)}")
+    written(root, out, scope)
 
 
 if __name__ == "__main__":

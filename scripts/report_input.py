@@ -137,10 +137,39 @@ def netlists_of(view):
     return "the kit's SPICE netlists" if view == "plain" else "our own C-only extraction of the kit's layout"
 
 
-def write_report(root, name, lines):
-    """reports/NAME from the lines, and a line on stdout that names it"""
-    out = root / "reports" / name
-    out.parent.mkdir(exist_ok=True)
+SCOPES = ("ci", "release")
+
+
+def bench_scope(data, where):
+    """The scope that a bench file records, ci or release"""
+    need(data, ("scope",), where)
+    if data["scope"] not in SCOPES:
+        fail(f"{where} has a scope {data['scope']!r} that is neither ci nor release")
+    return data["scope"]
+
+
+def report_folder(root, scope=None):
+    """Where a report and its plot go. The committed reports/ holds the release scope and the reports of a bench with
+    one scope (scope None); a CI-scope report goes to build/reports/, so it never replaces a committed one."""
+    if scope is None or scope == "release":
+        folder = root / "reports"
+    elif scope == "ci":
+        folder = root / "build" / "reports"
+    else:
+        fail(f"scope {scope!r} is neither ci nor release")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def written(root, out, scope=None):
+    """The line on stdout that names a written report or plot"""
+    note = ", from a CI-scope bench; reports/ holds the release scope" if scope == "ci" else ""
+    print(f"{program}: wrote {out.relative_to(root)}{note}")
+
+
+def write_report(root, name, lines, scope=None):
+    """NAME in the report folder of the scope, from the lines"""
+    out = report_folder(root, scope) / name
     out.write_text("\n".join(lines))
-    print(f"{program}: wrote {out.relative_to(root)}")
+    written(root, out, scope)
     return out

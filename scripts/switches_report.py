@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Writes reports/switches_CORNER.md from build/char/CORNER/switches.json and build/cluster/VIEW/CORNER/mult8_switches.json."""
+"""Writes switches_CORNER.md from build/char/CORNER/switches.json and build/cluster/VIEW/CORNER/mult8_switches.json,
+into reports/ for a release-scope bench and build/reports/ for a CI-scope one."""
 
 import math
 import sys
 from pathlib import Path
 
 import report_input
-from report_input import fail, library_set, need, need_failed, need_list, need_numbers, read, view_argument, write_report
+from report_input import bench_scope, fail, library_set, need, need_failed, need_list, need_numbers, read, view_argument, write_report
 
 report_input.program = "switches_report"
 
@@ -63,8 +64,12 @@ def fitted_rlin(vsd, isd, vdd):
     return (1 / (products / squares) if points >= 3 and products > 0 else None), points
 
 
-def read_switches(path, corner):
-    report_input.command = f"make switches CORNER={corner}"
+def r1_command(corner, view):
+    return f"make r1 CORNER={corner}" + ("" if view == "plain" else f" VIEW={view}")
+
+
+def read_switches(path, corner, view):
+    report_input.command = r1_command(corner, view)
     data = read(path)
     where = path.name
     need(data, ("corner", "vdd", "temp", "options", "source", "switches"), where)
@@ -92,15 +97,14 @@ def read_switches(path, corner):
 
 
 def read_bench(path, corner, view, table):
-    report_input.command = f"build/cmake/opgate bench switches --corner {corner}" + ("" if view == "plain" else f" --view {view}")
+    report_input.command = r1_command(corner, view)
     data = read(path)
     where = path.name
     need(data, BENCH_KEYS, where, may_be_empty=("failed",))
     need_numbers(data, ("vdd", "temp", "vsleep", "tolerance_move_limit_pct"), where)
     if data["corner"] != corner or data["view"] != view:
         fail(f"{path} was made at corner {data['corner']} in the {data['view']} view, not {corner} in the {view} view")
-    if data["scope"] not in ("ci", "release"):
-        fail(f"{where} has a scope {data['scope']!r} that is neither ci nor release")
+    bench_scope(data, where)
     if not close(data["vdd"], table["vdd"]) or not close(data["temp"], table["temp"]):
         fail(f"{where} ran at {data['vdd']:g} V and {data['temp']:g} C, the switch table at {table['vdd']:g} V and {table['temp']:g} C")
     need(data["tolerances"], ("looser", "tighter"), f"{where} tolerances")
@@ -184,7 +188,7 @@ def main():
     bench_path = root / "build" / "cluster" / view / corner / "mult8_switches.json"
 
     # inputs
-    table = read_switches(table_path, corner)
+    table = read_switches(table_path, corner, view)
     bench = read_bench(bench_path, corner, view, table)
     switches = table["switches"]
     points = bench["points"]
@@ -287,7 +291,7 @@ def main():
                  f"{sum(deck['run_seconds'] for deck in decks):.1f} | | {sum(len(deck['gmin_stepped']) for deck in decks)} |")
     lines.append("")
 
-    write_report(root, f"switches_{name_set}.md", lines)
+    write_report(root, f"switches_{name_set}.md", lines, bench["scope"])
 
 
 if __name__ == "__main__":

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Writes reports/wakeup_CORNER.md from build/cluster/VIEW/CORNER/mult8_wakeup.json."""
+"""Writes wakeup_CORNER.md from build/cluster/VIEW/CORNER/mult8_wakeup.json, into reports/ for a release-scope bench
+and build/reports/ for a CI-scope one."""
 
 import math
 import sys
 from pathlib import Path
 
 import report_input
-from report_input import fail, library_set, need, need_failed, need_list, need_numbers, read, view_argument, write_report
+from report_input import bench_scope, fail, library_set, need, need_failed, need_list, need_numbers, read, view_argument, write_report
 
 report_input.program = "wakeup_report"
 
@@ -37,15 +38,14 @@ def signed_pct(model, measured):
 
 
 def read_bench(path, corner, view):
-    report_input.command = f"build/cmake/opgate bench wakeup --corner {corner}" + ("" if view == "plain" else f" --view {view}")
+    report_input.command = f"make wakeup CORNER={corner}" + ("" if view == "plain" else f" VIEW={view}")
     data = read(path)
     where = path.name
     need(data, BENCH_KEYS, where, may_be_empty=("failed",))
     need_numbers(data, ("vdd", "temp", "vsleep", "steps_per_tau", "paper_twu_error_pct", "paper_ewu_error_pct"), where)
     if data["corner"] != corner or data["view"] != view:
         fail(f"{path} was made at corner {data['corner']} in the {data['view']} view, not {corner} in the {view} view")
-    if data["scope"] not in ("ci", "release"):
-        fail(f"{where} has a scope {data['scope']!r} that is neither ci nor release")
+    bench_scope(data, where)
     for key, value in (("paper_twu_error_pct", PAPER_TWU_PCT), ("paper_ewu_error_pct", PAPER_EWU_PCT)):
         if data[key] != value:
             fail(f"{where} holds a {key} of {data[key]:g}, not the paper's {value:g}")
@@ -288,7 +288,7 @@ def main():
         lines.append(f"{len(data['failed'])} of {len(points)} points failed and are listed above.")
     lines.append("")
 
-    write_report(root, f"wakeup_{name_set}.md", lines)
+    write_report(root, f"wakeup_{name_set}.md", lines, data["scope"])
 
 
 if __name__ == "__main__":

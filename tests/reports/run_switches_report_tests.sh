@@ -6,7 +6,9 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 cases=$root/tests/cases/switches_report
 table=build/char/tt/switches.json
 input=build/cluster/plain/tt/mult8_switches.json
-report=reports/switches_tt.md
+# the bench input is of the CI scope, so its report goes under build/
+report=build/reports/switches_tt.md
+plot=build/reports/switches_tt.png
 
 source "$(dirname "${BASH_SOURCE[0]}")/harness.sh"
 
@@ -23,6 +25,7 @@ scratch() {
 }
 
 run() { python3 "$1/scripts/switches_report.py" tt "test run" ${2:-} > "$1/out" 2> "$1/err"; }
+run_plot() { /usr/bin/python3 "$1/scripts/plot_switches.py" tt > "$1/out" 2> "$1/err"; }
 
 # errors and worst points again after an edit, as the bench works them out
 retally='
@@ -66,24 +69,37 @@ fi
 
 # The plot needs matplotlib, which only the system's Python has.
 if /usr/bin/python3 -c "import matplotlib" 2> /dev/null; then
-    if ! /usr/bin/python3 "$dir/scripts/plot_switches.py" tt > "$dir/out" 2> "$dir/err"; then
+    if ! run_plot "$dir"; then
         fail plot "exit non-zero: $(cat "$dir/err")"
-    elif [[ ! -s $dir/reports/switches_tt.png ]]; then
-        fail plot "no reports/switches_tt.png"
+    elif [[ ! -s $dir/$plot ]]; then
+        fail plot "no $plot"
     else
         pass plot
     fi
 
     dir=$(scratch plot_no_width)
     edit "$dir/$table" 'data["switches"] = [entry for entry in data["switches"] if entry["type"] != "pfet_01v8_lvt"]'
-    if /usr/bin/python3 "$dir/scripts/plot_switches.py" tt > "$dir/out" 2> "$dir/err"; then
+    if run_plot "$dir"; then
         fail plot_no_width "exit 0"
-    elif [[ -e $dir/reports/switches_tt.png ]]; then
+    elif wrote_any "$dir"; then
         fail plot_no_width "a plot was written"
     elif ! grep -q "has no pfet_01v8_lvt switch at W = 4 um" "$dir/err"; then
         fail plot_no_width "message does not name pfet_01v8_lvt at W = 4 um: $(cat "$dir/err")"
     else
         pass plot_no_width
+    fi
+
+    # The plot goes beside the report of the r1 bench, so it needs the bench file.
+    dir=$(scratch plot_no_bench)
+    rm "$dir/$input"
+    if run_plot "$dir"; then
+        fail plot_no_bench "exit 0"
+    elif wrote_any "$dir"; then
+        fail plot_no_bench "a plot was written"
+    elif ! grep -q "mult8_switches.json is missing; run make r1 CORNER=tt first" "$dir/err"; then
+        fail plot_no_bench "message does not name make r1: $(cat "$dir/err")"
+    else
+        pass plot_no_bench
     fi
 else
     echo "SKIP plot: /usr/bin/python3 has no matplotlib"
@@ -202,21 +218,23 @@ mv "$dir/build/cluster/plain/tt" "$dir/build/cluster/extracted/"
 edit "$dir/build/cluster/extracted/tt/mult8_switches.json" 'data["view"] = "extracted"'
 if ! run "$dir" extracted; then
     fail extracted "exit non-zero: $(cat "$dir/err")"
-elif [[ ! -s $dir/reports/switches_tt_extracted.md ]] || [[ -e $dir/$report ]]; then
-    fail extracted "no reports/switches_tt_extracted.md, or a plain report was written"
-elif ! grep -q '^# Header switches and r1 of mult8 at tt, extracted view$' "$dir/reports/switches_tt_extracted.md"; then
+elif [[ ! -s $dir/build/reports/switches_tt_extracted.md ]] || [[ -e $dir/$report ]]; then
+    fail extracted "no build/reports/switches_tt_extracted.md, or a plain report was written"
+elif ! grep -q '^# Header switches and r1 of mult8 at tt, extracted view$' "$dir/build/reports/switches_tt_extracted.md"; then
     fail extracted "the title does not name the extracted view"
 else
     pass extracted
 fi
 
+scope_cases switches_tt
+
 dir=$(scratch missing_table)
 rm "$dir/$table"
-broken missing_table "switches.json is missing; run make switches CORNER=tt first"
+broken missing_table "switches.json is missing; run make r1 CORNER=tt first"
 
 dir=$(scratch missing_bench)
 rm "$dir/$input"
-broken missing_bench "mult8_switches.json is missing; run build/cmake/opgate bench switches --corner tt first"
+broken missing_bench "mult8_switches.json is missing; run make r1 CORNER=tt first"
 
 # garbled: a value changed in place, checksum left as it was
 dir=$(scratch garbled)
@@ -225,7 +243,7 @@ broken garbled "refused results .*mult8_switches.json: it fails its checksum"
 
 dir=$(scratch cut_in_half)
 head -c $(( $(stat -c %s "$dir/$table") / 2 )) "$dir/$table" > "$dir/half" && mv "$dir/half" "$dir/$table"
-broken cut_in_half "refused results .*switches.json: it .*run make switches CORNER=tt to make it again"
+broken cut_in_half "refused results .*switches.json: it .*run make r1 CORNER=tt to make it again"
 
 dir=$(scratch missing_key)
 edit "$dir/$input" 'del data["points"][0]["profile_at_vdd"]'

@@ -5,8 +5,9 @@ set -u -o pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 cases=$root/tests/cases/wakeup_report
 input=build/cluster/plain/tt/mult8_wakeup.json
-report=reports/wakeup_tt.md
-plot=reports/wakeup_tt.png
+# the input is of the CI scope, so its report goes under build/
+report=build/reports/wakeup_tt.md
+plot=build/reports/wakeup_tt.png
 
 source "$(dirname "${BASH_SOURCE[0]}")/harness.sh"
 
@@ -88,7 +89,7 @@ if /usr/bin/python3 -c "import matplotlib" 2> /dev/null; then
     edit "$dir/$input" 'for point in data["points"]: del point["rail"]'
     if run_plot "$dir"; then
         fail plot_no_rail "exit 0"
-    elif [[ -e $dir/$plot ]]; then
+    elif wrote_any "$dir"; then
         fail plot_no_rail "a plot was written"
     elif ! grep -q "mult8_wakeup.json has no point with a rail waveform to plot" "$dir/err"; then
         fail plot_no_rail "message does not say that no point has a rail waveform: $(cat "$dir/err")"
@@ -208,17 +209,19 @@ mv "$dir/build/cluster/plain/tt" "$dir/build/cluster/extracted/"
 edit "$dir/build/cluster/extracted/tt/mult8_wakeup.json" 'data["view"] = "extracted"'
 if ! run "$dir" extracted; then
     fail extracted "exit non-zero: $(cat "$dir/err")"
-elif [[ ! -s $dir/reports/wakeup_tt_extracted.md ]] || [[ -e $dir/$report ]]; then
-    fail extracted "no reports/wakeup_tt_extracted.md, or a plain report was written"
-elif ! grep -q '^# Wakeup time and energy of mult8 at tt, extracted view$' "$dir/reports/wakeup_tt_extracted.md"; then
+elif [[ ! -s $dir/build/reports/wakeup_tt_extracted.md ]] || [[ -e $dir/$report ]]; then
+    fail extracted "no build/reports/wakeup_tt_extracted.md, or a plain report was written"
+elif ! grep -q '^# Wakeup time and energy of mult8 at tt, extracted view$' "$dir/build/reports/wakeup_tt_extracted.md"; then
     fail extracted "the title does not name the extracted view"
 else
     pass extracted
 fi
 
+scope_cases wakeup_tt
+
 dir=$(scratch missing)
 rm "$dir/$input"
-broken missing "mult8_wakeup.json is missing; run build/cmake/opgate bench wakeup --corner tt first"
+broken missing "mult8_wakeup.json is missing; run make wakeup CORNER=tt first"
 
 # garbled: a value changed in place, checksum left as it was
 dir=$(scratch garbled)
