@@ -12,6 +12,14 @@ The machine image provides ngspice 45 with libngspice in /usr/local, Yosys, Open
 apt-get install cmake ninja-build ccache pkg-config libeigen3-dev libgtest-dev nlohmann-json3-dev libtomlplusplus-dev libcli11-dev libssl-dev python3-matplotlib
 ```
 
+Make builds the binary, `build/cmake/opgate`, before any step that runs it (`make binary` builds it alone), and each command below can also be run from it by hand. A fresh clone starts with empty caches, so its first runs cost the most. The review of issue 24 measured these cold costs:
+
+| first run | cost |
+|---|---|
+| `make lib` on one core from an empty cache | 27 min 14 s, of which the binary took 259 s, a2111oi_1's characterisation 526 s and fa_1's timing 1065 s |
+| a whole-cluster bench (`make cluster`, `make r1`, `make wakeup`, `make paths`) | about 2.3 GB for each worker, so `make paths` at JOBS=2 needs about 5 GB |
+| `make paths-report` | builds the extracted library (the six cells extracted, characterised and timed in the extracted view) and runs a second paths bench on it, beside the plain one |
+
 Characterise the six cells of the specification (a2111oi_1, ebufn_4, fa_1, mux2i_2, nor3b_4, xnor2_1) at tt and write `build/lib/tt/opgate_tt.lib` with the cells that pass. At tt the kit comparison leaves out all but fa_1 and mux2i_2 (see `reports/kit_leakage_tt.md`):
 
 ```
@@ -53,17 +61,18 @@ The project needs `signoff`, the sign-off command of the machine image. `signoff
 | `opgate bench leakage` | prints the figures of the leakage rows as `name = value` |
 | `opgate cluster CORNER --netlist F --top T --vector a=0xA5,b=0x3C [--volts 0.9,1.35]` | logic evaluation, state census, load capacitance and summed leakage of a mapped netlist, at Vdd or at the given rail voltages (see [doc/cluster.md](doc/cluster.md)) |
 | `opgate bench cluster [--netlist F --top T --vector V...] [--volts LIST] [--scope ci\|release] [--jobs N]`, `make cluster` | census, summed profile, direct DC run and replay, printing `leakage_error_pct`; without options mult8 for the three fixed vectors at the 44 unseen points (see [doc/cluster_direct.md](doc/cluster_direct.md)) |
-| `opgate switches CORNER [--scope ci\|release] [--jobs N]`, `make switches` | refuses any switch of `designs/switches.toml` whose size, or the size with its length doubled, no model bin holds, then runs one DC sweep deck per device type and writes both IV curves, Rlin and Ioff of every switch into `build/char/CORNER/switches.json` (release, all 16, unless told otherwise) |
-| `opgate bench switches [--netlist F --top T --vector V...] [--scope ci\|release] [--jobs N]` | the switch table of every listed switch, then for each switch of the scope and each vector the modelled r1 and the cluster's operating point behind the switch at two tolerances, printing `r1_error_pct` and `drop_error_pct`; the CI scope is pfet_01v8 W = 4 um and pfet_01v8_hvt W = 1.5 um at a = 0xA5, b = 0x3C (see [doc/switches.md](doc/switches.md)) |
-| `opgate bench wakeup [--netlist F --top T --vector V...] [--scope ci\|release] [--jobs N]` | for each switch of the scope and each vector, a transient of the discharged cluster as SLEEP falls, with Twu, Ewu and the peak inrush current, against the closed form; prints `twu_mean_error_pct` and `ewu_mean_error_pct` (see [doc/wakeup.md](doc/wakeup.md)) |
-| `make wakeup-report` | `reports/wakeup_tt.md` and its plot: Twu and Ewu per switch and vector, the two error histograms beside the paper's averages, the misses, and VV(t) of one transient against the modelled exponential |
+| `opgate switches CORNER [--scope ci\|release] [--jobs N]`, `make switches` | refuses any switch of `designs/switches.toml` whose size, or the size with its length doubled, no model bin holds, then runs one DC sweep deck per device type and writes both IV curves, Rlin and Ioff of every switch of the scope into `build/char/CORNER/switches.json` with the scope; opgate takes the release scope (all 16) unless told otherwise, and make takes `SCOPE` |
+| `opgate bench switches [--netlist F --top T --vector V...] [--scope ci\|release] [--jobs N]`, `make r1` | the switch table of every listed switch, then for each switch of the scope and each vector the modelled r1 and the cluster's operating point behind the switch at two tolerances, printing `r1_error_pct` and `drop_error_pct`; the CI scope is pfet_01v8 W = 4 um and pfet_01v8_hvt W = 1.5 um at a = 0xA5, b = 0x3C (see [doc/switches.md](doc/switches.md)) |
+| `opgate bench wakeup [--netlist F --top T --vector V...] [--scope ci\|release] [--jobs N]`, `make wakeup` | for each switch of the scope and each vector, a transient of the discharged cluster as SLEEP falls, with Twu, Ewu and the peak inrush current, against the closed form; prints `twu_mean_error_pct` and `ewu_mean_error_pct` (see [doc/wakeup.md](doc/wakeup.md)) |
+| `make wakeup-report` | `wakeup_tt.md` and its plot, in the folder of the bench's scope (see [Scope of a bench run](#scope-of-a-bench-run)): Twu and Ewu per switch and vector, the two error histograms beside the paper's averages, the misses, and VV(t) of one transient against the modelled exponential |
 | `opgate bench paths [--netlist F --top T --pairs P] [--jobs N]`, `make paths` | for each vector pair of `designs/mult8/paths.toml` (or P), the one sensitised path from the toggling input to the named output, timed by OpenSTA with `sta/path.tcl` on the view's Liberty and by a transient of the whole cluster, both edges, stage by stage; prints `worst_error_pct` (see [doc/paths.md](doc/paths.md)) |
 | `make paths-report` | `reports/paths_tt.md`: each pair's stages with their OpenSTA and transient delays in both views, the path errors, side-input excursions and the cost of each transient |
 | `make release-check [RELEASE_JOBS=6]` | `signoff run signoff/switches.toml` and `signoff/wakeup.toml` with `-D scope=release`, each followed by its report, then the timed paths of both views and their report; the other parts have no release scope yet |
 | `opgate check-leakage CORNER` | every `leakage_power` of the written Liberty against a fresh operating point |
 | `make report`, `make kit-report`, `make timing-report` | `reports/leakage_tt.md`, `reports/kit_leakage_tt.md` and `reports/kit_timing_tt.md`, each kit report with its histogram, from the library set and the results of the cells that `left_out.json` names |
 | `make views-report` | `reports/views_tt.md` and its plot: capacitance, delay and slew errors, leakage per state and the mult8 CL in both views (see [doc/views.md](doc/views.md)) |
-| `make switches-report` | `reports/switches_tt.md` and its plot: the switch table beside the paper's linear-region resistances, and r1 and the drop of each switch and vector from the model and the operating point, read from `build/char/tt/switches.json` and the `mult8_switches.json` of `opgate bench switches` |
+| `make cluster-report` | `cluster_tt.md` and its plot, in the folder of the bench's scope: the figure, each vector's census and domain floor, CL against the kit and every unseen point |
+| `make switches-report` | `switches_tt.md` and its plot, in the folder of the bench's scope: the switch table beside the paper's linear-region resistances, and r1 and the drop of each switch and vector from the model and the operating point, read from `build/char/tt/switches.json` and the `mult8_switches.json` of `make r1` |
 
 Every command that runs or reads cell results takes `--view plain` (the default, the kit's SPICE netlists) or `--view extracted` (our own extraction, `build/extract/CELL.spice`), and make passes `VIEW` to each step (`make lib VIEW=extracted`). Results are kept apart by view, and a library set is named by its corner and view: `build/lib/tt/opgate_tt.lib` for the plain view and `build/lib/tt_extracted/opgate_tt_extracted.lib` for the extracted one. [doc/views.md](doc/views.md) describes the two views and what each leaves out.
 
@@ -75,11 +84,17 @@ Every results file that a later step reads holds the SHA-256 of its own bytes in
 opgate: refused results build/char/plain/tt/fa_1.timing.json: it fails its checksum (edited or cut short). It was moved to fa_1.timing.json.refused; run make lib to make it again
 ```
 
-Make goes by timestamps, so a bad file that is newer than its inputs would never be made again. Once moved aside it is missing, and the next `make lib` (or `make cluster` for the cluster result) makes it again from the cache. We chose this over a check in the Makefile because make decides what is out of date before any recipe runs, and because the reader also catches a file used by a command run by hand.
+Make goes by timestamps, so a bad file that is newer than its inputs would never be made again. Once moved aside it is missing, and the next `make lib` (or `make cluster`, `make r1` or `make wakeup` for a bench result) makes it again from the cache. We chose this over a check in the Makefile because make decides what is out of date before any recipe runs, and because the reader also catches a file used by a command run by hand.
 
 The library set is written whole into a fresh folder `build/lib/.SET.PID`, and the relative link `build/lib/SET` is then renamed onto it, so a reader sees either the previous set or the new one. The previous set is removed afterwards. If it cannot be removed (a read-only folder, say), a message names it, and it stays beside the link while each later run tries again. The link is relative, so a copy of the build folder reads its own set.
 
 Results of ngspice runs are kept in `build/cache`, keyed by the deck text with every include expanded and the libngspice version. An entry stores the deck's own text with each include line replaced by the included file's path and the SHA-256 of its expansion, so no entry holds the 2 MB model file. Each entry holds the SHA-256 of its result, and an entry that fails it, or whose stored deck differs from the current one, is refused with a one-line message naming the file. Remove that file and run again. A run holds a lock on its key, so two processes that need the same deck simulate it once. The rendered deck of each finished run is kept in `build/cache/decks/KEY.sp` and runs in batch ngspice as it is.
+
+## Scope of a bench run
+
+`make cluster`, `make r1`, `make wakeup` and `make switches` run at the scope that `SCOPE` gives (ci unless given, or release), and so do the reports that depend on them. Each result file records its scope. Make runs a bench again when its result was made at another scope, because it checks the recorded scope against `SCOPE` through a stamp beside each result (`mult8_switches.scope`, for example). `make switches-report SCOPE=release` after a CI run thus runs the release bench. The switch table of the release scope holds the CI switches too, so it serves both scopes. `make switches SCOPE=release` after a CI-scope table runs `opgate switches --scope release` again, which takes the two CI switches from the cache and costs a few seconds for each other switch, while `make switches` after a release table keeps it.
+
+A report of the cluster, r1 or wakeup bench goes by the scope that its bench file records. Only a release-scope result writes the committed report under `reports/`. A CI-scope one, which `make cluster-report`, `make switches-report` and `make wakeup-report` make by default, is written with its plot under `build/reports/`, and the committed report stays as it is. `make release-check` runs the release scope and writes `reports/switches_tt.md` and `reports/wakeup_tt.md`. `reports/cluster_tt.md` was written before the cluster bench had a scope (`weak:report:cluster_committed_ci` in `signoff/pending`), and only `make cluster-report SCOPE=release` writes it again. The first line of each of these reports names the scope. The timed paths have one scope, which CI and a release share, so `make paths-report` writes `reports/paths_tt.md`.
 
 ## Running another design
 
