@@ -108,9 +108,11 @@ DirectPoint read_point(const ngspice::Analysis& analysis, double rail, const std
   return point;
 }
 
-// A pin of the replay held by its own source, and the cluster node whose voltage it takes
+// A pin of the replay held by its own source, the replay node it holds, and the cluster node
+// whose voltage it takes
 struct ReplayPin {
   std::string source;
+  std::string pin_node;
   std::string node;
 };
 
@@ -128,9 +130,8 @@ std::vector<ReplayPin> replay_pins(const Context& context, const Netlist& netlis
         continue;
       }
       const std::string node = "r" + std::to_string(k) + "_" + lower(cell.pins[p].name);
-      out.push_back({"v" + node, wiring.nodes[p]});
+      out.push_back({"b" + node, node, wiring.nodes[p]});
       line += " " + node;
-      if (instances) *instances += out.back().source + " " + node + " 0 0\n";
     }
     if (instances) *instances += line + " " + context.kit_cell(cell.name) + "\n";
   }
@@ -240,26 +241,41 @@ Replay replay_of(const Context& context, const Netlist& netlist, const Evaluatio
   return replay;
 }
 
+// Points in rising rail order, ties in their given order
+std::vector<size_t> sweep_order(const std::vector<DirectPoint>& points) {
+  std::vector<size_t> order(points.size());
+  for (size_t k = 0; k < order.size(); ++k) order[k] = k;
+  std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return points[a].rail < points[b].rail; });
+  return order;
+}
+
 std::string render_replay(const Context& context, const Netlist& netlist, const std::map<std::string, std::uint64_t>& vector,
                           const Replay& replay, const std::vector<DirectPoint>& points) {
   const auto& pins = replay.pins;
   std::string saves;
   for (size_t k = 0; k < pins.size(); ++k) saves += (k % 10 == 0 ? (k ? "\n.save" : ".save") : "") + (" i(" + pins[k].source + ")");
 
-  std::string control;
-  // rail pins last, so that a point that needs gmin stepping is named by its rail voltage
-  for (const auto& point : points) {
-    for (bool rail : {false, true})
-      for (const auto& pin : pins)
-        if ((pin.node == "rail") == rail) control += "alter " + pin.source + " dc=" + format_number(node_volts(point, pin.node)) + "\n";
-    control += "op\n";
+  // Each pin source steps through the points in rising rail order as vstep goes from 1 to N,
+  // with the first value repeated at 0 so that one point still makes a table of two.
+  if (points.empty()) throw std::invalid_argument("a replay needs at least one point");
+  const auto order = sweep_order(points);
+  std::string sources;
+  for (const auto& pin : pins) {
+    sources += pin.source + " " + pin.pin_node + " 0 V=pwl(v(step), 0, " + format_number(node_volts(points[order[0]], pin.node));
+    for (size_t k = 0; k < order.size(); ++k)
+      sources += ", " + std::to_string(k + 1) + ", " + format_number(node_volts(points[order[k]], pin.node));
+    sources += ")\n";
   }
-  if (!control.empty()) control.pop_back();
 
   auto fields = deck_fields(context, netlist.top, context.options, netlist_cells(context, netlist));
   fields.erase("cell");
   fields.erase("vdd");
-  fields.insert({{"top", netlist.top}, {"vector", vector_text(vector)}, {"instances", replay.instances}, {"saves", saves}, {"points", control}});
+  fields.insert({{"top", netlist.top},
+                 {"vector", vector_text(vector)},
+                 {"sources", sources},
+                 {"instances", replay.instances},
+                 {"saves", saves},
+                 {"steps", std::to_string(order.size())}});
   return render_file(context.deck("cluster_replay.sp"), fields);
 }
 
@@ -301,15 +317,19 @@ DirectRun run_direct(const Context& context, const Netlist& netlist, const Evalu
                            netlist.top + " replay " + run.vector);
   run.replay_key = replayed.key;
   run.replay = replayed.outcome.without_vectors();
-  for (size_t k = 0; k < run.points.size(); ++k) {
-    const auto& analysis = replayed.outcome.analysis("op", static_cast<int>(k));
+  const auto& analysis = replayed.outcome.analysis("dc");
+  const auto order = sweep_order(run.points);
+  for (size_t step = 0; step < order.size(); ++step) {
+    auto& point = run.points[order[step]];
     std::vector<PinCurrent> currents;
     for (const auto& pin : replay.pins) {
       const auto& values = source_current(analysis, pin.source);
-      if (values.size() != 1) throw ngspice::SimulationError("replay op " + std::to_string(k) + " has no single current of " + pin.source);
-      currents.push_back({node_volts(run.points[k], pin.node), -values[0]});
+      if (values.size() != order.size())
+        throw ngspice::SimulationError("replay sweep has " + std::to_string(values.size()) + " currents of " + pin.source + " for " +
+                                       std::to_string(order.size()) + " points");
+      currents.push_back({node_volts(point, pin.node), -values[step]});
     }
-    run.points[k].current = high_side_current(currents, run.points[k].rail);
+    point.current = high_side_current(currents, point.rail);
   }
   return run;
 }

@@ -160,8 +160,15 @@ Child* child = nullptr;
 int on_char(char* text, int, void*) {
   std::string line(text ? text : "");
   if (child->command.empty() && child->analyses.empty()) child->banner.push_back(line);
-  if (completed_gmin_stepping(line) && line.find("completed") != std::string::npos)
-    child->gmin_stepped.push_back(child->last_alter.empty() ? child->command : child->last_alter + "; " + child->command);
+  if (completed_gmin_stepping(line) && line.find("completed") != std::string::npos) {
+    std::string where = child->last_alter.empty() ? child->command : child->last_alter + "; " + child->command;
+    // a DC sweep names the point it was solving, counted from 1
+    if (child->command.rfind("dc ", 0) == 0 && !child->analyses.empty() && child->analyses.back().command == child->command) {
+      const auto& vectors = child->analyses.back().vectors;
+      where += "; sweep point " + std::to_string((vectors.empty() ? 0 : vectors.begin()->second.size()) + 1);
+    }
+    child->gmin_stepped.push_back(where);
+  }
   if (auto reason = failure_reason(line); !reason.empty())
     child->failures.push_back((child->command.empty() ? std::string("load") : child->command) + ": " + reason);
   return 0;

@@ -22,6 +22,22 @@ inline std::string two_diodes(bool cold_start) {
          ".end\n";
 }
 
+// The same diodes swept from 4 V to 5 V with noopiter, which in ngspice 45 sends each point of
+// the sweep to dynamic gmin stepping, not only the first.
+inline const std::string two_diodes_sweep =
+    "* two diodes swept\n"
+    ".option noopiter\n"
+    "v1 in 0 dc 4\n"
+    "r1 in a 1k\n"
+    "d1 a b dmod\n"
+    "d2 b 0 dmod\n"
+    ".model dmod d is=1e-14\n"
+    ".save v(a)\n"
+    ".control\n"
+    "dc v1 4 5 1\n"
+    ".endc\n"
+    ".end\n";
+
 // A current that leaves node a through a cusp at 1 V, where Newton diverges. In ngspice 45
 // dynamic and true gmin stepping fail, then source stepping, and the transient op "finishes
 // successfully" at v(a) = 1.000008 V.

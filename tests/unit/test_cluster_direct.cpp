@@ -193,7 +193,8 @@ TEST(ClusterDeck, VectorMustCoverEveryInput) {
 }
 
 // Each instance alone: ground pins and low ties on node 0, every other pin on its own source,
-// set at each point to the voltage of its node (the rail, a net, or an open output).
+// a table of the voltage of its node (the rail, a net, or an open output) at each point, which
+// one sweep visits in rising rail order whatever the order the points are given in.
 TEST(ClusterDeck, Replay) {
   DirectPoint first = point(1.775, {{true, 1.7749}, {false, 0.0001}, {true, 1.7748}, {false, 0.0002}});
   DirectPoint second = point(0.025, {{true, 0.0249}, {false, 0.0003}, {true, 0.0248}, {false, 0.0004}});
@@ -204,20 +205,23 @@ TEST(ClusterDeck, Replay) {
   EXPECT_EQ(deck.rfind("* opgate replay of pair at tt, vector a=0x1,b=0x1: ", 0), 0u) << deck;
   EXPECT_NE(deck.find("\nx0 r0_a r0_b 0 0 0 r0_vpb r0_vpwr r0_cout r0_sum sky130_fd_sc_hd__fa_1\n"), std::string::npos) << deck;
   EXPECT_NE(deck.find("\nx1 0 r1_b r1_cin 0 0 r1_vpb r1_vpwr r1_cout r1_sum sky130_fd_sc_hd__fa_1\n"), std::string::npos) << deck;
-  EXPECT_NE(deck.find("\nvr1_cin r1_cin 0 0\n"), std::string::npos) << deck;
-  EXPECT_NE(deck.find("\n.save i(vr0_a) i(vr0_b) i(vr0_vpb) "), std::string::npos) << deck;
+  EXPECT_NE(deck.find("\n.save i(br0_a) i(br0_b) i(br0_vpb) "), std::string::npos) << deck;
 
+  // the second point, at 0.025 V, comes first
+  EXPECT_NE(deck.find("\nbr0_a r0_a 0 V=pwl(v(step), 0, 0.025, 1, 0.025, 2, 1.775)\n"), std::string::npos) << deck;
+  EXPECT_NE(deck.find("\nbr0_cout r0_cout 0 V=pwl(v(step), 0, 0.0249, 1, 0.0249, 2, 1.7749)\n"), std::string::npos) << deck;
+  EXPECT_NE(deck.find("\nbr0_sum r0_sum 0 V=pwl(v(step), 0, 0.0003, 1, 0.0003, 2, 0.0001)\n"), std::string::npos) << deck;
+  EXPECT_NE(deck.find("\nbr1_cin r1_cin 0 V=pwl(v(step), 0, 0.0249, 1, 0.0249, 2, 1.7749)\n"), std::string::npos) << deck;
+  EXPECT_NE(deck.find("\nbr1_sum r1_sum 0 V=pwl(v(step), 0, 0.0004, 1, 0.0004, 2, 0.0002)\n"), std::string::npos) << deck;
+  EXPECT_NE(deck.find("\nbr1_vpwr r1_vpwr 0 V=pwl(v(step), 0, 0.025, 1, 0.025, 2, 1.775)\n"), std::string::npos) << deck;
   const std::string control = deck.substr(deck.find("\n.control\n"));
-  EXPECT_NE(control.find("\nalter vr0_a dc=1.775\n"), std::string::npos) << control;
-  EXPECT_NE(control.find("\nalter vr0_cout dc=1.7749\n"), std::string::npos) << control;
-  EXPECT_NE(control.find("\nalter vr0_sum dc=0.0001\n"), std::string::npos) << control;
-  EXPECT_NE(control.find("\nalter vr1_cin dc=1.7749\n"), std::string::npos) << control;
-  EXPECT_NE(control.find("\nalter vr1_sum dc=0.0002\n"), std::string::npos) << control;
-  EXPECT_NE(control.find("\nalter vr1_cin dc=0.0249\n"), std::string::npos) << control;
-  EXPECT_NE(control.find("\nalter vr1_vpwr dc=0.025\nop\n"), std::string::npos) << control;
-  size_t operating_points = 0;
-  for (size_t at = control.find("\nop\n"); at != std::string::npos; at = control.find("\nop\n", at + 1)) ++operating_points;
-  EXPECT_EQ(operating_points, 2u);
+  EXPECT_EQ(control, "\n.control\ndc vstep 1 2 1\n.endc\n.end\n");
+
+  // one point is still a table of two
+  const auto single = replay_deck(tt(), pair(), pair_evaluation(), pair_vector, {first});
+  EXPECT_NE(single.find("\nbr1_vpwr r1_vpwr 0 V=pwl(v(step), 0, 1.775, 1, 1.775)\n"), std::string::npos) << single;
+  EXPECT_NE(single.find("\ndc vstep 1 1 1\n"), std::string::npos) << single;
+  EXPECT_NE(test::error_of([&] { replay_deck(tt(), pair(), pair_evaluation(), pair_vector, {}); }).find("at least one point"), std::string::npos);
 
   // a point without a voltage for a node the replay holds
   DirectPoint short_point = first;

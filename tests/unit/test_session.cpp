@@ -168,6 +168,17 @@ TEST(SessionStepping, CompletedGminSteppingGivesFigureAndPoint) {
   EXPECT_NEAR(stepped.analysis("op", 1).vectors.at("a").at(0), 1.360445, 1e-6);
 }
 
+// In a DC sweep each stepped point is named by its place in the sweep, and the sweep's values
+// are Newton's.
+TEST(SessionStepping, SweepNamesSteppedPoint) {
+  const auto swept = ngspice::run(test::two_diodes_sweep);
+  EXPECT_EQ(swept.gmin_stepped, (std::vector<std::string>{"dc v1 4 5 1; sweep point 1", "dc v1 4 5 1; sweep point 2"}));
+  const auto& a = swept.analysis("dc").vectors.at("a");
+  ASSERT_EQ(a.size(), 2u);
+  EXPECT_NEAR(a[0], 1.360445, 1e-6);
+  EXPECT_NEAR(a[1], 1.376830, 1e-6);
+}
+
 // Gmin stepping fails on the cusp, source stepping after it fails too, and the transient op
 // ends "successfully". The run must throw and name the failed stepping.
 TEST(SessionStepping, FailedGminSteppingGivesNoFigure) {
