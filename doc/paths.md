@@ -75,7 +75,8 @@ The worst stage was stage 14 of the long pair on the falling edge in the plain v
 | `Sensitise.InputThatDoesNotReachFails`, `ReconvergentPathsFail`, `SideInputThatMayGlitchFails` | the three refusals |
 | `StaReport.*` | the committed report `tests/cases/paths/long_report.txt`, a garbled row, no path, a report cut short, and an edge read the wrong way |
 | `StageDelays.*` | 50% crossings of hand waveforms rising and falling, a stage that never crosses, a glitch, a stage that crosses before its driver |
-| `PathDeck.HalvedStepLimit` | the mid pair at the 10 ps step limit and at 5 ps, with the bench's window: path delays within 0.5% and stages within 1 ps (0.11 ps and 0.04 ps apart at b1f144b) |
+| `PathDeck.HalvedStepLimit` | the short pair at the 10 ps step limit and at 5 ps, with the bench's window: path delays within 0.5% and the stage within 1 ps |
+| `ReleasePathDeck.HalvedStepLimitMidPair` | the same for the mid pair (0.11 ps and 0.04 ps apart at b1f144b); it took 319 s of CI's unit tests at eee3068, so only `make release-check` runs it |
 | `WorstError.BothOrders` | the worst pick in both orders, and ties |
 | `SecondSimulation.ShortPathAgainstSingleCell` | the short pair's delay on both edges against one fa_1 in batch ngspice with the same ramp, side levels and load, within 0.5% (0.01% and 0.02% apart at 83fb5d3) |
 | `run_cluster_design_tests.sh` | adder4's carry from b[0] to the scalar output cout, and the refusals of the command line |
