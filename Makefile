@@ -38,7 +38,7 @@ MADE_BY := made by: make lib CORNER=$(CORNER)$(if $(filter plain,$(VIEW)),, VIEW
 
 export TMPDIR := /tmp
 
-.PHONY: release-check all binary extract extracted-tests lib sample report kit-report timing-report views-report cluster-report switches-report wakeup-report paths paths-report report-tests fault-copy-test map cluster switches test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
+.PHONY: release-check all binary extract extracted-tests lib sample report kit-report timing-report views-report cluster-report switches-report wakeup-report paths paths-report report-tests fault-copy-test workers-test map cluster switches test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
 all: lib
 
 binary: $(OPGATE)
@@ -123,6 +123,12 @@ report-tests:
 # a copy of the built tree in another folder, as signoff makes for a fault, compiles one unit
 fault-copy-test: $(LIB)
 	bash tests/build/run_fault_copy_test.sh
+
+# make lib JOBS=2 in a copy of the built tree with a few timing decks taken from its cache, whose
+# workers, counted from the progress lines, must never be more than 2 alive at once
+workers-test: $(LIB)
+	bash tests/workers/run_count_tests.sh
+	bash tests/workers/run_make_lib_test.sh
 
 # make map DESIGN=path/to/file.v TOP=name maps a design of one's own into build/TOP/, with the
 # same proof and link; without DESIGN it maps adder4 and mult8
@@ -217,7 +223,7 @@ extracted-tests: $(MULT8)
 # The tools are checked first, then make lib runs, then each part in a make of its own and
 # with its own parallelism. A failed part does not stop the parts after it.
 TEST_TOOLS := ngspice magic yosys sta
-TEST_PARTS := unit-tests map-tests cli-tests report-tests fault-copy-test map check-leakage extracted-tests
+TEST_PARTS := unit-tests map-tests cli-tests report-tests fault-copy-test workers-test map check-leakage extracted-tests
 test:
 	+@MAKE="$(MAKE)" bash tests/run_parts.sh "$(TEST_TOOLS)" $(TEST_PARTS)
 
@@ -226,11 +232,13 @@ test:
 # paths on the extracted view beside the plain one, each with its report
 RELEASE_JOBS ?= 6
 # Every part runs and writes its report even when an earlier one fails; the check fails at the end.
+# signoff's runs get RELEASE_JOBS slots, as the nested makes do through their JOBS, because make's
+# own JOBS (2 unless given) would hold them to two workers.
 release-check: $(OPGATE) $(MULT8) $(CHAR)
 	@run="make release-check at $$(git rev-parse --short HEAD), $$(date -u +%F)"; status=0; \
-	signoff run signoff/switches.toml -D scope=release -D jobs=$(RELEASE_JOBS) || status=1; \
+	OPGATE_WORKER_LIMIT=$(RELEASE_JOBS) signoff run signoff/switches.toml -D scope=release -D jobs=$(RELEASE_JOBS) || status=1; \
 	python3 scripts/switches_report.py $(CORNER) "$$run" && /usr/bin/python3 scripts/plot_switches.py $(CORNER) || status=1; \
-	signoff run signoff/wakeup.toml -D scope=release -D jobs=$(RELEASE_JOBS) || status=1; \
+	OPGATE_WORKER_LIMIT=$(RELEASE_JOBS) signoff run signoff/wakeup.toml -D scope=release -D jobs=$(RELEASE_JOBS) || status=1; \
 	python3 scripts/wakeup_report.py $(CORNER) "$$run" && /usr/bin/python3 scripts/plot_wakeup.py $(CORNER) || status=1; \
 	$(MAKE) --no-print-directory paths VIEW=plain JOBS=$(RELEASE_JOBS) && $(MAKE) --no-print-directory paths VIEW=extracted JOBS=$(RELEASE_JOBS) && \
 	  python3 scripts/paths_report.py $(CORNER) "$$run" || status=1; \

@@ -111,6 +111,8 @@ int main(int argc, char** argv) {
   opgate::ngspice::forward_signals();
 
   try {
+    opgate::ngspice::check_worker_limit();
+
     // needs only the kit, so it runs before the catalog and corner are read
     if (*extract) {
       const auto kit_files = opgate::kit_by_name(kit);

@@ -1,17 +1,25 @@
 #include "ngspice/session.h"
 
+#include <fcntl.h>
+#include <sys/file.h>
 #include <sys/prctl.h>
 #include <sys/wait.h>
+#include <time.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <atomic>
+#include <cctype>
 #include <cerrno>
 #include <chrono>
 #include <csignal>
 #include <cstdio>
+#include <cstdlib>
 #include <cstring>
+#include <filesystem>
 #include <iostream>
 #include <mutex>
+#include <optional>
 #include <sstream>
 
 #include <ngspice/sharedspice.h>
@@ -44,6 +52,91 @@ void on_signal(int signal_number) {
 // thread's read would not end before this worker does.
 std::mutex forking;
 
+// Worker slots shared by every process of one make run
+
+// Slot files this process holds. A worker inherits them and closes them at once, or another
+// thread's slot would stay locked until this worker ends. Guarded by forking.
+std::vector<int> held_slot_files;
+
+struct SlotSettings {
+  int limit;
+  std::string folder;
+};
+
+// OPGATE_WORKER_LIMIT and OPGATE_WORKER_SLOTS, or nothing when the limit is not set
+std::optional<SlotSettings> slot_settings() {
+  const char* limit = std::getenv("OPGATE_WORKER_LIMIT");
+  if (!limit) return std::nullopt;
+  const std::string text = limit;
+  const bool digits = !text.empty() && text.size() <= 2 &&
+                      std::all_of(text.begin(), text.end(), [](char c) { return std::isdigit(static_cast<unsigned char>(c)); });
+  const int count = digits ? std::stoi(text) : 0;
+  if (count < 1 || count > 64) throw SimulationError("OPGATE_WORKER_LIMIT='" + text + "' is not a whole number from 1 to 64");
+  const char* folder = std::getenv("OPGATE_WORKER_SLOTS");
+  if (!folder || !*folder)
+    throw SimulationError("OPGATE_WORKER_LIMIT=" + text + " needs OPGATE_WORKER_SLOTS, the folder of its slot files, which is " +
+                          (folder ? "empty" : "not set"));
+  return SlotSettings{count, folder};
+}
+
+// One of the limit's slot files, locked with flock from before the fork until the worker is
+// reaped. The kernel drops the lock when the holder dies, however it ends.
+class WorkerSlot {
+ public:
+  WorkerSlot() = default;
+  WorkerSlot(const WorkerSlot&) = delete;
+  WorkerSlot& operator=(const WorkerSlot&) = delete;
+  ~WorkerSlot() { release(); }
+
+  void take(const SlotSettings& settings);
+  void release();
+  double waited_seconds = 0;  // zero when a slot was free at once
+
+ private:
+  int file_ = -1;
+};
+
+void WorkerSlot::take(const SlotSettings& settings) {
+  const std::string named = "OPGATE_WORKER_SLOTS=" + settings.folder;
+  std::error_code made;
+  std::filesystem::create_directories(settings.folder, made);
+  if (made) throw SimulationError(named + ": cannot make the slot folder: " + made.message());
+
+  const auto start = std::chrono::steady_clock::now();
+  for (bool waiting = false;; waiting = true) {
+    check_interrupted();
+    {
+      // Opened and locked under forking, so no worker is forked between open and the list.
+      std::lock_guard<std::mutex> lock(forking);
+      for (int index = 0; index < settings.limit; ++index) {
+        const std::string path = settings.folder + "/slot." + std::to_string(index);
+        const int file = ::open(path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0666);
+        if (file < 0) throw SimulationError(named + ": cannot open " + path + ": " + std::strerror(errno));
+        if (::flock(file, LOCK_EX | LOCK_NB) == 0) {
+          held_slot_files.push_back(file);
+          file_ = file;
+          if (waiting) waited_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+          return;
+        }
+        const int failure = errno;
+        ::close(file);
+        if (failure != EWOULDBLOCK && failure != EINTR) throw SimulationError(named + ": cannot lock " + path + ": " + std::strerror(failure));
+      }
+    }
+    // every slot taken; a signal cuts the pause short
+    const timespec pause{0, 200'000'000};
+    ::nanosleep(&pause, nullptr);
+  }
+}
+
+void WorkerSlot::release() {
+  if (file_ < 0) return;
+  std::lock_guard<std::mutex> lock(forking);
+  held_slot_files.erase(std::find(held_slot_files.begin(), held_slot_files.end(), file_));
+  ::close(file_);
+  file_ = -1;
+}
+
 }  // namespace
 
 Interrupted::Interrupted(int number)
@@ -61,6 +154,8 @@ void forward_signals() {
 void check_interrupted() {
   if (received_signal) throw Interrupted(received_signal);
 }
+
+void check_worker_limit() { slot_settings(); }
 
 void progress(const std::string& line) {
   const std::string text = "opgate: " + line + "\n";
@@ -254,6 +349,9 @@ bool send(const std::string& line) {
 
 json in_child(const std::string* deck_text, const std::string& label) {
   check_interrupted();
+  // Released when this returns or throws, after the worker is reaped and its end line printed
+  WorkerSlot worker_slot;
+  if (const auto settings = slot_settings()) worker_slot.take(*settings);
   std::unique_lock<std::mutex> fork_lock(forking);
   int pipe_fds[2];
   if (::pipe(pipe_fds) != 0) throw SimulationError(std::string("pipe: ") + std::strerror(errno));
@@ -265,6 +363,7 @@ json in_child(const std::string* deck_text, const std::string& label) {
   pid_t pid = ::fork();
   if (pid < 0) throw SimulationError(std::string("fork: ") + std::strerror(errno));
   if (pid == 0) {
+    for (int file : held_slot_files) ::close(file);
     // The worker must not outlive this process, however it ends.
     std::signal(SIGTERM, SIG_DFL);
     std::signal(SIGINT, SIG_DFL);
@@ -272,18 +371,22 @@ json in_child(const std::string* deck_text, const std::string& label) {
     ::close(pipe_fds[0]);
     child_main(pipe_fds[1], deck_text);
   }
-  std::atomic<pid_t>* slot = nullptr;
+  std::atomic<pid_t>* listed = nullptr;
   for (auto& candidate : running_workers) {
     pid_t empty = 0;
     if (candidate.compare_exchange_strong(empty, pid)) {
-      slot = &candidate;
+      listed = &candidate;
       break;
     }
   }
-  if (!slot || received_signal) ::kill(pid, SIGKILL);
+  if (!listed || received_signal) ::kill(pid, SIGKILL);
   ::close(pipe_fds[1]);
   fork_lock.unlock();
-  if (!label.empty()) progress(label + ": ngspice worker " + std::to_string(pid) + " started");
+  if (!label.empty()) {
+    char waited[64] = "";
+    if (worker_slot.waited_seconds > 0) std::snprintf(waited, sizeof waited, " after %.1f s waiting for a slot", worker_slot.waited_seconds);
+    progress(label + ": ngspice worker " + std::to_string(pid) + " started" + waited);
+  }
 
   std::string text;
   char buffer[1 << 16];
@@ -299,8 +402,8 @@ json in_child(const std::string* deck_text, const std::string& label) {
   int status = 0;
   while (::waitpid(pid, &status, 0) < 0 && errno == EINTR) {
   }
-  if (slot) slot->store(0);
-  if (!slot && !received_signal) throw SimulationError("more than " + std::to_string(worker_slots) + " ngspice workers at once");
+  if (listed) listed->store(0);
+  if (!listed && !received_signal) throw SimulationError("more than " + std::to_string(worker_slots) + " ngspice workers at once");
   const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   check_interrupted();
   auto finished = [&](const char* how) {

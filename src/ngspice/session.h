@@ -24,6 +24,11 @@ struct Interrupted : std::runtime_error {
 void forward_signals();
 void check_interrupted();  // throws Interrupted once a forwarded signal has arrived
 
+// Every worker first locks one of OPGATE_WORKER_LIMIT slot files in the folder
+// OPGATE_WORKER_SLOTS, shared by every process that make starts. Throws SimulationError
+// naming a variable that is garbled, so a command whose decks all come from the cache fails too.
+void check_worker_limit();
+
 struct Analysis {
   std::string command;
   std::string plot;

@@ -24,17 +24,17 @@ It ends with one line that names the library, the cells written and each cell le
 make lib: build/lib/tt/opgate_tt.lib, 2 cells written (fa_1, mux2i_2), 4 left out (a2111oi_1: failed states and kit leakage median above 40%; ebufn_4: kit leakage median above 40%; nor3b_4: kit leakage median above 40%; xnor2_1: kit leakage median above 40%)
 ```
 
-Make runs `JOBS` workers at once (2 unless given), so `make lib JOBS=8` uses eight cores without `-j`. Each step prints a line on stderr as it starts and as it ends, with its wall time and the pid of its ngspice worker. In the CI run at commit 3061daa on 2026-12-21 (`.ci/run` on a clean clone with an empty HOME, pinned to two cores), the binary took 51 s to compile from the fresh clone and the unit tests 89 s, in the CI run at 11e8fde 76 s and 95 s, and in the CI run at 3db9b98, which adds the switch and wakeup code, 91 s (43 units) and 126 s (`weak:build:compile_time`). That whole run took 2673 s: make test 1434 s, the cluster sign-off 966 s, the library 77 s, the extracted library 10 s, the switches 137 s and the wakeup transients 44 s. The CI run at a6cc6cf, which adds the timed paths, took 2649 s: the binary 83 s (48 units), the unit tests 217 s (the short path's transient 86 s of it, which the paths sign-off then reads from the cache), make test 1330 s, the cluster sign-off 920 s, the library 70 s, the extracted library 9 s, the timed paths 241 s, the switches 42 s and the wakeup transients 32 s. fa_1's NLDM tables took 187 s of wall time there, and 352 s in the CI run at e4cff22, which adds the check at the centre of every grid cell (mux2i_2 41 s and 116 s).
+Make runs at most `JOBS` ngspice workers at once (2 unless given), so `make lib JOBS=8` uses eight cores without `-j`. Make runs up to `JOBS` steps side by side and gives each `--jobs JOBS`, so the limit is kept by slots: make passes `OPGATE_WORKER_LIMIT=JOBS` and `OPGATE_WORKER_SLOTS=build/workers` to every process it starts, and opgate locks one of the files `slot.0` to `slot.JOBS-1` there with `flock` before it forks a worker and lets it go once the worker is reaped. Every step's workers and those of the unit tests under `ctest -j` count alike. A worker that finds every slot taken waits, and its start line says for how long (`ngspice worker 4711 started after 3.2 s waiting for a slot`). The kernel drops a slot whose process dies, however it ends. `make release-check` gives signoff's runs `RELEASE_JOBS` slots, and opgate run by hand without the two variables keeps to its own `--jobs`. A limit that is not a whole number from 1 to 64, or a slot folder that cannot be made or opened, stops the run with a message naming the variable. Each step prints a line on stderr as it starts and as it ends, with its wall time and the pid of its ngspice worker. In the CI run at commit 3061daa on 2026-12-21 (`.ci/run` on a clean clone with an empty HOME, pinned to two cores), the binary took 51 s to compile from the fresh clone and the unit tests 89 s, in the CI run at 11e8fde 76 s and 95 s, and in the CI run at 3db9b98, which adds the switch and wakeup code, 91 s (43 units) and 126 s (`weak:build:compile_time`). That whole run took 2673 s: make test 1434 s, the cluster sign-off 966 s, the library 77 s, the extracted library 10 s, the switches 137 s and the wakeup transients 44 s. The CI run at a6cc6cf, which adds the timed paths, took 2649 s: the binary 83 s (48 units), the unit tests 217 s (the short path's transient 86 s of it, which the paths sign-off then reads from the cache), make test 1330 s, the cluster sign-off 920 s, the library 70 s, the extracted library 9 s, the timed paths 241 s, the switches 42 s and the wakeup transients 32 s. fa_1's NLDM tables took 187 s of wall time there, and 352 s in the CI run at e4cff22, which adds the check at the centre of every grid cell (mux2i_2 41 s and 116 s).
 
 The binary is built with Ninja at `-Og -g1`, because its own time is spent in parsing and bookkeeping while ngspice does the work. Objects go through ccache, whose folder is `build/ccache` in the tree, with paths taken relative to the tree and the build folder left out of the hash. A copy of the built tree in another folder, which signoff makes for each fault, therefore compiles only the units that differ, and the progress line of the build says how many units were compiled and how many came from ccache.
 
-Run every test (unit tests, the mapping of a small design onto the written library, the command-line cases in `tests/cli/`, the report and pending-list cases, a fault copy of the built tree, the leakage replay, and the extracted library with its replay and the two library sets side by side):
+Run every test (unit tests, the mapping of a small design onto the written library, the command-line cases in `tests/cli/`, the report and pending-list cases, a fault copy of the built tree, a `make lib JOBS=2` in another copy whose workers alive at once are counted, the leakage replay, and the extracted library with its replay and the two library sets side by side):
 
 ```
 make test
 ```
 
-It first checks that ngspice, magic, yosys, sta and the sky130A kit are there, and stops at once naming any that is missing. It then runs `make lib` and every part in a make of its own, so a failed part does not stop the parts after it. The last line counts `make lib` and the parts, as in `test: 9 passed, 0 failed`, and a line before it names the parts that failed.
+It first checks that ngspice, magic, yosys, sta and the sky130A kit are there, and stops at once naming any that is missing. It then runs `make lib` and every part in a make of its own, so a failed part does not stop the parts after it. The last line counts `make lib` and the parts, as in `test: 10 passed, 0 failed`, and a line before it names the parts that failed.
 
 `.ci/run` installs the packages, runs `make test`, checks `signoff/pending` with `scripts/check_pending.py`, then runs `signoff run` on every configuration in `signoff/` (today `cluster.toml`, `opgate.toml` and `opgate_extracted.toml`) and prints the time of each part.
 
