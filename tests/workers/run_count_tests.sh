@@ -13,7 +13,7 @@ fail() { echo "FAIL $1: $2"; failures=$((failures + 1)); }
 # a log that must count: its largest number alive at once
 counts() {
     local name=$1 expect=$2 out
-    if ! out=$($count "$cases/$name.log" 2>&1); then
+    if ! out=$($count "$cases/$name.txt" 2>&1); then
         fail "$name" "exit $?: $out"
     elif ! grep -qx "largest_alive = $expect" <<< "$out"; then
         fail "$name" "expected largest_alive = $expect, got: $out"
@@ -25,7 +25,7 @@ counts() {
 # a log that must fail with a message saying what is wrong
 refused() {
     local name=$1 expect=$2 out
-    if out=$($count "$cases/$name.log" 2>&1); then
+    if out=$($count "$cases/$name.txt" 2>&1); then
         fail "$name" "exit 0: $out"
     elif ! grep -q "$expect" <<< "$out"; then
         fail "$name" "message does not say '$expect': $out"
