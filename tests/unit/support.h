@@ -2,6 +2,12 @@
 
 #include <gtest/gtest.h>
 
+#include <fcntl.h>
+#include <sys/file.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <chrono>
 #include <cstdio>
 #include <cstdlib>
 #include <exception>
@@ -13,6 +19,8 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <thread>
+#include <vector>
 
 #include "catalog.h"
 #include "kit.h"
@@ -46,17 +54,52 @@ inline std::string read_text(const std::string& path) {
   return text.str();
 }
 
+// Slots of the pool that make passed down to ctest (OPGATE_WORKER_LIMIT and
+// OPGATE_WORKER_SLOTS), taken all together. A test holds one for each ngspice that it runs
+// outside opgate's own workers, so that ctest -j still counts them.
+inline std::vector<int> take_inherited_slots(int workers) {
+  const char* limit = std::getenv("OPGATE_WORKER_LIMIT");
+  const char* folder = std::getenv("OPGATE_WORKER_SLOTS");
+  if (!limit || !folder || !*folder) return {};
+  const int size = std::atoi(limit);
+  const int wanted = std::min(workers, size);
+  if (wanted <= 0) return {};
+  std::filesystem::create_directories(folder);
+  for (;;) {
+    std::vector<int> held;
+    for (int index = 0; index < size && static_cast<int>(held.size()) < wanted; ++index) {
+      const std::string path = std::string(folder) + "/slot." + std::to_string(index);
+      const int file = ::open(path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0666);
+      if (file < 0) throw std::runtime_error("cannot open " + path);
+      if (::flock(file, LOCK_EX | LOCK_NB) == 0)
+        held.push_back(file);
+      else
+        ::close(file);
+    }
+    if (static_cast<int>(held.size()) == wanted) return held;
+    // all or none, so that two such tests never hold one slot each and wait for each other
+    for (int file : held) ::close(file);
+    std::this_thread::sleep_for(std::chrono::milliseconds(200));
+  }
+}
+
 // Batch ngspice on a deck's whole text, run in tests/cases/second_simulation for its .spiceinit
 inline std::string batch_text_output(const std::string& deck, const std::string& name) {
   const std::string rendered = ::testing::TempDir() + name;
   std::ofstream(rendered) << deck;
   const std::string command = "cd " + std::string(OPGATE_TEST_CASES) + "/second_simulation && ngspice -b " + rendered + " 2>&1";
+  const std::vector<int> slot = take_inherited_slots(1);
   FILE* pipe = popen(command.c_str(), "r");
-  if (!pipe) throw std::runtime_error("cannot start ngspice");
+  if (!pipe) {
+    for (int file : slot) ::close(file);
+    throw std::runtime_error("cannot start ngspice");
+  }
   std::string output;
   char buffer[4096];
   while (fgets(buffer, sizeof buffer, pipe)) output += buffer;
-  if (pclose(pipe) != 0 || output.find("rror") != std::string::npos) throw std::runtime_error("batch ngspice failed:\n" + output);
+  const int status = pclose(pipe);
+  for (int file : slot) ::close(file);
+  if (status != 0 || output.find("rror") != std::string::npos) throw std::runtime_error("batch ngspice failed:\n" + output);
   return output;
 }
 

@@ -55,39 +55,11 @@ const std::string divider =
     ".endc\n"
     ".end\n";
 
-// Slots of the pool that make passed down to ctest, taken all together. A test that runs its
-// workers on a pool of its own holds as many of them, so ctest -j still counts its workers.
-std::vector<int> take_inherited_slots(int workers) {
-  const char* limit = std::getenv("OPGATE_WORKER_LIMIT");
-  const char* folder = std::getenv("OPGATE_WORKER_SLOTS");
-  if (!limit || !folder || !*folder) return {};
-  const int size = std::atoi(limit);
-  const int wanted = std::min(workers, size);
-  if (wanted <= 0) return {};
-  fs::create_directories(folder);
-  for (;;) {
-    std::vector<int> held;
-    for (int index = 0; index < size && static_cast<int>(held.size()) < wanted; ++index) {
-      const std::string path = std::string(folder) + "/slot." + std::to_string(index);
-      const int file = ::open(path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0666);
-      if (file < 0) throw std::runtime_error("cannot open " + path);
-      if (::flock(file, LOCK_EX | LOCK_NB) == 0)
-        held.push_back(file);
-      else
-        ::close(file);
-    }
-    if (static_cast<int>(held.size()) == wanted) return held;
-    // all or none, so that two such tests never hold one slot each and wait for each other
-    for (int file : held) ::close(file);
-    std::this_thread::sleep_for(std::chrono::milliseconds(200));
-  }
-}
-
 // Sets or clears the two variables for one test and puts them back after it, holding one
 // inherited slot for each worker the test runs at once.
 class WorkerLimit {
  public:
-  WorkerLimit(std::optional<std::string> limit, std::optional<std::string> slots, int workers) : inherited_(take_inherited_slots(workers)) {
+  WorkerLimit(std::optional<std::string> limit, std::optional<std::string> slots, int workers) : inherited_(test::take_inherited_slots(workers)) {
     for (const char* name : {"OPGATE_WORKER_LIMIT", "OPGATE_WORKER_SLOTS"}) {
       if (const char* value = std::getenv(name)) saved_[name] = value;
     }
