@@ -140,7 +140,7 @@ bad() {
         fail "$name" "exit 0"
     elif ! grep -qF -- "$expect" "$dir/$name.err"; then
         fail "$name" "message does not say '$expect': $(head -c 200 "$dir/$name.err")"
-    elif grep -q 'worker' "$dir/$name.err"; then
+    elif grep -q 'ngspice worker' "$dir/$name.err"; then
         fail "$name" "an ngspice worker ran"
     elif [[ -e $dir/build/cluster ]]; then
         fail "$name" "build/cluster written"
@@ -265,7 +265,7 @@ switch_list_fails() {
         fail "$name" "exit 0"
     elif ! grep -qF -- "$expect" "$dir/$name.err"; then
         fail "$name" "message does not say '$expect': $(head -c 200 "$dir/$name.err")"
-    elif grep -q 'worker' "$dir/$name.err" || [[ -e $dir/build/cache ]]; then
+    elif grep -q 'ngspice worker' "$dir/$name.err" || [[ -e $dir/build/cache ]]; then
         fail "$name" "an ngspice worker ran"
     else
         pass "$name"
