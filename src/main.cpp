@@ -182,6 +182,7 @@ int main(int argc, char** argv) {
   opgate::ngspice::forward_signals();
 
   try {
+    opgate::ngspice::check_worker_limit();
     if (*bench)
       check_bench_options(bench_name, {bench_header_option, bench_scope_option, bench_jobs_option, bench_netlist, bench_top, bench_vectors,
                                        bench_volts, bench_pairs});
