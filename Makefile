@@ -268,20 +268,23 @@ test:
 	+@MAKE="$(MAKE)" bash tests/run_parts.sh "$(TEST_TOOLS)" $(TEST_PARTS)
 
 # The release scope of the parts built so far, which CI does not run: every switch of
-# designs/switches.toml behind mult8 for the three fixed vectors, r1 and then wakeup, and the timed
-# paths on the extracted view beside the plain one, each with its report
+# designs/switches.toml behind mult8 for the three fixed vectors, r1 and then wakeup
+# (signoff/release/), the timed paths on the extracted view beside the plain one, each with its
+# report, and the unit tests named Release*
 RELEASE_JOBS ?= 6
 # Every part runs and writes its report even when an earlier one fails; the check fails at the end.
 # signoff's runs get RELEASE_JOBS slots, as the nested makes do through their JOBS, because make's
 # own JOBS (2 unless given) would hold them to two workers.
 release-check: $(OPGATE) $(MULT8) $(CHAR)
 	@run="make release-check at $$(git rev-parse --short HEAD), $$(date -u +%F)"; status=0; \
-	OPGATE_WORKER_LIMIT=$(RELEASE_JOBS) signoff run signoff/switches.toml -D scope=release -D jobs=$(RELEASE_JOBS) || status=1; \
+	OPGATE_WORKER_LIMIT=$(RELEASE_JOBS) signoff run signoff/release/switches.toml -D jobs=$(RELEASE_JOBS) || status=1; \
 	python3 scripts/switches_report.py $(CORNER) "$$run" && /usr/bin/python3 scripts/plot_switches.py $(CORNER) || status=1; \
-	OPGATE_WORKER_LIMIT=$(RELEASE_JOBS) signoff run signoff/wakeup.toml -D scope=release -D jobs=$(RELEASE_JOBS) || status=1; \
+	OPGATE_WORKER_LIMIT=$(RELEASE_JOBS) signoff run signoff/release/wakeup.toml -D jobs=$(RELEASE_JOBS) || status=1; \
 	python3 scripts/wakeup_report.py $(CORNER) "$$run" && /usr/bin/python3 scripts/plot_wakeup.py $(CORNER) || status=1; \
 	$(MAKE) --no-print-directory paths VIEW=plain JOBS=$(RELEASE_JOBS) && $(MAKE) --no-print-directory paths VIEW=extracted JOBS=$(RELEASE_JOBS) && \
 	  python3 scripts/paths_report.py $(CORNER) "$$run" || status=1; \
+	env -u MAKEFLAGS -u MFLAGS cmake --build build/cmake --target opgate_tests -j$(RELEASE_JOBS) >> build/cmake.log && \
+	  (cd build/cmake && OPGATE_WORKER_LIMIT=$(RELEASE_JOBS) ctest --output-on-failure -j$(RELEASE_JOBS) -R '^Release') || status=1; \
 	[ $$status -eq 0 ] || { echo "release-check: a part failed, see above" >&2; exit 1; }
 
 signoff: $(LIB)

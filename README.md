@@ -48,7 +48,7 @@ It first checks that ngspice, magic, yosys, sta and the sky130A kit are there, a
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of the machine image. `signoff run signoff/opgate.toml` re-simulates the written library and judges the figures that `opgate bench leakage` prints against the locked limits in `signoff/opgate.limits.toml`. `signoff run signoff/opgate_extracted.toml` does the same for the extracted library under `parasitics = "c"`, with the same locked limits and the 10% reference median. `signoff run signoff/cluster.toml` judges what `opgate bench cluster` prints against `signoff/cluster.limits.toml`. `signoff run signoff/switches.toml` judges r1 and its drop from `opgate bench switches` against `signoff/switches.limits.toml`, and `signoff run signoff/wakeup.toml` the wakeup time and energy of `opgate bench wakeup` against `signoff/wakeup.limits.toml`. `make release-check` runs both with `-D scope=release`, all 16 switches and the three fixed vectors. `signoff run signoff/paths.toml` judges the worst path delay error of `opgate bench paths` against `signoff/paths.limits.toml`. The limits files are locked, one for each part of the specification (cluster, switches, wakeup, paths and regress besides the library), and a configuration comes with its part. Each configuration carries the scope in its name (`cluster-ci`, and `-D scope=release` at a release). Only a last line of `SIGNOFF PASS` is signed off. Items not built yet or not met are listed in `signoff/pending`, which CI prints. `scripts/check_pending.py` fails CI when a row there names an accuracy check (signoff's `arcs` and `reference`, and the rows leakage_fit, kit_leakage_median, cluster_leakage, r1, timed_paths and baseline_drift), because such a gate must pass, or its cell, arc or corner must be left out under `left_out:`.
+The project needs `signoff`, the sign-off command of the machine image. `signoff run signoff/opgate.toml` re-simulates the written library and judges the figures that `opgate bench leakage` prints against the locked limits in `signoff/opgate.limits.toml`. `signoff run signoff/opgate_extracted.toml` does the same for the extracted library under `parasitics = "c"`, with the same locked limits and the 10% reference median. `signoff run signoff/cluster.toml` judges what `opgate bench cluster` prints against `signoff/cluster.limits.toml`. `signoff run signoff/switches.toml` judges r1 and its drop from `opgate bench switches` against `signoff/switches.limits.toml`, and `signoff run signoff/wakeup.toml` the wakeup time and energy of `opgate bench wakeup` against `signoff/wakeup.limits.toml`. `make release-check` runs their release configurations, `signoff/release/switches.toml` and `signoff/release/wakeup.toml`, with all 16 switches and the three fixed vectors. `signoff run signoff/paths.toml` judges the worst path delay error of `opgate bench paths` against `signoff/paths.limits.toml`. The limits files are locked, one for each part of the specification (cluster, switches, wakeup, paths and regress besides the library), and a configuration comes with its part. Each configuration carries the scope in its name (`cluster-ci`, `switches-release`). CI runs every configuration in `signoff/` and none under `signoff/release/`. The `minutes` of the four bench configurations that CI runs add up to 60 (cluster 25, paths 15, switches 10, wakeup 10). Only a last line of `SIGNOFF PASS` is signed off. Items not built yet or not met are listed in `signoff/pending`, which CI prints. `scripts/check_pending.py` fails CI when a row there names an accuracy check (signoff's `arcs` and `reference`, and the rows leakage_fit, kit_leakage_median, cluster_leakage, r1, timed_paths and baseline_drift), because such a gate must pass, or its cell, arc or corner must be left out under `left_out:`.
 
 ## Commands
 
@@ -67,7 +67,7 @@ The project needs `signoff`, the sign-off command of the machine image. `signoff
 | `make wakeup-report` | `wakeup_tt.md` and its plot, in the folder of the bench's scope (see [Scope of a bench run](#scope-of-a-bench-run)): Twu and Ewu per switch and vector, the two error histograms beside the paper's averages, the misses, and VV(t) of one transient against the modelled exponential |
 | `opgate bench paths [--netlist F --top T --pairs P] [--jobs N]`, `make paths` | for each vector pair of `designs/mult8/paths.toml` (or P), the one sensitised path from the toggling input to the named output, timed by OpenSTA with `sta/path.tcl` on the view's Liberty and by a transient of the whole cluster, both edges, stage by stage; prints `worst_error_pct` (see [doc/paths.md](doc/paths.md)) |
 | `make paths-report` | `reports/paths_tt.md`: each pair's stages with their OpenSTA and transient delays in both views, the path errors, side-input excursions and the cost of each transient |
-| `make release-check [RELEASE_JOBS=6]` | `signoff run signoff/switches.toml` and `signoff/wakeup.toml` with `-D scope=release`, each followed by its report, then the timed paths of both views and their report; the other parts have no release scope yet |
+| `make release-check [RELEASE_JOBS=6]` | `signoff run signoff/release/switches.toml` and `signoff/release/wakeup.toml`, each followed by its report, then the timed paths of both views and their report, then the unit tests named `Release*` (the mid pair's step limit); the other parts have no release scope yet |
 | `opgate check-leakage CORNER` | every `leakage_power` of the written Liberty against a fresh operating point |
 | `make report`, `make kit-report`, `make timing-report` | `reports/leakage_tt.md`, `reports/kit_leakage_tt.md` and `reports/kit_timing_tt.md`, each kit report with its histogram, from the library set and the results of the cells that `left_out.json` names |
 | `make views-report` | `reports/views_tt.md` and its plot: capacitance, delay and slew errors, leakage per state and the mult8 CL in both views (see [doc/views.md](doc/views.md)) |
