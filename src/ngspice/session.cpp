@@ -110,7 +110,8 @@ void WorkerSlot::take(const SlotSettings& settings) {
       std::lock_guard<std::mutex> lock(forking);
       for (int index = 0; index < settings.limit; ++index) {
         const std::string path = settings.folder + "/slot." + std::to_string(index);
-        const int file = ::open(path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0666);
+        // read-only is enough for flock, and lets another user share slot files made by this one
+        const int file = ::open(path.c_str(), O_RDONLY | O_CREAT | O_CLOEXEC, 0666);
         if (file < 0) throw SimulationError(named + ": cannot open " + path + ": " + std::strerror(errno));
         if (::flock(file, LOCK_EX | LOCK_NB) == 0) {
           held_slot_files.push_back(file);

@@ -36,18 +36,27 @@ std::vector<std::string> switch_vectors(const std::string& scope) {
   throw std::invalid_argument("unknown scope '" + scope + "' (known: ci, release)");
 }
 
+BenchInputs read_bench_inputs(const Context& context, const std::filesystem::path& switch_list, const std::filesystem::path& netlist_file,
+                              const std::string& top, const std::string& scope, const std::vector<std::string>& vectors) {
+  BenchInputs in;
+  in.list = switches::read_switches(switch_list);
+  in.chosen = switches::in_scope(in.list, scope);
+  switches::check_bins(context, in.list.all);
+  in.netlist = read_mapped(netlist_file, top, context.catalog, context.kit.cell_prefix);
+  in.results = read_cell_results(context.results_folder(), in.netlist);
+  in.cases = vector_cases(context, in.netlist, vectors);
+  return in;
+}
+
 json switch_bench(const Context& context, const std::filesystem::path& switch_list, const std::filesystem::path& netlist_file,
                   const std::string& top, const std::string& scope, const std::vector<std::string>& vectors, int jobs) {
   const double vdd = context.corner.vdd;
-
-  // every input is read and checked before any deck runs: the switches against the bins, then
-  // the netlist, its cell results and each vector's census
-  const auto list = switches::read_switches(switch_list);
-  const auto chosen = switches::in_scope(list, scope);
-  switches::check_bins(context, list.all);
-  const Netlist netlist = read_mapped(netlist_file, top, context.catalog, context.kit.cell_prefix);
-  const auto results = read_cell_results(context.results_folder(), netlist);
-  const auto cases = vector_cases(context, netlist, vectors);
+  const auto inputs = read_bench_inputs(context, switch_list, netlist_file, top, scope, vectors);
+  const auto& list = inputs.list;
+  const auto& chosen = inputs.chosen;
+  const auto& netlist = inputs.netlist;
+  const auto& results = inputs.results;
+  const auto& cases = inputs.cases;
 
   // the switch table, which is cheap, for every listed switch, then one deck per device type and vector
   const auto table = switches::characterise(context, list.all, jobs);

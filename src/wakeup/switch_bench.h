@@ -1,12 +1,16 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <string>
 #include <vector>
 
-#include <nlohmann/json_fwd.hpp>
+#include <nlohmann/json.hpp>
 
+#include "cluster/netlist.h"
 #include "context.h"
+#include "wakeup/switched.h"
+#include "wakeup/switches.h"
 
 namespace opgate::cluster {
 
@@ -17,6 +21,18 @@ nlohmann::json bench_header(const Context& context, const std::filesystem::path&
 
 // The vectors of the switch and wakeup runs: the CI sample or the three fixed vectors
 std::vector<std::string> switch_vectors(const std::string& scope);
+
+// What the switch and wakeup benches read before any deck runs: the switch list, checked whole
+// against the bins, the switches of the scope, the netlist, its cell results and each vector's census
+struct BenchInputs {
+  switches::SwitchList list;
+  std::vector<switches::Switch> chosen;
+  Netlist netlist;
+  std::map<std::string, nlohmann::json> results;
+  std::vector<VectorCase> cases;
+};
+BenchInputs read_bench_inputs(const Context& context, const std::filesystem::path& switch_list, const std::filesystem::path& netlist_file,
+                              const std::string& top, const std::string& scope, const std::vector<std::string>& vectors);
 
 // The switches of the scope behind mult8 (or another mapped netlist): the switch table of every
 // listed switch, then for each switch of the scope and each vector the modelled r1 and the

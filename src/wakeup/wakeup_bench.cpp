@@ -36,15 +36,14 @@ json wakeup_bench(const Context& context, const std::filesystem::path& switch_li
   const double vdd = context.corner.vdd;
   const double vsleep = 0;
 
-  // every input is read and checked before any deck runs: the switches against the bins, then
-  // the netlist, its cell results, CL and each vector's census
-  const auto list = switches::read_switches(switch_list);
-  const auto chosen = switches::in_scope(list, scope);
-  switches::check_bins(context, list.all);
-  const Netlist netlist = read_mapped(netlist_file, top, context.catalog, context.kit.cell_prefix);
-  const auto results = read_cell_results(context.results_folder(), netlist);
+  // every input is read and checked before any deck runs
+  const auto inputs = read_bench_inputs(context, switch_list, netlist_file, top, scope, vectors);
+  const auto& list = inputs.list;
+  const auto& chosen = inputs.chosen;
+  const auto& netlist = inputs.netlist;
+  const auto& results = inputs.results;
+  const auto& vector_runs = inputs.cases;
   const auto load = cluster_load(context, netlist, results);
-  const auto vector_runs = vector_cases(context, netlist, vectors);
 
   // the whole list, as the switch bench runs it, so that its decks come from the cache
   const auto table = switches::characterise(context, list.all, jobs);

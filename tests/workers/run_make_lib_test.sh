@@ -34,7 +34,8 @@ found = {pick[:2]: 0 for pick in picks}
 for deck in sorted((cache / "decks").glob("*.sp")):
     text = deck.read_text()
     title = re.match(r"\* opgate NLDM transients of (\S+) at tt, input slew (\S+) s,", text)
-    if not title:
+    # make lib here is the plain view's; an extracted deck says so on a line of its own
+    if not title or "\n* view extracted\n" in text:
         continue
     transients = sum(1 for line in text.splitlines() if line.strip().startswith("tran "))
     for cell, slew, fits in picks:
