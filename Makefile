@@ -43,7 +43,7 @@ MADE_BY := made by: make lib CORNER=$(CORNER)$(if $(filter plain,$(VIEW)),, VIEW
 
 export TMPDIR := /tmp
 
-.PHONY: release-check all binary extract extracted-tests lib sample report kit-report timing-report views-report cluster-report switches-report wakeup-report paths paths-report report-tests fault-copy-test workers-test map cluster switches r1 wakeup test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
+.PHONY: release-check all binary extract extracted-lib extracted-tests lib sample report kit-report timing-report views-report cluster-report switches-report wakeup-report paths paths-report report-tests fault-copy-test workers-test map cluster switches r1 wakeup test unit-tests map-tests cli-tests check-leakage signoff clean FORCE
 all: lib
 
 binary: $(OPGATE)
@@ -125,6 +125,7 @@ report-tests:
 	bash tests/reports/run_paths_report_tests.sh
 	bash tests/reports/run_make_scope_tests.sh
 	bash tests/pending/run_pending_tests.sh
+	bash tests/build/run_parts_tests.sh
 
 # a copy of the built tree in another folder, as signoff makes for a fault, compiles one unit
 fault-copy-test: $(LIB)
@@ -252,6 +253,11 @@ cli-tests: $(OPGATE) $(LIB)
 	bash tests/cli/run_cli_tests.sh
 	bash tests/cli/run_cluster_design_tests.sh
 
+# The extracted library alone, for make test to run beside its other parts. The binary that make
+# lib has just built is taken as it is, so that two makes never run ninja in build/cmake at once.
+extracted-lib:
+	+$(MAKE) --no-print-directory -o $(OPGATE) lib VIEW=extracted
+
 # The extracted library, which signoff/opgate_extracted.toml signs off in CI, its replay, the
 # two sets side by side and the views report
 extracted-tests: $(MULT8)
@@ -263,7 +269,7 @@ extracted-tests: $(MULT8)
 # The tools are checked first, then make lib runs, then each part in a make of its own and
 # with its own parallelism. A failed part does not stop the parts after it.
 TEST_TOOLS := ngspice magic yosys sta
-TEST_PARTS := unit-tests map-tests cli-tests report-tests fault-copy-test workers-test map check-leakage extracted-tests
+TEST_PARTS := extract &extracted-lib unit-tests map-tests cli-tests report-tests fault-copy-test workers-test map check-leakage extracted-tests
 test:
 	+@MAKE="$(MAKE)" bash tests/run_parts.sh "$(TEST_TOOLS)" $(TEST_PARTS)
 

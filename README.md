@@ -42,7 +42,7 @@ Run every test (unit tests, the mapping of a small design onto the written libra
 make test
 ```
 
-It first checks that ngspice, magic, yosys, sta and the sky130A kit are there, and stops at once naming any that is missing. It then runs `make lib` and every part in a make of its own, so a failed part does not stop the parts after it. The last line counts `make lib` and the parts, as in `test: 10 passed, 0 failed`, and a line before it names the parts that failed.
+It first checks that ngspice, magic, yosys, sta and the sky130A kit are there, and stops at once naming any that is missing. It then runs `make lib` and every part in a make of its own, so a failed part does not stop the parts after it. The extracted library is made in the background from after `make extract` on, beside the other parts, and the last part (`extracted-tests`) waits for it and prints its output; the worker slots keep the two makes together to `JOBS` ngspice workers. The last line counts `make lib` and the parts, as in `test: 10 passed, 0 failed`, and a line before it names the parts that failed.
 
 `.ci/run` installs the packages, runs `make test`, checks `signoff/pending` with `scripts/check_pending.py`, then runs `signoff run` on every configuration in `signoff/` (today `cluster.toml`, `opgate.toml` and `opgate_extracted.toml`) and prints the time of each part.
 
