@@ -147,6 +147,34 @@ double node_volts(const DirectPoint& point, const std::string& node) {
 
 }  // namespace
 
+namespace {
+
+// Points in rising rail order, ties in their given order
+std::vector<size_t> sweep_order(const std::vector<DirectPoint>& points) {
+  std::vector<size_t> order(points.size());
+  for (size_t k = 0; k < order.size(); ++k) order[k] = k;
+  std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return points[a].rail < points[b].rail; });
+  return order;
+}
+
+}  // namespace
+
+void name_sweep_points(std::vector<std::string>& stepped, const std::vector<DirectPoint>& points) {
+  const std::string marker = "; sweep point ";
+  const auto order = sweep_order(points);
+  for (auto& where : stepped) {
+    const auto at = where.rfind(marker);
+    if (at == std::string::npos) continue;
+    const std::string digits = where.substr(at + marker.size());
+    if (digits.empty() || digits.find_first_not_of("0123456789") != std::string::npos)
+      throw ngspice::SimulationError("replay names a sweep point it cannot read: '" + where + "'");
+    const size_t step = std::stoul(digits);
+    if (step < 1 || step > order.size())
+      throw ngspice::SimulationError("replay names sweep point " + digits + " of " + std::to_string(order.size()));
+    where += " (rail " + format_number(points[order[step - 1]].rail) + " V)";
+  }
+}
+
 std::string net_node(int bit) { return "n" + std::to_string(bit); }
 
 std::string vector_text(const std::map<std::string, std::uint64_t>& vector) {
@@ -241,14 +269,6 @@ Replay replay_of(const Context& context, const Netlist& netlist, const Evaluatio
   return replay;
 }
 
-// Points in rising rail order, ties in their given order
-std::vector<size_t> sweep_order(const std::vector<DirectPoint>& points) {
-  std::vector<size_t> order(points.size());
-  for (size_t k = 0; k < order.size(); ++k) order[k] = k;
-  std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return points[a].rail < points[b].rail; });
-  return order;
-}
-
 std::string render_replay(const Context& context, const Netlist& netlist, const std::map<std::string, std::uint64_t>& vector,
                           const Replay& replay, const std::vector<DirectPoint>& points) {
   const auto& pins = replay.pins;
@@ -319,6 +339,8 @@ DirectRun run_direct(const Context& context, const Netlist& netlist, const Evalu
   run.replay = replayed.outcome.without_vectors();
   const auto& analysis = replayed.outcome.analysis("dc");
   const auto order = sweep_order(run.points);
+
+  name_sweep_points(run.replay.gmin_stepped, run.points);
   for (size_t step = 0; step < order.size(); ++step) {
     auto& point = run.points[order[step]];
     std::vector<PinCurrent> currents;

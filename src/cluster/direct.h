@@ -81,6 +81,10 @@ std::vector<std::string> netlist_cells(const Context& context, const Netlist& ne
 std::string direct_deck(const Context& context, const Netlist& netlist, const Evaluation& evaluation,
                         const std::map<std::string, std::uint64_t>& vector, const std::vector<double>& volts);
 
+// Each "; sweep point K" of a replay's stepped list gains the rail voltage of that point, the
+// sweep going through the points in rising rail order; a K that is not a point throws.
+void name_sweep_points(std::vector<std::string>& stepped, const std::vector<DirectPoint>& points);
+
 // Every instance alone, each pin that is not at ground held by its own source at the voltage
 // of its node at each point of the direct run (rail pins at the rail).
 std::string replay_deck(const Context& context, const Netlist& netlist, const Evaluation& evaluation,

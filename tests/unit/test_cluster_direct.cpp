@@ -314,3 +314,16 @@ TEST(ClusterRun, PairAgainstBatch) {
     EXPECT_GT(at.rail_current, 0);
   }
 }
+
+// The sweep visits 0.025 V, then 0.9 V, then 1.775 V, whatever order the points are given in
+TEST(ClusterReplay, SweepPointsNamedByRail) {
+  const std::vector<DirectPoint> points{point(1.775, {}), point(0.025, {}), point(0.9, {})};
+  std::vector<std::string> stepped{"dc vstep 1 3 1; sweep point 1", "dc vstep 1 3 1; sweep point 3", "op"};
+  name_sweep_points(stepped, points);
+  EXPECT_EQ(stepped, (std::vector<std::string>{"dc vstep 1 3 1; sweep point 1 (rail 0.025 V)", "dc vstep 1 3 1; sweep point 3 (rail 1.775 V)", "op"}));
+
+  for (const char* bad : {"dc vstep 1 3 1; sweep point 0", "dc vstep 1 3 1; sweep point 4", "dc vstep 1 3 1; sweep point 2x"}) {
+    std::vector<std::string> one{bad};
+    EXPECT_NE(test::error_of([&] { name_sweep_points(one, points); }).find("sweep point"), std::string::npos) << bad;
+  }
+}
