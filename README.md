@@ -134,12 +134,13 @@ fs was not tried. The ss and ff runs are from after the sweep step was written w
 
 ### Cost of the cluster bench
 
-Each vector runs as two decks of alternate points, and each deck loads the whole cluster. The seconds below are sums over the two decks of a vector.
+Each vector runs as two decks of alternate points, and each deck loads the whole cluster. The seconds below are sums over the two decks of a vector. The rows before e3df733 replay each point with a cold op; from e3df733 on, the replay is one DC sweep a deck ([doc/cluster_direct.md](doc/cluster_direct.md)).
 
 | run | instances | points | direct load | direct ops | replay load | replay ops | wall |
 |---|---|---|---|---|---|---|---|
 | mult8, three fixed vectors, `make cluster JOBS=4` on 2026-12-21 ([doc/cluster_direct.md](doc/cluster_direct.md)) | 120 | 44 per vector | 31 to 44 s | 315 to 349 s | 32 to 40 s | 283 to 430 s | |
 | mult8, three fixed vectors, `opgate bench cluster --jobs 2` at 1aadbf3, pinned to two cores | 120 | 44 per vector | 24 to 28 s | 232 to 279 s | 25 to 28 s | 225 to 310 s | 884 s |
+| mult8, three fixed vectors, replay as one sweep a deck, `opgate bench cluster --jobs 4` at e3df733 on six cores beside a CI run | 120 | 44 per vector | 46 to 58 s | 303 to 331 s | 37 to 68 s | 66 to 132 s | 512 s |
 | adder4, a=0x7,b=0xC,sub=1, `opgate bench cluster --netlist build/adder4/adder4.json --top adder4 --vector a=0x7,b=0xC,sub=1 --jobs 2` at 1aadbf3, two cores, empty cache | 17 | 44 | 3.6 s | 10.0 s | 3.0 s | 10.6 s | 16.9 s |
 | adder4, the same vector at 0.9, 1.35 and 1.8 V (`tests/cli/run_cluster_design_tests.sh` at 1aadbf3, 5.8 s for the whole test) | 17 | 3 | | | | | 4.7 s |
 
