@@ -271,7 +271,7 @@ extracted-tests: $(MULT8)
 TEST_TOOLS := ngspice magic yosys sta
 TEST_PARTS := extract &extracted-lib unit-tests map-tests cli-tests report-tests fault-copy-test workers-test map check-leakage extracted-tests
 test:
-	+@MAKE="$(MAKE)" bash tests/run_parts.sh "$(TEST_TOOLS)" $(TEST_PARTS)
+	+@MAKE="$(MAKE)" bash tests/run_parts.sh "$(TEST_TOOLS)" $(foreach part,$(TEST_PARTS),'$(part)')
 
 # The release scope of the parts built so far, which CI does not run: every switch of
 # designs/switches.toml behind mult8 for the three fixed vectors, r1 and then wakeup

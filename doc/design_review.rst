@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture found ten faults (F1 to F10), a second reading of the plan (issue 6) added more cases, and a trial of the first landing as a new user, with bad input and interruption (issue 8), added six more (R8.1 to R8.6). A second such trial on a clean clone (issue 16, part 3) added R16.1 to R16.7. V1 to V5 come from the review of the netlist-views change. W1 to W5 come from the review of the CI-scope and Release 2 change. S1 to S3 are changes to the plan that the switch and wakeup step made, each after a probe, and P1 to P3 those of the timed-path step. Each is listed with its fix and with the test or run that covers it. Where the part is not built yet, the entry names the part that will cover it.
+The design review of the architecture found ten faults (F1 to F10), a second reading of the plan (issue 6) added more cases, and a trial of the first landing as a new user, with bad input and interruption (issue 8), added six more (R8.1 to R8.6). A second such trial on a clean clone (issue 16, part 3) added R16.1 to R16.7. V1 to V5 come from the review of the netlist-views change. W1 to W5 come from the review of the CI-scope and Release 2 change. S1 to S3 are changes to the plan that the switch and wakeup step made, each after a probe, and P1 to P3 those of the timed-path step. X5 comes from the review of the direct-run, beyond-the-paper and Release 3 change; X1 to X4 come with the steps that build their parts. Each is listed with its fix and with the test or run that covers it. Where the part is not built yet, the entry names the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,8 @@ The design review of the architecture found ten faults (F1 to F10), a second rea
      - medium
      - ``designs/map/map.tcl`` renames every instance to ``g<N>`` before writing both files, and ``sta/path.tcl`` fails on a port or pin that the linked netlist does not have.
      - ``StaRun.PinMissingFromVerilogFails`` (one instance renamed in the Verilog), and the design test of adder4's paths on a fresh mapping.
+   * - X5
+     - CI at 41.2 minutes on 2 cores grows by about 5 minutes with Release 3, past 40, and the cache_key_reltol fault would add 8 minutes of NLDM tables if its copy ran ``make lib``
+     - medium
+     - CI is brought down first: the paths step-limit test holds the short pair in CI (the mid pair runs in ``make release-check``), ctest starts the slow tests first, the cluster replay is one DC sweep a deck, and ``make test`` makes the extracted library in the background beside its other parts. Each bench's ``minutes`` is set so that CI's four add up to 60. The cache_key_reltol fault is not built yet; it will build the binary only.
+     - X5_RUN

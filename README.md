@@ -32,7 +32,22 @@ It ends with one line that names the library, the cells written and each cell le
 make lib: build/lib/tt/opgate_tt.lib, 2 cells written (fa_1, mux2i_2), 4 left out (a2111oi_1: failed states and kit leakage median above 40%; ebufn_4: kit leakage median above 40%; nor3b_4: kit leakage median above 40%; xnor2_1: kit leakage median above 40%)
 ```
 
-Make runs at most `JOBS` ngspice workers at once (2 unless given), so `make lib JOBS=8` uses eight cores without `-j`. Make runs up to `JOBS` steps side by side and gives each `--jobs JOBS`, so the limit is kept by slots: make passes `OPGATE_WORKER_LIMIT=JOBS` and `OPGATE_WORKER_SLOTS=build/workers` to every process it starts, and opgate locks one of the files `slot.0` to `slot.JOBS-1` there with `flock` before it forks a worker and lets it go once the worker is reaped. Every step's workers and those of the unit tests under `ctest -j` count alike. A worker that finds every slot taken waits, and its start line says for how long (`ngspice worker 4711 started after 3.2 s waiting for a slot`). The kernel drops a slot whose process dies, however it ends. `make release-check` gives signoff's runs `RELEASE_JOBS` slots, and opgate run by hand without the two variables keeps to its own `--jobs`. A limit that is not a whole number from 1 to 64, or a slot folder that cannot be made or opened, stops the run with a message naming the variable. Each step prints a line on stderr as it starts and as it ends, with its wall time and the pid of its ngspice worker. In the CI run at commit 3061daa on 2026-12-21 (`.ci/run` on a clean clone with an empty HOME, pinned to two cores), the binary took 51 s to compile from the fresh clone and the unit tests 89 s, in the CI run at 11e8fde 76 s and 95 s, and in the CI run at 3db9b98, which adds the switch and wakeup code, 91 s (43 units) and 126 s (`weak:build:compile_time`). That whole run took 2673 s: make test 1434 s, the cluster sign-off 966 s, the library 77 s, the extracted library 10 s, the switches 137 s and the wakeup transients 44 s. The CI run at a6cc6cf, which adds the timed paths, took 2649 s: the binary 83 s (48 units), the unit tests 217 s (the short path's transient 86 s of it, which the paths sign-off then reads from the cache), make test 1330 s, the cluster sign-off 920 s, the library 70 s, the extracted library 9 s, the timed paths 241 s, the switches 42 s and the wakeup transients 32 s. fa_1's NLDM tables took 187 s of wall time there, and 352 s in the CI run at e4cff22, which adds the check at the centre of every grid cell (mux2i_2 41 s and 116 s).
+Make runs at most `JOBS` ngspice workers at once (2 unless given), so `make lib JOBS=8` uses eight cores without `-j`. Make runs up to `JOBS` steps side by side and gives each `--jobs JOBS`, so the limit is kept by slots: make passes `OPGATE_WORKER_LIMIT=JOBS` and `OPGATE_WORKER_SLOTS=build/workers` to every process it starts, and opgate locks one of the files `slot.0` to `slot.JOBS-1` there with `flock` before it forks a worker and lets it go once the worker is reaped. Every step's workers and those of the unit tests under `ctest -j` count alike. A worker that finds every slot taken waits, and its start line says for how long (`ngspice worker 4711 started after 3.2 s waiting for a slot`). The kernel drops a slot whose process dies, however it ends. `make release-check` gives signoff's runs `RELEASE_JOBS` slots, and opgate run by hand without the two variables keeps to its own `--jobs`. A limit that is not a whole number from 1 to 64, or a slot folder that cannot be made or opened, stops the run with a message naming the variable. Each step prints a line on stderr as it starts and as it ends, with its wall time and the pid of its ngspice worker.
+
+### Cost of a CI run
+
+`.ci/run` on a clean clone with an empty HOME, pinned to two cores, has taken:
+
+| commit | whole run | binary | unit tests | make test | cluster sign-off | timed paths | other sign-offs |
+|---|---|---|---|---|---|---|---|
+| 3061daa | | 51 s | 89 s | | | | |
+| 11e8fde | | 76 s | 95 s | | | | |
+| 3db9b98 (switches and wakeup) | 2673 s | 91 s (43 units) | 126 s | 1434 s | 966 s | | library 77 s, extracted 10 s, switches 137 s, wakeup 44 s |
+| a6cc6cf (timed paths) | 2649 s | 83 s (48 units) | 217 s | 1330 s | 920 s | 241 s | library 70 s, extracted 9 s, switches 42 s, wakeup 32 s |
+| eee3068 | 2472 s | 84 s (48 units) | 432 s | 1446 s | 746 s | 165 s | library 53 s, extracted 7 s, switches 28 s, wakeup 25 s |
+| CI2_ROW |
+
+The unit-test column is the build and run of `opgate_tests` at 3061daa and 11e8fde and the run alone after that. fa_1's NLDM tables took 187 s of wall time at a6cc6cf and 352 s at e4cff22, which adds the check at the centre of every grid cell (mux2i_2 41 s and 116 s). The compile is slower than the goal of 60 s (`weak:build:compile_time`).
 
 The binary is built with Ninja at `-Og -g1`, because its own time is spent in parsing and bookkeeping while ngspice does the work. Objects go through ccache, whose folder is `build/ccache` in the tree, with paths taken relative to the tree and the build folder left out of the hash. A copy of the built tree in another folder, which signoff makes for each fault, therefore compiles only the units that differ, and the progress line of the build says how many units were compiled and how many came from ccache.
 
