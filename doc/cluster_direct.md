@@ -21,7 +21,7 @@ Completed dynamic gmin stepping is accepted, as in every deck kind, and `outcome
 
 ## Readout
 
-The cluster's leakage is the current that crosses from the nodes above half the rail to the nodes below it. We read it from a second deck, `decks/cluster_replay.sp`, which holds every instance alone with each pin that is not at ground on its own source. At each point the sources take the voltages that the cluster run solved (the rail for VPWR, VPB and high ties). The leakage is the current that the sources drive into all pins above half the rail (`high_side_current()`). Current that enters one high pin and leaves by another, such as an on pfet's share of the microvolts of error in the solved net voltages, cancels. Because no node joins two instances, KLU factors each instance as its own block, and the pin currents are as precise as in a cell deck. Each pin source is a B-source whose voltage is a table of the cluster's voltages at that pin against a dummy source `vstep`, and one DC sweep of `vstep` from 1 to N visits the points in rising rail order, so each point starts from the solution of the one before. A point that still needs gmin stepping is named by its place in the sweep and its rail voltage (`dc vstep 1 22 1; sweep point 5 (rail 0.275 V)`).
+The cluster's leakage is the current that crosses from the nodes above half the rail to the nodes below it. We read it from a second deck, `decks/cluster_replay.sp`, which holds every instance alone with each pin that is not at ground on its own source. At each point the sources take the voltages that the cluster run solved (the rail for VPWR, VPB and high ties). The leakage is the current that the sources drive into all pins above half the rail (`high_side_current()`). Current that enters one high pin and leaves by another, such as an on pfet's share of the microvolts of error in the solved net voltages, cancels. Because no node joins two instances, KLU factors each instance as its own block, and the pin currents are as precise as in a cell deck. Each pin source is a B-source whose voltage is a table of the cluster's voltages at that pin against a dummy source `vstep`, and one DC sweep of `vstep` from 1 to N visits the points in rising rail order, so each point starts from the solution of the one before. A point that still needs gmin stepping is named by its place in the sweep and its rail voltage (`dc vstep 1 22 1; sweep point 5 (rail 0.375 V)`).
 
 We read it this way because both source currents of the cluster deck carry error that the node voltages do not. Solver tolerance is not the cause: a review's own decks ran the whole mult8 deck with abstol 1e-18 and 1e-20 and reltol 1e-6, and the rail source's reading did not move in its first 12 digits (25.84 pA at 1.025 V, where the ground source read 20.61 pA and the summed profile 20.62 pA). Each sky130 transistor has `rbodymod=1`, with three body nodes and 50 ohm body resistors, so the rail node ties to the body networks of 1680 pfets and `vss` to those of 1680 nfets. We did not pin the mechanism down. The source currents move with the solver and with the start while the node voltages agree within a microvolt, and a probe without the body resistors (below) removed most of it, so we take it to be rounding across those 20 mS conductances. For a = 0xA5 and b = 0x3C:
 
@@ -59,7 +59,7 @@ DC sweeps do not help the direct run. A sweep of a single fa_1 over the 36 midpo
 | one cold op per point, `.ci/run` at 73b6b81 pinned to two cores, 2026-12-22 | 360.6, 471.7 and 407.0 s | | 1.3875%, 1.1827%, 0.6086% |
 | one sweep per deck, `opgate bench cluster --jobs 4` at e3df733 on six cores, 2026-12-22 | 66.3, 127.9 and 132.4 s | 0.099% (a = b = 0x00 at 1.575 V) | 1.3875%, 1.1831%, 0.6117% |
 
-The seconds are sums over the two decks of each vector. The 132 points and the domain floors (0.225, 0.275 and 0.275 V) are the same in both runs, and the summed profile is the same, so the figures move only by the change of the replayed current. A first probe on 18 points of the a = 0xA5, b = 0x3C replay (batch ngspice, one process each) took 219 s of CPU time with a cold op per point and 56 s as a sweep, with the summed rail currents within 0.055% and the worst pin within 0.36% (a 25 fA pin). The cold-op replay needed gmin stepping at 0.325 and 0.375 V for a = b = 0xFF and at 0.375 V for a = 0xA5, b = 0x3C; the sweep needed it at 0.275 V for both.
+The seconds are sums over the two decks of each vector. The 132 points and the domain floors (0.225, 0.275 and 0.275 V) are the same in both runs, and the summed profile is the same, so the figures move only by the change of the replayed current. A first probe on 18 points of the a = 0xA5, b = 0x3C replay (batch ngspice, one process each) took 219 s of CPU time with a cold op per point and 56 s as a sweep, with the summed rail currents within 0.055% and the worst pin within 0.36% (a 25 fA pin). Both forms needed gmin stepping at the same points: 0.325 V for a = b = 0xFF (the cold-op replay also at 0.375 V) and 0.375 V for a = 0xA5, b = 0x3C, as the sweep's names in the CI run at 3c30239 show.
 
 | vector | direct load | direct, 44 ops | replay load | replay, 44 ops | replay ops with gmin stepping |
 |---|---|---|---|---|---|
