@@ -4,8 +4,8 @@ Every cell can be simulated from two netlists of the same transistors. The plain
 
 | command or target | how the view is given |
 |---|---|
-| `opgate characterise`, `timing`, `liberty`, `check-leakage`, `cluster`, `bench leakage`, `bench cluster` | `--view plain` or `--view extracted` |
-| `make lib`, `sample`, `report`, `kit-report`, `timing-report`, `cluster`, `cluster-report`, `check-leakage`, `signoff` | `VIEW=plain` or `VIEW=extracted` |
+| `opgate characterise`, `timing`, `liberty`, `check-leakage`, `cluster`, `bench leakage`, `bench cluster`, `bench switches`, `bench wakeup`, `bench paths` | `--view plain` or `--view extracted` |
+| `make lib`, `sample`, `report`, `kit-report`, `timing-report`, `cluster`, `cluster-report`, `r1`, `switches-report`, `wakeup`, `wakeup-report`, `paths`, `check-leakage`, `signoff` | `VIEW=plain` or `VIEW=extracted` |
 | `scripts/*_report.py`, `scripts/plot_*.py` | the view as the last argument |
 
 A name other than plain or extracted stops the command before anything is read or written, for example `opgate: view nokit is not a netlist view of opgate (plain or extracted)`.
