@@ -235,12 +235,15 @@ wakeup-report: $(WAKEUP)
 check-leakage: $(LIB)
 	$(OPGATE) check-leakage $(CORNER) --view $(VIEW)
 
+# the unit tests' binary, built with N jobs: $(call build_tests,N)
+build_tests = env -u MAKEFLAGS -u MFLAGS cmake --build build/cmake --target opgate_tests -j$(1) >> build/cmake.log
+
 # ctest starts the slow tests first when it has their costs, so on a fresh build it is given those
 # of tests/unit/CTestCostData.txt (seconds, from make test at eee3068); it keeps its own after that.
 # Tests named Release* are the release scope's and run in make release-check.
 unit-tests: $(OPGATE) $(LIB) $(EXTRACTED)
 	@start=$$(date +%s); rm -f build/cmake/ccache_stats.log; \
-	env -u MAKEFLAGS -u MFLAGS cmake --build build/cmake --target opgate_tests -j$(JOBS) >> build/cmake.log || { tail -40 build/cmake.log; exit 1; }; \
+	$(call build_tests,$(JOBS)) || { tail -40 build/cmake.log; exit 1; }; \
 	echo "opgate: unit tests built in $$(( $$(date +%s) - start )) s, $(COMPILED)" >&2
 	@mkdir -p build/cmake/Testing/Temporary
 	@[ -f build/cmake/Testing/Temporary/CTestCostData.txt ] || cp tests/unit/CTestCostData.txt build/cmake/Testing/Temporary/
@@ -289,7 +292,7 @@ release-check: $(OPGATE) $(MULT8) $(CHAR)
 	python3 scripts/wakeup_report.py $(CORNER) "$$run" && /usr/bin/python3 scripts/plot_wakeup.py $(CORNER) || status=1; \
 	$(MAKE) --no-print-directory paths VIEW=plain JOBS=$(RELEASE_JOBS) && $(MAKE) --no-print-directory paths VIEW=extracted JOBS=$(RELEASE_JOBS) && \
 	  python3 scripts/paths_report.py $(CORNER) "$$run" || status=1; \
-	env -u MAKEFLAGS -u MFLAGS cmake --build build/cmake --target opgate_tests -j$(RELEASE_JOBS) >> build/cmake.log && \
+	$(call build_tests,$(RELEASE_JOBS)) && \
 	  (cd build/cmake && OPGATE_WORKER_LIMIT=$(RELEASE_JOBS) ctest --output-on-failure -j$(RELEASE_JOBS) -R '^Release') || status=1; \
 	[ $$status -eq 0 ] || { echo "release-check: a part failed, see above" >&2; exit 1; }
 

@@ -54,10 +54,6 @@ std::mutex forking;
 
 // Worker slots shared by every process of one make run
 
-// Slot files this process holds. A worker inherits them and closes them at once, or another
-// thread's slot would stay locked until this worker ends. Guarded by forking.
-std::vector<int> held_slot_files;
-
 struct SlotSettings {
   int limit;
   std::string folder;
@@ -105,24 +101,19 @@ void WorkerSlot::take(const SlotSettings& settings) {
   const auto start = std::chrono::steady_clock::now();
   for (bool waiting = false;; waiting = true) {
     check_interrupted();
-    {
-      // Opened and locked under forking, so no worker is forked between open and the list.
-      std::lock_guard<std::mutex> lock(forking);
-      for (int index = 0; index < settings.limit; ++index) {
-        const std::string path = settings.folder + "/slot." + std::to_string(index);
-        // read-only is enough for flock, and lets another user share slot files made by this one
-        const int file = ::open(path.c_str(), O_RDONLY | O_CREAT | O_CLOEXEC, 0666);
-        if (file < 0) throw SimulationError(named + ": cannot open " + path + ": " + std::strerror(errno));
-        if (::flock(file, LOCK_EX | LOCK_NB) == 0) {
-          held_slot_files.push_back(file);
-          file_ = file;
-          if (waiting) waited_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-          return;
-        }
-        const int failure = errno;
-        ::close(file);
-        if (failure != EWOULDBLOCK && failure != EINTR) throw SimulationError(named + ": cannot lock " + path + ": " + std::strerror(failure));
+    for (int index = 0; index < settings.limit; ++index) {
+      const std::string path = settings.folder + "/slot." + std::to_string(index);
+      // read-only is enough for flock, and lets another user share slot files made by this one
+      const int file = ::open(path.c_str(), O_RDONLY | O_CREAT | O_CLOEXEC, 0666);
+      if (file < 0) throw SimulationError(named + ": cannot open " + path + ": " + std::strerror(errno));
+      if (::flock(file, LOCK_EX | LOCK_NB) == 0) {
+        file_ = file;
+        if (waiting) waited_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        return;
       }
+      const int failure = errno;
+      ::close(file);
+      if (failure != EWOULDBLOCK && failure != EINTR) throw SimulationError(named + ": cannot lock " + path + ": " + std::strerror(failure));
     }
     // every slot taken; a signal cuts the pause short
     const timespec pause{0, 200'000'000};
@@ -132,8 +123,6 @@ void WorkerSlot::take(const SlotSettings& settings) {
 
 void WorkerSlot::release() {
   if (file_ < 0) return;
-  std::lock_guard<std::mutex> lock(forking);
-  held_slot_files.erase(std::find(held_slot_files.begin(), held_slot_files.end(), file_));
   ::close(file_);
   file_ = -1;
 }
@@ -371,7 +360,10 @@ json in_child(const std::string* deck_text, const std::string& label) {
   pid_t pid = ::fork();
   if (pid < 0) throw SimulationError(std::string("fork: ") + std::strerror(errno));
   if (pid == 0) {
-    for (int file : held_slot_files) ::close(file);
+    // Every descriptor but stdio and the reply pipe goes at once: the other threads' slot files
+    // and cache key locks would otherwise stay held until this worker ends.
+    if (pipe_fds[1] > 3) ::close_range(3, static_cast<unsigned>(pipe_fds[1]) - 1, 0);
+    ::close_range(static_cast<unsigned>(pipe_fds[1]) + 1, ~0U, 0);
     // The worker must not outlive this process, however it ends.
     std::signal(SIGTERM, SIG_DFL);
     std::signal(SIGINT, SIG_DFL);

@@ -48,6 +48,18 @@ sets() { find "$1/build/lib" -mindepth 1 -maxdepth 1 -name ".$corner.*" | wc -l;
 # the merged library is its header, fragments and footer
 merged() { cmp -s "$1/opgate_$corner.lib" <(cat "$1/header.lib" "$1"/cells/*.lib "$1/footer.lib"); }
 
+# Root writes through read-only folders, so as root a read-only case runs as nobody, in a scratch
+# root handed to that user
+give_to_user() {
+    if (( $(id -u) == 0 )); then
+        chmod 755 "$work"
+        chown -R nobody: "$1"
+    fi
+}
+as_user() {
+    if (( $(id -u) == 0 )); then setpriv --reuid=nobody --regid=nogroup --clear-groups -- "$@"; else "$@"; fi
+}
+
 files_under() { find "$1" -type f 2>/dev/null | sed "s|^$1/||" | sort; }
 
 # liberty: a bad cell leaves the prepared outputs as they were
@@ -156,13 +168,7 @@ rm -f "$timed.refused"
 dir=$(scratch read_only results)
 cp "$opgate" "$dir/opgate"
 "$dir/opgate" --root "$dir" liberty "$corner" fa_1 mux2i_2 > /dev/null 2> "$dir/first.err"
-if (( $(id -u) == 0 )); then
-    chmod 755 "$work"
-    chown -R nobody: "$dir"
-    as_user() { setpriv --reuid=nobody --regid=nogroup --clear-groups -- "$@"; }
-else
-    as_user() { "$@"; }
-fi
+give_to_user "$dir"
 chmod a-w "$dir/build/lib/$corner/cells"
 previous=$(readlink -f "$dir/build/lib/$corner")
 as_user "$dir/opgate" --root "$dir" liberty "$corner" fa_1 mux2i_2 > /dev/null 2> "$dir/locked.err"
@@ -424,13 +430,7 @@ results=$dir/build/cluster/plain/$corner
 if [[ ! -s $results/two_cells_leakage.json ]]; then
     fail bench_read_only_results "the first run wrote no two_cells_leakage.json: $(tail -n 2 "$dir/first.err" | tr '\n' ' ')"
 else
-    if (( $(id -u) == 0 )); then
-        chmod 755 "$work"
-        chown -R nobody: "$dir"
-        as_user() { setpriv --reuid=nobody --regid=nogroup --clear-groups -- "$@"; }
-    else
-        as_user() { "$@"; }
-    fi
+    give_to_user "$dir"
     chmod a-w "$results"
     before=$(digest "$results")
     if as_user "$dir/opgate" "${two_cells[@]}" > /dev/null 2> "$dir/locked.err"; then

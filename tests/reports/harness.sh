@@ -41,20 +41,18 @@ broken() {
 # neither, or none, fails. Needs scratch, run, run_plot and $input (the bench file) from the sourcing script, and
 # the name of the report and plot without extension (cluster_tt).
 scope_cases() {
-    local base=$1 plotting=yes dir
-    /usr/bin/python3 -c "import matplotlib" 2> /dev/null || { plotting=no; echo "SKIP the plots of scope_*: /usr/bin/python3 has no matplotlib"; }
-    plot_ok() { [[ $plotting == no ]] || run_plot "$1"; }
+    local base=$1 dir
 
     dir=$(scratch scope_ci)
     mkdir -p "$dir/reports"
     echo "committed report" > "$dir/reports/$base.md"
     echo "committed plot" > "$dir/reports/$base.png"
-    if ! run "$dir" || ! plot_ok "$dir"; then
+    if ! run "$dir" || ! run_plot "$dir"; then
         fail scope_ci "exit non-zero: $(cat "$dir/err")"
     elif [[ $(cat "$dir/reports/$base.md") != "committed report" || $(cat "$dir/reports/$base.png") != "committed plot" ]] \
         || [[ $(ls "$dir/reports" | wc -l) -ne 2 ]]; then
         fail scope_ci "reports/ was written: $(ls "$dir/reports" | tr '\n' ' ')"
-    elif [[ ! -s $dir/build/reports/$base.md ]] || { [[ $plotting == yes ]] && [[ ! -s $dir/build/reports/$base.png ]]; }; then
+    elif [[ ! -s $dir/build/reports/$base.md ]] || [[ ! -s $dir/build/reports/$base.png ]]; then
         fail scope_ci "no report or plot under build/reports/: $(ls "$dir/build/reports" 2> /dev/null | tr '\n' ' ')"
     elif ! head -1 "$dir/build/reports/$base.md" | grep -q ' (scope ci); do not edit. -->$'; then
         fail scope_ci "the first line does not name the CI scope"
@@ -64,9 +62,9 @@ scope_cases() {
 
     dir=$(scratch scope_release)
     edit "$dir/$input" 'data["scope"] = "release"'
-    if ! run "$dir" || ! plot_ok "$dir"; then
+    if ! run "$dir" || ! run_plot "$dir"; then
         fail scope_release "exit non-zero: $(cat "$dir/err")"
-    elif [[ ! -s $dir/reports/$base.md ]] || { [[ $plotting == yes ]] && [[ ! -s $dir/reports/$base.png ]]; }; then
+    elif [[ ! -s $dir/reports/$base.md ]] || [[ ! -s $dir/reports/$base.png ]]; then
         fail scope_release "no report or plot under reports/: $(ls "$dir/reports" 2> /dev/null | tr '\n' ' ')"
     elif [[ -n $(ls -A "$dir/build/reports" 2> /dev/null) ]]; then
         fail scope_release "build/reports/ was written too"
@@ -84,25 +82,23 @@ scope_cases() {
     edit "$dir/$input" 'del data["scope"]'
     broken scope_missing "has no scope"
 
-    if [[ $plotting == yes ]]; then
-        local case change expect
-        for case in full missing; do
-            dir=$(scratch plot_scope_$case)
-            if [[ $case == full ]]; then
-                change='data["scope"] = "full"' expect="has a scope 'full' that is neither ci nor release"
-            else
-                change='del data["scope"]' expect="has no scope"
-            fi
-            edit "$dir/$input" "$change"
-            if run_plot "$dir"; then
-                fail plot_scope_$case "exit 0"
-            elif wrote_any "$dir"; then
-                fail plot_scope_$case "a plot was written"
-            elif ! grep -q "$expect" "$dir/err"; then
-                fail plot_scope_$case "message does not say '$expect': $(cat "$dir/err")"
-            else
-                pass plot_scope_$case
-            fi
-        done
-    fi
+    local case change expect
+    for case in full missing; do
+        dir=$(scratch plot_scope_$case)
+        if [[ $case == full ]]; then
+            change='data["scope"] = "full"' expect="has a scope 'full' that is neither ci nor release"
+        else
+            change='del data["scope"]' expect="has no scope"
+        fi
+        edit "$dir/$input" "$change"
+        if run_plot "$dir"; then
+            fail plot_scope_$case "exit 0"
+        elif wrote_any "$dir"; then
+            fail plot_scope_$case "a plot was written"
+        elif ! grep -q "$expect" "$dir/err"; then
+            fail plot_scope_$case "message does not say '$expect': $(cat "$dir/err")"
+        else
+            pass plot_scope_$case
+        fi
+    done
 }

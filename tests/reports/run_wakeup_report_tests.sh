@@ -97,7 +97,7 @@ if /usr/bin/python3 -c "import matplotlib" 2> /dev/null; then
         pass plot_no_rail
     fi
 else
-    echo "SKIP plot: /usr/bin/python3 has no matplotlib"
+    fail plot "/usr/bin/python3 has no matplotlib, so the plot cannot be checked (apt-get install python3-matplotlib)"
 fi
 
 # the same means and worst points with the points in the other order

@@ -4,6 +4,18 @@
 
 namespace opgate::test {
 
+// 3 V over 1k and 2k: out sits at 2 V and 1 mA flows out of the source's + terminal
+inline const std::string divider =
+    "* resistor divider\n"
+    "v1 in 0 dc 3\n"
+    "r1 in out 1k\n"
+    "r2 out 0 2k\n"
+    ".save v(out) i(v1)\n"
+    ".control\n"
+    "op\n"
+    ".endc\n"
+    ".end\n";
+
 // Two diodes from a cold start: noopiter sends each op straight to dynamic gmin stepping,
 // which completes in ngspice 45. Plain Newton gives v(a) = 1.376830 V at 5 V and 1.360445 V at 4 V.
 inline std::string two_diodes(bool cold_start, const std::string& analyses = "op\nalter v1 dc=4\nop\n") {

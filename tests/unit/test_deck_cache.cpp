@@ -368,16 +368,7 @@ TEST(CacheDifference, LongLineShowsTheChange) {
 
 namespace {
 
-const std::string divider =
-    "* divider\n"
-    "v1 in 0 dc 3\n"
-    "r1 in out 1k\n"
-    "r2 out 0 2k\n"
-    ".save v(out)\n"
-    ".control\n"
-    "op\n"
-    ".endc\n"
-    ".end\n";
+using test::divider;
 
 }  // namespace
 

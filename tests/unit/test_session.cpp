@@ -25,17 +25,7 @@ std::string names(const ngspice::Analysis& analysis) {
   return out;
 }
 
-// 3 V over 1k and 2k: out sits at 2 V and 1 mA flows out of the source's + terminal
-const std::string divider =
-    "* resistor divider\n"
-    "v1 in 0 dc 3\n"
-    "r1 in out 1k\n"
-    "r2 out 0 2k\n"
-    ".save v(out) i(v1)\n"
-    ".control\n"
-    "op\n"
-    ".endc\n"
-    ".end\n";
+using test::divider;
 
 }  // namespace
 

@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include "stepping_decks.h"
 #include "support.h"
 
 #include <fcntl.h>
@@ -44,16 +45,7 @@ std::string rc_train(const std::string& stop) {
          ".end\n";
 }
 
-const std::string divider =
-    "* resistor divider\n"
-    "v1 in 0 dc 3\n"
-    "r1 in out 1k\n"
-    "r2 out 0 2k\n"
-    ".save v(out)\n"
-    ".control\n"
-    "op\n"
-    ".endc\n"
-    ".end\n";
+using test::divider;
 
 // Sets or clears the two variables for one test and puts them back after it, holding one
 // inherited slot for each worker the test runs at once.
@@ -310,6 +302,29 @@ TEST(WorkerLimit, WorkerLeavesOtherSlotsFree) {
 
   ASSERT_TRUE(long_running) << "the long run ended before the slots were read; lengthen it\n" << progress;
   EXPECT_NE(free0, free1) << "slot.0 " << (free0 ? "free" : "held") << ", slot.1 " << (free1 ? "free" : "held") << "\n" << progress;
+}
+
+// Nor may it keep any other lock of the process, such as a cache key's: a file locked by one
+// thread and let go while another thread's worker runs is free again at once.
+TEST(WorkerLimit, WorkerLeavesOtherLocksFree) {
+  const std::string folder = slot_folder();
+  fs::create_directories(folder);
+  const std::string lock_file = folder + "/key.lock";
+  const int held = ::open(lock_file.c_str(), O_RDONLY | O_CREAT | O_CLOEXEC, 0666);
+  ASSERT_GE(held, 0);
+  ASSERT_EQ(::flock(held, LOCK_EX | LOCK_NB), 0);
+  std::atomic<bool> done{false};
+  std::thread run([&] {
+    ngspice::run(rc_train("400u"));
+    done = true;
+  });
+  std::this_thread::sleep_for(std::chrono::milliseconds(300));
+  ::close(held);
+  const bool free = slot_free(lock_file);
+  const bool running = !done.load();
+  run.join();
+  ASSERT_TRUE(running) << "the run ended before the lock was read; lengthen it";
+  EXPECT_TRUE(free) << "the worker kept the lock of a descriptor it inherited";
 }
 
 // SIGTERM reaches a process waiting for a slot: it ends with Interrupted and starts no worker.
