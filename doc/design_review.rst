@@ -217,3 +217,8 @@ The design review of the architecture found ten faults (F1 to F10), a second rea
      - medium
      - CI is brought down first: the paths step-limit test holds the short pair in CI (the mid pair runs in ``make release-check``), ctest starts the slow tests first, the cluster replay is one DC sweep a deck, and ``make test`` makes the extracted library in the background beside its other parts. Each bench's ``minutes`` is set so that CI's four add up to 60. The cache_key_reltol fault is not built yet; it will build the binary only.
      - ``.ci/run`` on clean clones pinned to 2 cores: 2611 s at 3c30239 and 2747 s at c09e3e8, both green, so the goal of 40 minutes is not met yet (``weak:ci:wall_time``). A run of eee3068 on the same machine took 3308 s, its cluster sign-off 1032 s alone on the machine, against 624 s and 662 s for the cluster at 3c30239 and c09e3e8; the paths sign-off 264 s against 165 s, because the mid pair is no longer simulated by the unit tests. ``tests/build/run_parts_tests.sh`` holds the background part of ``make test``.
+   * - D35
+     - The wakeup report and release results did not say they are the plain view's
+     - low
+     - Both now say so, and that the extracted wakeup, with 1.83 times the CL, is unbuilt.
+     - The wakeup report tests' good case.

@@ -71,6 +71,8 @@ elif ! grep -q '^| pfet_01v8 W=4 | .* | on the rail |$' "$dir/$report"; then
     fail good "the rail of pfet_01v8 W=4 is not marked as stopped on the rail"
 elif ! grep -q '^None. Every transient reached 0.99 r1.$' "$dir/$report"; then
     fail good "no line saying that no point failed"
+elif ! grep -q "^The whole transistor-level mult8 cluster, in the plain view (the kit's SPICE netlists, with no diffusion areas or wiring), sits behind one header switch, .* The extracted view's wakeup is not built yet. Its CL is 1.83 times the plain one, so the laid-out cluster wakes more slowly and draws more energy than these figures.\$" "$dir/$report"; then
+    fail good "the first paragraph does not name the plain view or say that the extracted view's wakeup is unbuilt"
 else
     pass good
 fi

@@ -53,7 +53,11 @@ The means are 19.1% for Twu (paper 21.1%) and 18.0% for Ewu (paper 17.1%), so th
 
 ## Results of the release scope
 
-`make release-check` at 6102ab5 ran the 16 switches with the three fixed vectors (report `reports/wakeup_tt.md`). The 8 points of pfet_01v8_hvt and pfet_g5v0d10v5 at a = b = 0x00 have no direct r1, because their operating point decks failed ([switches.md](switches.md)), so they have no transient either. Over the other 40:
+`make release-check` at 6102ab5 ran the 16 switches with the three fixed vectors in the plain view (report `reports/wakeup_tt.md`). The 8 points of pfet_01v8_hvt and pfet_g5v0d10v5 at a = b = 0x00 have no direct r1, because their operating point decks failed ([switches.md](switches.md)), so they have no transient either.
+
+The extracted view's wakeup is not built yet. Its CL is 1.83 times the plain one ([views.md](views.md)), so the laid-out cluster wakes more slowly and draws more energy than these figures.
+
+Over the 40 points with a transient:
 
 | figure | mean | worst | paper's average | misses |
 |---|---|---|---|---|
