@@ -31,7 +31,7 @@ The design review of the architecture found ten faults (F1 to F10), a second rea
      - Vdd - r1 is microvolts, so the r1 bound cannot see a factor-2 error
      - high
      - The drop is reported against the operating point, the baseline holds the drop, and a test compares it with Rlin I(Vdd).
-     - Built for the drop: ``opgate bench switches`` reports the drop against the cluster's operating point (stretch row r1_drop; 10.4% in the CI scope, 13.5% worst in the release run at faab4f6, see doc/switches.md), and ``SwitchedR1.DropAgainstHandRlinTimesLeakage`` compares the modelled drop with Rlin times the census-weighted state currents at Vdd within 1%. The baseline and the switch-length fault are not built (``unbuilt:regress``, ``unbuilt:faults:switch_length``).
+     - Built for the drop: ``opgate bench switches`` reports the drop against the cluster's operating point (stretch row r1_drop; 11.0% in the CI scope, 13.5% worst in the release run at faab4f6, see doc/switches.md), and ``SwitchedR1.DropAgainstHandRlinTimesLeakage`` compares the modelled drop with Rlin times the census-weighted state currents at Vdd within 1%. The baseline and the switch-length fault are not built (``unbuilt:regress``, ``unbuilt:faults:switch_length``).
    * - F5
      - A baseline drift after a model change has no cause to name
      - high
@@ -166,7 +166,7 @@ The design review of the architecture found ten faults (F1 to F10), a second rea
      - Nothing switched between the CI scope and the release scope
      - high
      - Each configuration sets ``scope = "ci"`` in its ``[vars]`` and carries it in its name (``cluster-ci``, ``opgate-ci``). ``opgate bench cluster --scope`` records it in ``mult8_leakage.json``.
-     - Partly built: ``make release-check`` and the release configurations under ``signoff/release/`` are not built yet (``unbuilt:scope:release_check`` in ``signoff/pending``). The cluster's two scopes run the same vectors at tt.
+     - ``make release-check`` runs the switches and the wakeup through the release configurations under ``signoff/release/``; what it does not run yet stands as ``unbuilt:scope:release_check`` in ``signoff/pending``. The cluster's two scopes run the same vectors at tt.
    * - W3
      - Every gmin stepping message failed a point, while the cluster decks go to gmin stepping at once
      - high

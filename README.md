@@ -48,8 +48,9 @@ Make runs at most `JOBS` ngspice workers at once (2 unless given), so `make lib 
 | 3c30239 (this repair; quiet machine) | 2611 s | 87 s (48 units) | 569 s | 1545 s | 624 s | 264 s | library 75 s, extracted 11 s, switches 52 s, wakeup 37 s |
 | eee3068 again, on the machine of the two runs below, 2026-12-22 (make test beside the run at c09e3e8, the sign-offs alone) | 3308 s | 108 s (48 units) | 568 s | 1905 s | 1032 s | 226 s | library 64 s, extracted 8 s, switches 37 s, wakeup 33 s |
 | c09e3e8 (beside the run of eee3068 above, on two other cores) | 2747 s | 113 s (48 units) | 616 s | 1656 s | 662 s | 264 s | library 79 s, extracted 13 s, switches 37 s, wakeup 30 s |
+| 2ca67d1 (quiet machine) | 2654 s | 97 s (48 units) | 544 s | 1530 s | 676 s | 280 s | library 73 s, extracted 9 s, switches 41 s, wakeup 42 s |
 
-The unit-test column is the build and run of `opgate_tests` at 3061daa and 11e8fde and the run alone after that. From 3c30239 on, `make test` makes the extracted library in the background beside the unit tests, so their build (248 and 269 s) and run share the two cores with it. The goal of under 40 minutes is not met on this machine (`weak:ci:wall_time`). fa_1's NLDM tables took 187 s of wall time at a6cc6cf and 352 s at e4cff22, which adds the check at the centre of every grid cell (mux2i_2 41 s and 116 s). The compile is slower than the goal of 60 s (`weak:build:compile_time`).
+The unit-test column is the build and run of `opgate_tests` at 3061daa and 11e8fde and the run alone after that. From 3c30239 on, `make test` makes the extracted library in the background beside the unit tests, so their build (248, 269 and 251 s) and run share the two cores with it. The goal of under 40 minutes is not met on this machine (`weak:ci:wall_time`). fa_1's NLDM tables took 187 s of wall time at a6cc6cf and 352 s at e4cff22, which adds the check at the centre of every grid cell (mux2i_2 41 s and 116 s). The compile is slower than the goal of 60 s (`weak:build:compile_time`).
 
 The binary is built with Ninja at `-Og -g1`, because its own time is spent in parsing and bookkeeping while ngspice does the work. Objects go through ccache, whose folder is `build/ccache` in the tree, with paths taken relative to the tree and the build folder left out of the hash. A copy of the built tree in another folder, which signoff makes for each fault, therefore compiles only the units that differ, and the progress line of the build says how many units were compiled and how many came from ccache.
 

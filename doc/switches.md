@@ -84,7 +84,7 @@ The figures below come from `make release-check` at faab4f6 (all 16 switches, th
 The paper's Table I gives Rlin W of 1.39 to 1.61 kohm um for its 65 nm pfet at L = 0.06 um, VSG = 1 V and 100 C, about a third of our 1.8 V devices at L = 0.15 um.
 
 - r1 (`cluster.r1_error_pct`): worst 7.5e-5% (pfet_g5v0d10v5 W = 0.5 um, a = b = 0xFF) over the 40 points that ran, against the 2% bound. In the CI scope it is 5.2e-6%.
-- The drop (`cluster.drop_error_pct`, stretch, 10%): worst 13.5% (pfet_g5v0d10v5 W = 4 um, a = 0xA5, b = 0x3C), and 8 of the 40 points are past 10%. In the CI scope it is 10.4% (pfet_01v8 W = 4 um). Every modelled drop is above the operating point's, as the section above explains.
+- The drop (`cluster.drop_error_pct`, stretch, 10%): worst 13.5% (pfet_g5v0d10v5 W = 4 um, a = 0xA5, b = 0x3C), and 8 of the 40 points are past 10%. The CI scope reads 11.0% at pfet_01v8 W = 4 um, a = 0xA5, b = 0x3C (the CI runs at 73b6b81 and 2ca67d1), where the release run read 10.4% at the same point. Which difference between the two scopes moves it was not examined. Every modelled drop is above the operating point's, as the section above explains.
 - The drop moved by 0.92% at most between the two tolerances, at pfet_01v8 W = 4 um with a = b = 0x00, so no point was refused for its move. Four points moved by more than 0.7%.
 - Eight points failed: the decks of pfet_01v8_hvt and pfet_g5v0d10v5 at a = b = 0x00. In each, an operating point failed dynamic gmin stepping, and ngspice went on to true gmin stepping (hvt, completed) or to source stepping and a transient op (g5v0d10v5), both of which the stepping rule fails. Probes of single widths of pfet_01v8_hvt at a = b = 0x00 failed the same way with the smooth clamp at W = 0.5 um and at W = 12 um, and with the knee 40 mV lower at W = 12 um. A probe with a 1 S clamp was stopped unfinished. These points stand in `signoff/pending` as `weak:switches:release_a00`.
 - Cost: one deck per device type and vector loads in 12 to 27 s. Per width, with its reload and both operating points, a deck took 40 to 65 s at a = 0xA5, b = 0x3C, 109 to 161 s at a = b = 0xFF and 279 to 334 s at a = b = 0x00. The CI scope's two decks took 50 s and 125 s on two workers.
